@@ -1,0 +1,1 @@
+"""Stela: sequential cell characterisation of sky130_fd_sc_hd with ngspice."""

@@ -1,0 +1,132 @@
+* stela {{ cell }} {{ related_pin }} to {{ pin }} delay, energy and capacitance {{ variant }} {{ corner }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.option gmin={{ gmin }}
+
+vvdd vdd 0 {{ vdd }}
+vclk clk 0 pwl(0 0 1n 0)
+vdat dat 0 pwl(0 0 1n 0)
+{% for name, level in side.items() -%}
+vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
+{% endfor -%}
+xdut {{ ports|join(" ") }} {{ cell }}
+cload q 0 1f
+
+.control
+set num_threads=1
+option reltol={{ reltol }}
+
+* points: input slew (s), output load (F)
+compose slews values {{ points|map(attribute=0)|map("string")|join(" ") }}
+compose loads values {{ points|map(attribute=1)|map("string")|join(" ") }}
+let npoint = {{ points|length }}
+let supply = {{ vdd }}
+let hold = {{ high_ns }}n
+let tmax = {{ tmax_ps }}p
+let point = 0
+
+while point < npoint
+  let r = slews[point] / 0.6
+  let cl = loads[point]
+  alter cload = $&cl
+
+  * store 0, then Q rises at edge a, falls at edge b, and edge c leaves it low
+  let period = 2 * r + 2 * hold
+  let ts = 0.1n
+  let ta = ts + period
+  let tb = ta + period
+  let tc = tb + period
+  let tq = tc + period
+  let d1 = ts + r + hold / 2
+  let d2 = ta + r + hold / 2
+  let a1 = ts + r
+  let a2 = ts + r + hold
+  let a3 = a2 + r
+  let b1 = ta + r
+  let b2 = ta + r + hold
+  let b3 = b2 + r
+  let c1 = tb + r
+  let c2 = tb + r + hold
+  let c3 = c2 + r
+  let e1 = tc + r
+  let e2 = tc + r + hold
+  let e3 = e2 + r
+  alter @vclk[pwl] = [ 0 0 $&ts 0 $&a1 $&supply $&a2 $&supply $&a3 0 $&ta 0 $&b1 $&supply $&b2 $&supply $&b3 0 $&tb 0 $&c1 $&supply $&c2 $&supply $&c3 0 $&tc 0 $&e1 $&supply $&e2 $&supply $&e3 0 ]
+  let d1e = d1 + r
+  let d2e = d2 + r
+  alter @vdat[pwl] = [ 0 0 $&d1 0 $&d1e $&supply $&d2 $&supply $&d2e 0 ]
+  let tstop = tq + 0.1n
+  tran 1p $&tstop 0 $&tmax
+
+  * delays and slews at 50 % and 20 to 80 %
+  let ma = -1
+  let mb = -1
+  let mr1 = -1
+  let mr2 = -1
+  let mf1 = -1
+  let mf2 = -1
+  let xa = ta + r / 2
+  let xb = tb + r / 2
+  meas tran ma when v(q)={{ vdd * out_rise / 100 }} rise=1 td=$&ta
+  meas tran mr1 when v(q)={{ vdd * slew_lower / 100 }} rise=1 td=$&ta
+  meas tran mr2 when v(q)={{ vdd * slew_upper / 100 }} rise=1 td=$&ta
+  meas tran mb when v(q)={{ vdd * out_fall / 100 }} fall=1 td=$&tb
+  meas tran mf1 when v(q)={{ vdd * slew_upper / 100 }} fall=1 td=$&tb
+  meas tran mf2 when v(q)={{ vdd * slew_lower / 100 }} fall=1 td=$&tb
+
+  * supply energy over each event, less the leakage just before it
+  let w0 = ta - 0.2n
+  let w1 = tb - 0.2n
+  let w2 = tc - 0.2n
+  let w3 = tq - 0.2n
+  meas tran qa integ i(vvdd) from=$&ta to=$&b2
+  meas tran qb integ i(vvdd) from=$&tb to=$&c2
+  meas tran qc integ i(vvdd) from=$&tc to=$&e2
+  meas tran qd integ i(vvdd) from=$&e2 to=$&tq
+  meas tran la avg i(vvdd) from=$&w0 to=$&ta
+  meas tran lb avg i(vvdd) from=$&w1 to=$&tb
+  meas tran lc avg i(vvdd) from=$&w2 to=$&tc
+  meas tran ld avg i(vvdd) from=$&w3 to=$&tq
+  let era = -supply * (qa - la * (b2 - ta)) - cl * supply * supply
+  let efa = -supply * (qb - lb * (c2 - tb))
+  let ecr = -supply * (qc - lc * (e2 - tc))
+  let ecf = -supply * (qd - ld * (tq - e2))
+
+  * input charge over each swing with the output quiet
+  let k1 = e1 + 0.5n
+  let k2 = e3 + 0.5n
+  let k3 = d1e + 0.5n
+  let k4 = d2e + 0.5n
+  meas tran qcr integ i(vclk) from=$&tc to=$&k1
+  meas tran qcf integ i(vclk) from=$&e2 to=$&k2
+  meas tran qdr integ i(vdat) from=$&d1 to=$&k3
+  meas tran qdf integ i(vdat) from=$&d2 to=$&k4
+
+  let slewps = slews[point] * 1e12
+  let loadff = cl * 1e15
+  let crise = (ma - xa) * 1e12
+  let cfall = (mb - xb) * 1e12
+  let trise = (mr2 - mr1) * 1e12
+  let tfall = (mf2 - mf1) * 1e12
+  let erafj = era * 1e15
+  let efafj = efa * 1e15
+  let ecrfj = ecr * 1e15
+  let ecffj = ecf * 1e15
+  let cclkr = -qcr / supply * 1e15
+  let cclkf = qcf / supply * 1e15
+  let cdr = -qdr / supply * 1e15
+  let cdf = qdf / supply * 1e15
+  if (ma < 0) | (mb < 0) | (mr1 < 0) | (mr2 < 0) | (mf1 < 0) | (mf2 < 0)
+    echo "STELA DELAY point=$&point slew_ps=$&slewps load_ff=$&loadff status=noedge"
+  else
+    echo "STELA DELAY point=$&point slew_ps=$&slewps load_ff=$&loadff cell_rise_ps=$&crise rise_transition_ps=$&trise cell_fall_ps=$&cfall fall_transition_ps=$&tfall status=ok"
+    echo "STELA ENERGY point=$&point rise_fj=$&erafj fall_fj=$&efafj clock_rise_fj=$&ecrfj clock_fall_fj=$&ecffj"
+    echo "STELA CAP point=$&point clock_rise_ff=$&cclkr clock_fall_ff=$&cclkf data_rise_ff=$&cdr data_fall_ff=$&cdf"
+  end
+  destroy all
+  let point = point + 1
+end
+echo "STELA END"
+.endc
+.end

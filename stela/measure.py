@@ -1,0 +1,432 @@
+"""Characterisation of one cell: decks, runs, audit and the measurement file."""
+
+import json
+import math
+import os
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from stela import deck as decks
+from stela import netlist, pool, search, tables
+from stela.liberty import read_header
+
+CELLS = Path("cells/sky130_fd_sc_hd.toml")
+VARIANTS = ("extracted", "plain")
+CRITERIA = ("pushout", "pass-fail")
+
+# full index positions kept by the sample (first, middle, last of seven)
+SAMPLE = (0, 3, 6)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_cells(path=CELLS):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)["cell"]
+
+
+def grid(low, high, count):
+    return [float(f"{value:.7g}") for value in np.geomspace(low, high, count)]
+
+
+def indices(header, sample=False, points=7):
+    """Our own index points, spread geometrically over the kit's ranges."""
+    ranges = header["index_ranges"]
+    slews = grid(*ranges["delay"]["index_1"], points)
+    loads = grid(*ranges["delay"]["index_2"], points)
+    constraint = grid(*ranges["constraint"]["index_1"], points)
+    if sample:
+        slews = [slews[i] for i in SAMPLE]
+        loads = [loads[i] for i in SAMPLE]
+        constraint = [constraint[i] for i in SAMPLE]
+    return {"slews": slews, "loads": loads, "constraint": constraint}
+
+
+def nets(description):
+    """Deck net of every port: supplies, clock, data, output, side pins."""
+    store = description["store"]
+    output = description["outputs"][0]
+    named = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", output: "q", store["pin"]: "dat"}
+    named[store.get("clock", store.get("enable"))] = "clk"
+    result = []
+    for port in description["ports"]:
+        result.append(named.get(port, f"side_{port.lower()}"))
+    return result
+
+
+def side_levels(description, extra=None):
+    levels = dict(description["store"].get("side", {}))
+    levels.update(extra or {})
+    return levels
+
+
+class Job:
+    """Everything one characterisation run of a cell needs."""
+
+    def __init__(self, cell, variant, corner="tt", sample=False, criterion="pushout", build="build",
+                 delay_only=False):
+        if variant not in VARIANTS:
+            raise MeasureError(f"unknown variant {variant!r}")
+        if criterion not in CRITERIA:
+            raise MeasureError(f"unknown criterion {criterion!r}")
+        self.cell = cell
+        self.variant = variant
+        self.corner = corner
+        self.sample = sample
+        self.criterion = criterion
+        self.delay_only = delay_only
+        self.build = Path(build)
+        descriptions = load_cells()
+        if cell not in descriptions:
+            raise MeasureError(f"{cell} is not in {CELLS}")
+        self.description = descriptions[cell]
+        if self.description["group"] != "ff":
+            raise MeasureError(f"{cell}: group {self.description['group']} has no decks yet")
+        self.spec = decks.load_spec()
+        self.limits = search.load_limits()
+        self.header = read_header(decks.kit_liberty(corner), cell=cell)
+        self.index = indices(self.header, sample)
+        self.netlist = netlist.netlist_path(variant, cell, str(self.build))
+        if not self.netlist.is_file():
+            raise MeasureError(f"netlist missing: {self.netlist} (run stela netlist first)")
+        self.corner_values = decks.CORNERS[corner]
+
+    @property
+    def tag(self):
+        return "sample" if self.sample else "full"
+
+    def measure_path(self):
+        folder = self.build / self.variant / ("sample" if self.sample else "") / "measure" / self.corner
+        return folder / f"{self.cell}.json"
+
+    def common(self):
+        thresholds = self.header["thresholds"]
+        return {
+            "cell": self.cell,
+            "variant": self.variant,
+            "corner": self.corner,
+            "models": str(decks.models_path()),
+            "section": self.corner_values["section"],
+            "netlist": os.path.relpath(self.netlist.resolve(), (self.build / "run" / "x").resolve()),
+            "temp": self.corner_values["temp"],
+            "vdd": self.corner_values["vdd"],
+            "ports": nets(self.description),
+            "out_rise": thresholds["output_threshold_pct_rise"],
+            "out_fall": thresholds["output_threshold_pct_fall"],
+            "slew_lower": thresholds["slew_lower_threshold_pct_rise"],
+            "slew_upper": thresholds["slew_upper_threshold_pct_rise"],
+            **decks.SETTINGS,
+        }
+
+    def name(self, *parts):
+        return "-".join([self.variant, self.corner, self.tag, self.cell.split("__")[-1], *parts])
+
+    # delay, energy and capacitance
+
+    def delay_decks(self, arc):
+        result = []
+        for row, slew in enumerate(self.index["slews"]):
+            points = [(slew * 1e-9, load * 1e-12) for load in self.index["loads"]]
+            text = decks.render(
+                "ff_delay.sp.j2",
+                related_pin=arc["related_pin"],
+                pin=arc["pin"],
+                side=side_levels(self.description),
+                points=points,
+                high_ns=4,
+                **self.common(),
+            )
+            result.append(pool.Deck(self.name("delay", arc["pin"], str(row)), text))
+        return result
+
+    def leakage_states(self):
+        clock = self.description["clock"]
+        data = self.description["store"]["pin"]
+        output = self.description["outputs"][0]
+        states = []
+        for k, state in enumerate(self.description["leakage_states"]):
+            ports = [net if net in ("0",) else f"{net}{k}" if net in ("clk", "dat", "q", "vdd")
+                     else net.replace("side_", f"side{k}_") for net in nets(self.description)]
+            states.append({"q": state[output], "clock": state[clock], "data": state[data], "ports": ports})
+        return states
+
+    def state_deck(self):
+        """First pass: a transient that stores each state, reporting every internal node."""
+        states = self.leakage_states()
+        for state in states:
+            state["ports"] = [p.replace(f"vdd{states.index(state)}", "vdd") for p in state["ports"]]
+        text = decks.render("ff_state.sp.j2", side=side_levels(self.description), states=states,
+                            nodes=internal_nodes(self.netlist, self.cell), **self.common())
+        return pool.Deck(self.name("state"), text)
+
+    def leakage_deck(self, lines):
+        """Second pass: one operating point with every state held by a nodeset."""
+        states = self.leakage_states()
+        records = search.parse_lines(lines)
+        for record in records:
+            if record.kind == "NODE":
+                states[record["state"]].setdefault("nodes", {})[record["node"]] = record["volts"]
+        for state in states:
+            if "nodes" not in state:
+                raise MeasureError(f"{self.cell}: the state deck reported no nodes")
+        text = decks.render("ff_leakage.sp.j2", side=side_levels(self.description), states=states, **self.common())
+        return pool.Deck(self.name("leakage"), text)
+
+    # constraint searches
+
+    def search_tables(self):
+        """Every (arc, table, state) of the cell's constraint arcs."""
+        for arc in self.description.get("constraint", []):
+            for edge in ("rise", "fall"):
+                for number, state in enumerate(arc.get(edge, [])):
+                    yield arc, edge, number, state
+
+    def search_decks(self, arc, edge, number, state):
+        kind = arc["timing_type"].split("_")[0]
+        if kind not in ("setup", "hold"):
+            raise MeasureError(f"{self.cell}: {arc['timing_type']} has no deck yet")
+        if arc["pin"] != self.description["store"]["pin"]:
+            raise MeasureError(f"{self.cell}: constraint on {arc['pin']} has no deck yet")
+        after = 1 if edge == "rise" else 0
+        before = 1 - after
+        captured = after if kind == "setup" else before
+        expected = state["q"] if state["class"] == "keep" else 1 - state["q"]
+        if expected != captured:
+            raise MeasureError(f"{self.cell} {arc['timing_type']} {edge}: state {state} contradicts the edge")
+        criterion = self.spec["criterion"]
+        limits = self.spec["search"]
+        result = []
+        for row, clock_slew in enumerate(self.index["constraint"]):
+            points = [(clock_slew * 1e-9, data_slew * 1e-9) for data_slew in self.index["constraint"]]
+            text = decks.render(
+                "ff_search.sp.j2",
+                pin=arc["pin"],
+                timing_type=arc["timing_type"],
+                constraint=f"{edge}_constraint",
+                state=state,
+                side=side_levels(self.description, state.get("side")),
+                load_pf=self.index["loads"][0],
+                points=points,
+                before=before,
+                after=after,
+                captured=captured,
+                kind=kind,
+                criterion=self.criterion,
+                pushout_fraction=criterion["pushout_fraction"],
+                t_settle_ns=criterion["t_settle_ns"],
+                rail_fraction=criterion["keep_rail_fraction"],
+                start_ps=100 if kind == "setup" else 0,
+                step_ps=limits["start_step_ps"],
+                max_bracket=limits["max_bracket_steps"],
+                max_bisect=limits["max_bisect_steps"],
+                resolution_ps=limits["resolution_ps"],
+                agree_ps=limits["relaxed_agree_ps"],
+                max_relaxed=limits["max_relaxed_doublings"],
+                **self.common(),
+            )
+            name = self.name(arc["timing_type"], edge, f"state{number}", str(row))
+            result.append(pool.Deck(name, text))
+        return result
+
+    # run and assemble
+
+    def decks(self):
+        delay = {arc["pin"]: self.delay_decks(arc) for arc in self.description.get("delay", [])}
+        searches = {}
+        if not self.delay_only:
+            searches = {(arc["timing_type"], edge, number): self.search_decks(arc, edge, number, state)
+                        for arc, edge, number, state in self.search_tables()}
+        return delay, searches, self.state_deck()
+
+    def _run(self, everything, jobs):
+        results = pool.run_decks(everything, jobs=jobs, cache_dir=str(self.build / "cache"), work_dir=str(self.build / "run"))
+        failed = [name for name, result in results.items() if result.status != "ok"]
+        if failed:
+            details = "\n".join(f"{name}: {results[name].reason}\n{results[name].log_tail}" for name in failed[:2])
+            raise MeasureError(f"{len(failed)} deck(s) failed: {', '.join(failed)}\n{details}")
+        return results
+
+    def run(self, jobs=2):
+        delay, searches, state = self.decks()
+        everything = [d for group in delay.values() for d in group]
+        everything += [d for group in searches.values() for d in group]
+        everything.append(state)
+        results = self._run(everything, jobs)
+        leakage = self.leakage_deck(results[state.name].lines)
+        results.update(self._run([leakage], jobs))
+        return self.assemble(delay, searches, leakage, results)
+
+    def assemble(self, delay, searches, leakage, results):
+        measurement = {
+            "cell": self.cell,
+            "variant": self.variant,
+            "corner": self.corner,
+            "netlist": {"path": str(self.netlist), "sha256": netlist.file_sha256(self.netlist)},
+            "criterion": {
+                "name": self.criterion,
+                "pushout_fraction": self.spec["criterion"]["pushout_fraction"],
+                "t_settle_ns": self.spec["criterion"]["t_settle_ns"],
+            },
+            "simulator": pool.ngspice_version(),
+            "settings": dict(decks.SETTINGS),
+            "arcs": [],
+            "failures": [],
+        }
+        if self.delay_only:
+            measurement["delay_only"] = True
+        power = []
+        pins = {}
+        for arc in self.description.get("delay", []):
+            rows = [self._delay_rows(results[d.name].lines) for d in delay[arc["pin"]]]
+            tables_ = {key: [[point[key] for point in row] for row in rows] for key in
+                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            measurement["arcs"].append({
+                "kind": "delay", "related_pin": arc["related_pin"], "pin": arc["pin"],
+                "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+                "index_1": self.index["slews"], "index_2": self.index["loads"], "tables": tables_,
+            })
+            power.append({
+                "pin": arc["pin"], "related_pin": arc["related_pin"],
+                "index_1": self.index["slews"], "index_2": self.index["loads"],
+                "rise_power": [[point["rise_energy"] for point in row] for row in rows],
+                "fall_power": [[point["fall_energy"] for point in row] for row in rows],
+            })
+            if arc["related_pin"] == self.description["clock"]:
+                clock = self.description["clock"]
+                data = self.description["store"]["pin"]
+                power.append({
+                    "pin": clock, "index_1": self.index["slews"],
+                    "rise_power": [row[0]["clock_rise_energy"] for row in rows],
+                    "fall_power": [row[0]["clock_fall_energy"] for row in rows],
+                })
+                middle = rows[len(rows) // 2][0]
+                pins[clock] = {"rise_capacitance": middle["clock_rise_cap"], "fall_capacitance": middle["clock_fall_cap"]}
+                pins[data] = {"rise_capacitance": middle["data_rise_cap"], "fall_capacitance": middle["data_fall_cap"]}
+        measurement["pins"] = pins
+        measurement["internal_power"] = power
+        measurement["leakage"] = self._leakage(results[leakage.name].lines)
+
+        for arc in [] if self.delay_only else self.description.get("constraint", []):
+            tables_ = {}
+            for edge in ("rise", "fall"):
+                states = arc.get(edge, [])
+                if not states:
+                    continue
+                per_state = []
+                for number in range(len(states)):
+                    rows = []
+                    for deck_ in searches[(arc["timing_type"], edge, number)]:
+                        outcomes = search.audit_all(results[deck_.name].lines, self.limits)
+                        if sorted(outcomes) != list(range(len(self.index["constraint"]))):
+                            raise MeasureError(f"{deck_.name}: points {sorted(outcomes)} in the log")
+                        rows.append([outcomes[i] for i in range(len(self.index["constraint"]))])
+                        for i, outcome in outcomes.items():
+                            if not outcome.ok:
+                                measurement["failures"].append({
+                                    "deck": deck_.name, "point": i, "reason": outcome.reason})
+                    per_state.append(rows)
+                table = []
+                for i in range(len(self.index["constraint"])):
+                    row = []
+                    for j in range(len(self.index["constraint"])):
+                        merged = tables.worst([state[i][j] for state in per_state])
+                        row.append(None if merged is None or not getattr(merged, "ok", True) else
+                                   round(float(merged.value) * 1e-3, 7))
+                    table.append(row)
+                tables_[f"{edge}_constraint"] = table
+                tables_[f"{edge}_constraint_states"] = [
+                    [[None if not o.ok else round(o.value * 1e-3, 7) for o in row] for row in state]
+                    for state in per_state]
+            measurement["arcs"].append({
+                "kind": "constraint", "related_pin": arc["related_pin"], "pin": arc["pin"],
+                "timing_type": arc["timing_type"],
+                "index_1": self.index["constraint"], "index_2": self.index["constraint"],
+                "tables": {k: v for k, v in tables_.items() if not k.endswith("_states")},
+                "states": {k: v for k, v in tables_.items() if k.endswith("_states")},
+            })
+        return measurement
+
+    def _delay_rows(self, lines):
+        records = search.parse_lines(lines)
+        delay = {r["point"]: r for r in records if r.kind == "DELAY"}
+        energy = {r["point"]: r for r in records if r.kind == "ENERGY"}
+        cap = {r["point"]: r for r in records if r.kind == "CAP"}
+        count = len(self.index["loads"])
+        if sorted(delay) != list(range(count)):
+            raise MeasureError(f"delay deck reported points {sorted(delay)}, expected {count}")
+        row = []
+        for point in range(count):
+            if delay[point]["status"] != "ok" or point not in energy or point not in cap:
+                raise MeasureError(f"delay point {point}: no output edge")
+            d, e, c = delay[point], energy[point], cap[point]
+            values = {
+                "cell_rise": d["cell_rise_ps"] * 1e-3,
+                "cell_fall": d["cell_fall_ps"] * 1e-3,
+                "rise_transition": d["rise_transition_ps"] * 1e-3,
+                "fall_transition": d["fall_transition_ps"] * 1e-3,
+                "rise_energy": e["rise_fj"] * 1e-3,
+                "fall_energy": e["fall_fj"] * 1e-3,
+                "clock_rise_energy": e["clock_rise_fj"] * 1e-3,
+                "clock_fall_energy": e["clock_fall_fj"] * 1e-3,
+                "clock_rise_cap": c["clock_rise_ff"] * 1e-3,
+                "clock_fall_cap": c["clock_fall_ff"] * 1e-3,
+                "data_rise_cap": c["data_rise_ff"] * 1e-3,
+                "data_fall_cap": c["data_fall_ff"] * 1e-3,
+            }
+            for key, value in values.items():
+                if not math.isfinite(value):
+                    raise MeasureError(f"delay point {point}: {key} is not a number")
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                        "clock_rise_cap", "clock_fall_cap", "data_rise_cap", "data_fall_cap"):
+                if values[key] <= 0:
+                    raise MeasureError(f"delay point {point}: {key} {values[key]} is not positive")
+            row.append({k: round(v, 9) for k, v in values.items()})
+        return row
+
+    def _leakage(self, lines):
+        records = [r for r in search.parse_lines(lines) if r.kind == "LEAK"]
+        states = self.description["leakage_states"]
+        if sorted(r["state"] for r in records) != list(range(len(states))):
+            raise MeasureError("leakage deck did not report every state")
+        output = self.description["outputs"][0]
+        vdd = self.corner_values["vdd"]
+        result = []
+        for record in sorted(records, key=lambda r: r["state"]):
+            state = states[record["state"]]
+            level = record["q"] / vdd
+            if abs(level - state[output]) > 0.1:
+                raise MeasureError(f"leakage state {state}: output at {record['q']} V")
+            when = "&".join(("" if state[pin] else "!") + pin for pin in state)
+            result.append({"when": when, "value": round(record["power_nw"], 6)})
+        return result
+
+
+def internal_nodes(path, cell):
+    """Nodes of the cell's subcircuit that are not its ports."""
+    text = netlist.cut_subckt(path, cell)
+    ports = set(netlist.subckt_ports(text))
+    nodes = []
+    for line in text.splitlines()[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        count = {"x": None, "m": 4, "c": 2, "r": 2}.get(fields[0][0].lower())
+        if count is None:
+            count = next(i for i, f in enumerate(fields) if "=" in f) - 2
+        for node in fields[1:1 + count]:
+            if node not in ports and node not in nodes and node != "0":
+                nodes.append(node)
+    return nodes
+
+
+def write(measurement, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(measurement, indent=1) + "\n")
+    temporary.replace(path)
+    return path

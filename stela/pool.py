@@ -1,0 +1,294 @@
+"""Parallel ngspice batch runs with a result cache."""
+
+from __future__ import annotations
+
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+TAIL_LINES = 40
+ENTRY_KEYS = ("deck", "status", "lines", "ngspice")
+
+_reference = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
+_token = re.compile(r"\"([^\"]*)\"|'([^']*)'|(\S+)")
+_measure_miss = re.compile(r"^Error: measure\s+\S+\s+.*:\s*out of interval\s*$")
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    text: str
+    inputs: dict[str, str] = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    status: str
+    lines: list[str]
+    returncode: int | None
+    log_tail: str
+    cached: bool = False
+    reason: str = ""
+
+
+# ngspice version
+
+@functools.cache
+def ngspice_version() -> str:
+    try:
+        run = subprocess.run(["ngspice", "--version"], capture_output=True,
+                             text=True, errors="replace")
+    except FileNotFoundError:
+        raise RuntimeError("ngspice not found on PATH") from None
+    for line in run.stdout.splitlines():
+        if re.search(r"ngspice-\S+", line):
+            return line.strip("* \t")
+    raise RuntimeError(f"ngspice --version names no version (exit {run.returncode})")
+
+
+# Files a deck reads
+
+def _references(text: str) -> list[tuple[str, int]]:
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = _reference.match(line)
+        if not match:
+            continue
+        tokens = [next(group for group in token.groups() if group is not None)
+                  for token in _token.finditer(match.group(2))]
+        # A one-word .lib opens a section of a library file, it reads nothing.
+        if not tokens or (match.group(1).lower() == "lib" and len(tokens) < 2):
+            continue
+        found.append((tokens[0], number))
+    return found
+
+
+# Digests and references are kept per process and reused while size and
+# mtime are unchanged, so the sky130 library is read once per process.
+_scanned: dict[str, tuple[tuple[int, int], str, list[tuple[str, int]]]] = {}
+
+
+def _scan(path: str) -> tuple[str, list[tuple[str, int]]]:
+    status = os.stat(path)
+    stamp = (status.st_mtime_ns, status.st_size)
+    known = _scanned.get(path)
+    if known and known[0] == stamp:
+        return known[1], known[2]
+    data = Path(path).read_bytes()
+    digest = hashlib.sha256(data).hexdigest()
+    references = _references(data.decode("utf-8", errors="replace"))
+    _scanned[path] = (stamp, digest, references)
+    return digest, references
+
+
+def _walk(deck: Deck, folder: str | os.PathLike) -> list[tuple[str, str | None]]:
+    base = os.path.abspath(folder)
+    inputs = {os.path.normpath(os.path.join(base, name)): text
+              for name, text in deck.inputs.items()}
+    order: list[tuple[str, str | None]] = []
+    seen: set[str] = set()
+
+    def visit(text_references, including, source):
+        for reference, number in text_references:
+            path = os.path.normpath(os.path.join(including, os.path.expanduser(reference)))
+            if path in seen:
+                continue
+            seen.add(path)
+            if path in inputs:
+                order.append((path, None))
+                visit(_references(inputs[path]), os.path.dirname(path), path)
+                continue
+            try:
+                digest, references = _scan(path)
+            except (FileNotFoundError, NotADirectoryError, IsADirectoryError):
+                raise FileNotFoundError(
+                    f"{path} not found (read by {source}, line {number})") from None
+            order.append((path, digest))
+            visit(references, os.path.dirname(path), path)
+
+    visit(_references(deck.text), base, f"deck {deck.name}")
+    return order
+
+
+def referenced_files(deck: Deck, folder: str | os.PathLike = ".") -> list[Path]:
+    """Files the deck reads when it runs in folder, in reading order."""
+    return [Path(path) for path, _ in _walk(deck, folder)]
+
+
+def cache_key(deck: Deck, folder: str | os.PathLike = ".") -> str:
+    key = hashlib.sha256()
+
+    def feed(data: str | bytes):
+        if isinstance(data, str):
+            data = data.encode()
+        key.update(len(data).to_bytes(8, "little"))
+        key.update(data)
+
+    feed(deck.text)
+    for name in sorted(deck.inputs):
+        feed(name)
+        feed(deck.inputs[name])
+    for _, digest in _walk(deck, folder):
+        if digest is not None:
+            feed(digest)
+    feed(ngspice_version())
+    return key.hexdigest()
+
+
+# Cache entries
+
+def _load_entry(path: Path) -> list[str] | None:
+    if not path.exists():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+        problem = None
+        if not isinstance(entry, dict) or any(name not in entry for name in ENTRY_KEYS):
+            problem = "missing keys"
+        elif entry["status"] != "ok":
+            problem = f"status {entry['status']!r}"
+        elif not isinstance(entry["lines"], list) or not all(
+                isinstance(line, str) for line in entry["lines"]):
+            problem = "lines is not a list of strings"
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        problem = str(error)
+    if problem:
+        print(f"pool: warning: ignoring garbled cache entry {path} ({problem}), "
+              "simulating again", file=sys.stderr)
+        return None
+    return entry["lines"]
+
+
+def _store_entry(path: Path, name: str, lines: list[str]):
+    entry = {"deck": name, "status": "ok", "lines": lines, "ngspice": ngspice_version()}
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.stem, suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(entry, stream, indent=1)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+# One ngspice run
+
+def judge(stdout: str, stderr: str, returncode: int) -> str:
+    """Reason the run failed, or an empty string for a good run."""
+    if returncode != 0:
+        return f"ngspice exited with {returncode}"
+    for line in stdout.splitlines() + stderr.splitlines():
+        line = line.strip()
+        if line.startswith(("Error", "ERROR")) and not _measure_miss.match(line):
+            return f"ngspice reported: {line}"
+    if not any(line.rstrip() == "STELA END" for line in stdout.splitlines()):
+        return "no STELA END line"
+    return ""
+
+
+def _simulate(deck: Deck, folder: Path) -> tuple[str, Result]:
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck.text)
+    for name, text in deck.inputs.items():
+        path = folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True, errors="replace")
+    (folder / "ngspice.out").write_text(run.stdout)
+    (folder / "ngspice.err").write_text(run.stderr)
+
+    reason = judge(run.stdout, run.stderr, run.returncode)
+    lines = [line.rstrip() for line in run.stdout.splitlines() if line.startswith("STELA ")]
+    tail = (run.stdout.splitlines() + run.stderr.splitlines())[-TAIL_LINES:]
+    return deck.name, Result("failed" if reason else "ok", lines, run.returncode,
+                             "\n".join(tail), reason=reason)
+
+
+# Progress
+
+class _Tally:
+    def __init__(self, total: int, show: bool):
+        self.total = total
+        self.show = show
+        self.done = self.cached = self.failed = self.points = 0
+
+    def add(self, result: Result):
+        self.done += 1
+        self.cached += result.cached
+        self.failed += result.status != "ok"
+        self.points += sum(line.startswith(("STELA POINT", "STELA DELAY"))
+                           for line in result.lines)
+
+    def report(self):
+        if not self.show:
+            return
+        line = (f"pool: {self.done}/{self.total} decks done ({self.cached} cached), "
+                f"{self.points} points")
+        if self.failed:
+            line += f", {self.failed} failed"
+        print(line, file=sys.stderr, flush=True)
+
+
+# Runner
+
+def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache",
+              work_dir: str | os.PathLike = "build/run",
+              progress: bool = True) -> dict[str, Result]:
+    decks = list(decks)
+    cache_dir = Path(cache_dir)
+    work_dir = Path(work_dir)
+
+    # Names become folder names
+    names = [deck.name for deck in decks]
+    for name in names:
+        if not name or name in (".", "..") or "/" in name or os.sep in name:
+            raise ValueError(f"deck name {name!r} cannot name a run folder")
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    if duplicates:
+        raise ValueError(f"deck names used twice: {', '.join(duplicates)}")
+
+    # Cache lookup
+    tally = _Tally(len(decks), progress)
+    results: dict[str, Result] = {}
+    keys: dict[str, str] = {}
+    pending = []
+    for deck in decks:
+        folder = work_dir / deck.name
+        keys[deck.name] = cache_key(deck, folder)
+        lines = _load_entry(cache_dir / f"{keys[deck.name]}.json")
+        if lines is None:
+            pending.append((deck, folder))
+        else:
+            results[deck.name] = Result("ok", lines, None, "", cached=True)
+            tally.add(results[deck.name])
+    if results:
+        tally.report()
+
+    # Simulation
+    if pending:
+        cache_dir.mkdir(parents=True, exist_ok=True)
+        runs = Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
+            delayed(_simulate)(deck, folder) for deck, folder in pending)
+        for name, result in runs:
+            if result.status == "ok":
+                _store_entry(cache_dir / f"{keys[name]}.json", name, result.lines)
+            results[name] = result
+            tally.add(result)
+            tally.report()
+
+    return {name: results[name] for name in names}

@@ -1,0 +1,10 @@
+* divider that never echoes its end line
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+.control
+set num_threads=1
+op
+echo "STELA POINT out=$&v(out)"
+.endc
+.end

@@ -1,0 +1,168 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from stela.pool import Deck, cache_key, judge, ngspice_version, referenced_files, run_decks
+
+CASES = Path(__file__).parent / "cases" / "pool"
+
+
+def case(name, deck_name=None):
+    return Deck(deck_name or name, (CASES / f"{name}.sp").read_text())
+
+
+def run(tmp_path, decks, **options):
+    options.setdefault("jobs", 1)
+    options.setdefault("progress", False)
+    return run_decks(decks, cache_dir=tmp_path / "cache", work_dir=tmp_path / "run", **options)
+
+
+# Runs and cache hits
+
+def test_rc_deck_runs_then_comes_from_cache(tmp_path, capsys):
+    first = run(tmp_path, [case("rc")], progress=True)["rc"]
+    assert first.status == "ok" and not first.cached and first.returncode == 0
+    assert first.lines[0].startswith("STELA POINT half=")
+    assert first.lines[-1] == "STELA END"
+    assert "pool: 1/1 decks done (0 cached), 1 points" in capsys.readouterr().err
+
+    second = run(tmp_path, [case("rc")])["rc"]
+    assert second.cached and second.status == "ok"
+    assert second.lines == first.lines
+
+    entries = list((tmp_path / "cache").glob("*.json"))
+    assert len(entries) == 1
+    entry = json.loads(entries[0].read_text())
+    assert entry["deck"] == "rc" and entry["ngspice"] == ngspice_version()
+
+
+def test_deck_text_changes_key():
+    deck = case("rc")
+    edited = Deck("rc", deck.text.replace("R1 in out 1k", "R1 in out 2k"))
+    assert cache_key(deck) != cache_key(edited)
+
+
+# Files read by a deck
+
+def test_included_model_changes_key(tmp_path):
+    model = tmp_path / "model.spice"
+    model.write_text(".model nch nmos level=1 vto=0.4\n")
+    (tmp_path / "cell.spice").write_text('* cell\n.inc "model.spice"\n')
+    deck = Deck("cell", f"* title\n.INCLUDE {tmp_path / 'cell.spice'}\n.end\n")
+
+    before = cache_key(deck)
+    assert model in referenced_files(deck)
+    model.write_text(".model nch nmos level=1 vto=0.45\n")
+    assert cache_key(deck) != before
+
+
+def test_library_section_is_resolved(tmp_path):
+    corner = tmp_path / "corners" / "tt.spice"
+    corner.parent.mkdir()
+    corner.write_text(".param skew=0\n")
+    (tmp_path / "kit.lib").write_text(".lib tt\n.include corners/tt.spice\n.endl tt\n")
+    deck = Deck("kit", f"* title\n.lib '{tmp_path / 'kit.lib'}' tt\n.end\n")
+
+    before = cache_key(deck)
+    assert referenced_files(deck) == [tmp_path / "kit.lib", corner]
+    corner.write_text(".param skew=0.1\n")
+    assert cache_key(deck) != before
+
+
+def test_sky130_library_resolves():
+    kit = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = Deck("kit", f'* title\n.lib "{kit}" tt\n.end\n')
+    files = referenced_files(deck)
+    assert files[0] == kit and len(files) > 100
+
+
+@pytest.mark.parametrize("nested", [False, True])
+def test_missing_include_raises(tmp_path, nested):
+    if nested:
+        (tmp_path / "cell.spice").write_text(".include nosuch_model.spice\n")
+        deck = Deck("cell", f"* title\n.include {tmp_path / 'cell.spice'}\n.end\n")
+    else:
+        deck = case("missing_include")
+    with pytest.raises(FileNotFoundError, match="nosuch_model.spice"):
+        run(tmp_path, [deck])
+
+
+def test_input_file_is_hashed_and_written(tmp_path):
+    text = "* title\n.include stimulus.spice\nR1 in 0 1k\n.control\nop\necho STELA END\n.endc\n.end\n"
+    deck = Deck("stimulus", text, {"stimulus.spice": "V1 in 0 1\n"})
+    edited = Deck("stimulus", text, {"stimulus.spice": "V1 in 0 2\n"})
+    assert cache_key(deck) != cache_key(edited)
+    assert run(tmp_path, [deck])["stimulus"].status == "ok"
+    assert (tmp_path / "run" / "stimulus" / "stimulus.spice").exists()
+
+
+# Failed runs
+
+@pytest.mark.parametrize("name, reason", [
+    ("syntax_error", "exited with 1"),
+    ("no_end", "no STELA END"),
+    ("bad_vector", "no such vector"),
+])
+def test_failed_run_is_not_cached(tmp_path, name, reason):
+    for attempt in range(2):
+        result = run(tmp_path, [case(name)])[name]
+        assert result.status == "failed" and not result.cached
+        assert reason in result.reason
+        assert result.log_tail
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_measure_out_of_interval_is_not_an_error():
+    stderr = "Error: measure  tx  when(WHEN) : out of interval\n"
+    assert judge("STELA END\n", stderr, 0) == ""
+    assert judge("STELA END\n", "Error: measure  tx  when(WHEN) : no such vector\n", 0)
+    assert judge("STELA END\n", "ERROR: fatal error in ngspice\n", 0)
+
+
+# Cache entries
+
+@pytest.mark.parametrize("garbage", ["{not json", '{"deck": "rc", "status": "ok"}'])
+def test_garbled_entry_is_reported_and_rerun(tmp_path, capsys, garbage):
+    run(tmp_path, [case("rc")])
+    entry = next((tmp_path / "cache").glob("*.json"))
+    entry.write_text(garbage)
+
+    result = run(tmp_path, [case("rc")])["rc"]
+    assert str(entry) in capsys.readouterr().err
+    assert result.status == "ok" and not result.cached
+    assert json.loads(entry.read_text())["lines"] == result.lines
+
+
+# Parallel runs
+
+def test_two_jobs_use_own_folders(tmp_path):
+    stale = tmp_path / "run" / "a" / "stale.txt"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("old")
+    decks = [case("rc", "a"),
+             Deck("b", case("rc").text.replace("R1 in out 1k", "R1 in out 2k"))]
+
+    results = run(tmp_path, decks, jobs=2)
+    assert list(results) == ["a", "b"]
+    assert all(result.status == "ok" for result in results.values())
+    assert results["a"].lines[0] != results["b"].lines[0]
+    for deck in decks:
+        assert (tmp_path / "run" / deck.name / "deck.sp").read_text() == deck.text
+        assert (tmp_path / "run" / deck.name / "ngspice.out").exists()
+    assert not stale.exists()
+
+
+def test_duplicate_names_raise(tmp_path):
+    with pytest.raises(ValueError, match="rc"):
+        run(tmp_path, [case("rc"), case("rc")])
+
+
+def test_missing_ngspice_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    ngspice_version.cache_clear()
+    try:
+        with pytest.raises(RuntimeError, match="ngspice"):
+            ngspice_version()
+    finally:
+        ngspice_version.cache_clear()

@@ -1,0 +1,160 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from stela.search import Outcome, audit, audit_all, load_limits, parse_lines
+
+CASES = Path(__file__).parent / "cases" / "search"
+LIMITS = load_limits()
+
+
+def lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def single(name_or_lines):
+    text = lines(name_or_lines) if isinstance(name_or_lines, str) else name_or_lines
+    outcomes = audit_all(text, LIMITS)
+    assert list(outcomes) == [0]
+    return outcomes[0]
+
+
+def steps(name, phase):
+    trials = [r for r in parse_lines(lines(name)) if r.kind == "TRIAL" and r["phase"] == phase]
+    return len(trials) - 1 if phase == "bracket" else len(trials)
+
+
+# Closed searches
+
+def test_clean_search_closes_on_every_point():
+    outcomes = audit_all(lines("closed.txt"), LIMITS)
+    assert outcomes == {0: Outcome.passing(71.40625), 1: Outcome.passing(52.65625)}
+
+
+def test_failing_trials_without_output_edge_still_close():
+    records = parse_lines(lines("no_edge.txt"))
+    assert any(r.kind == "TRIAL" and r["verdict"] == "fail" and math.isnan(r["ckq_ps"]) for r in records)
+    assert single("no_edge.txt").value == 63.75
+
+
+# Limits, at and one past
+
+@pytest.mark.parametrize("name, phase, past, reason", [
+    ("bracket_10.txt", "bracket", 0, None),
+    ("bracket_11.txt", "bracket", 1, "count exceeded"),
+    ("bisect_16.txt", "bisect", 0, None),
+    ("bisect_17.txt", "bisect", 1, "count exceeded"),
+])
+def test_step_limits(name, phase, past, reason):
+    limit = LIMITS.max_bracket_steps if phase == "bracket" else LIMITS.max_bisect_steps
+    assert steps(name, phase) == limit + past
+    outcome = single(name)
+    assert outcome.ok if reason is None else outcome == Outcome.failure(reason)
+
+
+def test_bracket_at_resolution_passes_and_just_wider_is_unclosed():
+    assert single("width_025.txt").value == 71.5
+    assert single("width_026.txt") == Outcome.failure("unclosed bracket")
+
+
+def test_reference_agreement_limit():
+    text = lines("width_025.txt")
+    ckq = next(r for r in parse_lines(text) if r.kind == "REF")["ckq_ps"]
+    at = [line.replace("check_ps=312.3", f"check_ps={ckq + LIMITS.relaxed_agree_ps}") for line in text]
+    past = [line.replace("check_ps=312.3", f"check_ps={ckq + LIMITS.relaxed_agree_ps + 0.01}") for line in text]
+    assert single(at).ok
+    assert single(past) == Outcome.failure("failed reference")
+
+
+# Failures
+
+@pytest.mark.parametrize("name, reason", [
+    ("reversal.txt", "reversal"),
+    ("failed_reference.txt", "failed reference"),
+    ("no_fail.txt", "unclosed bracket"),
+])
+def test_failures(name, reason):
+    assert single(name) == Outcome.failure(reason)
+
+
+def test_missing_reference_fails():
+    text = [line for line in lines("width_025.txt") if not line.startswith("STELA REF")]
+    assert single(text) == Outcome.failure("failed reference")
+
+
+def test_failure_has_no_value():
+    outcome = single("reversal.txt")
+    with pytest.raises(ValueError):
+        outcome.value
+    with pytest.raises(ValueError):
+        float(outcome)
+    assert not any(character.isdigit() for character in repr(outcome))
+    with pytest.raises(ValueError):
+        Outcome(value=1.0, reason="reversal")
+
+
+# Broken logs raise
+
+def test_garbled_trial_raises():
+    with pytest.raises(ValueError, match="offset_ps=71.875 lev"):
+        audit_all(lines("garbled_trial.txt"), LIMITS)
+
+
+def test_disagreeing_point_line_raises():
+    with pytest.raises(ValueError, match="pass_ps"):
+        audit_all(lines("point_disagrees.txt"), LIMITS)
+
+
+def test_missing_point_line_raises():
+    text = [line for line in lines("width_025.txt") if not line.startswith("STELA POINT")]
+    with pytest.raises(ValueError, match="POINT"):
+        audit_all(text, LIMITS)
+
+
+def test_trial_out_of_sequence_raises():
+    text = [line.replace("bisect n=3", "bisect n=4") for line in lines("width_025.txt")]
+    with pytest.raises(ValueError, match="sequence"):
+        audit(parse_lines(text), 0, LIMITS)
+
+
+def test_log_without_points_raises():
+    with pytest.raises(ValueError):
+        audit_all(["Doing analysis at TEMP = 25.000000", "STELA END"], LIMITS)
+
+
+@pytest.mark.parametrize("line", [
+    "STELA TRIAL point=3 phase=bisect n=4 offset_ps=71.25 level=0.01 verdict=fail",
+    "STELA TRIAL point=3 phase=bisect n=4 offset_ps=7l.25 level=0.01 ckq_ps=nan verdict=fail",
+    "STELA TRIAL point=3 phase=bisect n=4 offset_ps=71.25 level=0.01 ckq_ps=nan verdict=maybe",
+    "STELA TRIAL point=3 phase=bisect n=4.5 offset_ps=71.25 level=0.01 ckq_ps=nan verdict=fail",
+    "STELA REF point=3 offset_ps=nan ckq_ps=312.25 q90_ps=380.1 check_ps=312.3 status=ok",
+    "STELA POINT point=3 pass_ps=71.5 fail_ps=71.25 bracket=3 bisect=7 status=done",
+    "STELA DELAY point=3 ckq_ps",
+    "STELA ",
+])
+def test_bad_line_raises(line):
+    with pytest.raises(ValueError, match="unparsed STELA line"):
+        parse_lines([line])
+
+
+# Parser
+
+def test_parser_reads_ngspice_numbers_and_passes_other_kinds():
+    records = parse_lines([
+        "Circuit: * stela",
+        "STELA TRIAL point=3 phase=bisect n=4 offset_ps=5E1 level=-1.25 ckq_ps=nan verdict=fail",
+        "STELA DELAY point=3 ckq_ps=5E-11 edge=rise",
+        "STELA END",
+    ])
+    trial, delay, end = records
+    assert trial["offset_ps"] == 50.0 and trial["level"] == -1.25 and trial["n"] == 4
+    assert delay.kind == "DELAY" and delay.fields == {"point": 3, "ckq_ps": 5e-11, "edge": "rise"}
+    assert end.kind == "END" and end.fields == {}
+
+
+def test_limits_need_search_table(tmp_path):
+    spec = tmp_path / "spec.toml"
+    spec.write_text("[criterion]\ndefault = \"pushout\"\n")
+    with pytest.raises(ValueError, match="search"):
+        load_limits(spec)
