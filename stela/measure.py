@@ -16,6 +16,10 @@ CELLS = Path("cells/sky130_fd_sc_hd.toml")
 VARIANTS = ("extracted", "plain")
 CRITERIA = ("pushout", "pass-fail")
 
+DELAY_KEYS = ("cell_rise_ps", "rise_transition_ps", "cell_fall_ps", "fall_transition_ps")
+ENERGY_KEYS = ("rise_fj", "fall_fj", "clock_rise_fj", "clock_fall_fj")
+CAP_KEYS = ("clock_rise_ff", "clock_fall_ff", "data_rise_ff", "data_fall_ff")
+
 # full index positions kept by the sample (first, middle, last of seven)
 SAMPLE = (0, 3, 6)
 
@@ -352,9 +356,14 @@ class Job:
 
     def _delay_rows(self, lines):
         records = search.parse_lines(lines)
-        delay = {r["point"]: r for r in records if r.kind == "DELAY"}
-        energy = {r["point"]: r for r in records if r.kind == "ENERGY"}
-        cap = {r["point"]: r for r in records if r.kind == "CAP"}
+        delay, energy, cap = {}, {}, {}
+        for record in records:
+            kind = {"DELAY": delay, "ENERGY": energy, "CAP": cap}.get(record.kind)
+            if kind is None:
+                continue
+            if record["point"] in kind:
+                raise MeasureError(f"delay deck reported {record.kind} point {record['point']} twice")
+            kind[record["point"]] = record
         count = len(self.index["loads"])
         if sorted(delay) != list(range(count)):
             raise MeasureError(f"delay deck reported points {sorted(delay)}, expected {count}")
@@ -363,6 +372,10 @@ class Job:
             if delay[point]["status"] != "ok" or point not in energy or point not in cap:
                 raise MeasureError(f"delay point {point}: no output edge")
             d, e, c = delay[point], energy[point], cap[point]
+            for record, keys in ((d, DELAY_KEYS), (e, ENERGY_KEYS), (c, CAP_KEYS)):
+                for key in keys:
+                    if not isinstance(record.fields.get(key), (int, float)):
+                        raise MeasureError(f"delay point {point}: {record.kind} {key} is missing or not a number")
             values = {
                 "cell_rise": d["cell_rise_ps"] * 1e-3,
                 "cell_fall": d["cell_fall_ps"] * 1e-3,
@@ -397,6 +410,9 @@ class Job:
         result = []
         for record in sorted(records, key=lambda r: r["state"]):
             state = states[record["state"]]
+            power = record.fields.get("power_nw")
+            if not isinstance(power, (int, float)) or not math.isfinite(power) or power <= 0:
+                raise MeasureError(f"leakage state {state}: power {power!r} nW")
             level = record["q"] / vdd
             if abs(level - state[output]) > 0.1:
                 raise MeasureError(f"leakage state {state}: output at {record['q']} V")
@@ -409,14 +425,23 @@ def internal_nodes(path, cell):
     """Nodes of the cell's subcircuit that are not its ports."""
     text = netlist.cut_subckt(path, cell)
     ports = set(netlist.subckt_ports(text))
-    nodes = []
+    cards = []
     for line in text.splitlines()[1:]:
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    nodes = []
+    for line in cards:
         fields = line.split()
-        if not fields or fields[0][0] in "*.+":
+        if not fields or fields[0][0] in "*.":
             continue
-        count = {"x": None, "m": 4, "c": 2, "r": 2}.get(fields[0][0].lower())
+        count = {"m": 4, "c": 2, "r": 2}.get(fields[0][0].lower())
         if count is None:
-            count = next(i for i, f in enumerate(fields) if "=" in f) - 2
+            named = [i for i, f in enumerate(fields) if "=" in f]
+            if fields[0][0].lower() != "x" or not named or named[0] < 3:
+                raise MeasureError(f"{cell}: cannot find the nodes of {line!r}")
+            count = named[0] - 2
         for node in fields[1:1 + count]:
             if node not in ports and node not in nodes and node != "0":
                 nodes.append(node)

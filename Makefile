@@ -1,0 +1,83 @@
+# Stela: characterise sky130_fd_sc_hd sequential cells with ngspice and write Liberty
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+# the venv's interpreter with the work tree first on the path, so a patched copy runs its own code
+STELA_PYTHON ?= $(CURDIR)/$(VENV)/bin/python
+STELA = PYTHONPATH=$(CURDIR) $(STELA_PYTHON) -m stela.cli
+JOBS ?= 2
+CORNER ?= tt
+VARIANT ?= extracted
+CELLS ?= sky130_fd_sc_hd__dfxtp_1
+LIBNAME = stela_sky130_fd_sc_hd__$(CORNER)
+
+.PHONY: venv test netlists lib relib sample sample-commit compare signoff clean
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+test: venv
+	$(VENV)/bin/python -m pytest -q
+
+# netlists: signoff's C-only extraction, and the kit's plain subcircuit
+netlists: venv
+	for cell in $(CELLS); do \
+	  signoff extract signoff/stela.toml $$cell || exit 1; \
+	done
+	$(STELA) netlist --variant extracted $(CELLS)
+	$(STELA) netlist --variant plain $(CELLS)
+
+# full library: every index point, written per cell and merged
+lib: netlists
+	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) $(CELLS)
+	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) --delay-only $(CELLS)
+	for variant in extracted plain; do \
+	  mkdir -p lib/$$variant/$(CORNER)/measure; \
+	  for cell in $(CELLS); do \
+	    cp build/$$variant/measure/$(CORNER)/$$cell.json lib/$$variant/$(CORNER)/measure/ || exit 1; \
+	  done; \
+	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
+	done
+
+# rewrite a committed library from its committed measurement files
+relib:
+	rm -rf build/$(VARIANT)/lib/$(CORNER)
+	$(STELA) liberty --corner $(CORNER) --out-dir build/$(VARIANT)/lib/$(CORNER) lib/$(VARIANT)/$(CORNER)/measure/*.json
+	$(STELA) merge --name $(LIBNAME) --out lib/$(VARIANT)/$(CORNER)/$(LIBNAME).lib \
+	  --measurements lib/$(VARIANT)/$(CORNER)/measure/*.json -- build/$(VARIANT)/lib/$(CORNER)/*.lib
+
+# CI sample: 3 by 3 points of the full index
+sample: netlists
+	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --sample $(CELLS)
+	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) --sample --delay-only $(CELLS)
+	for variant in extracted plain; do \
+	  rm -rf build/$$variant/sample/lib/$(CORNER); \
+	  $(STELA) liberty --corner $(CORNER) --out-dir build/$$variant/sample/lib/$(CORNER) \
+	    $(foreach cell,$(CELLS),build/$$variant/sample/measure/$(CORNER)/$(cell).json) || exit 1; \
+	done
+
+sample-commit: sample
+	for variant in extracted plain; do \
+	  mkdir -p sample/$$variant/$(CORNER); \
+	  cp build/$$variant/sample/lib/$(CORNER)/*.lib sample/$$variant/$(CORNER)/; \
+	done
+
+# our own check: the fresh sample against the committed full library
+compare:
+	for variant in extracted plain; do \
+	  PYTHONPATH=$(CURDIR) $(STELA_PYTHON) -m stela.compare build/$$variant/sample/lib/$(CORNER)/*.lib \
+	    --full lib/$$variant/$(CORNER)/$(LIBNAME).lib || exit 1; \
+	done
+
+signoff:
+	signoff run signoff/stela.toml
+	signoff run signoff/stela_plain.toml
+
+clean:
+	rm -rf build

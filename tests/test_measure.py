@@ -1,0 +1,271 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from stela import measure, netlist, pool
+from stela.deck import DeckError
+from stela.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+PORTS = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"}
+INTERNAL = {"a_27_47#", "a_193_47#", "a_381_47#", "a_466_413#", "a_561_413#", "a_592_47#",
+            "a_634_159#", "a_891_413#", "a_975_413#", "a_1017_47#", "a_1059_315#"}
+
+HEADER = {"index_ranges": {
+    "delay": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.162058]},
+    "constraint": {"index_1": [0.02, 2.0], "index_2": [0.02, 2.0]},
+}}
+
+
+def lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def edited(name, old, new):
+    text = (CASES / name).read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new).splitlines()
+
+
+@pytest.fixture
+def job(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    netlist.write_plain(DFF, out_dir=tmp_path / "plain" / "netlists")
+    return measure.Job(DFF, "plain", sample=True, build=tmp_path)
+
+
+# Index points
+
+@pytest.mark.parametrize("low, high", [(0.01, 1.5), (0.0005, 0.162058)])
+def test_grid_is_geometric_with_exact_ends(low, high):
+    points = measure.grid(low, high, 7)
+    assert len(points) == 7
+    assert points[0] == low and points[-1] == high
+    ratios = [right / left for left, right in zip(points, points[1:])]
+    assert all(ratio == pytest.approx(ratios[0], rel=1e-6) for ratio in ratios)
+    assert ratios[0] > 1
+
+
+def test_sample_keeps_first_middle_and_last():
+    full = measure.indices(HEADER)
+    sample = measure.indices(HEADER, sample=True)
+    for key in ("slews", "loads", "constraint"):
+        assert len(full[key]) == 7
+        assert sample[key] == [full[key][0], full[key][3], full[key][6]]
+    assert full["constraint"][0] == 0.02 and full["constraint"][-1] == 2.0
+    assert full["loads"][0] == 0.0005 and full["loads"][-1] == 0.162058
+
+
+# Nets and nodes
+
+def test_nets_of_dfxtp_1():
+    cells = measure.load_cells(ROOT / "cells" / "sky130_fd_sc_hd.toml")
+    assert cells[DFF]["ports"] == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert measure.nets(cells[DFF]) == ["clk", "dat", "0", "0", "vdd", "vdd", "q"]
+    assert measure.nets(cells["sky130_fd_sc_hd__dfrtp_4"]) == [
+        "clk", "dat", "side_reset_b", "0", "0", "vdd", "vdd", "q"]
+
+
+def test_internal_nodes_of_kit_dfxtp_1(tmp_path):
+    path, _ = netlist.write_plain(DFF, out_dir=tmp_path)
+    nodes = measure.internal_nodes(path, DFF)
+    assert len(nodes) == 11 == len(set(nodes))
+    assert set(nodes) == INTERNAL
+    assert not set(nodes) & PORTS
+
+
+# Job construction
+
+def test_job_needs_the_kit_liberty(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    netlist.write_plain(DFF, out_dir=tmp_path / "plain" / "netlists")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(DeckError, match="kit Liberty not found"):
+        measure.Job(DFF, "plain", sample=True, build=tmp_path)
+
+
+def test_job_needs_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(MeasureError, match="netlist missing"):
+        measure.Job(DFF, "plain", sample=True, build=tmp_path)
+
+
+def test_job_sample_index(job):
+    assert len(job.index["slews"]) == len(job.index["loads"]) == len(job.index["constraint"]) == 3
+    assert job.netlist == job.build / "plain" / "netlists" / f"{DFF}.spice"
+
+
+# Delay, energy and capacitance lines
+
+def test_delay_rows_in_library_units(job):
+    rows = job._delay_rows(lines("delay.txt"))
+    assert len(rows) == 3
+    middle = rows[1]
+    assert middle["cell_rise"] == pytest.approx(0.32025)
+    assert middle["cell_fall"] == pytest.approx(0.3015)
+    assert middle["rise_transition"] == pytest.approx(0.1055)
+    assert middle["fall_transition"] == pytest.approx(0.05025)
+    assert middle["rise_energy"] == pytest.approx(0.04275)
+    assert middle["clock_fall_energy"] == pytest.approx(0.02225)
+    assert middle["clock_rise_cap"] == pytest.approx(0.0025)
+    assert middle["data_fall_cap"] == pytest.approx(0.001625)
+    assert rows[2]["cell_rise"] == pytest.approx(1.4005)
+
+
+def test_delay_point_without_edge_raises(job):
+    old = ("STELA DELAY point=1 slew_ps=10 load_ff=9.001611 cell_rise_ps=320.25 rise_transition_ps=105.5 "
+           "cell_fall_ps=301.5 fall_transition_ps=50.25 status=ok")
+    new = "STELA DELAY point=1 slew_ps=10 load_ff=9.001611 status=noedge"
+    with pytest.raises(MeasureError, match="point 1: no output edge"):
+        job._delay_rows(edited("delay.txt", old, new))
+
+
+def test_missing_delay_point_raises(job):
+    kept = [line for line in lines("delay.txt") if "point=2" not in line]
+    with pytest.raises(MeasureError, match=r"reported points \[0, 1\]"):
+        job._delay_rows(kept)
+
+
+def test_missing_energy_raises(job):
+    kept = [line for line in lines("delay.txt") if not line.startswith("STELA ENERGY point=0")]
+    with pytest.raises(MeasureError, match="point 0"):
+        job._delay_rows(kept)
+
+
+def test_garbled_delay_line_raises(job):
+    with pytest.raises(ValueError, match="unparsed STELA line"):
+        job._delay_rows(edited("delay.txt", "cell_fall_ps=301.5", "cell_fall_ps 301.5"))
+    with pytest.raises((MeasureError, ValueError, TypeError)):
+        job._delay_rows(edited("delay.txt", "cell_fall_ps=301.5", "cell_fall_ps=30x.5"))
+    with pytest.raises(MeasureError, match="not a number"):
+        job._delay_rows(edited("delay.txt", "cell_fall_ps=301.5", "cell_fall_ps=nan"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cell_fall_ps=301.5", "cell_fall_ps=0"),
+    ("cell_rise_ps=320.25", "cell_rise_ps=-1.5"),
+    ("rise_transition_ps=105.5", "rise_transition_ps=-0.25"),
+    ("clock_rise_ff=2.5", "clock_rise_ff=0"),
+])
+def test_non_positive_delay_or_capacitance_raises(job, old, new):
+    with pytest.raises(MeasureError, match="not positive"):
+        job._delay_rows(edited("delay.txt", old, new))
+
+
+# Leakage
+
+def test_leakage_states(job):
+    result = job._leakage(lines("leakage.txt"))
+    assert len(result) == 8
+    assert result[0] == {"when": "!CLK&!D&!Q", "value": 0.0525}
+    assert result[2] == {"when": "!CLK&!D&Q", "value": 0.0625}
+    assert result[7] == {"when": "CLK&D&Q", "value": 0.0875}
+
+
+@pytest.mark.parametrize("state, good, bad", [
+    (2, "1.621", "1.619"),
+    (0, "0.179", "0.181"),
+])
+def test_leakage_output_level_must_match_the_state(job, state, good, bad):
+    line = next(line for line in lines("leakage.txt") if line.startswith(f"STELA LEAK state={state} "))
+    level = line.split("q=")[1]
+    job._leakage(edited("leakage.txt", line, line.replace(f"q={level}", f"q={good}")))
+    with pytest.raises(MeasureError, match="output at"):
+        job._leakage(edited("leakage.txt", line, line.replace(f"q={level}", f"q={bad}")))
+
+
+def test_leakage_contradicting_state_raises(job):
+    with pytest.raises(MeasureError, match="output at"):
+        job._leakage(edited("leakage.txt", "state=3 power_nw=0.0675 q=1.8", "state=3 power_nw=0.0675 q=3.1E-09"))
+
+
+def test_missing_leakage_state_raises(job):
+    kept = [line for line in lines("leakage.txt") if "state=5" not in line]
+    with pytest.raises(MeasureError, match="every state"):
+        job._leakage(kept)
+
+
+# Side states merged by Job.assemble
+
+def search_lines(values):
+    """Closed searches (or a failed reference for None) that audit to the given values in ps."""
+    result = []
+    for point, value in enumerate(values):
+        if value is None:
+            result += [
+                f"STELA REF point={point} offset_ps=420.5 ckq_ps=nan q90_ps=nan check_ps=nan status=fail",
+                f"STELA POINT point={point} pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=noref",
+            ]
+            continue
+        result += [
+            f"STELA REF point={point} offset_ps=420.5 ckq_ps=300 q90_ps=360 check_ps=300 status=ok",
+            f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value} level=1.79 ckq_ps=310 verdict=pass",
+            f"STELA TRIAL point={point} phase=bracket n=1 offset_ps={value - 0.25} level=0.01 ckq_ps=nan verdict=fail",
+            f"STELA POINT point={point} pass_ps={value} fail_ps={value - 0.25} bracket=1 bisect=0 status=closed",
+        ]
+    return result + ["STELA END"]
+
+
+# hold tables in ps, unequal in every entry, each state the larger in some entries
+LOW_FIRST = [[-20 + 5 * i + j for j in range(3)] for i in range(3)]
+CROSSING = [[LOW_FIRST[i][j] + (1.5 if (i + j) % 2 == 0 else -1.5) for j in range(3)] for i in range(3)]
+PLAIN = [[40 + 5 * i + j for j in range(3)] for i in range(3)]
+
+
+def ns(table):
+    return [[None if value is None else round(value * 1e-3, 7) for value in row] for row in table]
+
+
+def assemble(job, monkeypatch, tables):
+    monkeypatch.setattr(pool, "ngspice_version", lambda: "ngspice-test")
+    delay, searches, _ = job.decks()
+    results = {}
+    for group in delay.values():
+        for deck in group:
+            results[deck.name] = SimpleNamespace(lines=lines("delay.txt"))
+    for key, group in searches.items():
+        table = tables.get(key, PLAIN)
+        for row, deck in enumerate(group):
+            results[deck.name] = SimpleNamespace(lines=search_lines(table[row]))
+    results["leakage"] = SimpleNamespace(lines=lines("leakage.txt"))
+    return job.assemble(delay, searches, SimpleNamespace(name="leakage"), results)
+
+
+def arc(measurement, timing_type):
+    found = [arc for arc in measurement["arcs"] if arc["timing_type"] == timing_type]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("first, second", [(LOW_FIRST, CROSSING), (CROSSING, LOW_FIRST)])
+def test_side_states_merge_to_the_larger_value(job, monkeypatch, first, second):
+    measurement = assemble(job, monkeypatch, {("hold_rising", "rise", 0): first, ("hold_rising", "rise", 1): second})
+    hold = arc(measurement, "hold_rising")
+    larger = [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+    assert larger != first and larger != second
+    assert hold["tables"]["rise_constraint"] == ns(larger)
+    assert hold["states"]["rise_constraint_states"] == [ns(first), ns(second)]
+    assert hold["tables"]["fall_constraint"] == ns(PLAIN)
+    assert not measurement["failures"]
+
+    delay = arc(measurement, "rising_edge")
+    assert delay["tables"]["cell_rise"][1] == pytest.approx([0.2505, 0.32025, 1.4005])
+    assert measurement["pins"]["CLK"] == {"rise_capacitance": 0.002125, "fall_capacitance": 0.00225}
+    assert measurement["leakage"][6] == {"when": "CLK&!D&Q", "value": 0.0825}
+
+
+@pytest.mark.parametrize("failed_state", [0, 1])
+def test_failed_side_state_leaves_the_entry_empty(job, monkeypatch, failed_state):
+    failed = [row[:] for row in LOW_FIRST]
+    failed[2][1] = None
+    tables = {("hold_rising", "fall", failed_state): failed, ("hold_rising", "fall", 1 - failed_state): CROSSING}
+    measurement = assemble(job, monkeypatch, tables)
+    merged = arc(measurement, "hold_rising")["tables"]["fall_constraint"]
+    assert merged[2][1] is None
+    assert [value is None for row in merged for value in row].count(True) == 1
+    assert merged[0][0] == ns(CROSSING)[0][0]
+    assert [(f["point"], f["reason"]) for f in measurement["failures"]] == [(1, "failed reference")]
+    assert f"hold_rising-fall-state{failed_state}-2" in measurement["failures"][0]["deck"]
