@@ -76,7 +76,7 @@ Findings DR1 to DR10
        The two-trial proof (pass at S + 2 ps, fail at S - 2 ps) is not built
        yet (Stela architecture, Verification).
      - The CI run time on ``taskset -c 0,1``, recorded in the README. The
-       two-trial proof is not yet covered (``stela:proof``).
+       two-trial proof is not yet covered (``proof:present``).
    * - DR5
      - The dfxtp_1 setup rise at CLK 0.5 ns bends by 47 ps along D slew over
        1.5 ns. With three points on that axis, interpolation is about 24 ps
@@ -86,7 +86,7 @@ Findings DR1 to DR10
      - Constraint axes start at 7 slews (built). Points are then added until
        every midpoint, in both axes and in the last interval, passes the
        two-trial proof at 2 ps (not built yet, Stela architecture, Grids).
-     - Not yet covered (``stela:proof``).
+     - Not yet covered (``proof:present``).
    * - DR6
      - Holding the calculator to 2 ps takes hundreds of training points per
        network. The first plan trained on 9 grid points inside CI and left no
@@ -96,7 +96,7 @@ Findings DR1 to DR10
        training data. Full fits run outside CI with their measured time, and
        CI refits one slice and checks every committed network at fixed unseen
        points (Stela architecture, Calculator).
-     - Not yet covered (``stela:calculator``).
+     - Not yet covered (``calculator:present``).
    * - DR7
      - Lockstep rounds left no room for warm starts, so searches took 12 to
        14 rounds rather than 8. A 0.25 ps resolution is close to the
@@ -108,7 +108,7 @@ Findings DR1 to DR10
        reltol, the maximum time step and the method to keep the criterion's
        jitter under 0.05 ps is not built yet.
      - tests/test_search.py ``test_failures[reversal.txt-reversal]``. The
-       jitter study is not yet covered (``stela:jitter``).
+       jitter study is not yet covered (``jitter:present``).
    * - DR8
      - The dfrtp_4 CLK-to-Q rise at 0.551 pF reaches 90 % 2.4 to 2.7 ns after
        the clock, later than a fixed 2 ns t_settle allows. At ss a fixed 2 ns
@@ -132,19 +132,22 @@ Findings DR1 to DR10
        boundary and fitted on the log of the offset above it. The boundary
        is stored with the model, so a query below it answers "does not
        capture" (Stela architecture, Calculator).
-     - Not yet covered (``stela:calculator``).
+     - Not yet covered (``calculator:present``).
    * - DR10
      - The plain dfxtp_1 CK-to-Q fall is 212 ps where the kit gives 354 ps.
        If that shortfall stayed the same across the kit's seven loads, the
        median error would come out near 36 % (an estimate) against a 25 %
        bound that may not stand pending.
      - high
-     - The plain median is measured on dfxtp_1 first (see
-       reports/kit_tt.md). If it misses 25 %, the plain corner is left out
-       of the written plain library and listed with its measured median, and
-       the README states the conflict. The bound is not widened.
-     - The plain dfxtp_1 sample in CI (see reports/kit_tt.md). If it misses,
-       the pending row is ``stela_plain:liberty:tt/present``.
+     - Built. The plain median was measured on dfxtp_1's full CK-to-Q tables
+       at 23.84 % over 196 entries (``signoff run signoff/stela_plain.toml``,
+       reports/kit_tt.md), inside the 25 % bound, so the plain corner is
+       written. Had it missed, the corner would have been left out and listed
+       as ``stela_plain:liberty:tt/present`` with its median. The bound is not
+       widened.
+     - signoff's reference check on the committed plain library in every CI
+       run, and the plain sample rebuilt in CI (``[[rebuilt]]`` in
+       signoff/stela_plain.toml).
 
 Cases from the second review
 ----------------------------
@@ -175,7 +178,7 @@ Cases from the second review
      - tests/test_cells.py ``test_flop_holds_have_keep_and_capture``,
        tests/test_tables.py ``test_worst_takes_largest_number``, and the
        dfxtp_1 sample and full tables. The proof is not yet covered
-       (``stela:proof``).
+       (``proof:present``).
    * - 2
      - The clock gate's GATE hold fall and the edfxtp_1 DE hold fall were
        judged as keep, which reads them backwards because the passing case
@@ -211,4 +214,4 @@ Cases from the second review
        is the offset from that point, and the band below it is reported as
        marginal. This rule is part of the calculator's description.
      - Not built yet.
-     - Not yet covered (``stela:calculator``).
+     - Not yet covered (``calculator:present``).

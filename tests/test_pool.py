@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -71,7 +72,7 @@ def test_library_section_is_resolved(tmp_path):
 
 
 def test_sky130_library_resolves():
-    kit = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     deck = Deck("kit", f'* title\n.lib "{kit}" tt\n.end\n')
     files = referenced_files(deck)
     assert files[0] == kit and len(files) > 100

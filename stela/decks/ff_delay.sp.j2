@@ -17,9 +17,9 @@ cload q 0 1f
 set num_threads=1
 option reltol={{ reltol }}
 
-* points: input slew (s), output load (F)
-compose slews values {{ points|map(attribute=0)|map("string")|join(" ") }}
-compose loads values {{ points|map(attribute=1)|map("string")|join(" ") }}
+* points: input slew (s), output load (F); the trailing 0 keeps a one-point row a vector
+compose slews values {{ points|map(attribute=0)|map("string")|join(" ") }} 0
+compose loads values {{ points|map(attribute=1)|map("string")|join(" ") }} 0
 let npoint = {{ points|length }}
 let supply = {{ vdd }}
 let hold = {{ high_ns }}n

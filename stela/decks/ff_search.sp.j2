@@ -17,9 +17,9 @@ cload q 0 {{ load_pf }}p
 set num_threads=1
 option reltol={{ reltol }}
 
-* points: clock slew, data slew (s), first guess (ps)
-compose sclk values {{ points|map(attribute=0)|map("string")|join(" ") }}
-compose sdat values {{ points|map(attribute=1)|map("string")|join(" ") }}
+* points: clock slew, data slew (s); the trailing 0 keeps a one-point row a vector
+compose sclk values {{ points|map(attribute=0)|map("string")|join(" ") }} 0
+compose sdat values {{ points|map(attribute=1)|map("string")|join(" ") }} 0
 let npoint = {{ points|length }}
 let supply = {{ vdd }}
 let store = {{ state.q }}

@@ -11,7 +11,7 @@ make lib     # characterise the default cells at tt and merge the libraries
 make test    # create the virtual environment and run the tests
 ```
 
-Both create `.venv` and install the package with its test extras, so nothing else has to be installed by hand. `make lib` writes `lib/extracted/tt/` and `lib/plain/tt/`.
+Both create `.venv` and install the package with its test extras, so nothing else has to be installed by hand. `make lib` writes `lib/extracted/tt/` and `lib/plain/tt/`. For dfxtp_1 it took 5 min 28 s on six cores (`taskset -c 2-7 make lib JOBS=6`).
 
 ## Tools
 
@@ -35,6 +35,8 @@ Both create `.venv` and install the package with its test extras, so nothing els
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
 Decks are Jinja2 templates in `stela/decks/`. A constraint deck loads the models once and searches a row of seven points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version.
+
+Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. Every deck runs with reltol 1e-4 and a 5 ps maximum time step, until the jitter study on `signoff/pending` settles them.
 
 The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/spec.toml`). `--criterion pass-fail` selects the other one per run. The committed libraries name the criterion in their header comment, next to the command that made them. Each flop hold is searched twice, with Q already at the captured value (it must stay quiet) and with Q at the opposite value (it must move, within the pushout limit), and the larger hold is written.
 
