@@ -57,7 +57,7 @@ The plain netlists carry no wiring capacitance, while the kit's tables were made
 
 `make test` runs pytest. Test inputs that we write are kept in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`.
 
-`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, compares it with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the setup and hold exchange is planted as a `[[fault]]`), and prints `signoff/pending`. It fails when signoff fails or when an accuracy check stands on the pending list. On two cores (`taskset -c 0,1`, empty HOME, fresh clone) it took CI_TIME.
+`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, compares it with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the setup and hold exchange is planted as a `[[fault]]`), and prints `signoff/pending`. It fails when signoff fails or when an accuracy check stands on the pending list. On two cores it took 5 min 48 s (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME, on the commit before this figure was written), of which the sample characterisation took about 4 min 10 s.
 
 ## Open items
 
