@@ -147,29 +147,29 @@ class Job:
             result.append(pool.Deck(self.name("delay", arc["pin"], str(row)), text))
         return result
 
-    def leakage_states(self):
+    def leakage_states(self, own_supply):
+        """One instance per leakage state, with its own input nets and, where asked, its own supply."""
         clock = self.description["clock"]
         data = self.description["store"]["pin"]
         output = self.description["outputs"][0]
+        numbered = ("clk", "dat", "q", "vdd") if own_supply else ("clk", "dat", "q")
         states = []
         for k, state in enumerate(self.description["leakage_states"]):
-            ports = [net if net in ("0",) else f"{net}{k}" if net in ("clk", "dat", "q", "vdd")
-                     else net.replace("side_", f"side{k}_") for net in nets(self.description)]
+            ports = [f"{net}{k}" if net in numbered else net.replace("side_", f"side{k}_")
+                     for net in nets(self.description)]
             states.append({"q": state[output], "clock": state[clock], "data": state[data], "ports": ports})
         return states
 
     def state_deck(self):
         """First pass: a transient that stores each state, reporting every internal node."""
-        states = self.leakage_states()
-        for state in states:
-            state["ports"] = [p.replace(f"vdd{states.index(state)}", "vdd") for p in state["ports"]]
-        text = decks.render("ff_state.sp.j2", side=side_levels(self.description), states=states,
+        text = decks.render("ff_state.sp.j2", side=side_levels(self.description),
+                            states=self.leakage_states(own_supply=False),
                             nodes=internal_nodes(self.netlist, self.cell), **self.common())
         return pool.Deck(self.name("state"), text)
 
     def leakage_deck(self, lines):
         """Second pass: one operating point with every state held by a nodeset."""
-        states = self.leakage_states()
+        states = self.leakage_states(own_supply=True)
         records = search.parse_lines(lines)
         for record in records:
             if record.kind == "NODE":
