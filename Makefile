@@ -6,13 +6,15 @@ VENV := .venv
 # the venv's interpreter with the work tree first on the path, so a patched copy runs its own code
 STELA_PYTHON ?= $(CURDIR)/$(VENV)/bin/python
 STELA = PYTHONPATH=$(CURDIR) $(STELA_PYTHON) -m stela.cli
+MODULE = PYTHONPATH=$(CURDIR) $(STELA_PYTHON) -m
 JOBS ?= 2
 CORNER ?= tt
 VARIANT ?= extracted
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBNAME = stela_sky130_fd_sc_hd__$(CORNER)
+REPORTS ?= reports
 
-.PHONY: venv test netlists lib relib sample sample-commit compare signoff clean
+.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks compare signoff clean
 
 venv: $(VENV)/installed
 
@@ -22,7 +24,8 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-test: venv
+# some tests simulate signoff's own extraction, so it is made first
+test: netlists
 	$(VENV)/bin/python -m pytest -q
 
 # netlists: signoff's C-only extraction, and the kit's plain subcircuit
@@ -33,9 +36,16 @@ netlists: venv
 	$(STELA) netlist --variant extracted $(CELLS)
 	$(STELA) netlist --variant plain $(CELLS)
 
-# full library: every index point, written per cell and merged
+# full library: every index point, proved with its midpoints and refined, written per cell and merged
 lib: netlists
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) $(CELLS)
+	# misses of the full tables (exit 1) are listed in reports/constraints_CORNER.md and signoff/pending;
+	# an error (exit 2) stops
+	$(MODULE) stela.proof --refine --corner $(CORNER) --jobs $(JOBS) $(CELLS) || [ $$? -eq 1 ]
+	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --criterion pass-fail --searches-only $(CELLS)
+	for cell in $(CELLS); do \
+	  $(MODULE) stela.finesearch --corner $(CORNER) $$cell || exit 1; \
+	done
 	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) --delay-only $(CELLS)
 	for variant in extracted plain; do \
 	  mkdir -p lib/$$variant/$(CORNER)/measure; \
@@ -44,6 +54,8 @@ lib: netlists
 	  done; \
 	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
 	done
+	$(MODULE) stela.constraintreport --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md $(CELLS)
+	$(MAKE) --no-print-directory handchecks
 
 # rewrite a committed library from its committed measurement files
 relib:
@@ -62,6 +74,21 @@ sample: netlists
 	    $(foreach cell,$(CELLS),build/$$variant/sample/measure/$(CORNER)/$(cell).json) || exit 1; \
 	done
 
+# the sample's searches alone (ARCS picks some of them), which the planted faults rebuild
+sample-searches: venv
+	$(STELA) netlist --variant extracted $(CELLS)
+	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --sample --searches-only \
+	  $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
+
+# two-trial proofs and the pushout property at the sample's index points, on signoff's own netlist
+proof-sample:
+	$(MODULE) stela.proof --sample --corner $(CORNER) --jobs $(JOBS) $(CELLS)
+
+# second simulations of the figures that signoff judges only roughly, against the committed library
+handchecks: netlists
+	$(MODULE) stela.handchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
+	  --pending signoff/pending --out $(REPORTS)/handchecks_$(CORNER).md
+
 sample-commit: sample
 	for variant in extracted plain; do \
 	  mkdir -p sample/$$variant/$(CORNER); \
@@ -71,7 +98,7 @@ sample-commit: sample
 # our own check: the fresh sample against the committed full library
 compare:
 	for variant in extracted plain; do \
-	  PYTHONPATH=$(CURDIR) $(STELA_PYTHON) -m stela.compare build/$$variant/sample/lib/$(CORNER)/*.lib \
+	  $(MODULE) stela.compare build/$$variant/sample/lib/$(CORNER)/*.lib \
 	    --full lib/$$variant/$(CORNER)/$(LIBNAME).lib || exit 1; \
 	done
 

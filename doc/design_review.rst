@@ -71,22 +71,38 @@ Findings DR1 to DR10
        search of every point in verification put the sample, verification
        and faults at 70 to 100 minutes, against 60.
      - high
-     - Partly built. The searches of a row run inside one deck, which loads
-       the models once and starts each point from its finished neighbour.
-       The two-trial proof (pass at S + 2 ps, fail at S - 2 ps) is not built
-       yet (Stela architecture, Verification).
-     - The CI run time on ``taskset -c 0,1``, recorded in the README. The
-       two-trial proof is not yet covered (``proof:present``).
+     - Built. The searches of a row run inside one deck, which loads the
+       models once and starts each point from its finished neighbour.
+       Verification proves a written value S with two trials on signoff's
+       own netlist, S + 2 ps passing and S - 2 ps failing, in decks of its
+       own (stela/decks/ff_proof.sp.j2, judged in stela/proof.py).
+     - tests/test_proof.py (verdicts on written trial logs, side states in
+       both orders, a missing reference netlist), the proofs of the full
+       dfxtp_1 tables in reports/constraints_tt.md (``make lib`` of
+       2026-12-21), the
+       sample's proofs in every CI run (``make proof-sample``), and the CI
+       time on ``taskset -c 0,1`` recorded in the README.
    * - DR5
      - The dfxtp_1 setup rise at CLK 0.5 ns bends by 47 ps along D slew over
        1.5 ns. With three points on that axis, interpolation is about 24 ps
        off between points against a 2 ps bound, and nothing looked between
        points.
      - high
-     - Constraint axes start at 7 slews (built). Points are then added until
-       every midpoint, in both axes and in the last interval, passes the
-       two-trial proof at 2 ps (not built yet, Stela architecture, Grids).
-     - Not yet covered (``proof:present``).
+     - Partly built. Constraint axes start at 7 slews. Every midpoint along
+       either axis and at the centre of every cell, so the last interval of
+       both axes too, is proved with two trials at 2 ps, and a midpoint that
+       fails adds its index value, whose row or column is searched and
+       proved in turn (``python -m stela.proof --refine``). The round limit
+       in stela/spec.toml is 1: one round took dfxtp_1 from 7 by 7 to 13 by
+       13 points in about two hours on eight cores, and a second would search
+       138 decks. After it, 195 of 2500 points still miss (worst estimated
+       error 3.1 ps, at D 0.863 ns), and 76 of the misses come from the proof
+       deck's own layout (case 5 below). They stand on signoff/pending as
+       ``constraints:refinement``.
+     - tests/test_proof.py ``test_midpoint_just_past_the_bound_adds_its_index_value``
+       and ``test_added_points_are_searched_and_merged``, and
+       reports/constraints_tt.md, which lists the proofs, the added points
+       and the misses of the ``make lib`` run of 2026-12-21.
    * - DR6
      - Holding the calculator to 2 ps takes hundreds of training points per
        network. The first plan trained on 9 grid points inside CI and left no
@@ -102,13 +118,35 @@ Findings DR1 to DR10
        14 rounds rather than 8. A 0.25 ps resolution is close to the
        simulator's own jitter, where a reversal would have dropped the arc.
      - medium
-     - Searches run inside the deck and start from the finished neighbour,
-       and the audit reports a reversal as a failure, never as convergence
-       (built, Stela architecture, Constraint search). The study that sets
-       reltol, the maximum time step and the method to keep the criterion's
-       jitter under 0.05 ps is not built yet.
-     - tests/test_search.py ``test_failures[reversal.txt-reversal]``. The
-       jitter study is not yet covered (``jitter:present``).
+     - Built. Searches run inside the deck and start from the finished
+       neighbour, and the audit reports a reversal as a failure, never as
+       convergence. The jitter study sweeps dfxtp_1's CK-to-Q against offset in
+       0.05 ps steps across the pushout point at a fast and a 1.5 ns slew pair,
+       and sets reltol, the maximum step and the method of every timing deck
+       (reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with a
+       worst jitter of 0.0050 ps over the two pairs). The study found
+       transients that ngspice aborted (Timestep too small) and whose missing
+       level had been read as a failing trial. Every input now reaches its pin
+       through 1 ohm, abstol is 1e-10, a transient that gives up before its
+       last measured time is run once more with the gear method and half the
+       step, and one that gives up again fails its deck. ngspice also gave up
+       on the last step of runs in five proof decks of the first refinement
+       round, 7.9e-23 s short of their stop time, which the deck read as a
+       finished run, so the abort was unaccounted and the deck failed (a stop
+       moved by 3 ps gave the same abort). Such a deck is run once more as its
+       second text, which reports a run stopping short by any amount on a
+       STELA LATE line, and is judged afresh. Each retry and second run is
+       counted in the measurement and proof files.
+     - tests/test_search.py ``test_failures[reversal.txt-reversal]``,
+       tests/test_jitter.py, tests/test_pool.py
+       ``test_aborted_transient_is_an_error`` and
+       ``test_retried_transient_is_not_an_error``, tests/test_decks.py
+       ``test_transient_that_stops_short_is_retried_then_fails``,
+       ``test_second_text_changes_only_the_late_test`` and
+       ``test_second_text_reports_a_run_that_stops_a_hair_short``, tests/test_pool.py
+       ``test_unaccounted_abort_runs_the_second_text_and_caches_it`` and
+       ``test_second_text_that_fails_too_fails_the_deck``, and
+       reports/jitter_tt.md (``python -m stela.jitter``).
    * - DR8
      - The dfrtp_4 CLK-to-Q rise at 0.551 pF reaches 90 % 2.4 to 2.7 ns after
        the clock, later than a fixed 2 ns t_settle allows. At ss a fixed 2 ns
@@ -116,7 +154,8 @@ Findings DR1 to DR10
      - medium
      - Built. The relaxed offset is the estimate plus two full ramps, and it
        is doubled until CK-to-Q there and at twice the offset agree within
-       0.25 ps. The window ends t_settle after the relaxed run's Q 90 % time.
+       0.25 ps. The window ends t_settle after the later of the relaxed run's
+       Q 90 % time and the end of the measured clock ramp.
        Header, thresholds and index ranges are read from the shipped Liberty
        of the corner being built.
      - tests/test_search.py ``test_reference_agreement_limit``,
@@ -173,12 +212,12 @@ Cases from the second review
        pushout limit. The larger of the two holds is written
        (stela/measure.py).
      - Fixed for dfxtp_1, where both states are simulated in the sample and
-       in the full library. The two-trial proof on both states is not built
-       yet.
+       in the full library, and the two-trial proof runs in both states: the
+       later trial must pass in each, the earlier one fail in at least one.
      - tests/test_cells.py ``test_flop_holds_have_keep_and_capture``,
-       tests/test_tables.py ``test_worst_takes_largest_number``, and the
-       dfxtp_1 sample and full tables. The proof is not yet covered
-       (``proof:present``).
+       tests/test_tables.py ``test_worst_takes_largest_number``,
+       tests/test_proof.py ``test_earlier_trial_failing_in_one_state_proves``,
+       and the dfxtp_1 sample and full tables with their proofs.
    * - 2
      - The clock gate's GATE hold fall and the edfxtp_1 DE hold fall were
        judged as keep, which reads them backwards because the passing case
@@ -215,3 +254,109 @@ Cases from the second review
        marginal. This rule is part of the calculator's description.
      - Not built yet.
      - Not yet covered (``calculator:present``).
+   * - 5
+     - The two-trial proof of dfxtp_1 hold_rising rise_constraint missed at
+       22 index points (CLK up to 0.28 ns, D 0.12 to 0.47 ns), where the
+       search had found the value. At CLK 0.01 ns, D 0.282 ns, Q starting
+       at 1, the search deck's trial at -90 ps captures the 0 with CK-to-Q
+       303 ps, while the proof deck's trial at the same offset keeps Q at 1
+       up to -80 ps. The proof deck moves D to its level before the edge
+       while the store pulse's clock is high and starts the measured D edge
+       0.18 ns after that clock has fallen; the search deck leaves 0.67 ns.
+       With the measured D edge starting 0.5 ns or 1 ns after the store
+       clock's fall, the proof deck captures down to -99 ps as the search
+       does. The four pushout property misses of setup_rising
+       fall_constraint at D 0.282 ns have the same D slews.
+     - high
+     - Planned: the proof deck starts the measured data edge at least 1 ns
+       after the store pulse's clock has fallen, and every proof is run
+       again. Not done in this landing, because the proofs of the full
+       tables take about two hours on eight cores.
+     - Open. The proofs, the sample's proofs in CI and the planted faults
+       run with the deck as it is.
+     - tests/test_proof.py
+       ``test_proof_trial_agrees_with_the_search_after_a_slow_data_edge``,
+       a listed miss (strict xfail), and ``constraints:refinement`` on
+       signoff/pending.
+
+Findings after the first landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - dfxtp_1 Q rise_power at CLK 10 ps, 0.5 fF is written as 43.3 fJ
+       against the kit's 17.8 fJ. The definition counted the CLK edge's own
+       energy in Q's table as well as in CLK's, D's edge fell inside Q's
+       window, and the fixed window closed before Q settled at the largest
+       load.
+     - high
+     - Not built yet. An output arc's energy will be the event with the
+       output switching less the same event with it quiet, less leakage,
+       less C_load * Vdd^2 / 2 per transition, over windows that close on a
+       settled output and energy, and D gets tables of its own.
+     - The whole-cycle second simulation in reports/handchecks_tt.md
+       (Q rise_power plus fall_power at CLK 0.01 ns, 0.5 fF written as 84.15 fJ against 42.28 fJ
+       simulated, ``make lib`` of 2026-12-21), run against the committed library in every CI run
+       (``make handchecks``). The miss stands on signoff/pending as
+       ``handchecks:energy``.
+   * - DR12
+     - dfxtp_1 leakage state CLK&!D&Q is written as 53.6 pW against the
+       kit's 8.47 pW, because about 80 % of it is the simulator's gmin
+       current.
+     - high
+     - Not built yet. Leakage will be taken without the gmin current, and
+       signoff will be given the same setting.
+     - Not yet covered (``handchecks:leakage``).
+   * - DR13
+     - dlxtp_1 setup_falling rise at GATE and D 0.5 ns: the window closed
+       t_settle after the relaxed Q 90 % time, 1.044 ns before GATE's 50 %
+       point, so a clean capture read low and the search followed its start
+       guess.
+     - high
+     - Built for the flip-flop. The window of every search and proof trial
+       ends t_settle after the later of the reference Q 90 % time and the
+       end of the measured clock ramp. The latch's hold-after-close rule
+       comes with its decks.
+     - The dfxtp_1 tables and their proofs in reports/constraints_tt.md.
+       The latch is not yet covered
+       (``stela:liberty:sky130_fd_sc_hd__dlxtp_1/tt/present``).
+   * - DR14
+     - With gmin 1e-15 the supply current of the dfxtp_1 energy event swings
+       by tens of nA for tens of ns after Q settles, so a window waiting for
+       it to reach leakage never closes.
+     - high
+     - Built in the second simulation only: its window closes when the
+       energy, less leakage, moves by less than 0.1 fJ over one more 1 ns
+       extension, at most 10 extensions, and a window that does not settle
+       is a named miss. The characterisation decks get the same rule with
+       the energy and leakage work.
+     - tests/test_handchecks.py (a window that settles, and one that is
+       given a limit it cannot meet).
+   * - DR15
+     - Keep tables with no output edge of their own (dfrtp_4 removal,
+       edfxtp_1 DE setup fall and DE hold rise, dlclkp_1 GATE setup fall and
+       hold rise) would end every point as a failed reference.
+     - high
+     - Partly built. The dfxtp_1 hold keep states take their reference run
+       from a capture at the same slews, in the searches and in the proofs.
+       The named capture references of the other cells come with their
+       decks.
+     - The dfxtp_1 hold tables and proofs. The other cells are not yet
+       covered (their ``present`` rows on signoff/pending).
+   * - DR16
+     - The CI step for unseen points and proofs came to 11.1 minutes of
+       transients before any model load, and one deck per state table and
+       purpose added 7.5 minutes, against 10.
+     - medium
+     - Partly built. A proof deck carries a whole row of points after one
+       model load, and CI proves only the sample's 3 by 3 index points. The
+       unseen points come with the calculator.
+     - The CI step times in the README ({CI_RUN}).

@@ -2,13 +2,14 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+
+from .liberty import number_rows, text_of
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power", "power")
@@ -92,18 +93,10 @@ def _load(path):
     return library
 
 
-def _text(value):
-    if isinstance(value, EscapedString):
-        return value.value
-    if isinstance(value, list):
-        return ", ".join(_text(part) for part in value)
-    return str(value)
-
-
 def _name(group):
     if len(group.args) != 1:
         raise _Mismatch(f"{group.group_name} has {len(group.args)} names")
-    return _text(group.args[0])
+    return text_of(group.args[0])
 
 
 def _single(group, key):
@@ -126,15 +119,7 @@ def _number(value, what):
 
 
 def _numbers(strings, what):
-    if not isinstance(strings, list):
-        strings = [strings]
-    rows = []
-    for string in strings:
-        parts = [part for part in re.split(r"[\s,]+", _text(string)) if part]
-        if not parts:
-            raise _Mismatch(f"{what}: empty row")
-        rows.append([_number(part, what) for part in parts])
-    return rows
+    return number_rows(strings, what, _Mismatch)
 
 
 def _units(library, path):
@@ -143,7 +128,7 @@ def _units(library, path):
         values = library.get_attributes(key)
         if len(values) != 1:
             raise CompareError(f"{path}: expected one {key}, found {len(values)}")
-        units[key] = _text(values[0]).replace(" ", "").lower()
+        units[key] = text_of(values[0]).replace(" ", "").lower()
     if units["time_unit"] != TIME_UNIT.lower():
         raise CompareError(f"{path}: time_unit {units['time_unit']}, the limits are set for {TIME_UNIT}")
     return units
@@ -154,14 +139,14 @@ def _templates(library):
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.get_groups(kind):
             if len(group.args) == 1:
-                found[_text(group.args[0])] = group
+                found[text_of(group.args[0])] = group
     return found
 
 
 def _grid(table, templates):
     """Axes and values of one table, with the index taken from the template when the table has none."""
     name = table.group_name
-    template = templates.get(_text(table.args[0])) if len(table.args) == 1 else None
+    template = templates.get(text_of(table.args[0])) if len(table.args) == 1 else None
     axes = []
     for number in (1, 2, 3):
         key = f"index_{number}"
@@ -176,8 +161,8 @@ def _grid(table, templates):
         axes.append(axis[0])
     if len(axes) == 3:
         raise _Mismatch(f"{name}: three-axis tables are not compared")
-    if not axes and table.args and _text(table.args[0]) != "scalar" and template is None:
-        raise _Mismatch(f"{name}: no index and no template {_text(table.args[0])}")
+    if not axes and table.args and text_of(table.args[0]) != "scalar" and template is None:
+        raise _Mismatch(f"{name}: no index and no template {text_of(table.args[0])}")
 
     values = _single(table, "values")
     if values is None:
@@ -275,7 +260,7 @@ def _when(group):
 
 def _optional(group, key):
     value = _single(group, key)
-    return None if value is None else _text(value)
+    return None if value is None else text_of(value)
 
 
 def _timing_key(group):

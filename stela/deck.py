@@ -10,8 +10,18 @@ PACKAGE = Path(__file__).resolve().parent
 SPEC = PACKAGE / "spec.toml"
 CORNERS = {"tt": {"section": "tt", "vdd": 1.8, "temp": 25, "liberty": "sky130_fd_sc_hd__tt_025C_1v80.lib"}}
 
+
+def _settings(path=SPEC):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle).get("simulator", {})
+    names = {"reltol": str, "abstol": str, "tmax_ps": (int, float), "method": str, "gmin": str}
+    if set(table) != set(names) or not all(isinstance(table[key], kind) for key, kind in names.items()):
+        raise ValueError(f"{path} [simulator] must give exactly {', '.join(names)}: {table}")
+    return dict(table)
+
+
 # simulator settings shared by every deck
-SETTINGS = {"reltol": "1e-4", "tmax_ps": 5, "gmin": "1e-12"}
+SETTINGS = _settings()
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(PACKAGE / "decks")),
@@ -22,6 +32,23 @@ _environment = jinja2.Environment(
 
 class DeckError(Exception):
     pass
+
+
+def vector(values):
+    """Numbers for an ngspice compose line.
+
+    compose reads its values as one expression, so "-2 -3" would become -5. Each
+    negative value is put in parentheses to keep it a value of its own.
+    """
+    words = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DeckError(f"not a number for a vector: {value!r}")
+        words.append(f"({value})" if value < 0 else str(value))
+    return " ".join(words)
+
+
+_environment.filters["vector"] = vector
 
 
 def load_spec(path=SPEC):
@@ -64,3 +91,9 @@ def render(template, **values):
         return _environment.get_template(template).render(**values)
     except jinja2.UndefinedError as error:
         raise DeckError(f"{template}: {error}") from None
+
+
+def render_twice(template, **values):
+    """A deck's text and its second text, which differs only in that a run stopping short of its
+    stop time by any amount says so on a STELA LATE line (stela/decks/retry.j2, stela/pool.py)."""
+    return render(template, **values), render(template, exact_stop=True, **values)

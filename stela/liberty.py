@@ -160,14 +160,58 @@ def _parse(text, source):
         raise LibertyError(f"{source}: Liberty parse failed: {error}") from error
 
 
-# header
+# reading, shared with the checks that raise their own error class
 
-def _one(group, key, source):
+def text_of(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, list):
+        return ", ".join(text_of(part) for part in value)
+    return str(value)
+
+
+def numbers(value, what, error=LibertyError):
+    """The numbers of one Liberty string (an index, a row of values or a scalar)."""
+    if isinstance(value, list):
+        if len(value) != 1:
+            raise error(f"{what}: {len(value)} strings where one row is expected")
+        value = value[0]
+    text = text_of(value)
+    parts = [part for part in re.split(r"[\s,]+", text) if part]
+    if not parts:
+        raise error(f"{what}: empty row {text!r}")
+    found = []
+    for part in parts:
+        try:
+            number = float(part)
+        except ValueError:
+            raise error(f"{what}: unreadable number in {text!r}, {part!r} is not a number") from None
+        if not math.isfinite(number):
+            raise error(f"{what}: bad row {text!r}, {part} is not finite")
+        found.append(number)
+    return found
+
+
+def number_rows(value, what, error=LibertyError):
+    """A row of numbers for each string of a complex attribute such as values."""
+    return [numbers(part, what, error) for part in (value if isinstance(value, list) else [value])]
+
+
+def one(group, key, what, error=LibertyError):
     values = group.get_attributes(key)
     if len(values) != 1:
-        raise LibertyError(f"{source}: expected one {key} in {group.group_name}, found {len(values)}")
+        raise error(f"{what}: expected one {key} in {group.group_name}, found {len(values)}")
     return values[0]
 
+
+def named(groups, name, what, error=LibertyError):
+    found = [group for group in groups if len(group.args) == 1 and text_of(group.args[0]) == name]
+    if len(found) != 1:
+        raise error(f"{what}: expected one group named {name}, found {len(found)}")
+    return found[0]
+
+
+# header
 
 def _string(value, key, source):
     if isinstance(value, EscapedString):
@@ -188,8 +232,8 @@ def _header_from_group(library, source):
         raise LibertyError(f"{source}: top group is {library.group_name}, not library")
     header = {"library": _string(library.args[0] if library.args else None, "library name", source)}
 
-    units = {key: _string(_one(library, key, source), key, source) for key in UNIT_ATTRIBUTES}
-    load = _one(library, "capacitive_load_unit", source)
+    units = {key: _string(one(library, key, source), key, source) for key in UNIT_ATTRIBUTES}
+    load = one(library, "capacitive_load_unit", source)
     if not isinstance(load, list) or len(load) != 2:
         raise LibertyError(f"{source}: capacitive_load_unit must have a value and a unit: {load!r}")
     units["capacitive_load_unit"] = [
@@ -198,27 +242,22 @@ def _header_from_group(library, source):
     ]
     header["units"] = units
 
-    header["delay_model"] = _string(_one(library, "delay_model", source), "delay_model", source)
+    header["delay_model"] = _string(one(library, "delay_model", source), "delay_model", source)
     header["thresholds"] = {
-        key: _float(_one(library, key, source), key, source) for key in THRESHOLD_ATTRIBUTES
+        key: _float(one(library, key, source), key, source) for key in THRESHOLD_ATTRIBUTES
     }
     for key in NOMINAL_ATTRIBUTES:
-        header[key] = _float(_one(library, key, source), key, source)
+        header[key] = _float(one(library, key, source), key, source)
 
     condition_name = _string(
-        _one(library, "default_operating_conditions", source), "default_operating_conditions", source
+        one(library, "default_operating_conditions", source), "default_operating_conditions", source
     )
     header["default_operating_conditions"] = condition_name
-    matches = [
-        group for group in library.get_groups("operating_conditions")
-        if group.args and _plain(group.args[0]) == condition_name
-    ]
-    if len(matches) != 1:
-        raise LibertyError(f"{source}: expected one operating_conditions ({condition_name}), found {len(matches)}")
+    group = named(library.get_groups("operating_conditions"), condition_name, f"{source} operating_conditions")
     conditions = {"name": condition_name}
     for key in ("voltage", "process", "temperature"):
-        conditions[key] = _float(_one(matches[0], key, source), key, source)
-    conditions["tree_type"] = _string(_one(matches[0], "tree_type", source), "tree_type", source)
+        conditions[key] = _float(one(group, key, source), key, source)
+    conditions["tree_type"] = _string(one(group, "tree_type", source), "tree_type", source)
     header["operating_conditions"] = conditions
 
     voltage_map = {}
@@ -793,7 +832,7 @@ def merge(paths, library_name, comment):
         waveforms = library.get_groups("normalized_driver_waveform")
         if len(waveforms) != 1:
             raise LibertyError(f"{path}: expected one normalized_driver_waveform, found {len(waveforms)}")
-        slews.update(_axis_values(_plain(_one(waveforms[0], "index_1", path)[0]), path))
+        slews.update(_axis_values(_plain(one(waveforms[0], "index_1", path)[0]), path))
 
         # The ramp is computed again over the union of slews, so each file's
         # own waveform template is dropped.

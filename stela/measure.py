@@ -72,7 +72,7 @@ class Job:
     """Everything one characterisation run of a cell needs."""
 
     def __init__(self, cell, variant, corner="tt", sample=False, criterion="pushout", build="build",
-                 delay_only=False):
+                 delay_only=False, searches_only=False, arcs=None):
         if variant not in VARIANTS:
             raise MeasureError(f"unknown variant {variant!r}")
         if criterion not in CRITERIA:
@@ -83,11 +83,20 @@ class Job:
         self.sample = sample
         self.criterion = criterion
         self.delay_only = delay_only
+        self.searches_only = searches_only
+        if delay_only and searches_only:
+            raise MeasureError("a run is either delay only or searches only")
+        self.arcs = None if arcs is None else set(arcs)
+        if self.arcs is not None and not searches_only:
+            raise MeasureError("a choice of constraint arcs is for a searches-only run")
         self.build = Path(build)
         descriptions = load_cells()
         if cell not in descriptions:
             raise MeasureError(f"{cell} is not in {CELLS}")
         self.description = descriptions[cell]
+        known = {arc["timing_type"] for arc in self.description.get("constraint", [])}
+        if self.arcs is not None and (not self.arcs or not self.arcs <= known):
+            raise MeasureError(f"{cell}: constraint arcs {sorted(self.arcs)} are not among {sorted(known)}")
         if self.description["group"] != "ff":
             raise MeasureError(f"{cell}: group {self.description['group']} has no decks yet")
         self.spec = decks.load_spec()
@@ -98,13 +107,20 @@ class Job:
         if not self.netlist.is_file():
             raise MeasureError(f"netlist missing: {self.netlist} (run stela netlist first)")
         self.corner_values = decks.CORNERS[corner]
+        self.retried = 0
 
     @property
     def tag(self):
         return "sample" if self.sample else "full"
 
+    @property
+    def default_criterion(self):
+        return self.criterion == self.spec["criterion"]["default"]
+
     def measure_path(self):
         folder = self.build / self.variant / ("sample" if self.sample else "") / "measure" / self.corner
+        if not self.default_criterion:
+            folder = folder / self.criterion
         return folder / f"{self.cell}.json"
 
     def common(self):
@@ -127,24 +143,28 @@ class Job:
         }
 
     def name(self, *parts):
-        return "-".join([self.variant, self.corner, self.tag, self.cell.split("__")[-1], *parts])
+        criterion = [] if self.default_criterion else [self.criterion]
+        return "-".join([self.variant, self.corner, self.tag, *criterion, self.cell.split("__")[-1], *parts])
 
     # delay, energy and capacitance
 
-    def delay_decks(self, arc):
+    def delay_decks(self, arc, settings=None, tag=None):
+        values = self.common()
+        values.update(settings or {})
         result = []
         for row, slew in enumerate(self.index["slews"]):
             points = [(slew * 1e-9, load * 1e-12) for load in self.index["loads"]]
-            text = decks.render(
+            text, again = decks.render_twice(
                 "ff_delay.sp.j2",
                 related_pin=arc["related_pin"],
                 pin=arc["pin"],
                 side=side_levels(self.description),
                 points=points,
                 high_ns=4,
-                **self.common(),
+                **values,
             )
-            result.append(pool.Deck(self.name("delay", arc["pin"], str(row)), text))
+            parts = ["delay", arc["pin"], str(row)] if tag is None else [tag, "delay", arc["pin"], str(row)]
+            result.append(pool.Deck(self.name(*parts), text, again=again))
         return result
 
     def leakage_states(self, own_supply):
@@ -182,14 +202,31 @@ class Job:
 
     # constraint searches
 
+    def constraints(self):
+        """The cell's constraint arcs, or those chosen for this run."""
+        return [arc for arc in self.description.get("constraint", [])
+                if self.arcs is None or arc["timing_type"] in self.arcs]
+
     def search_tables(self):
-        """Every (arc, table, state) of the cell's constraint arcs."""
-        for arc in self.description.get("constraint", []):
+        """Every (arc, table, state) of the constraint arcs of this run."""
+        for arc in self.constraints():
             for edge in ("rise", "fall"):
                 for number, state in enumerate(arc.get(edge, [])):
                     yield arc, edge, number, state
 
     def search_decks(self, arc, edge, number, state):
+        result = []
+        for row, clock_slew in enumerate(self.index["constraint"]):
+            points = [(clock_slew, data_slew) for data_slew in self.index["constraint"]]
+            name = self.name(arc["timing_type"], edge, f"state{number}", str(row))
+            result.append(self.search_deck(arc, edge, state, points, name))
+        return result
+
+    def search_deck(self, arc, edge, state, points, name, listed=None, starts=None, settings=None,
+                    resolution_ps=None):
+        """One constraint deck over points (clock slew, data slew in ns): a search at each
+        point, or with listed, trials at the given offsets (ps) of each point. A search
+        starts from starts (ps) where given, else from its finished neighbour."""
         kind = arc["timing_type"].split("_")[0]
         if kind not in ("setup", "hold"):
             raise MeasureError(f"{self.cell}: {arc['timing_type']} has no deck yet")
@@ -201,40 +238,50 @@ class Job:
         expected = state["q"] if state["class"] == "keep" else 1 - state["q"]
         if expected != captured:
             raise MeasureError(f"{self.cell} {arc['timing_type']} {edge}: state {state} contradicts the edge")
+        if listed is not None and (len(listed) != len(points) or not all(listed)):
+            raise MeasureError(f"{name}: every point needs at least one listed offset")
+        if listed is not None and starts is None:
+            starts = [offsets[0] for offsets in listed]
+        if starts is not None and len(starts) != len(points):
+            raise MeasureError(f"{name}: {len(starts)} start guesses for {len(points)} points")
         criterion = self.spec["criterion"]
         limits = self.spec["search"]
-        result = []
-        for row, clock_slew in enumerate(self.index["constraint"]):
-            points = [(clock_slew * 1e-9, data_slew * 1e-9) for data_slew in self.index["constraint"]]
-            text = decks.render(
-                "ff_search.sp.j2",
-                pin=arc["pin"],
-                timing_type=arc["timing_type"],
-                constraint=f"{edge}_constraint",
-                state=state,
-                side=side_levels(self.description, state.get("side")),
-                load_pf=self.index["loads"][0],
-                points=points,
-                before=before,
-                after=after,
-                captured=captured,
-                kind=kind,
-                criterion=self.criterion,
-                pushout_fraction=criterion["pushout_fraction"],
-                t_settle_ns=criterion["t_settle_ns"],
-                rail_fraction=criterion["keep_rail_fraction"],
-                start_ps=100 if kind == "setup" else 0,
-                step_ps=limits["start_step_ps"],
-                max_bracket=limits["max_bracket_steps"],
-                max_bisect=limits["max_bisect_steps"],
-                resolution_ps=limits["resolution_ps"],
-                agree_ps=limits["relaxed_agree_ps"],
-                max_relaxed=limits["max_relaxed_doublings"],
-                **self.common(),
-            )
-            name = self.name(arc["timing_type"], edge, f"state{number}", str(row))
-            result.append(pool.Deck(name, text))
-        return result
+        values = self.common()
+        values.update(settings or {})
+        first, total = [], 0
+        for offsets in listed or []:
+            first.append(total)
+            total += len(offsets)
+        text, again = decks.render_twice(
+            "ff_search.sp.j2",
+            pin=arc["pin"],
+            timing_type=arc["timing_type"],
+            constraint=f"{edge}_constraint",
+            state=state,
+            side=side_levels(self.description, state.get("side")),
+            load_pf=self.index["loads"][0],
+            points=[(clock * 1e-9, data * 1e-9) for clock, data in points],
+            before=before,
+            after=after,
+            captured=captured,
+            kind=kind,
+            criterion=self.criterion,
+            pushout_fraction=criterion["pushout_fraction"],
+            t_settle_ns=criterion["t_settle_ns"],
+            rail_fraction=criterion["keep_rail_fraction"],
+            start_ps=100 if kind == "setup" else 0,
+            step_ps=limits["start_step_ps"],
+            max_bracket=limits["max_bracket_steps"],
+            max_bisect=limits["max_bisect_steps"],
+            resolution_ps=limits["resolution_ps"] if resolution_ps is None else resolution_ps,
+            agree_ps=limits["relaxed_agree_ps"],
+            max_relaxed=limits["max_relaxed_doublings"],
+            listed=[[float(offset) for offset in offsets] for offsets in listed] if listed else None,
+            listed_first=first,
+            starts=[round(float(start), 4) for start in starts] if starts is not None else None,
+            **values,
+        )
+        return pool.Deck(name, text, again=again)
 
     # run and assemble
 
@@ -248,6 +295,7 @@ class Job:
 
     def _run(self, everything, jobs):
         results = pool.run_decks(everything, jobs=jobs, cache_dir=str(self.build / "cache"), work_dir=str(self.build / "run"))
+        self.retried += pool.retries({name: result for name, result in results.items() if result.status == "ok"})
         failed = [name for name, result in results.items() if result.status != "ok"]
         if failed:
             details = "\n".join(f"{name}: {results[name].reason}\n{results[name].log_tail}" for name in failed[:2])
@@ -255,6 +303,8 @@ class Job:
         return results
 
     def run(self, jobs=2):
+        if self.searches_only:
+            return self.run_searches(jobs)
         delay, searches, state = self.decks()
         everything = [d for group in delay.values() for d in group]
         everything += [d for group in searches.values() for d in group]
@@ -264,8 +314,35 @@ class Job:
         results.update(self._run([leakage], jobs))
         return self.assemble(delay, searches, leakage, results)
 
-    def assemble(self, delay, searches, leakage, results):
-        measurement = {
+    def run_searches(self, jobs=2):
+        """Only the constraint searches. They replace their arcs in the measurement file where one
+        exists, so a rebuilt search leaves every other figure as it was."""
+        searches = {(arc["timing_type"], edge, number): self.search_decks(arc, edge, number, state)
+                    for arc, edge, number, state in self.search_tables()}
+        results = self._run([d for group in searches.values() for d in group], jobs)
+        path = self.measure_path()
+        if path.is_file():
+            measurement = json.loads(path.read_text())
+            for key in ("cell", "variant", "corner"):
+                if measurement.get(key) != getattr(self, key):
+                    raise MeasureError(f"{path}: {key} {measurement.get(key)!r}, not {getattr(self, key)!r}")
+        else:
+            measurement = self.record()
+            measurement["searches_only"] = True
+        rebuilt = {arc["timing_type"] for arc in self.constraints()}
+        measurement["arcs"] = [arc for arc in measurement["arcs"]
+                               if arc["kind"] != "constraint" or arc["timing_type"] not in rebuilt]
+        measurement["failures"] = [failure for failure in measurement["failures"]
+                                   if failure.get("timing_type") not in rebuilt]
+        measurement["criterion"] = self.record()["criterion"]
+        measurement["searches"] = {"netlist": self.record()["netlist"], "settings": dict(decks.SETTINGS),
+                                   "arcs": sorted(rebuilt), "retried_transients": self.retried}
+        measurement["arcs"] += self.constraint_arcs(searches, results, measurement["failures"])
+        return measurement
+
+    def record(self):
+        """The head of a measurement file: what was simulated, and how."""
+        return {
             "cell": self.cell,
             "variant": self.variant,
             "corner": self.corner,
@@ -280,6 +357,10 @@ class Job:
             "arcs": [],
             "failures": [],
         }
+
+    def assemble(self, delay, searches, leakage, results):
+        measurement = self.record()
+        measurement["retried_transients"] = self.retried
         if self.delay_only:
             measurement["delay_only"] = True
         power = []
@@ -314,7 +395,13 @@ class Job:
         measurement["internal_power"] = power
         measurement["leakage"] = self._leakage(results[leakage.name].lines)
 
-        for arc in [] if self.delay_only else self.description.get("constraint", []):
+        if not self.delay_only:
+            measurement["arcs"] += self.constraint_arcs(searches, results, measurement["failures"])
+        return measurement
+
+    def constraint_arcs(self, searches, results, failures):
+        arcs = []
+        for arc in self.constraints():
             tables_ = {}
             for edge in ("rise", "fall"):
                 states = arc.get(edge, [])
@@ -330,8 +417,8 @@ class Job:
                         rows.append([outcomes[i] for i in range(len(self.index["constraint"]))])
                         for i, outcome in outcomes.items():
                             if not outcome.ok:
-                                measurement["failures"].append({
-                                    "deck": deck_.name, "point": i, "reason": outcome.reason})
+                                failures.append({"deck": deck_.name, "timing_type": arc["timing_type"],
+                                                 "point": i, "reason": outcome.reason})
                     per_state.append(rows)
                 table = []
                 for i in range(len(self.index["constraint"])):
@@ -345,14 +432,14 @@ class Job:
                 tables_[f"{edge}_constraint_states"] = [
                     [[None if not o.ok else round(o.value * 1e-3, 7) for o in row] for row in state]
                     for state in per_state]
-            measurement["arcs"].append({
+            arcs.append({
                 "kind": "constraint", "related_pin": arc["related_pin"], "pin": arc["pin"],
-                "timing_type": arc["timing_type"],
+                "timing_type": arc["timing_type"], "load_pf": self.index["loads"][0],
                 "index_1": self.index["constraint"], "index_2": self.index["constraint"],
                 "tables": {k: v for k, v in tables_.items() if not k.endswith("_states")},
                 "states": {k: v for k, v in tables_.items() if k.endswith("_states")},
             })
-        return measurement
+        return arcs
 
     def _delay_rows(self, lines):
         records = search.parse_lines(lines)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # signoff's accuracy checks, and our own accuracy figures, by the check part of the key
-ACCURACY = ("arcs", "reference", "accuracy", "median", "slack", "unseen")
+ACCURACY = ("arcs", "reference", "accuracy", "median", "slack", "unseen", "proof", "property")
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+:[A-Za-z0-9_.*-]+(:\S+)?$")
 
 

@@ -22,6 +22,19 @@ ENTRY_KEYS = ("deck", "status", "lines", "ngspice")
 _reference = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
 _token = re.compile(r"\"([^\"]*)\"|'([^']*)'|(\S+)")
 _measure_miss = re.compile(r"^Error: measure\s+\S+\s+.*:\s*out of interval\s*$")
+# A transient that gives up is reported on a line of its own, and the measures that then
+# miss their interval would otherwise pass as ordinary misses. A deck runs such a transient
+# once more and says so on a STELA RETRY line, or says on a STELA LATE line that it gave up
+# after the last time it measures, so only aborts beyond those lines fail it.
+_aborted = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+
+# ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time,
+# which a deck's first text reads as a run that ended, so no line accounts for the abort.
+# A deck may therefore carry a second text that also reports a run stopping short by so
+# little (on a STELA LATE line), and a deck that fails by an abort that no line accounts for
+# is run once more as that text and judged afresh: the same simulation, now accounted for,
+# while an abort outside every wrapped run still fails it.
+_unaccounted = "analysis aborted, "
 
 
 @dataclass(frozen=True)
@@ -29,6 +42,7 @@ class Deck:
     name: str
     text: str
     inputs: dict[str, str] = field(default_factory=dict)
+    again: str | None = None
 
 
 @dataclass
@@ -39,6 +53,7 @@ class Result:
     log_tail: str
     cached: bool = False
     reason: str = ""
+    again: bool = False
 
 
 # ngspice version
@@ -187,8 +202,16 @@ def judge(stdout: str, stderr: str, returncode: int) -> str:
     """Reason the run failed, or an empty string for a good run."""
     if returncode != 0:
         return f"ngspice exited with {returncode}"
-    for line in stdout.splitlines() + stderr.splitlines():
-        line = line.strip()
+    lines = [line.strip() for line in stderr.splitlines() + stdout.splitlines()]
+    given_up = [line for line in lines if line.startswith("STELA ABORT")]
+    if given_up:
+        return f"analysis aborted after its retry: {given_up[0]}"
+    aborts = sum(bool(_aborted.search(line)) for line in lines)
+    accounted = sum(line.startswith(("STELA RETRY", "STELA LATE")) for line in lines)
+    if aborts > accounted:
+        message = next((line for line in lines if "timestep too small" in line.lower()), "simulation aborted")
+        return f"analysis aborted, {aborts} aborts and {accounted} retried or late: {message}"
+    for line in lines:
         if line.startswith(("Error", "ERROR")) and not _measure_miss.match(line):
             return f"ngspice reported: {line}"
     if not any(line.rstrip() == "STELA END" for line in stdout.splitlines()):
@@ -219,6 +242,22 @@ def _simulate(deck: Deck, folder: Path) -> tuple[str, Result]:
                              "\n".join(tail), reason=reason)
 
 
+def _second(deck: Deck) -> Deck:
+    return Deck(deck.name, deck.again, deck.inputs)
+
+
+def _simulate_twice(deck: Deck, folder: Path) -> tuple[str, Result]:
+    """The deck, and its second text when the first failed by an abort that no line accounts for."""
+    name, result = _simulate(deck, folder)
+    if result.status != "ok" and deck.again is not None and result.reason.startswith(_unaccounted):
+        first = result.reason
+        name, result = _simulate(_second(deck), folder)
+        result.again = True
+        if result.status != "ok":
+            result.reason = f"{result.reason} (run again as its second text, after: {first})"
+    return name, result
+
+
 # Progress
 
 class _Tally:
@@ -244,6 +283,13 @@ class _Tally:
         print(line, file=sys.stderr, flush=True)
 
 
+def retries(results) -> int:
+    """Transients that aborted, whether run again or given up after their last measured time,
+    and decks that were run again as their second text."""
+    return sum(line.startswith(("STELA RETRY", "STELA LATE")) for result in results.values()
+               for line in result.lines) + sum(result.again for result in results.values())
+
+
 # Runner
 
 def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache",
@@ -266,15 +312,23 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
     tally = _Tally(len(decks), progress)
     results: dict[str, Result] = {}
     keys: dict[str, str] = {}
+    again_keys: dict[str, str] = {}
     pending = []
     for deck in decks:
         folder = work_dir / deck.name
         keys[deck.name] = cache_key(deck, folder)
         lines = _load_entry(cache_dir / f"{keys[deck.name]}.json")
+        again = False
+        if deck.again is not None:
+            again_keys[deck.name] = cache_key(_second(deck), folder)
+            if lines is None:
+                # only a deck whose first text failed is ever stored under its second
+                lines = _load_entry(cache_dir / f"{again_keys[deck.name]}.json")
+                again = lines is not None
         if lines is None:
             pending.append((deck, folder))
         else:
-            results[deck.name] = Result("ok", lines, None, "", cached=True)
+            results[deck.name] = Result("ok", lines, None, "", cached=True, again=again)
             tally.add(results[deck.name])
     if results:
         tally.report()
@@ -283,10 +337,11 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
     if pending:
         cache_dir.mkdir(parents=True, exist_ok=True)
         runs = Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
-            delayed(_simulate)(deck, folder) for deck, folder in pending)
+            delayed(_simulate_twice)(deck, folder) for deck, folder in pending)
         for name, result in runs:
             if result.status == "ok":
-                _store_entry(cache_dir / f"{keys[name]}.json", name, result.lines)
+                key = again_keys[name] if result.again else keys[name]
+                _store_entry(cache_dir / f"{key}.json", name, result.lines)
             results[name] = result
             tally.add(result)
             tally.report()

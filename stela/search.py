@@ -29,7 +29,7 @@ SCHEMAS = {
     },
     "TRIAL": {
         "point": COUNT,
-        "phase": ("bracket", "bisect"),
+        "phase": ("bracket", "bisect", "listed"),
         "n": COUNT,
         "offset_ps": FINITE,
         "level": FINITE,
@@ -42,7 +42,7 @@ SCHEMAS = {
         "fail_ps": NUMBER,
         "bracket": COUNT,
         "bisect": COUNT,
-        "status": ("closed", "unclosed", "count", "noref"),
+        "status": ("closed", "unclosed", "count", "noref", "listed"),
     },
 }
 
@@ -270,6 +270,8 @@ def audit(records, point, limits):
     claims = [record for record in mine if record.kind == "POINT"]
 
     # Log shape
+    if any(record["phase"] == "listed" for record in trials) or any(c["status"] == "listed" for c in claims):
+        raise ValueError(f"point {point}: listed trials are not a search")
     if len(claims) != 1:
         raise ValueError(f"point {point}: expected one POINT line, found {len(claims)}")
     if len(refs) > 1:

@@ -306,3 +306,4 @@ def test_built_sample_agrees_with_committed_library():
     assert tables[("CLK", "internal_power", "rise_power")] == 3
     assert tables[("Q", "internal_power", "fall_power")] == 9
     assert sum(row.table == "leakage_power" for row in rows) == 8
+

@@ -53,3 +53,102 @@ def test_hold_states_differ(job_factory):
     # the capture state must also keep CK-to-Q inside the pushout limit, so it needs the longer hold
     assert keep.ok and capture.ok
     assert capture.value > keep.value
+
+
+def test_vector_keeps_negative_values_apart():
+    from stela.deck import DeckError, vector
+    assert vector([1e-11, -24.7188, 0, -3]) == "1e-11 (-24.7188) 0 (-3)"
+    with pytest.raises(DeckError):
+        vector([1.0, "2"])
+
+
+def test_proof_deck_runs_negative_offsets(job_factory, tmp_path):
+    # the plain netlist stands in for the reference here, because signoff's extraction
+    # is made after the unit tests in CI
+    from stela import proof
+    job = job_factory("pushout")
+    arc = next(a for a in job.description["constraint"] if a["timing_type"] == "hold_rising")
+    table = [[-0.03, -0.031], [-0.029, -0.032]]
+    entry = {"timing_type": "hold_rising", "index_1": [0.01, 0.02], "index_2": [0.01, 0.02],
+             "tables": {"rise_constraint": table}, "states": {"rise_constraint_states": [table, table]}}
+    point = proof.Point(0.01, 0.01, -0.03, proof.INDEX)
+    reference = tmp_path / "plain" / "netlists" / f"{CELL}.spice"
+    (result,) = proof.run_table(job, reference, arc, "rise", entry, [point], proof.load_rules(), 2, "test")
+
+    # each side state ran its reference and both trials at the negative offsets asked for
+    assert point.offsets == [-28.0, -32.0]
+    for state in result["states"]:
+        assert "failure" not in state
+        assert [trial["offset_ps"] for trial in state["trials"]] == [-28.0, -32.0]
+    keep, _ = result["states"]
+    assert all(trial["ckq_ps"] is None for trial in keep["trials"])
+    assert isinstance(result["proof"]["proved"], bool)
+
+
+def test_simulator_settings_must_be_complete(tmp_path):
+    from stela import deck
+    spec = deck.SPEC.read_text()
+    assert deck._settings(deck.SPEC) == deck.SETTINGS
+    method = f'method = "{deck.SETTINGS["method"]}"\n'
+    assert method in spec
+    path = tmp_path / "spec.toml"
+    path.write_text(spec.replace(method, ""))
+    with pytest.raises(ValueError, match="simulator"):
+        deck._settings(path)
+    path.write_text(spec.replace(method, method + "seed = 1\n"))
+    with pytest.raises(ValueError, match="simulator"):
+        deck._settings(path)
+
+
+def test_transient_that_stops_short_is_retried_then_fails(tmp_path):
+    # a stop point makes both runs end at 2 ns, as an aborted transient would
+    from stela import deck
+    template = deck._environment.from_string(
+        "* RC low-pass whose transient stops short\n"
+        '{% import "retry.j2" as retry -%}\n'
+        "V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)\nR1 in out 1k\nC1 out 0 1p\n"
+        ".control\nset num_threads=1\nlet tstop = 5.0000004321n\nlet need = {{ need }}\nlet tmax = 10p\n{{ stop }}\n"
+        '{{ retry.tran("trap", "need") }}\n'
+        "echo STELA END\n.endc\n.end\n")
+    short = pool.Deck("short", template.render(stop="stop when time > 2n", need="4n"))
+    late = pool.Deck("late", template.render(stop="stop when time > 3n", need="2n"))
+    full = pool.Deck("full", template.render(stop="", need="5n"))
+    results = pool.run_decks([short, late, full], jobs=2, cache_dir=str(tmp_path / "cache"),
+                             work_dir=str(tmp_path / "run"), progress=False)
+    assert results["full"].status == "ok"
+    assert not any(line.startswith(("STELA RETRY", "STELA ABORT", "STELA LATE")) for line in results["full"].lines)
+    assert results["short"].status == "failed" and "after its retry" in results["short"].reason
+    assert [line.split()[1] for line in results["short"].lines[:2]] == ["RETRY", "ABORT"]
+    assert [line.split()[1] for line in results["late"].lines[:1]] == ["LATE"]
+
+
+def test_second_text_changes_only_the_late_test():
+    from stela import deck
+    values = dict(cell="sky130_fd_sc_hd__dfxtp_1", pin="D", timing_type="setup_rising", constraint="rise_constraint")
+    template = deck._environment.from_string(
+        '{% import "retry.j2" as retry with context -%}\n.control\n{{ retry.tran("trap", "need", "  ") }}\n.endc\n')
+    first = template.render(**values)
+    second = template.render(exact_stop=True, **values)
+    changed = [(a, b) for a, b in zip(first.splitlines(), second.splitlines()) if a != b]
+    assert len(first.splitlines()) == len(second.splitlines())
+    assert changed == [("  if (reached >= need) & (reached < tstop * (1 - 1e-12))",
+                        "  if (reached >= need) & (reached < tstop)")]
+
+
+def test_second_text_reports_a_run_that_stops_a_hair_short(tmp_path):
+    # a stop point 9e-22 s before the 5 ns stop stands for ngspice giving up on the last step
+    from stela import deck
+    template = deck._environment.from_string(
+        "* RC low-pass whose transient stops a hair short\n"
+        '{% import "retry.j2" as retry with context -%}\n'
+        "V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)\nR1 in out 1k\nC1 out 0 1p\n"
+        ".control\nset num_threads=1\nlet tstop = 4.995n\nlet need = 4n\nlet tmax = 10p\n"
+        "stop when time > 4.999999999999n\n"
+        '{{ retry.tran("trap", "need") }}\n'
+        "echo STELA END\n.endc\n.end\n")
+    first = pool.Deck("first", template.render())
+    second = pool.Deck("second", template.render(exact_stop=True))
+    results = pool.run_decks([first, second], jobs=2, cache_dir=str(tmp_path / "cache"),
+                             work_dir=str(tmp_path / "run"), progress=False)
+    assert not any(line.startswith("STELA LATE") for line in results["first"].lines)
+    assert [line.split()[1] for line in results["second"].lines[:1]] == ["LATE"]

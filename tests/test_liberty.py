@@ -346,3 +346,93 @@ def test_merge_conflicting_template_raises(two_libraries):
     second.write_text(edited)
     with pytest.raises(LibertyError, match="different contents"):
         liberty.merge([first, second], "stela_tt", "")
+
+
+# Shared reading
+
+class Planted(Exception):
+    pass
+
+
+READING = """library ("reading") {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  voltage_unit : "1mV";
+  capacitive_load_unit (1, "pf");
+  cell ("nokit_a") {
+    area : 1;
+    pin ("D") {
+      rise_capacitance : 0.0017;
+    }
+  }
+  cell ("nokit_b") {
+    area : 2;
+  }
+  cell ("nokit_b") {
+    area : 3;
+  }
+  power_lut_template ("power_2") {
+    variable_1 : "input_transition_time";
+    index_1 ("0.01, 0.1");
+  }
+  rise_power ("power_2") {
+    index_1 ("0.01, 0.1");
+    values ("1, 2", "3, 4");
+  }
+}
+"""
+
+
+@pytest.fixture(scope="module")
+def reading():
+    return parse_liberty(READING)
+
+
+def test_shared_reading_of_good_values(reading):
+    table = reading.get_groups("rise_power")[0]
+    assert liberty.text_of(reading.args[0]) == "reading"
+    assert liberty.text_of(liberty.one(reading, "capacitive_load_unit", "reading")) == "1, pf"
+    assert liberty.numbers(liberty.one(table, "index_1", "reading"), "index_1") == [0.01, 0.1]
+    assert liberty.number_rows(liberty.one(table, "values", "reading"), "values") == [[1, 2], [3, 4]]
+    cell = liberty.named(reading.get_groups("cell"), "nokit_a", "reading")
+    pin = liberty.named(cell.get_groups("pin"), "D", "nokit_a")
+    assert liberty.numbers(liberty.one(pin, "rise_capacitance", "D"), "D") == [0.0017]
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.01, 0.1x", "unreadable number"),
+    ("0.01; 0.1", "unreadable number"),
+    ("0.01, nan", "not finite"),
+    ("inf", "not finite"),
+    ("", "empty row"),
+    (" , ", "empty row"),
+    (["0.01, 0.1", "0.2"], "2 strings"),
+    ([], "0 strings"),
+])
+def test_garbled_numbers_raise_the_given_error(value, message):
+    with pytest.raises(Planted, match=message):
+        liberty.numbers(value, "index_1", Planted)
+    with pytest.raises(LibertyError, match=message):
+        liberty.numbers(value, "index_1")
+
+
+def test_garbled_second_row_raises_the_given_error():
+    with pytest.raises(Planted, match="unreadable number in '3, x'"):
+        liberty.number_rows(["1, 2", "3, x"], "values", Planted)
+
+
+@pytest.mark.parametrize("key, found", [("leakage_power_unit", 0), ("voltage_unit", 2)])
+def test_missing_or_doubled_attribute_raises_the_given_error(reading, key, found):
+    with pytest.raises(Planted, match=f"expected one {key} in library, found {found}"):
+        liberty.one(reading, key, "reading", Planted)
+    with pytest.raises(LibertyError):
+        liberty.one(reading, key, "reading")
+
+
+@pytest.mark.parametrize("name, found", [("nokit_c", 0), ("nokit_b", 2)])
+def test_missing_or_doubled_group_raises_the_given_error(reading, name, found):
+    with pytest.raises(Planted, match=f"expected one group named {name}, found {found}"):
+        liberty.named(reading.get_groups("cell"), name, "reading", Planted)
+    with pytest.raises(LibertyError):
+        liberty.named(reading.get_groups("cell"), name, "reading")
+

@@ -269,3 +269,45 @@ def test_failed_side_state_leaves_the_entry_empty(job, monkeypatch, failed_state
     assert merged[0][0] == ns(CROSSING)[0][0]
     assert [(f["point"], f["reason"]) for f in measurement["failures"]] == [(1, "failed reference")]
     assert f"hold_rising-fall-state{failed_state}-2" in measurement["failures"][0]["deck"]
+
+
+# Searches alone, for some arcs
+
+def test_arcs_are_chosen_only_for_a_searches_only_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    netlist.write_plain(DFF, out_dir=tmp_path / "plain" / "netlists")
+    with pytest.raises(MeasureError, match="searches-only"):
+        measure.Job(DFF, "plain", sample=True, build=tmp_path, arcs=["setup_rising"])
+    with pytest.raises(MeasureError, match="not among"):
+        measure.Job(DFF, "plain", sample=True, build=tmp_path, searches_only=True, arcs=["nokind_rising"])
+    with pytest.raises(MeasureError, match="not among"):
+        measure.Job(DFF, "plain", sample=True, build=tmp_path, searches_only=True, arcs=[])
+
+
+def test_searches_of_one_arc_replace_only_that_arc(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(pool, "ngspice_version", lambda: "ngspice-test")
+    netlist.write_plain(DFF, out_dir=tmp_path / "plain" / "netlists")
+    whole = measure.Job(DFF, "plain", sample=True, build=tmp_path)
+    first = assemble(whole, monkeypatch, {})
+    first["failures"] = [{"deck": "old", "timing_type": "hold_rising", "point": 0, "reason": "reversal"},
+                         {"deck": "old", "timing_type": "setup_rising", "point": 1, "reason": "reversal"}]
+    measure.write(first, whole.measure_path())
+
+    job = measure.Job(DFF, "plain", sample=True, build=tmp_path, searches_only=True, arcs=["setup_rising"])
+    searched = {}
+
+    def run(decks_, jobs):
+        for deck_ in decks_:
+            searched[deck_.name] = SimpleNamespace(lines=search_lines([10.0, 11.0, 12.0]))
+        return searched
+
+    monkeypatch.setattr(job, "_run", run)
+    result = job.run_searches()
+
+    assert searched and all("setup_rising" in name for name in searched)
+    assert arc(result, "hold_rising") == arc(first, "hold_rising")
+    assert arc(result, "setup_rising")["tables"]["rise_constraint"][0] == [0.01, 0.011, 0.012]
+    assert [f["timing_type"] for f in result["failures"]] == ["hold_rising"]
+    assert result["searches"]["arcs"] == ["setup_rising"]
+    assert [a for a in result["arcs"] if a["kind"] == "delay"] == [a for a in first["arcs"] if a["kind"] == "delay"]

@@ -11,7 +11,7 @@ def test_open_parts_pass():
     assert pending.main([str(CASES / "open_parts.txt")]) == 0
 
 
-@pytest.mark.parametrize("name", ["reference.txt", "arcs.txt", "calculator_accuracy.txt"])
+@pytest.mark.parametrize("name", ["reference.txt", "arcs.txt", "calculator_accuracy.txt", "proof.txt"])
 def test_accuracy_row_fails(name):
     assert pending.main([str(CASES / name)]) == 1
 

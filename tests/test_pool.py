@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stela.pool import Deck, cache_key, judge, ngspice_version, referenced_files, run_decks
+from stela.pool import Deck, cache_key, judge, ngspice_version, referenced_files, retries, run_decks
 
 CASES = Path(__file__).parent / "cases" / "pool"
 
@@ -104,6 +104,7 @@ def test_input_file_is_hashed_and_written(tmp_path):
     ("syntax_error", "exited with 1"),
     ("no_end", "no STELA END"),
     ("bad_vector", "no such vector"),
+    ("lost_level", "analysis aborted"),
 ])
 def test_failed_run_is_not_cached(tmp_path, name, reason):
     for attempt in range(2):
@@ -112,6 +113,24 @@ def test_failed_run_is_not_cached(tmp_path, name, reason):
         assert reason in result.reason
         assert result.log_tail
     assert not list((tmp_path / "cache").glob("*.json"))
+
+
+ABORT = ("doAnalyses: TRAN:  Timestep too small; time = 8.9625e-09, timestep = 1.25e-24: "
+         "trouble with node \"vdat#branch\"\n\ntran simulation(s) aborted\n")
+
+
+def test_aborted_transient_is_an_error():
+    stderr = ABORT + "Error: measure  mlevel  find(AT) : out of interval\n"
+    assert "Timestep too small" in judge("STELA END\n", stderr, 0)
+    assert "aborted" in judge("STELA END\n", "tran simulation(s) aborted\n", 0)
+
+
+def test_retried_transient_is_not_an_error():
+    assert judge("STELA RETRY reached=8.9625e-09\nSTELA END\n", ABORT, 0) == ""
+    assert "2 aborts and 1 retried or late" in judge("STELA RETRY reached=8.9625e-09\nSTELA END\n", ABORT * 2, 0)
+    assert judge("STELA RETRY reached=8.9e-09\nSTELA LATE reached=9.3e-09\nSTELA END\n", ABORT * 2, 0) == ""
+    assert "after its retry" in judge("STELA RETRY reached=8.9e-09\nSTELA ABORT reached=9e-09\nSTELA END\n",
+                                      ABORT * 2, 0)
 
 
 def test_measure_out_of_interval_is_not_an_error():
@@ -167,3 +186,43 @@ def test_missing_ngspice_raises(monkeypatch, tmp_path):
             ngspice_version()
     finally:
         ngspice_version.cache_clear()
+
+
+# A deck's second text, run when the first failed by an abort that no line accounts for
+
+def with_second(name, second):
+    first = case(name)
+    return Deck("deck", first.text, again=case(second).text)
+
+
+def test_unaccounted_abort_runs_the_second_text_and_caches_it(tmp_path):
+    first = run(tmp_path, [with_second("end_abort", "rc")])
+    result = first["deck"]
+    assert result.status == "ok" and result.again and not result.cached
+    assert result.lines[0].startswith("STELA POINT half=")
+    assert retries(first) == 1
+
+    entries = list((tmp_path / "cache").glob("*.json"))
+    assert [entry.stem for entry in entries] == [cache_key(Deck("deck", case("rc").text), tmp_path / "run" / "deck")]
+
+    again = run(tmp_path, [with_second("end_abort", "rc")])["deck"]
+    assert again.cached and again.again and again.lines == result.lines
+
+
+def test_second_text_that_fails_too_fails_the_deck(tmp_path):
+    result = run(tmp_path, [with_second("end_abort", "end_abort")])["deck"]
+    assert result.status == "failed" and result.again
+    assert "run again as its second text" in result.reason
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_run_given_up_after_its_retry_is_not_run_again(tmp_path):
+    result = run(tmp_path, [with_second("given_up", "rc")])["deck"]
+    assert result.status == "failed" and not result.again
+    assert "after its retry" in result.reason
+
+
+def test_unaccounted_abort_without_second_text_fails(tmp_path):
+    result = run(tmp_path, [case("end_abort")])["end_abort"]
+    assert result.status == "failed" and not result.again
+    assert "1 aborts and 0 retried or late" in result.reason

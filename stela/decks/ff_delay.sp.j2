@@ -1,12 +1,17 @@
 * stela {{ cell }} {{ related_pin }} to {{ pin }} delay, energy and capacitance {{ variant }} {{ corner }}
+{% import "retry.j2" as retry with context -%}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
 .option gmin={{ gmin }}
 
 vvdd vdd 0 {{ vdd }}
-vclk clk 0 pwl(0 0 1n 0)
-vdat dat 0 pwl(0 0 1n 0)
+* each ramp reaches its pin through 1 ohm, because an ideal source on the pin aborts
+* transients at the ramp's corners (Timestep too small on the source's branch)
+vclk clk_source 0 pwl(0 0 1n 0)
+rclk clk_source clk 1
+vdat dat_source 0 pwl(0 0 1n 0)
+rdat dat_source dat 1
 {% for name, level in side.items() -%}
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
@@ -15,7 +20,7 @@ cload q 0 1f
 
 .control
 set num_threads=1
-option reltol={{ reltol }}
+option reltol={{ reltol }} abstol={{ abstol }} method={{ method }}
 
 * points: input slew (s), output load (F); the trailing 0 keeps a one-point row a vector
 compose slews values {{ points|map(attribute=0)|map("string")|join(" ") }} 0
@@ -57,7 +62,7 @@ while point < npoint
   let d2e = d2 + r
   alter @vdat[pwl] = [ 0 0 $&d1 0 $&d1e $&supply $&d2 $&supply $&d2e 0 ]
   let tstop = tq + 0.1n
-  tran 1p $&tstop 0 $&tmax
+{{ retry.tran(method, "tq", "  ") }}
 
   * delays and slews at 50 % and 20 to 80 %
   let ma = -1
@@ -93,15 +98,20 @@ while point < npoint
   let ecr = -supply * (qc - lc * (e2 - tc))
   let ecf = -supply * (qd - ld * (tq - e2))
 
-  * input charge over each swing with the output quiet
+  * input charge over each swing with the output quiet, from 0.1 ns before the ramp because
+  * a window that opens on the ramp's own breakpoint misses a little of the charge
+  let j1 = tc - 0.1n
+  let j2 = e2 - 0.1n
+  let j3 = d1 - 0.1n
+  let j4 = d2 - 0.1n
   let k1 = e1 + 0.5n
   let k2 = e3 + 0.5n
   let k3 = d1e + 0.5n
   let k4 = d2e + 0.5n
-  meas tran qcr integ i(vclk) from=$&tc to=$&k1
-  meas tran qcf integ i(vclk) from=$&e2 to=$&k2
-  meas tran qdr integ i(vdat) from=$&d1 to=$&k3
-  meas tran qdf integ i(vdat) from=$&d2 to=$&k4
+  meas tran qcr integ i(vclk) from=$&j1 to=$&k1
+  meas tran qcf integ i(vclk) from=$&j2 to=$&k2
+  meas tran qdr integ i(vdat) from=$&j3 to=$&k3
+  meas tran qdf integ i(vdat) from=$&j4 to=$&k4
 
   let slewps = slews[point] * 1e12
   let loadff = cl * 1e15

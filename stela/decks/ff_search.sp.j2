@@ -1,12 +1,17 @@
 * stela {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} q={{ state.q }} {{ state.class }} {{ variant }} {{ corner }}
+{% import "retry.j2" as retry with context -%}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
 .option gmin={{ gmin }}
 
 vvdd vdd 0 {{ vdd }}
-vclk clk 0 pwl(0 0 1n 0)
-vdat dat 0 pwl(0 0 1n 0)
+* each ramp reaches its pin through 1 ohm, because an ideal source on the pin aborts
+* transients at the ramp's corners (Timestep too small on the source's branch)
+vclk clk_source 0 pwl(0 0 1n 0)
+rclk clk_source clk 1
+vdat dat_source 0 pwl(0 0 1n 0)
+rdat dat_source dat 1
 {% for name, level in side.items() -%}
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
@@ -15,11 +20,11 @@ cload q 0 {{ load_pf }}p
 
 .control
 set num_threads=1
-option reltol={{ reltol }}
+option reltol={{ reltol }} abstol={{ abstol }} method={{ method }}
 
 * points: clock slew, data slew (s); the trailing 0 keeps a one-point row a vector
-compose sclk values {{ points|map(attribute=0)|map("string")|join(" ") }} 0
-compose sdat values {{ points|map(attribute=1)|map("string")|join(" ") }} 0
+compose sclk values {{ points|map(attribute=0)|vector }} 0
+compose sdat values {{ points|map(attribute=1)|vector }} 0
 let npoint = {{ points|length }}
 let supply = {{ vdd }}
 let store = {{ state.q }}
@@ -40,6 +45,16 @@ let resolution = {{ resolution_ps }}
 let agree = {{ agree_ps }}
 let maxrelax = {{ max_relaxed }}
 let tmax = {{ tmax_ps }}p
+{% if starts %}
+* start guess of every point (ps)
+compose sguess values {{ starts|vector }} 0
+{% endif %}
+{% if listed %}
+* listed offsets (ps) of every point, from tfirst[point], tcount[point] of them
+compose toff values {{ listed|sum(start=[])|vector }} 0
+compose tfirst values {{ listed_first|vector }} 0
+compose tcount values {{ listed|map("length")|vector }} 0
+{% endif %}
 
 * state of the search
 let point = 0
@@ -64,6 +79,11 @@ while point < npoint
   let rd = sdat[point] / 0.6
 
   * offset of this run (ps)
+{% if starts %}
+  if (phase = 0) & (nrelax = 0)
+    let guess = sguess[point]
+  end
+{% endif %}
   if phase = 0
     if nrelax = 0
       let relaxed = abs(guess) + 2e12 * max(rc, rd) + 50
@@ -95,7 +115,7 @@ while point < npoint
   let td = tc - lead
   let tstop = max(tc, td) + rc + rd + 3n
   if phase > 1
-    let tstop = max(tc, td) + q90ref + settle
+    let tstop = max(max(tc, td) + q90ref, tc + rc / 2) + settle
   end
   let twin = tstop
   let tstop = tstop + 0.05n
@@ -113,7 +133,7 @@ while point < npoint
   let d2 = td + rd / 2
   alter @vdat[pwl] = [ 0 $&v0 $&tb $&v0 $&b1 $&v1 $&d1 $&v1 $&d2 $&v2 ]
 
-  tran 1p $&tstop 0 $&tmax
+{{ retry.tran(method, "twin", "  ") }}
 
   * judge: level at the window end first, edges only after a right level
   let mtq = -1
@@ -121,6 +141,9 @@ while point < npoint
   let mpeak = -1
   let mlevel = -1
   meas tran mlevel find v(q) at=$&twin
+  if mlevel < -0.5
+    echo "STELA ABORT point=$&point offset_ps=$&x"
+  end
   let level = mlevel
   let right = 0
   if captured = 1
@@ -226,7 +249,7 @@ while point < npoint
     end
   else
 
-  * search trials
+  * trials
   let verdict = right
   if (right = 1) & (pushout = 1) & (keep = 0)
     if (ckq < 0) | (ckq > (1 + fraction) * ckqref)
@@ -241,11 +264,29 @@ while point < npoint
   if ckq > 0
     set ckqword = "$&ckq"
   end
+{% if listed %}
+  set phaseword = listed
+{% else %}
   set phaseword = bisect
   if phase = 2
     set phaseword = bracket
   end
+{% endif %}
   echo "STELA TRIAL point=$&point phase=$phaseword n=$&n offset_ps=$&x level=$&level ckq_ps=$ckqword verdict=$word"
+{% if listed %}
+
+  * next listed offset, or the next point
+  let n = n + 1
+  if n < tcount[point]
+    let x = toff[tfirst[point] + n]
+  else
+    echo "STELA POINT point=$&point pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=listed"
+    let point = point + 1
+    let phase = 0
+    let nrelax = 0
+    let n = 0
+  end
+{% else %}
   if verdict = 1
     if (havepass = 0) | (x < passend)
       let passend = x
@@ -317,6 +358,7 @@ while point < npoint
     let bisect = 0
     let n = 0
   end
+{% endif %}
   end
   end
 end

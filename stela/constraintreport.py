@@ -1,0 +1,186 @@
+"""reports/constraints_CORNER.md from the proof files and the measurements of both criteria."""
+
+import argparse
+import json
+import statistics
+import sys
+from pathlib import Path
+
+from stela import proof, tables
+
+SAMPLE = (0, 3, 6)
+
+
+class ReportError(Exception):
+    pass
+
+
+def _load(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing ({what})")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+def _arcs(measurement):
+    return {arc["timing_type"]: arc for arc in measurement["arcs"] if arc["kind"] == "constraint"}
+
+
+def proof_section(cell, proved, command):
+    rules = proved["rules"]
+    lines = [
+        f"## Two-trial proofs, {cell}",
+        "",
+        f"Made by `{command}` on the reference netlist {proved['reference']} (SHA-256 "
+        f"{proved['reference_sha256'][:16]}), read in place. Each written value S, at an index point or "
+        f"interpolated at a midpoint, is tried at S + {rules['margin_ps']:g} ps, which must pass in every side state, "
+        f"and at S - {rules['margin_ps']:g} ps, which must fail in at least one. Midpoints lie halfway along the "
+        f"clock axis, halfway along the data axis, and at the centre of each cell, so the last interval of both axes "
+        f"is among them. The estimate is S less the offset where CK-to-Q crosses the pushout limit on a straight line "
+        f"through the two trials, from the side state that sets S. It is only an estimate, and it is blank where that "
+        f"state has no CK-to-Q at both trials (a keep state, or no capture below S). The pushout property is "
+        f"CK-to-Q at S against (1 + f) times the relaxed CK-to-Q, with f = {rules['pushout_fraction']:g}, "
+        f"bound {rules['property_ps']:g} ps, at the index points of the setup tables.",
+        "",
+        "| Table | Index points | Midpoints | Failed | Worst estimate ps | Where | Worst property ps |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    worst_all = None
+    for name, results in proved["tables"].items():
+        index = sum(result["kind"] == proof.INDEX for result in results)
+        failed = sum(not result["proof"]["proved"] for result in results)
+        failed += sum(result["property"] is not None and not result["property"]["held"] for result in results)
+        estimates = [(abs(result["estimate_ps"]), result) for result in results if result["estimate_ps"] is not None]
+        worst, where = "-", "-"
+        if estimates:
+            size, result = max(estimates, key=lambda item: item[0])
+            worst = f"{result['estimate_ps']:+.2f}"
+            where = f"CLK {result['clock_ns']:.4g} ns, D {result['data_ns']:.4g} ns ({result['kind']})"
+            if worst_all is None or size > worst_all[0]:
+                worst_all = (size, name, result)
+        properties = [result["property"]["error_ps"] for result in results
+                      if result["property"] is not None and result["property"]["error_ps"] is not None]
+        prop = f"{max(properties, key=abs):+.2f}" if properties else "-"
+        lines.append(f"| {name} | {index} | {len(results) - index} | {failed} | {worst} | {where} | {prop} |")
+    lines.append("")
+    missed = proof.failures(proved["tables"])
+    if missed:
+        lines += ["Points that did not hold:", ""] + [f"- {line}" for line in missed] + [""]
+    else:
+        lines += ["Every point held.", ""]
+    if worst_all is not None:
+        size, name, result = worst_all
+        lines += [f"The largest estimate is {result['estimate_ps']:+.2f} ps, on {name} at CLK "
+                  f"{result['clock_ns']:.4g} ns, D {result['data_ns']:.4g} ns ({result['kind']}).", ""]
+    return lines
+
+
+def rounds_section(proved):
+    lines = ["## Added index points", ""]
+    if not proved["rounds"]:
+        return lines + ["No midpoint failed, so the tables keep their first index points.", ""]
+    lines += ["| Round | Arc | Clock transitions added ns | Data transitions added ns | Points searched |",
+              "|---|---|---|---|---|"]
+    for number, record in enumerate(proved["rounds"], 1):
+        for arc, added in record.items():
+            lines.append(f"| {number} | {arc} | {', '.join(f'{v:g}' for v in added['index_1']) or '-'} | "
+                         f"{', '.join(f'{v:g}' for v in added['index_2']) or '-'} | {added['searched']} |")
+    return lines + [""]
+
+
+def criteria_section(pushout, passfail, command):
+    lines = [
+        "## Pushout against pass-fail",
+        "",
+        f"The pass-fail tables come from `{command}`. Both criteria were searched at the same first index points, "
+        f"and the library keeps the pushout criterion. The difference is pushout less pass-fail in ps, and the three "
+        f"columns on the right give both values at the sample's corner and centre points.",
+        "",
+        "| Table | Least ps | Median ps | Greatest ps | CLK, D = first, first | middle, middle | last, last |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    ours, theirs = _arcs(pushout), _arcs(passfail)
+    for timing_type, arc in theirs.items():
+        if timing_type not in ours:
+            raise ReportError(f"pass-fail {timing_type} has no pushout table")
+        mine = ours[timing_type]
+        for key in ("rise_constraint", "fall_constraint"):
+            if key not in arc["tables"]:
+                continue
+            differences, picked = [], {}
+            for i, clock in enumerate(arc["index_1"]):
+                for j, data in enumerate(arc["index_2"]):
+                    value = arc["tables"][key][i][j]
+                    written = tables.interpolate(mine["index_1"], mine["index_2"], mine["tables"][key], clock, data)
+                    differences.append((written - value) * 1e3)
+                    if i == j and i in SAMPLE:
+                        picked[i] = f"{written * 1e3:.2f} / {value * 1e3:.2f}"
+            cells = " | ".join(picked[k] for k in SAMPLE)
+            lines.append(f"| {timing_type} {key} | {min(differences):.2f} | {statistics.median(differences):.2f} | "
+                         f"{max(differences):.2f} | {cells} |")
+    return lines + [""]
+
+
+def fine_section(fine, command):
+    lines = [
+        "## One setup against a finer search",
+        "",
+        f"`{command}` searched {fine['timing_type']} {fine['table']} at CLK {fine['clock_ns']:g} ns, "
+        f"D {fine['data_ns']:g} ns again, closing the bracket to {fine['fine_resolution_ps']:g} ps. That point is the "
+        f"first of its row, so the search starts from the same guess and makes the same reference run as the row's "
+        f"own deck. The written value is the passing end of a {fine['resolution_ps']:g} ps bracket around the same "
+        f"boundary, so it must lie at or above the fine answer by at most {fine['resolution_ps']:g} ps.",
+        "",
+        "| Written ps | Fine search ps | Difference ps | Result |",
+        "|---|---|---|---|",
+        f"| {fine['written_ps']:.4f} | {fine['fine_ps']:.4f} | {fine['difference_ps']:.4f} | "
+        f"{'held' if fine['held'] else 'missed'} |",
+        "",
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m stela.constraintreport")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    base = Path(args.build) / "extracted"
+    try:
+        parts = []
+        for cell in args.cells:
+            proved = _load(base / "proof" / args.corner / f"{cell}.json", "run python -m stela.proof --refine")
+            pushout = _load(base / "measure" / args.corner / f"{cell}.json", "run make lib")
+            passfail = _load(base / "measure" / args.corner / "pass-fail" / f"{cell}.json",
+                             "run stela characterise --criterion pass-fail --searches-only")
+            if passfail["criterion"]["name"] != "pass-fail" or pushout["criterion"]["name"] != "pushout":
+                raise ReportError(f"{cell}: the measurements do not carry the criteria their paths name")
+            parts += proof_section(cell, proved, f"python -m stela.proof --refine {cell}")
+            parts += rounds_section(proved)
+            parts += criteria_section(pushout, passfail,
+                                      f"stela characterise --variant extracted --criterion pass-fail --searches-only {cell}")
+            fine = _load(base / "proof" / args.corner / f"{cell}.fine.json", "run python -m stela.finesearch")
+            parts += fine_section(fine, f"python -m stela.finesearch {cell}")
+    except (ReportError, KeyError, ValueError) as error:
+        print(f"constraintreport: {error}", file=sys.stderr)
+        return 1
+    head = [
+        f"# Setup and hold proofs, {args.corner}",
+        "",
+        f"Generated by `python -m stela.constraintreport` from the proof files and measurements that `make lib` "
+        f"wrote under {args.build}/extracted.",
+        "",
+    ]
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("\n".join(head + parts))
+    print(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

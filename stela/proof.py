@@ -1,0 +1,605 @@
+"""Two-trial proofs of written constraints on the reference netlist, and the pushout property."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from stela import deck as decks
+from stela import measure, netlist, pool, search, tables
+
+# ngspice echoes a number with six significant digits
+ECHO_DIGITS = 1e-5
+
+# kinds of proof point, by where it lies on the two axes
+INDEX = "index"
+MID_CLOCK = "mid clock"
+MID_DATA = "mid data"
+CENTRE = "centre"
+
+
+class ProofError(Exception):
+    pass
+
+
+def load_rules(path=decks.SPEC):
+    spec = decks.load_spec(path)
+    try:
+        rules = {
+            "margin_ps": float(spec["verification"]["margin_ps"]),
+            "property_ps": float(spec["verification"]["property_ps"]),
+            "max_rounds": int(spec["verification"]["max_refine_rounds"]),
+            "pushout_fraction": float(spec["criterion"]["pushout_fraction"]),
+            "rail_fraction": float(spec["criterion"]["keep_rail_fraction"]),
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise ProofError(f"{path}: verification rules missing or not numbers ({error})") from None
+    if rules["margin_ps"] <= 0 or rules["property_ps"] <= 0 or rules["max_rounds"] < 0:
+        raise ProofError(f"{path}: verification rules out of range: {rules}")
+    return rules
+
+
+# Points
+
+@dataclass
+class Point:
+    clock: float
+    data: float
+    written: float
+    kind: str
+    offsets: list = field(default_factory=list)
+
+
+def _doubled(axis):
+    values = []
+    for low, high in zip(axis, axis[1:]):
+        values += [(low, True), ((low + high) / 2, False)]
+    return values + [(axis[-1], True)]
+
+
+def points(index_1, index_2, values, midpoints=True):
+    """Index points and, with midpoints, every midpoint along each axis and at each cell centre.
+
+    Values are in ns; the written constraint of a midpoint is the table interpolated there.
+    """
+    rows = _doubled(index_1) if midpoints else [(value, True) for value in index_1]
+    columns = _doubled(index_2) if midpoints else [(value, True) for value in index_2]
+    result = []
+    for clock, on_1 in rows:
+        for data, on_2 in columns:
+            kind = {(True, True): INDEX, (False, True): MID_CLOCK,
+                    (True, False): MID_DATA, (False, False): CENTRE}[(on_1, on_2)]
+            written = tables.interpolate(index_1, index_2, values, clock, data)
+            result.append(Point(clock, data, written, kind))
+    return result
+
+
+def trial_offsets(point, margin_ps, with_property):
+    """Offsets in ps: S + margin must pass, S - margin must fail, and S itself for the property."""
+    written = point.written * 1e3
+    offsets = [written + margin_ps, written - margin_ps]
+    if with_property and point.kind == INDEX:
+        offsets.append(written)
+    return [round(offset, 4) for offset in offsets]
+
+
+# Judging
+
+CHECK_FIELDS = ("offset_ps", "level", "ckq_ps", "low", "high")
+
+
+def judge(check, reference_ckq, klass, captured, criterion, rules, vdd):
+    """Verdict of one trial from its raw observations, by the criterion of the written table."""
+    for key in CHECK_FIELDS:
+        value = check.get(key)
+        if not isinstance(value, (int, float)) or (key != "ckq_ps" and not math.isfinite(value)):
+            raise ProofError(f"trial has no usable {key}: {check}")
+    rail = rules["rail_fraction"] * vdd
+    if klass == "keep":
+        if captured:
+            return check["low"] >= vdd - rail and check["level"] > vdd - rail
+        return check["high"] <= rail and check["level"] < rail
+    right = check["level"] > vdd - rail if captured else check["level"] < rail
+    if not right:
+        return False
+    if math.isnan(check["ckq_ps"]):
+        raise ProofError(f"trial ends at the right level but has no output edge: {check}")
+    if criterion == "pushout":
+        return check["ckq_ps"] <= (1 + rules["pushout_fraction"]) * reference_ckq
+    if criterion == "pass-fail":
+        return True
+    raise ProofError(f"unknown criterion {criterion!r}")
+
+
+def read_log(lines, count):
+    """Reference and trials of each point of a proof deck's output."""
+    records = search.parse_lines(lines)
+    found = {point: {"reference": None, "checks": [], "done": None} for point in range(count)}
+    for record in records:
+        if record.kind not in ("REF", "CHECK", "DONE"):
+            continue
+        point = record.fields.get("point")
+        if point not in found:
+            raise ProofError(f"proof log names point {point!r}, the deck has {count}: {record.line!r}")
+        entry = found[point]
+        if record.kind == "REF":
+            if entry["reference"] is not None:
+                raise ProofError(f"point {point}: two REF lines")
+            entry["reference"] = record.fields
+        elif record.kind == "CHECK":
+            missing = [key for key in CHECK_FIELDS if key not in record.fields]
+            if missing or record["n"] != len(entry["checks"]):
+                raise ProofError(f"point {point}: garbled or out-of-order CHECK line {record.line!r}")
+            entry["checks"].append(record.fields)
+        else:
+            if entry["done"] is not None:
+                raise ProofError(f"point {point}: two DONE lines")
+            entry["done"] = record["status"]
+    for point, entry in found.items():
+        if entry["done"] is None:
+            raise ProofError(f"point {point}: no DONE line, the deck stopped early")
+    return found
+
+
+def _reference_ok(reference, limit_ps):
+    if reference is None or reference.get("status") != "ok":
+        return False
+    ckq, check = reference.get("ckq_ps"), reference.get("check_ps")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (ckq, check)):
+        return False
+    return abs(ckq - check) <= limit_ps + search.SLACK_PS
+
+
+def state_result(entry, offsets, klass, captured, criterion, rules, vdd, agree_ps):
+    """Each trial of one state at one point, judged, or a named failure."""
+    if entry["done"] != "ok" or not _reference_ok(entry["reference"], agree_ps):
+        return {"failure": "no reference", "trials": []}
+    checks = entry["checks"]
+    if len(checks) != len(offsets):
+        raise ProofError(f"{len(checks)} trials in the log, {len(offsets)} were asked for")
+    reference = entry["reference"]["ckq_ps"]
+    trials = []
+    for check, offset in zip(checks, offsets):
+        if abs(check["offset_ps"] - offset) > ECHO_DIGITS * max(1.0, abs(offset)):
+            raise ProofError(f"trial at {check['offset_ps']} ps, {offset} ps was asked for")
+        verdict = judge(check, reference, klass, captured, criterion, rules, vdd)
+        trials.append({"offset_ps": offset, "pass": verdict,
+                       "ckq_ps": None if math.isnan(check["ckq_ps"]) else check["ckq_ps"]})
+    return {"reference_ckq_ps": reference, "trials": trials}
+
+
+def prove(states, rules):
+    """Two-trial verdict over the side states of one point.
+
+    The written value is the worst over the states, so the later trial must pass in
+    every state and the earlier one must fail in at least one.
+    """
+    if not states:
+        raise ProofError("no side states to prove")
+    for state in states:
+        if "failure" in state:
+            return {"proved": False, "reason": state["failure"]}
+    plus = [state["trials"][0]["pass"] for state in states]
+    minus = [state["trials"][1]["pass"] for state in states]
+    if not all(plus):
+        return {"proved": False, "reason": f"fails {rules['margin_ps']:g} ps above the written value"}
+    if all(minus):
+        return {"proved": False, "reason": f"passes {rules['margin_ps']:g} ps below the written value"}
+    return {"proved": True, "reason": ""}
+
+
+def pushout_property(state, rules):
+    """CK-to-Q at the written setup against (1 + f) times the relaxed CK-to-Q, with f from stela/spec.toml."""
+    if "failure" in state:
+        return {"held": False, "reason": state["failure"], "error_ps": None}
+    if len(state["trials"]) < 3:
+        raise ProofError("the property needs a trial at the written value")
+    at = state["trials"][2]
+    if at["ckq_ps"] is None:
+        return {"held": False, "reason": "no capture at the written setup", "error_ps": None}
+    target = (1 + rules["pushout_fraction"]) * state["reference_ckq_ps"]
+    error = at["ckq_ps"] - target
+    if abs(error) > rules["property_ps"]:
+        return {"held": False, "reason": f"CK-to-Q {error:+.2f} ps from (1 + f) times relaxed", "error_ps": error}
+    return {"held": True, "reason": "", "error_ps": error}
+
+
+def estimate(state, rules):
+    """The written value less the offset where CK-to-Q crosses the pushout limit, in ps.
+
+    The crossing is found on a straight line through the two trials. None where a trial
+    has no CK-to-Q (a keep state, or no capture below the written value).
+    """
+    if "failure" in state or len(state["trials"]) < 2:
+        return None
+    plus, minus = state["trials"][0], state["trials"][1]
+    if plus["ckq_ps"] is None or minus["ckq_ps"] is None or plus["ckq_ps"] == minus["ckq_ps"]:
+        return None
+    target = (1 + rules["pushout_fraction"]) * state["reference_ckq_ps"]
+    slope = (plus["ckq_ps"] - minus["ckq_ps"]) / (plus["offset_ps"] - minus["offset_ps"])
+    crossing = minus["offset_ps"] + (target - minus["ckq_ps"]) / slope
+    return (plus["offset_ps"] + minus["offset_ps"]) / 2 - crossing
+
+
+# Decks
+
+def reference_netlist(cell, build="build"):
+    """signoff's own extraction, read in place, never the characterised copy."""
+    path = Path(build) / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        raise ProofError(f"reference netlist {path} does not exist (run signoff extract signoff/stela.toml {cell})")
+    return path
+
+
+def _edges(arc, edge, state):
+    kind = arc["timing_type"].split("_")[0]
+    if kind not in ("setup", "hold"):
+        raise ProofError(f"{arc['timing_type']} has no proof deck yet")
+    after = 1 if edge == "rise" else 0
+    captured = after if kind == "setup" else 1 - after
+    return kind, 1 - after, after, captured
+
+
+def proof_deck(job, reference, arc, edge, state, row, name, rules):
+    """One deck over the points of one clock slew, each with its reference and trials."""
+    kind, before, after, captured = _edges(arc, edge, state)
+    criterion = job.spec["criterion"]
+    limits = job.spec["search"]
+    values = job.common()
+    values["netlist"] = os.path.relpath(Path(reference).resolve(), (job.build / "run" / "x").resolve())
+    text, again = decks.render_twice(
+        "ff_proof.sp.j2",
+        pin=arc["pin"],
+        timing_type=arc["timing_type"],
+        constraint=f"{edge}_constraint",
+        state=state,
+        reference=Path(reference).name,
+        side=measure.side_levels(job.description, state.get("side")),
+        load_pf=job.index["loads"][0],
+        points=[(point.clock * 1e-9, point.data * 1e-9, round(point.written * 1e3, 4)) for point in row],
+        offsets=[point.offsets for point in row],
+        first=[sum(len(previous.offsets) for previous in row[:k]) for k in range(len(row))],
+        before=before,
+        after=after,
+        captured=captured,
+        kind=kind,
+        t_settle_ns=criterion["t_settle_ns"],
+        rail_fraction=rules["rail_fraction"],
+        agree_ps=limits["relaxed_agree_ps"],
+        max_relaxed=limits["max_relaxed_doublings"],
+        **values,
+    )
+    return pool.Deck(name, text, again=again)
+
+
+# Tables
+
+def constraint_tables(job, measurement):
+    """(description arc, edge, measurement arc) of every written constraint table."""
+    described = {arc["timing_type"]: arc for arc in job.description.get("constraint", [])}
+    for entry in measurement["arcs"]:
+        if entry["kind"] != "constraint":
+            continue
+        if entry["timing_type"] not in described:
+            raise ProofError(f"{job.cell}: {entry['timing_type']} is not in the cell description")
+        for edge in ("rise", "fall"):
+            if f"{edge}_constraint" in entry["tables"]:
+                yield described[entry["timing_type"]], edge, entry
+
+
+def _per_state(entry, edge, count):
+    states = entry.get("states", {}).get(f"{edge}_constraint_states")
+    if not isinstance(states, list) or len(states) != count:
+        raise ProofError(f"{entry['timing_type']} {edge}: the measurement holds no table per side state")
+    return states
+
+
+def _key(timing_type, edge, point):
+    # the kind is part of the key, so a midpoint that became an index point is proved again
+    return (timing_type, edge, point.kind, round(point.clock, 9), round(point.data, 9), round(point.written, 9))
+
+
+def _rows(pts):
+    rows = {}
+    for point in pts:
+        rows.setdefault(point.clock, []).append(point)
+    return list(rows.values())
+
+
+def _table_decks(job, reference, arc, edge, pts, rules, tag):
+    """The proof decks of pts of one table, one per side state and clock row."""
+    with_property = job.criterion == "pushout" and arc["timing_type"].startswith("setup")
+    for point in pts:
+        point.offsets = trial_offsets(point, rules["margin_ps"], with_property)
+    built = []
+    for number, state in enumerate(arc[edge]):
+        for position, row in enumerate(_rows(pts)):
+            name = job.name("proof", arc["timing_type"], edge, f"state{number}", tag, str(position))
+            built.append((number, row, proof_deck(job, reference, arc, edge, state, row, name, rules)))
+    return built
+
+
+def _judge_table(job, arc, edge, entry, pts, rules, built, results):
+    criterion = job.criterion
+    states = arc[edge]
+    per_state = _per_state(entry, edge, len(states))
+    with_property = criterion == "pushout" and arc["timing_type"].startswith("setup")
+    vdd = job.corner_values["vdd"]
+    agree = job.limits.relaxed_agree_ps
+    observed = {}
+    for number, row, deck_ in built:
+        found = read_log(results[deck_.name].lines, len(row))
+        _, _, _, captured = _edges(arc, edge, states[number])
+        for position, point in enumerate(row):
+            observed.setdefault(id(point), [None] * len(states))[number] = state_result(
+                found[position], point.offsets, states[number]["class"], captured, criterion, rules, vdd, agree)
+
+    judged = []
+    for point in pts:
+        state_results = observed[id(point)]
+        written = [tables.interpolate(entry["index_1"], entry["index_2"], values, point.clock, point.data)
+                   for values in per_state]
+        setting = max(range(len(states)), key=lambda number: written[number])
+        result = {
+            "clock_ns": point.clock, "data_ns": point.data, "kind": point.kind,
+            "written_ns": point.written, "offsets_ps": point.offsets, "setting_state": setting,
+            "proof": prove(state_results, rules),
+            "property": None,
+            "estimate_ps": estimate(state_results[setting], rules),
+            "states": state_results,
+        }
+        if with_property and point.kind == INDEX:
+            result["property"] = pushout_property(state_results[setting], rules)
+        judged.append(result)
+    return judged
+
+
+def prove_tables(job, reference, work, rules, jobs, tag):
+    """Prove the points of several tables in one pool run: work holds (arc, edge, entry, points),
+    and the judged points of each come back in the same order."""
+    built = [_table_decks(job, reference, arc, edge, pts, rules, tag) for arc, edge, _, pts in work]
+    # the slowest rows (largest clock slew, most points) go first, so that no long deck is left to run alone
+    rows = sorted((row for table in built for row in table), key=lambda item: (-item[1][0].clock, -len(item[1])))
+    decks_ = [deck_ for _, _, deck_ in rows]
+    results = pool.run_decks(decks_, jobs=jobs, cache_dir=str(job.build / "cache"), work_dir=str(job.build / "run"))
+    failed = [name for name, result in results.items() if result.status != "ok"]
+    if failed:
+        raise ProofError(f"{len(failed)} proof deck(s) failed: {', '.join(failed)}: {results[failed[0]].reason}")
+    job.retried += pool.retries(results)
+    return [_judge_table(job, arc, edge, entry, pts, rules, table, results)
+            for (arc, edge, entry, pts), table in zip(work, built)]
+
+
+def run_table(job, reference, arc, edge, entry, pts, rules, jobs, tag):
+    """Prove pts of one table in every side state, and judge each point."""
+    return prove_tables(job, reference, [(arc, edge, entry, pts)], rules, jobs, tag)[0]
+
+
+def verify(job, reference, measurement, rules, jobs, midpoints, tag="r0", known=None):
+    """Proof results of every constraint table, reusing results already in known."""
+    known = {} if known is None else known
+    tables_, work = [], []
+    for arc, edge, entry in constraint_tables(job, measurement):
+        values = entry["tables"][f"{edge}_constraint"]
+        if any(value is None for row in values for value in row):
+            raise ProofError(f"{arc['timing_type']} {edge}: the table has failed entries")
+        pts = points(entry["index_1"], entry["index_2"], values, midpoints)
+        todo = [point for point in pts if _key(arc["timing_type"], edge, point) not in known]
+        tables_.append((arc, edge, pts))
+        if todo:
+            work.append((arc, edge, entry, todo))
+    if work:
+        for (arc, edge, _, todo), judged in zip(work, prove_tables(job, reference, work, rules, jobs, tag)):
+            for point, result in zip(todo, judged):
+                known[_key(arc["timing_type"], edge, point)] = result
+    return {f"{arc['timing_type']} {edge}_constraint": [known[_key(arc["timing_type"], edge, point)] for point in pts]
+            for arc, edge, pts in tables_}
+
+
+# Refinement
+
+def _rounded(value):
+    return float(f"{value:.7g}")
+
+
+def failing_midpoints(results):
+    """New index values, per axis, where a midpoint failed its proof."""
+    clock, data = set(), set()
+    for result in results:
+        if result["proof"]["proved"] or result["kind"] == INDEX:
+            continue
+        if result["kind"] in (MID_CLOCK, CENTRE):
+            clock.add(_rounded(result["clock_ns"]))
+        if result["kind"] in (MID_DATA, CENTRE):
+            data.add(_rounded(result["data_ns"]))
+    return clock, data
+
+
+def add_points(job, arc, entry, clock_values, data_values, jobs, tag):
+    """Search the new rows and columns of one arc, both edges and every state, and grow its tables."""
+    return grow(job, [(arc, entry, clock_values, data_values)], jobs, tag)[0]
+
+
+def grow(job, items, jobs, tag):
+    """add_points for several arcs in one pool run: items holds (arc, entry, clock values, data values).
+    Returns the number of new index points of each arc."""
+    plans, built = [], []
+    for arc, entry, clock_values, data_values in items:
+        index_1 = sorted(set(entry["index_1"]) | clock_values)
+        index_2 = sorted(set(entry["index_2"]) | data_values)
+        old = {(clock, data) for clock in entry["index_1"] for data in entry["index_2"]}
+        new = [(clock, data) for clock in index_1 for data in index_2 if (clock, data) not in old]
+        rows = {}
+        for clock, data in new:
+            rows.setdefault(clock, []).append((clock, data))
+        edges = [edge for edge in ("rise", "fall") if f"{edge}_constraint" in entry["tables"]]
+        for edge in edges:
+            per_state = _per_state(entry, edge, len(arc[edge]))
+            for number, state in enumerate(arc[edge]):
+                for position, row in enumerate(rows.values()):
+                    starts = [tables.interpolate(entry["index_1"], entry["index_2"], per_state[number], clock, data)
+                              * 1e3 for clock, data in row]
+                    name = job.name("refine", arc["timing_type"], edge, f"state{number}", tag, str(position))
+                    built.append((arc["timing_type"], edge, number, row,
+                                  job.search_deck(arc, edge, state, row, name, starts=starts)))
+        plans.append((arc, entry, index_1, index_2, new, edges))
+
+    slowest_first = sorted(built, key=lambda item: (-item[3][0][0], -len(item[3])))
+    results = pool.run_decks([deck_ for *_, deck_ in slowest_first], jobs=jobs, cache_dir=str(job.build / "cache"),
+                             work_dir=str(job.build / "run"))
+    job.retried += pool.retries({name: result for name, result in results.items() if result.status == "ok"})
+    found = {}
+    for timing_type, edge, number, row, deck_ in built:
+        result = results[deck_.name]
+        if result.status != "ok":
+            raise ProofError(f"{deck_.name}: {result.reason}")
+        outcomes = search.audit_all(result.lines, job.limits)
+        for position, point in enumerate(row):
+            outcome = outcomes.get(position)
+            if outcome is None or not outcome.ok:
+                reason = "missing" if outcome is None else outcome.reason
+                raise ProofError(f"{deck_.name}: added point {point} failed its search ({reason})")
+            found[(timing_type, edge, number, point)] = round(outcome.value * 1e-3, 7)
+
+    counts = []
+    for arc, entry, index_1, index_2, new, edges in plans:
+        for edge in edges:
+            per_state = _per_state(entry, edge, len(arc[edge]))
+            grown = []
+            for number in range(len(arc[edge])):
+                lookup = {(clock, data): per_state[number][i][j]
+                          for i, clock in enumerate(entry["index_1"]) for j, data in enumerate(entry["index_2"])}
+                lookup.update({point: value for (timing_type, side, state, point), value in found.items()
+                               if (timing_type, side, state) == (arc["timing_type"], edge, number)})
+                grown.append([[lookup[(clock, data)] for data in index_2] for clock in index_1])
+            entry.setdefault("states", {})[f"{edge}_constraint_states"] = grown
+            entry["tables"][f"{edge}_constraint"] = [
+                [tables.worst([state[i][j] for state in grown]) for j in range(len(index_2))]
+                for i in range(len(index_1))]
+        entry["index_1"], entry["index_2"] = index_1, index_2
+        counts.append(len(new))
+    return counts
+
+
+def refine(job, reference, measurement, rules, jobs):
+    """Prove every index point and midpoint, add index points where a midpoint fails, and repeat."""
+    known, rounds = {}, []
+    for number in range(rules["max_rounds"] + 1):
+        report = verify(job, reference, measurement, rules, jobs, midpoints=True, tag=f"r{number}", known=known)
+        described = {arc["timing_type"]: arc for arc in job.description.get("constraint", [])}
+        added = {}
+        for name, results in report.items():
+            timing_type = name.split()[0]
+            clock, data = failing_midpoints(results)
+            if clock or data:
+                previous = added.setdefault(timing_type, (set(), set()))
+                previous[0].update(clock)
+                previous[1].update(data)
+        if not added or number == rules["max_rounds"]:
+            return report, rounds
+        items = [(described[entry["timing_type"]], entry, *added[entry["timing_type"]])
+                 for entry in measurement["arcs"]
+                 if entry["kind"] == "constraint" and entry["timing_type"] in added]
+        searched = grow(job, items, jobs, f"r{number + 1}")
+        rounds.append({arc["timing_type"]: {"index_1": sorted(clock), "index_2": sorted(data), "searched": count}
+                       for (arc, _, clock, data), count in zip(items, searched)})
+    return report, rounds
+
+
+# Summary
+
+def failures(report):
+    """Every point whose proof or pushout property failed, as printable lines."""
+    lines = []
+    for name, results in report.items():
+        for result in results:
+            where = f"{name} at CLK {result['clock_ns']:g} ns, D {result['data_ns']:g} ns ({result['kind']})"
+            if not result["proof"]["proved"]:
+                lines.append(f"two-trial proof failed: {where}: {result['proof']['reason']}")
+            if result["property"] is not None and not result["property"]["held"]:
+                lines.append(f"pushout property failed: {where}: {result['property']['reason']}")
+    return lines
+
+
+def _missed(result):
+    return not result["proof"]["proved"] or (result["property"] is not None and not result["property"]["held"])
+
+
+def misses_by_arc(report):
+    """The constraint arcs with a point that missed its proof or its pushout property, each with
+    its measured error, for the proof file, the constraint report and signoff/pending."""
+    arcs = {}
+    for name, results in report.items():
+        timing_type, table = name.split()
+        missed = [result for result in results if _missed(result)]
+        if not missed:
+            continue
+        estimates = [abs(result["estimate_ps"]) for result in missed if result["estimate_ps"] is not None]
+        where = {kind: sum(result["kind"] == kind for result in missed) for kind in (INDEX, MID_CLOCK, MID_DATA, CENTRE)}
+        text = (f"{table} {len(missed)} of {len(results)} points ("
+                + ", ".join(f"{count} {kind}" for kind, count in where.items() if count) + ")")
+        if estimates:
+            text += f", worst estimated error {max(estimates):.2f} ps"
+        if len(estimates) < len(missed):
+            text += f", {len(missed) - len(estimates)} without an estimate (a trial with no CK-to-Q)"
+        arcs.setdefault(timing_type, []).append(text)
+    return [{"timing_type": timing_type, "missed": "; ".join(texts)}
+            for timing_type, texts in arcs.items()]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m stela.proof")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=decks.load_spec()["pool"]["jobs"])
+    parser.add_argument("--sample", action="store_true", help="the sample's index points, no refinement")
+    parser.add_argument("--refine", action="store_true", help="add index points where a midpoint fails")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    if args.sample and args.refine:
+        parser.error("the sample is proved at its index points only")
+
+    status = 0
+    try:
+        rules = load_rules()
+        for cell in args.cells:
+            job = measure.Job(cell, "extracted", args.corner, sample=args.sample, build=args.build)
+            reference = reference_netlist(cell, args.build)
+            path = job.measure_path()
+            if not path.is_file():
+                raise ProofError(f"{path} does not exist (characterise {cell} first)")
+            measurement = json.loads(path.read_text())
+            if measurement.get("criterion", {}).get("name") != job.criterion:
+                raise ProofError(f"{path}: criterion {measurement.get('criterion')} is not {job.criterion}")
+            if args.refine:
+                report, rounds = refine(job, reference, measurement, rules, args.jobs)
+                measure.write(measurement, path)
+            else:
+                report = verify(job, reference, measurement, rules, args.jobs, midpoints=not args.sample)
+                rounds = []
+            folder = args.build + "/extracted" + ("/sample" if args.sample else "") + f"/proof/{args.corner}"
+            out = measure.write({"cell": cell, "reference": str(reference),
+                                 "reference_sha256": netlist.file_sha256(reference),
+                                 "rules": rules, "criterion": job.criterion, "rounds": rounds,
+                                 "retried_transients": job.retried, "misses": misses_by_arc(report),
+                                 "tables": report},
+                                Path(folder) / f"{cell}.json")
+            missed = failures(report)
+            for line in missed:
+                print(f"{cell}: {line}", file=sys.stderr)
+            results = [result for table in report.values() for result in table]
+            held = sum(result["proof"]["proved"] and (result["property"] is None or result["property"]["held"])
+                       for result in results)
+            print(f"{out}: {held} of {len(results)} points held, {len(rounds)} refinement round(s)")
+            status = status or (1 if missed else 0)
+    except (ProofError, measure.MeasureError, netlist.NetlistError, decks.DeckError, ValueError) as error:
+        print(f"proof: {error}", file=sys.stderr)
+        return 2
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

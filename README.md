@@ -8,10 +8,10 @@ On a fresh machine with the tools below on the PATH and `PDK_ROOT` pointing at t
 
 ```
 make lib     # characterise the default cells at tt and merge the libraries
-make test    # create the virtual environment and run the tests
+make test    # create the virtual environment, make the netlists and run the tests
 ```
 
-Both create `.venv` and install the package with its test extras, so nothing else has to be installed by hand. `make lib` writes `lib/extracted/tt/` and `lib/plain/tt/`. For dfxtp_1 it took 5 min 28 s on six cores (`taskset -c 2-7 make lib JOBS=6`).
+Both create `.venv` and install the package with its test extras, so nothing else has to be installed by hand. `make lib` writes `lib/extracted/tt/` and `lib/plain/tt/` and the reports in `reports/`. It was not timed from an empty cache in one run: for dfxtp_1 on eight cores (runs of 2026-12-20 and 2026-12-21), the proofs of the 7 by 7 tables with their midpoints took 36 minutes, the first refinement round 40 minutes of searches and about 75 minutes of proofs, and the pass-fail searches about 20 minutes; a run that finds every deck in `build/cache/` takes a few minutes.
 
 ## Tools
 
@@ -30,34 +30,53 @@ Both create `.venv` and install the package with its test extras, so nothing els
 |---|---|---|
 | netlists | `make netlists` | `build/extracted/netlists/CELL.spice` (a hash-checked copy of `signoff extract`'s netlist) and `build/plain/netlists/CELL.spice` (the kit's subcircuit) |
 | characterise | `stela characterise --variant extracted CELL` | `build/VARIANT/measure/tt/CELL.json` |
+| prove and refine | `python -m stela.proof --refine CELL` | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
+| both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
-| CI sample | `make sample`, `make compare` | 3 by 3 points of the full index, compared with the committed library |
+| reports | `python -m stela.constraintreport`, `make handchecks`, `python -m stela.kitreport`, `python -m stela.jitter` | `reports/constraints_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
+| CI sample | `make sample`, `make proof-sample`, `make compare` | 3 by 3 points of the full index, proved on signoff's netlist and compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
-Decks are Jinja2 templates in `stela/decks/`. A constraint deck loads the models once and searches a row of seven points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version.
+`make lib` runs every step up to the reports in that order.
 
-Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. Every deck runs with reltol 1e-4 and a 5 ps maximum time step, until the jitter study on `signoff/pending` settles them.
+Decks are Jinja2 templates in `stela/decks/`. A constraint deck loads the models once and searches a row of points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
-The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/spec.toml`). `--criterion pass-fail` selects the other one per run. The committed libraries name the criterion in their header comment, next to the command that made them. Each flop hold is searched twice, with Q already at the captured value (it must stay quiet) and with Q at the opposite value (it must move, within the pushout limit), and the larger hold is written.
+Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The simulator settings of every timing deck are in `stela/spec.toml` ([simulator]): reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with abstol 1e-10. The first three were chosen by the jitter study in reports/jitter_tt.md, which sweeps dfxtp_1's CK-to-Q against offset in 0.05 ps steps across the pushout point, requires the criterion's jitter to stay at most half of 0.05 ps, and then requires the seven CK-to-Q rows to run without an aborted transient. abstol is 100 times ngspice's default because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
 
-The committed libraries in `lib/` were made by `make lib` on this tree. Each carries its per-cell measurement files under `lib/VARIANT/tt/measure/`, from which `make relib` rewrites it.
+The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/spec.toml`). `--criterion pass-fail` selects the other one per run and writes under its own name. The committed libraries name the criterion and the simulator settings in their header comment, next to the command that made them. Each flop hold is searched twice, with Q already at the captured value (it must stay quiet) and with Q at the opposite value (it must move, within the pushout limit), and the larger hold is written. A trial is judged when Q has had t_settle beyond the later of the reference run's Q 90 % time and the end of the clock ramp.
+
+## Verification of the constraints
+
+Each written setup and hold S is proved on signoff's own netlist (`build/extracted/CELL.spice`, read in place, never the characterised copy) by two trials in decks of their own (`stela/decks/ff_proof.sp.j2`): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The trials report raw observations only, and `stela/proof.py` judges them by the criterion with f from `stela/spec.toml`. `make lib` proves every index point and every midpoint, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them. A midpoint that fails adds its index value, the new row or column is searched and proved, and this repeats up to the round limit in `stela/spec.toml` (1 for now: the one round took dfxtp_1 from 7 by 7 to 13 by 13 points in about two hours on eight cores). `make lib` goes on when points still miss after the last round, lists them in reports/constraints_tt.md, and stops only on an error; what still misses stands on `signoff/pending` (`constraints:refinement`). At the index points of the setup tables the pushout property is checked too: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
+
+| Planted fault | Patch | Build | Caught by |
+|---|---|---|---|
+| setup and hold exchanged (F1) | tests/faults/setup_hold_exchanged.patch | `make relib` | signoff's arcs |
+| pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches` | `make proof-sample` (pushout property) |
+| a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches` | `make proof-sample` (two-trial proof) |
+
+`make handchecks` compares figures that signoff judges only roughly with second simulations of our own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck, and Q's rise plus fall energy against the supply integrated over a whole cycle. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
 
 ## Results
 
-From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml` on the committed libraries (details in reports/kit_tt.md):
+From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml` on the committed libraries, run on 2026-12-21 after `make lib` (details in reports/kit_tt.md):
 
 | Library | Median error of delays and slews against the kit | Bound |
 |---|---|---|
-| extracted | 5.57 % | 10 % |
-| plain | 23.84 % | 25 % |
+| extracted | 5.07 % | 10 % |
+| plain | 24.81 % | 25 % |
 
-The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run 28 to 38 % fast at the median and the plain library passes its bound only narrowly. The bound has not been widened.
+The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast and the plain library passes its bound only narrowly (23.84 % before the simulator settings of the jitter study, 24.81 % with them). The bound has not been widened. signoff puts dfxtp_1's constraints 13 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q.
+
+The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points after one refinement round) held at 2305 of 2500 points; the 195 that missed, with their estimated errors up to 3.1 ps, are in reports/constraints_tt.md and stand on `signoff/pending` as `constraints:refinement`. All 36 index points of the CI sample held. A setup closed to a 0.05 ps bracket (CLK 0.1225 ns, D 0.01 ns) agreed with the written 35.625 ps.
 
 ## Tests and CI
 
-`make test` runs pytest. Test inputs that we write are kept in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`.
+`make test` makes the netlists (some tests simulate signoff's extraction) and runs pytest. Test inputs that we write are kept in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`.
 
-`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, compares it with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the setup and hold exchange is planted as a `[[fault]]`), and prints `signoff/pending`. It fails when signoff fails or when an accuracy check stands on the pending list. On two cores it took 5 min 48 s (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME, on the commit before this figure was written), of which the sample characterisation took about 4 min 10 s.
+`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves its setup and hold at its 3 by 3 index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the three faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
+
+{CI_TIME}
 
 ## Open items
 
