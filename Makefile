@@ -81,8 +81,9 @@ sample-searches: venv
 	  $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
 
 # two-trial proofs and the pushout property at the sample's index points, on signoff's own netlist
+# (ARCS picks some of the arcs, as a planted fault's check does for the arcs that its build remade)
 proof-sample:
-	$(MODULE) stela.proof --sample --corner $(CORNER) --jobs $(JOBS) $(CELLS)
+	$(MODULE) stela.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
 
 # second simulations of the figures that signoff judges only roughly, against the committed library
 handchecks: netlists

@@ -550,6 +550,18 @@ def misses_by_arc(report):
             for timing_type, texts in arcs.items()]
 
 
+def chosen(measurement, arcs):
+    """The measurement with only the named constraint arcs, for a proof of some of them."""
+    if arcs is None:
+        return measurement
+    measured = {entry["timing_type"] for entry in measurement["arcs"] if entry["kind"] == "constraint"}
+    unknown = sorted(set(arcs) - measured)
+    if unknown:
+        raise ProofError(f"constraint arcs {unknown} are not among the measured {sorted(measured)}")
+    return {**measurement, "arcs": [entry for entry in measurement["arcs"]
+                                    if entry["kind"] != "constraint" or entry["timing_type"] in arcs]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stela.proof")
     parser.add_argument("--build", default="build")
@@ -557,10 +569,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=decks.load_spec()["pool"]["jobs"])
     parser.add_argument("--sample", action="store_true", help="the sample's index points, no refinement")
     parser.add_argument("--refine", action="store_true", help="add index points where a midpoint fails")
+    parser.add_argument("--arc", dest="arcs", action="append", metavar="TIMING_TYPE",
+                        help="with --sample, a constraint arc to prove, once per arc (default every one)")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     if args.sample and args.refine:
         parser.error("the sample is proved at its index points only")
+    if args.arcs and not args.sample:
+        parser.error("a choice of arcs is for the sample, whose faults rebuild some arcs only")
 
     status = 0
     try:
@@ -571,7 +587,7 @@ def main(argv=None):
             path = job.measure_path()
             if not path.is_file():
                 raise ProofError(f"{path} does not exist (characterise {cell} first)")
-            measurement = json.loads(path.read_text())
+            measurement = chosen(json.loads(path.read_text()), args.arcs)
             if measurement.get("criterion", {}).get("name") != job.criterion:
                 raise ProofError(f"{path}: criterion {measurement.get('criterion')} is not {job.criterion}")
             if args.refine:

@@ -468,3 +468,26 @@ def test_proof_trial_agrees_with_the_search_after_a_slow_data_edge(tmp_path, mon
     judged = proof.state_result(entry, point.offsets, state["class"], 0, "pushout", RULES, 1.8,
                                 job.limits.relaxed_agree_ps)
     assert [trial["pass"] for trial in judged["trials"]] == [True, False]
+
+
+# Proving some arcs of the sample
+
+def test_chosen_arcs_keep_the_delays_and_drop_the_other_constraints():
+    measurement = {"arcs": [{"kind": "delay", "timing_type": "rising_edge"},
+                            {"kind": "constraint", "timing_type": "setup_rising"},
+                            {"kind": "constraint", "timing_type": "hold_rising"}]}
+    assert proof.chosen(measurement, None) is measurement
+    kept = proof.chosen(measurement, ["setup_rising"])["arcs"]
+    assert [entry["timing_type"] for entry in kept] == ["rising_edge", "setup_rising"]
+    assert len(measurement["arcs"]) == 3
+
+
+def test_unknown_chosen_arc_fails():
+    with pytest.raises(proof.ProofError, match="removal_rising"):
+        proof.chosen({"arcs": [{"kind": "constraint", "timing_type": "setup_rising"}]}, ["removal_rising"])
+
+
+def test_chosen_arcs_without_the_sample_are_refused(capsys):
+    with pytest.raises(SystemExit):
+        proof.main(["--arc", "setup_rising", "sky130_fd_sc_hd__dfxtp_1"])
+    assert "for the sample" in capsys.readouterr().err

@@ -52,8 +52,8 @@ Each written setup and hold S is proved on signoff's own netlist (`build/extract
 | Planted fault | Patch | Build | Caught by |
 |---|---|---|---|
 | setup and hold exchanged (F1) | tests/faults/setup_hold_exchanged.patch | `make relib` | signoff's arcs |
-| pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches` | `make proof-sample` (pushout property) |
-| a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches` | `make proof-sample` (two-trial proof) |
+| pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (pushout property) |
+| a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (two-trial proof) |
 
 `make handchecks` compares figures that signoff judges only roughly with second simulations of our own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck, and Q's rise plus fall energy against the supply integrated over a whole cycle. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
 
