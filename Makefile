@@ -55,6 +55,7 @@ lib: netlists
 	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
 	done
 	$(MODULE) stela.constraintreport --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md $(CELLS)
+	$(MODULE) stela.energyreport --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
 
 # rewrite a committed library from its committed measurement files

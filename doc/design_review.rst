@@ -292,29 +292,48 @@ Findings after the first landing
      - Fix
      - Covered by
    * - DR11
-     - dfxtp_1 Q rise_power at CLK 10 ps, 0.5 fF is written as 43.3 fJ
+     - dfxtp_1 Q rise_power at CLK 10 ps, 0.5 fF was written as 43.3 fJ
        against the kit's 17.8 fJ. The definition counted the CLK edge's own
        energy in Q's table as well as in CLK's, D's edge fell inside Q's
        window, and the fixed window closed before Q settled at the largest
        load.
      - high
-     - Not built yet. An output arc's energy will be the event with the
-       output switching less the same event with it quiet, less leakage,
-       less C_load * Vdd^2 / 2 per transition, over windows that close on a
-       settled output and energy, and D gets tables of its own.
-     - The whole-cycle second simulation in reports/handchecks_tt.md
-       (Q rise_power plus fall_power at CLK 0.01 ns, 0.5 fF written as 84.15 fJ against 42.28 fJ
-       simulated, ``make lib`` of 2026-12-21), run against the committed library in every CI run
-       (``make handchecks``). The miss stands on signoff/pending as
-       ``handchecks:energy``.
+     - Built (doc/energy.rst). An output's rise_power and fall_power is the
+       clock edge that switches it and the clock's next falling edge (the
+       closing edge, where the slave settles its feedback on the new level),
+       less the clock pin's own rise_power and fall_power at that slew (the
+       greatest quiet edges over the stored levels), less leakage, less
+       C_load * Vdd^2 / 2. Every input edge has its own slot in
+       stela/decks/ff_energy.sp.j2, so no other input moves inside a window,
+       and the window closes on a settled output and energy. D has tables of
+       its own, split by the clock level with ``when``. Q rise_power at
+       CLK 10 ps, 0.5 fF is now 19.79 fJ against the kit's 17.76 fJ
+       (+11.4 %, against the 10 % of the energy work), of which 0.75 fJ is
+       the closing edge's share that the kit's tables do not carry; without
+       it 19.04 fJ (+7.2 %). The miss stands on signoff/pending
+       (``kit:energy``). The 162 fF entries follow their neighbours
+       (``make lib`` of 2026-12-21, this change).
+     - tests/test_energy.py (the output energy against a hand calculation,
+       the quiet choice in both orders, the closing and opening shares); the
+       energy_output and energy_input second simulations in
+       reports/handchecks_tt.md, run against the committed library in every
+       CI run (``make handchecks``); the energy tables against the kit in
+       reports/kit_tt.md.
    * - DR12
-     - dfxtp_1 leakage state CLK&!D&Q is written as 53.6 pW against the
-       kit's 8.47 pW, because about 80 % of it is the simulator's gmin
+     - dfxtp_1 leakage state CLK&!D&Q was written as 53.6 pW against the
+       kit's 8.47 pW, because about 80 % of it was the simulator's gmin
        current.
      - high
-     - Not built yet. Leakage will be taken without the gmin current, and
-       signoff will be given the same setting.
-     - Not yet covered (``handchecks:leakage``).
+     - Built. The leakage deck solves each state at gmin 1e-15
+       (stela/spec.toml ``[leakage]``), and signoff runs with
+       ``[spice] options = "gmin=1e-15"`` in both configurations, so it
+       judges the same quantity. CLK&!D&Q is now 10.13 pW, and signoff's
+       own figure at 1e-15 is 10.13 pW; its delays moved by at most 0.03 ps
+       with the setting (its arcs check run with and without it on the same
+       library).
+     - The leakage second simulation in reports/handchecks_tt.md (every CI
+       run); the states against signoff's figure and the kit's in
+       reports/kit_tt.md.
    * - DR13
      - dlxtp_1 setup_falling rise at GATE and D 0.5 ns: the window closed
        t_settle after the relaxed Q 90 % time, 1.044 ns before GATE's 50 %
@@ -333,13 +352,15 @@ Findings after the first landing
        by tens of nA for tens of ns after Q settles, so a window waiting for
        it to reach leakage never closes.
      - high
-     - Built in the second simulation only: its window closes when the
-       energy, less leakage, moves by less than 0.1 fJ over one more 1 ns
-       extension, at most 10 extensions, and a window that does not settle
-       is a named miss. The characterisation decks get the same rule with
-       the energy and leakage work.
-     - tests/test_handchecks.py (a window that settles, and one that is
-       given a limit it cannot meet).
+     - Built in the characterisation decks. Each window's energy is printed
+       at its first end and after every extension; stela/energy.py closes it
+       at the first end where Q is within 0.1 % of its rail and the energy,
+       less DC leakage, moves by less than 0.1 fJ over the next 0.5 ns, at
+       most 20 extensions, and a window that does not close is a named
+       failure that stops the cell. dfxtp_1's longest window took 13
+       extensions (Q rising into 162 fF).
+     - tests/test_energy.py (a window that just settles and one that just
+       does not, the rail band either side, a window that never settles).
    * - DR15
      - Keep tables with no output edge of their own (dfrtp_4 removal,
        edfxtp_1 DE setup fall and DE hold rise, dlclkp_1 GATE setup fall and
@@ -361,3 +382,132 @@ Findings after the first landing
        unseen points come with the calculator.
      - The CI step times in the README (39 min 23 s in all on two cores,
        5 min 16 s of it the sample's proofs, run on commit 04c97a6).
+
+Review of the energy plan
+-------------------------
+
+The energy and leakage definition of doc/energy.rst, which adds the data
+pin's ``when`` tables and the choice of the greatest quiet edge to the
+plan, was read by one fresh reviewer who saw only the specification and
+that document, and who also read OpenSTA's power code to see how the tables
+are summed. It reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A dfxtp_1 D edge 0.3 ns after CLK rises, the usual case for data
+       launched by the same clock: the ``when : "CLK"`` table held only the
+       input stage, the master flipped at the next CLK fall, and the CLK
+       fall table's candidates had D equal to the master, so no table held
+       the flip.
+     - high
+     - Built. A data edge of the high phase away from the stored level
+       carries the next opening clock edge's energy beyond CLK's own
+       fall_power; the schedule measures both opening edges.
+     - tests/test_energy.py
+       ``test_data_edge_in_the_high_phase_carries_the_master_flip_at_the_clock_fall``;
+       the energy_input second simulation in reports/handchecks_tt.md.
+   * - E2
+     - The output rule subtracts the clock's rising edge, which does not
+       fit the clock gate's GCLK fall (CLK falling), the latch's D-to-Q
+       (no quiet counterpart with GATE high) or dfrtp_4's RESET_B clearing
+       Q.
+     - medium
+     - Not built yet; doc/energy.rst, Other cells, states the rule (the
+       quiet edge of the same pin, edge and ``when`` state, or nothing
+       where none exists). It comes with those cells' decks.
+     - Not yet covered (the cells' ``present`` rows on signoff/pending).
+   * - E3
+     - Integration noise of tens of nA for tens of ns would be about
+       1.6 fJ if it did not cancel, so a window could fail to close or a
+       loose settle limit could hide errors.
+     - medium
+     - Not adopted as a blank slot. The settle limit is 0.1 fJ over
+       0.5 ns; on dfxtp_1 every window closed within 13 of its 20
+       extensions, and a 5 ps maximum step moved no event by more than
+       0.018 fJ from 1 ps (reports/energy_tt.md).
+     - tests/test_energy.py (windows either side of the limit); the
+       energy second simulations with fixed long windows in
+       reports/handchecks_tt.md.
+   * - E4
+     - The leakage operating point is judged only by the output level; a
+       stored internal node that resolved the other way without moving the
+       output would not be caught.
+     - medium-low
+     - Partly built. Non-convergence fails the deck and a wrong output
+       level is a named failure; in dfxtp_1 each stored node drives Q in
+       one of the two clock phases. Comparing every internal node comes
+       with a cell whose output does not follow its stored nodes.
+     - tests/test_measure.py (output level just inside and outside, a
+       contradicting state).
+   * - E5
+     - OpenSTA gives leakage weight to pin combinations that a cell never
+       reaches; without cell_leakage_power that share would be dropped.
+     - low
+     - Built: every cell carries cell_leakage_power, the mean of its
+       states.
+     - tests/test_liberty.py ``test_written_library_round_trips``.
+
+After E1 was built, the closing edge and the history rules were added
+(doc/energy.rst), and the whole definition was read by a second fresh
+reviewer with the same two documents, who also read OpenSTA's power code.
+It reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E6
+     - OpenSTA charges each of D's two ``when`` tables by the clock's duty,
+       whatever the phase of the D edge, so an edge is charged the mean of
+       the tables and misses by up to half their difference.
+     - high
+     - Stated in doc/energy.rst; reports/energy_tt.md gives the half
+       difference at every slew. It is how OpenSTA weights ``when`` tables
+       from probabilities; a power tool that evaluates ``when`` at each edge
+       of simulated activity charges the right table.
+     - reports/energy_tt.md, shares section (``make lib``).
+   * - E7
+     - A D pair away from the stored level and back within one high phase
+       is charged two opening shares, not one as the text said.
+     - medium
+     - The text now says two, with their size at 10 ps.
+     - doc/energy.rst, Input energy.
+   * - E8
+     - A falling edge that closes a toggle and opens the master onto a new
+       D was counted short by the difference between the clock's
+       fall_power and the quiet fall at that level.
+     - medium
+     - Built: the opening share is taken beyond the quiet falling edge at
+       the same stored level. The schedule measures such a combined edge at
+       every slew, and the report sets it against what the tables add.
+     - tests/test_energy.py
+       ``test_combined_edge_is_set_against_the_shares_the_tables_add`` and
+       ``test_data_edge_in_the_high_phase_carries_the_master_flip_at_the_clock_fall``;
+       reports/energy_tt.md.
+   * - E9
+     - The opening share depends on the clock's slew, while D's table is
+       indexed by D's own.
+     - medium
+     - Stated; the share is measured with both at the same slew, and the
+       report gives it across the slews.
+     - reports/energy_tt.md, shares section.
+   * - E10
+     - The store, the toggle's history and the slot length were not
+       defined.
+     - low
+     - Defined in doc/energy.rst (History, Event window); the slot length
+       is built that way in stela/energy.py ``runs``.
+     - tests/test_energy.py ``test_no_other_input_moves_inside_a_window``.

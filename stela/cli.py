@@ -44,8 +44,13 @@ def _comment(args, measurements):
     settings = {json.dumps(m.get("settings"), sort_keys=True) for m in measurements}
     if len(settings) != 1:
         raise SystemExit("the measurements were made with different simulator settings")
+    energies = {json.dumps({k: v for k, v in m.get("energy", {}).items() if k in ("settings", "leakage_gmin")},
+                           sort_keys=True) for m in measurements}
+    if len(energies) != 1 or any("energy" not in m for m in measurements):
+        raise SystemExit("the measurements do not share one energy record")
     criterion = measurements[0]["criterion"]
     simulator = measurements[0].get("settings") or {}
+    windows = measurements[0]["energy"]["settings"]
     missing = [key for key in ("reltol", "abstol", "tmax_ps", "method", "gmin") if key not in simulator]
     if missing:
         raise SystemExit(f"the measurements do not record the simulator settings {', '.join(missing)}")
@@ -54,7 +59,15 @@ def _comment(args, measurements):
         f"{measurements[0]['variant']} netlists. Constraint criterion {criterion['name']}, "
         f"pushout fraction f = {criterion['pushout_fraction']}, t_settle = {criterion['t_settle_ns']} ns. "
         f"Simulator reltol {simulator['reltol']}, abstol {simulator['abstol']}, maximum step {simulator['tmax_ps']} ps, "
-        f"method {simulator['method']}, gmin {simulator['gmin']}."
+        f"method {simulator['method']}, gmin {simulator['gmin']}. "
+        f"Energy: an output's rise_power and fall_power is the supply energy of the clock edge that switches it and "
+        f"of the clock's next falling edge, less the clock pin's own rise_power and fall_power at that slew, less "
+        f"leakage over the windows, less C_load * Vdd^2 / 2; "
+        f"an input pin's is the {windows['quiet']} over the stored levels of its own edge's supply energy with every "
+        f"output quiet, less leakage, and the data pin's tables are split by the clock level (when). A window closes when every output is within {windows['rail_fraction'] * 100:g} % "
+        f"of its rail and the energy moves by less than {windows['settle_fj']:g} fJ over a further "
+        f"{windows['extension_ns']:g} ns (maximum step {windows['tmax_ps']:g} ps). "
+        f"Leakage: DC supply power of each state at gmin {measurements[0]['energy']['leakage_gmin']}."
     )
 
 

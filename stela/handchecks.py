@@ -1,4 +1,10 @@
-"""Second simulations of the dfxtp_1 pin capacitances and Q energy against the written library."""
+"""Second simulations of dfxtp_1's pin capacitances, energies and one leakage state, each in a
+small deck of its own, against the written library.
+
+Every energy is the supply charge of one input edge times Vdd, over a window of its own, in
+decks where several copies of the cell share one clock. Leakage is the DC supply current of a
+stored state held for 100 ms at gmin 1e-15, checked against an operating point solved from the
+hold's own last nodes."""
 
 import argparse
 import json
@@ -18,27 +24,69 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 LIBRARY = "lib/{variant}/{corner}/stela_sky130_fd_sc_hd__{corner}.lib"
 MEASUREMENT = "lib/{variant}/{corner}/measure/{cell}.json"
 
-# Bounds. Each share is taken of the value this module simulates (for the
-# known capacitor, of its own value), never of the library's.
+# Bounds. Each share is taken of the value this module simulates (for a known
+# capacitor or an operating point, of its own value), never of the library's.
 REFERENCE_BOUND = 0.01
 CAPACITANCE_BOUND = 0.05
-ENERGY_BOUND = 0.10
-ENERGY_FLOOR_FJ = 1.0
+
+# 5 % still catches a factor of two, a C_load * Vdd^2 / 2 left in Q's figures
+# and a clock edge counted in Q as well, by margins the report gives. The floor
+# covers figures near zero (D rising with CLK high draws about -0.3 fJ), where a
+# share would judge the last few hundredths of a fJ of window tail.
+ENERGY_BOUND = 0.05
+ENERGY_FLOOR_FJ = 0.3
+
+# 10 % catches the gmin share at 1e-12 (a factor of about 5) and a factor of two.
+LEAKAGE_BOUND = 0.10
+
+# The held leakage against an operating point solved from the hold's own last
+# nodes, which shows that the transient reached its DC current.
+LEAKAGE_REFERENCE_BOUND = 0.01
 
 # capacitance deck
 REFERENCE_FF = 2.0
+CAPACITANCE_LOAD_PF = 0.0005
 HIGH_NS = 4
 LEAD_NS = 0.1
 TAIL_NS = 0.5
 
-# energy deck, at index points so that no interpolation is needed
+# Energy decks, at index points so that no interpolation is needed. A point is
+# looked up in the library's index within INDEX_MATCH (the library writes the
+# load as 0.009001611), and the deck runs the library's own value. The input
+# deck's copies carry the smallest load of the index. Q does not move there,
+# and its quiet CLK rise came out 0.01 fJ below the output deck's at 9 fF.
 ENERGY_SLEW_NS = 0.01
-ENERGY_LOAD_PF = 0.0005
-EXTENSION_NS = 1.0
-SETTLE_FJ = 0.1
-MAX_EXTENSIONS = 10
-LEAKAGE_NS = 0.5
+OUTPUT_LOAD_PF = 0.0090016
+QUIET_LOAD_PF = 0.0005
+INDEX_MATCH = 1e-4
+
+# Every input move has a slot of its own and the event's window spans the
+# slot, with the ramp starting WINDOW_LEAD_NS after it opens. The supply current
+# after an edge decays roughly as 1/t, and over the last ns of a 5 ns slot the
+# dfxtp_1 windows moved by 0.001 to 0.008 fJ.
+SLOT_NS = 5.0
+WINDOW_LEAD_NS = 0.1
+LAST_NS = 1.0
+SETTLE_FJ = 0.03
 RAIL_FRACTION = 0.001
+
+# Leakage decks. The timing decks' gmin of 1e-12 from every node carries about
+# 80 % of a dfxtp_1 state's leakage, so the holds run at 1e-15. Nodes between
+# off transistors charge by leakage alone, and a held state's current still
+# moves by 0.2 % between 1 and 10 ms, so it is read at the end of a 100 ms hold
+# and must agree within LEAKAGE_SETTLE with its value a decade earlier. A 10 ps
+# store ramp aborted the hold at these tolerances (Timestep too small at the
+# ramp's end), so the store ramps take 0.5 ns.
+LEAKAGE_STATE = {"CLK": 1, "D": 0, "Q": 1}
+LEAKAGE_GMIN = "1e-15"
+LEAKAGE_HOLD_S = 0.1
+LEAKAGE_EARLY_S = 0.01
+LEAKAGE_TMAX_S = 0.01
+LEAKAGE_RELTOL = "1e-6"
+LEAKAGE_ABSTOL = "1e-16"
+LEAKAGE_VNTOL = "1e-9"
+LEAKAGE_SETTLE = 0.005
+STORE_RAMP_NS = 0.5
 
 # an echoed setting, printed with six digits, against the value the deck was given
 ECHO_MATCH = 1e-4
@@ -72,10 +120,11 @@ class Check:
     references: list = field(default_factory=list)
     misses: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
+    error: str = ""
 
     @property
     def ok(self):
-        return not self.misses and all(c.ok for c in self.comparisons + self.references)
+        return not self.error and not self.misses and all(c.ok for c in self.comparisons + self.references)
 
 
 # Comparison
@@ -102,9 +151,33 @@ def compare_capacitance(pin, simulated, written):
             for edge in ("rise", "fall")]
 
 
-def compare_energy(simulated_fj, written_rise_fj, written_fall_fj):
-    written = _finite(written_rise_fj, "rise_power") + _finite(written_fall_fj, "fall_power")
-    return compare("Q rise_power + fall_power", simulated_fj, written, ENERGY_BOUND, ENERGY_FLOOR_FJ, "fJ")
+def compare_energy(figure, simulated_fj, written_fj):
+    return compare(figure, simulated_fj, written_fj, ENERGY_BOUND, ENERGY_FLOOR_FJ, "fJ")
+
+
+def compare_leakage(when, simulated_pw, written_pw):
+    return compare(f"leakage_power {when}", simulated_pw, written_pw, LEAKAGE_BOUND, unit="pW")
+
+
+def greatest(candidates, what):
+    """The name and value of the largest candidate."""
+    if not candidates:
+        raise HandcheckError(f"{what}: no candidates")
+    for name, value in candidates.items():
+        _finite(value, f"{what} {name}")
+    name = max(candidates, key=candidates.get)
+    return name, candidates[name]
+
+
+def fault_margins(simulated_fj, limit_fj, quiet_fj, load_fj):
+    """How far beyond the bound each planted error of a Q energy would land, in fJ."""
+    errors = {
+        "written value halved": abs(simulated_fj) / 2,
+        "written value doubled": abs(simulated_fj),
+        "C_load * Vdd^2 / 2 not taken off": load_fj,
+        "quiet CLK rise counted in Q as well": quiet_fj,
+    }
+    return {fault: (error, error - limit_fj) for fault, error in errors.items()}
 
 
 # Library
@@ -139,8 +212,9 @@ def _table(group, key, templates, what):
     return {"axes": axes, "values": values}
 
 
-def read_library(path, cell, clock, data, output):
-    """The written figures the checks compare against, in library units (pF, pJ, ns)."""
+def read_library(path, cell, clock, data):
+    """The cell's group and its pin capacitances in pF. The power and leakage tables are read
+    by the check that needs them, so that a missing one stops that check alone."""
     path = Path(path)
     if not path.is_file():
         raise HandcheckError(f"{path}: no such Liberty file")
@@ -153,42 +227,235 @@ def read_library(path, cell, clock, data, output):
     if (time, load) != ("1ns", "1,pf"):
         raise HandcheckError(f"{path}: time_unit {time} and capacitive_load_unit {load}, "
                              "the checks read 1ns and 1 pf")
+    leakage_units = [text_of(value).replace(" ", "").lower()
+                     for value in library.get_attributes("leakage_power_unit")]
     templates = {text_of(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
                  for group in library.get_groups(kind) if len(group.args) == 1}
     group = _named(library.get_groups("cell"), cell, str(path))
+    result = {"path": str(path), "cell": group, "templates": templates, "leakage_units": leakage_units}
     pins = {}
     for name in (clock, data):
         pin = _named(group.get_groups("pin"), name, f"{path} {cell}")
         pins[name] = {key: _numbers(_one(pin, key, f"{cell} {name}"), f"{cell} {name} {key}")[0]
                       for key in ("rise_capacitance", "fall_capacitance")}
-
-    clock_power = _named(group.get_groups("pin"), clock, f"{path} {cell}").get_groups("internal_power")
-    if len(clock_power) != 1:
-        raise HandcheckError(f"{cell} {clock}: {len(clock_power)} internal_power groups")
-    slews = _table(clock_power[0], "rise_power", templates, f"{cell} {clock}")["axes"][0]
-
-    pin = _named(group.get_groups("pin"), output, f"{path} {cell}")
-    related = [power for power in pin.get_groups("internal_power")
-               if [text_of(value) for value in power.get_attributes("related_pin")] == [clock]]
-    if len(related) != 1:
-        raise HandcheckError(f"{cell} {output}: {len(related)} internal_power groups related to {clock}")
-    power = {key: _table(related[0], key, templates, f"{cell} {output}") for key in ("rise_power", "fall_power")}
-    return {"pins": pins, "clock_slews": slews, "power": power}
+    result["pins"] = pins
+    return result
 
 
-def _position(axis, value, what):
-    found = [i for i, point in enumerate(axis) if math.isclose(point, value, rel_tol=1e-6)]
+def _pin(library, name):
+    return _named(library["cell"].get_groups("pin"), name, f"{library['path']} {CELL}")
+
+
+def input_power(library, pin):
+    """rise_power and fall_power of each internal_power group of an input pin, with its when
+    condition (None for a group without one)."""
+    groups = _pin(library, pin).get_groups("internal_power")
+    if not groups:
+        raise HandcheckError(f"{CELL} {pin}: no internal_power group")
+    result = []
+    for group in groups:
+        if group.get_attributes("related_pin"):
+            raise HandcheckError(f"{CELL} {pin}: an input's internal_power group names a related_pin")
+        conditions = [text_of(value).replace(" ", "") for value in group.get_attributes("when")]
+        if len(conditions) > 1:
+            raise HandcheckError(f"{CELL} {pin}: internal_power with {len(conditions)} when conditions")
+        what = f"{CELL} {pin}" + (f" when {conditions[0]}" if conditions else "")
+        tables = {key: _table(group, key, library["templates"], what) for key in ("rise_power", "fall_power")}
+        result.append({"when": conditions[0] if conditions else None, **tables})
+    if len({entry["when"] for entry in result}) != len(result):
+        raise HandcheckError(f"{CELL} {pin}: two internal_power groups with the same when")
+    return result
+
+
+def admits(when, levels, what):
+    """Whether a when condition, literals joined by &, holds at the given pin levels."""
+    if when is None:
+        return True
+    holds = True
+    for literal in when.split("&"):
+        pin = literal[1:] if literal.startswith("!") else literal
+        if pin not in levels:
+            raise HandcheckError(f"{what}: cannot judge when {when!r} on {', '.join(sorted(levels))}")
+        holds = holds and levels[pin] == (0 if literal.startswith("!") else 1)
+    return holds
+
+
+def output_power(library, output, related):
+    groups = [power for power in _pin(library, output).get_groups("internal_power")
+              if [text_of(value) for value in power.get_attributes("related_pin")] == [related]]
+    if len(groups) != 1:
+        raise HandcheckError(f"{CELL} {output}: {len(groups)} internal_power groups related to {related}")
+    return {key: _table(groups[0], key, library["templates"], f"{CELL} {output}")
+            for key in ("rise_power", "fall_power")}
+
+
+def leakage_power(library, when):
+    """The written leakage_power of one state, in pW."""
+    if library["leakage_units"] != ["1nw"]:
+        raise HandcheckError(f"{library['path']}: leakage_power_unit {library['leakage_units']}, "
+                             "the check reads 1nW")
+    found = [group for group in library["cell"].get_groups("leakage_power")
+             if [text_of(value).replace(" ", "") for value in group.get_attributes("when")] == [when]]
+    if len(found) != 1:
+        raise HandcheckError(f"{CELL}: {len(found)} leakage_power groups for {when}")
+    what = f"{CELL} leakage_power {when}"
+    return _numbers(_one(found[0], "value", what), what)[0] * 1e3
+
+
+def index_point(axis, value, what):
+    """Position and exact value of the index point within INDEX_MATCH of value."""
+    found = [(i, point) for i, point in enumerate(axis) if abs(point - value) <= INDEX_MATCH * abs(value)]
     if len(found) != 1:
         raise HandcheckError(f"{what}: {value} is not an index point of {axis}")
     return found[0]
 
 
-def table_point(table, slew, load, what):
-    row = _position(table["axes"][0], slew, f"{what} index_1")
+def table_point(table, slew, load=None, what=""):
+    """A table's value at an index point, for a 1-D table with load None."""
+    row, _ = index_point(table["axes"][0], slew, f"{what} index_1")
+    if load is None:
+        if len(table["axes"]) != 1:
+            raise HandcheckError(f"{what}: not a table over slew alone")
+        return table["values"][row]
     if len(table["axes"]) != 2:
         raise HandcheckError(f"{what}: not a table over slew and load")
-    column = _position(table["axes"][1], load, f"{what} index_2")
+    column, _ = index_point(table["axes"][1], load, f"{what} index_2")
     return table["values"][row][column]
+
+
+# Schedules
+
+@dataclass(frozen=True)
+class Plan:
+    """Moves of the shared CLK and of each copy's D, as (slot, level), and the windows measured,
+    as (copy, slot). CLK starts low, and each copy's D at the level given with its moves."""
+    clock: tuple
+    copies: dict
+    windows: tuple
+
+
+@dataclass(frozen=True)
+class Event:
+    name: str
+    copy: str
+    slot: int
+    pin: str
+    edge: str
+    side_pin: str
+    side: int
+    q_before: int
+    q_after: int
+    state: tuple
+    # a falling clock edge that opens the master onto a data level away from the stored one
+    opening: bool = False
+    # the falling clock edge after a rising one that toggled Q
+    closing: bool = False
+
+    @property
+    def quiet(self):
+        return self.q_before == self.q_after
+
+
+# Every plan stores its levels with the clock pulse of slots 0 and 1 and then runs one more
+# clock cycle (slots 1 and 2) before the first measured edge. The first edges after the
+# operating point find nodes that no device drives at the levels of the DC solution rather than
+# those that operation leaves: without that cycle, dfxtp_1's opening CLK fall after a D rise
+# measured 37.64 fJ, with it 36.87 fJ, as the characterisation's schedule (which also starts with
+# a whole cycle) gives, in probe decks run once on the extracted netlist and not kept.
+# The output's event is the toggling rising edge (slot 5) and the falling edge after it (slot 6);
+# the quiet copies give the clock's own edges in the same slots.
+OUTPUT_PLAN = Plan(
+    clock=((0, 1), (1, 0), (2, 1), (3, 0), (5, 1), (6, 0)),
+    copies={"up": (0, ((4, 1),)), "down": (1, ((4, 0),)), "quiet0": (0, ()), "quiet1": (1, ())},
+    windows=(("up", 5), ("down", 5), ("quiet0", 5), ("quiet1", 5),
+             ("up", 6), ("down", 6), ("quiet0", 6), ("quiet1", 6)),
+)
+
+# D moves twice in a CLK high phase (slots 3, 4) and twice in a low phase
+# (slots 6, 7), so every side state of CLK and Q sees a D rise and a D fall.
+# In copies o0 and o1, D moves once in the high phase, away from the stored
+# level, and the falling CLK edge of slot 3 opens the master onto it: the
+# share of that D edge that lands on the clock edge (slot 5).
+INPUT_PLAN = Plan(
+    clock=((0, 1), (1, 0), (2, 1), (5, 0), (8, 1)),
+    copies={"c0": (0, ()), "c1": (1, ()), "h0": (0, ((3, 1), (4, 0))), "h1": (1, ((3, 0), (4, 1))),
+            "l0": (0, ((6, 1), (7, 0))), "l1": (1, ((6, 0), (7, 1))),
+            "o0": (0, ((3, 1),)), "o1": (1, ((3, 0),))},
+    windows=(("h0", 3), ("h1", 3), ("h0", 4), ("h1", 4), ("c0", 5), ("c1", 5),
+             ("l0", 6), ("l1", 6), ("l0", 7), ("l1", 7), ("c0", 8), ("c1", 8), ("o0", 5), ("o1", 5)),
+)
+
+
+def _level(initial, moves, slot):
+    """Level after every move up to and including slot."""
+    level = initial
+    for when, value in sorted(moves):
+        if when <= slot:
+            level = value
+    return level
+
+
+def plan_events(plan, clock="CLK", data="D"):
+    """Each window as an event: which input moved, the side input's level, Q before and after
+    and the state it ends in. Q takes D at every rising CLK."""
+    clock_moves = {slot for slot, _ in plan.clock}
+    for copy, (_, moves) in plan.copies.items():
+        shared = clock_moves & {slot for slot, _ in moves}
+        if shared:
+            raise HandcheckError(f"{copy}: CLK and D move together in slot {min(shared)}")
+    events = []
+    for copy, slot in plan.windows:
+        initial, moves = plan.copies[copy]
+
+        def clock_at(step):
+            return _level(0, plan.clock, step)
+
+        def data_at(step):
+            return _level(initial, moves, step)
+
+        q = []
+        for step in range(slot + 1):
+            stored = q[-1] if q else None
+            q.append(data_at(step) if clock_at(step) and not clock_at(step - 1) else stored)
+        if slot == 0 or q[slot - 1] is None:
+            raise HandcheckError(f"{copy} slot {slot}: Q is not stored before the window")
+        if slot in clock_moves:
+            pin, side, level, side_level = clock, data, clock_at(slot), data_at(slot)
+        elif data_at(slot) != data_at(slot - 1):
+            pin, side, level, side_level = data, clock, data_at(slot), clock_at(slot)
+        else:
+            raise HandcheckError(f"{copy} slot {slot}: neither CLK nor D moves")
+        edge = "rise" if level else "fall"
+        rises = [step for step in range(1, slot) if clock_at(step) and not clock_at(step - 1)]
+        closing = pin == clock and edge == "fall" and bool(rises) and q[rises[-1]] != q[rises[-1] - 1]
+        name = f"{pin.lower()}_{edge}_{side.lower()}{side_level}_q{q[slot - 1]}" + ("_closing" if closing else "")
+        state = (clock_at(slot), data_at(slot), q[slot])
+        opening = pin == clock and edge == "fall" and side_level != q[slot - 1]
+        events.append(Event(name, copy, slot, pin, edge, side, side_level, q[slot - 1], q[slot], state, opening,
+                            closing))
+    names = [event.name for event in events]
+    if len(set(names)) != len(names):
+        raise HandcheckError(f"events measured twice: {names}")
+    return events
+
+
+def waveform(initial, moves, vdd, ramp_ns):
+    """A pwl text: each move ramps from WINDOW_LEAD_NS into its slot."""
+    points = [(0.0, initial)]
+    level = initial
+    for slot, value in sorted(moves):
+        start = slot * SLOT_NS + WINDOW_LEAD_NS
+        points += [(start, level), (start + ramp_ns, value)]
+        level = value
+    return " ".join(f"{time:.9g}n {level * vdd:g}" for time, level in points)
+
+
+def state_name(state):
+    return "_".join(f"{pin.lower()}{level}" for pin, level in state.items())
+
+
+def state_when(state):
+    return "&".join(("" if level else "!") + pin for pin, level in state.items())
 
 
 # Deck output
@@ -215,7 +482,7 @@ def _single(lines, kind, keys, what):
     return _fields(records[0], keys, what)
 
 
-def _by(lines, kind, key, names, fields, what):
+def _by(lines, kind, key, names, keys, what):
     found = {}
     for record in _records(lines, kind, what):
         name = record.fields.get(key)
@@ -225,8 +492,8 @@ def _by(lines, kind, key, names, fields, what):
     for name in names:
         if name not in found:
             raise HandcheckError(f"{what}: no STELA {kind} line with {key}={name}")
-        _fields(found[name], fields[name] if isinstance(fields, dict) else fields, what)
-    return found
+        _fields(found[name], keys, what)
+    return {name: found[name] for name in names}
 
 
 def _echoed(record, key, expected, what):
@@ -266,54 +533,143 @@ def read_capacitance(lines, pins, vdd, slew_ps, reference_ff):
     return result
 
 
-def read_energy(lines, vdd, slew_ps, load_ff):
-    what = "energy deck"
-    setup = _single(lines, "SETUP", ("vdd", "slew_ps", "load_ff", "edge_a_ns", "edge_b_ns"), what)
+ENERGY_KEYS = ("start_ns", "end_ns", "supply_fj", "last_fj", "q_start_v", "q_end_v", "q_low_v", "q_high_v")
+
+
+def read_energy(lines, events, vdd, slew_ps, load_ff, what="energy deck"):
+    """Every event's window as the deck measured it, by event name."""
+    setup = _single(lines, "SETUP", ("vdd", "slew_ps", "load_ff", "last_ns"), what)
     _echoed(setup, "vdd", vdd, what)
     _echoed(setup, "slew_ps", slew_ps, what)
     _echoed(setup, "load_ff", load_ff, what)
-    window = _single(lines, "WINDOW", ("start_ns", "end_ns", "extensions", "closed"), what)
-    energies = _by(lines, "ENERGY", "run", ("toggle", "quiet"), ("supply_fj", "leakage_fj"), what)
-    outputs = _by(lines, "OUTPUT", "run", ("toggle", "quiet"),
-                  {"toggle": ("up_ns", "down_ns", "end_v"), "quiet": ("peak_v", "end_v")}, what)
-    toggle, quiet = outputs["toggle"], outputs["quiet"]
-    for run in ("toggle", "quiet"):
-        if energies[run]["supply_fj"] <= 0:
-            raise HandcheckError(f"{what}: the {run} run drew {energies[run]['supply_fj']} fJ, the wrong sense")
+    _echoed(setup, "last_ns", LAST_NS, what)
+    records = _by(lines, "ENERGY", "event", [event.name for event in events], ENERGY_KEYS, what)
+    windows = {}
+    for event in events:
+        record = records[event.name]
+        window = {key: record[key] for key in ENERGY_KEYS}
+        _echoed(record, "start_ns", event.slot * SLOT_NS, f"{what} {event.name}")
+        _echoed(record, "end_ns", (event.slot + 1) * SLOT_NS, f"{what} {event.name}")
+        windows[event.name] = window
+    return windows
+
+
+def event_energies(windows, events, leakage_pw, vdd, keep_fraction):
+    """Supply energy of each event less the leakage of the state it ends in, in fJ. A window
+    whose Q took the wrong path or whose energy still moves raises."""
+    problems = []
+    result = {}
+    for event in events:
+        window = windows[event.name]
+        for key, level in (("q_start_v", event.q_before), ("q_end_v", event.q_after)):
+            if abs(window[key] - level * vdd) > RAIL_FRACTION * vdd:
+                problems.append(f"{event.name}: Q at {window[key]:.6g} V at the window "
+                                f"{key.split('_')[1]}, not within {100 * RAIL_FRACTION:g} % of {level * vdd:g} V")
+        if event.quiet:
+            rail = event.q_before * vdd
+            swing = max(abs(window["q_low_v"] - rail), abs(window["q_high_v"] - rail))
+            if swing > keep_fraction * vdd:
+                problems.append(f"{event.name}: Q moved {swing:.4g} V while it should hold")
+        if event.state not in leakage_pw:
+            raise HandcheckError(f"{event.name}: no leakage figure for the state {event.state}")
+        span_ns = window["end_ns"] - window["start_ns"]
+        leakage_fj = leakage_pw[event.state] * span_ns * 1e-6
+        last_fj = window["last_fj"] - leakage_pw[event.state] * LAST_NS * 1e-6
+        if abs(last_fj) > SETTLE_FJ:
+            problems.append(f"{event.name}: energy moved {last_fj:.4g} fJ over the last {LAST_NS:g} ns, "
+                            f"more than {SETTLE_FJ:g} fJ")
+        result[event.name] = {**window, "leakage_fj": leakage_fj, "settle_fj": last_fj,
+                              "energy_fj": window["supply_fj"] - leakage_fj}
+    if problems:
+        raise HandcheckError("; ".join(problems))
+    return result
+
+
+def output_figures(energies, events, load_ff, vdd):
+    """Q rise_power and fall_power related to CLK, in fJ: the toggling rising edge and the closing
+    falling edge after it, less the greatest quiet rising and falling clock edges."""
+    quiet = {edge: {event.name: energies[event.name]["energy_fj"] for event in events
+                    if event.quiet and not event.closing and event.edge == edge} for edge in ("rise", "fall")}
+    toggles = {event.q_after: energies[event.name]["energy_fj"] for event in events if not event.quiet}
+    closings = {event.q_after: energies[event.name]["energy_fj"] for event in events if event.closing}
+    if sorted(toggles) != [0, 1] or sorted(closings) != [0, 1]:
+        raise HandcheckError(f"output deck: toggles to {sorted(toggles)} and closing edges at {sorted(closings)}, "
+                             "expected one each way")
+    quiet_name, quiet_fj = greatest(quiet["rise"], "quiet CLK rise")
+    fall_name, fall_fj = greatest(quiet["fall"], "quiet CLK fall")
+    load_fj = load_ff * vdd * vdd / 2
     return {
-        "edge_a_ns": setup["edge_a_ns"], "edge_b_ns": setup["edge_b_ns"],
-        "start_ns": window["start_ns"], "end_ns": window["end_ns"],
-        "extensions": window["extensions"], "closed": window["closed"],
-        "toggle_fj": energies["toggle"]["supply_fj"], "toggle_leakage_fj": energies["toggle"]["leakage_fj"],
-        "quiet_fj": energies["quiet"]["supply_fj"], "quiet_leakage_fj": energies["quiet"]["leakage_fj"],
-        "up_ns": toggle["up_ns"], "down_ns": toggle["down_ns"], "toggle_end_v": toggle["end_v"],
-        "quiet_peak_v": quiet["peak_v"], "quiet_end_v": quiet["end_v"],
+        "quiet_name": quiet_name, "quiet_fj": quiet_fj, "quiet_fall_name": fall_name, "quiet_fall_fj": fall_fj,
+        "load_fj": load_fj,
+        "rise_power": toggles[1] + closings[1] - quiet_fj - fall_fj - load_fj,
+        "fall_power": toggles[0] + closings[0] - quiet_fj - fall_fj - load_fj,
     }
 
 
-def sequence_misses(energy, vdd, keep_fraction, max_extensions=MAX_EXTENSIONS):
-    """What the energy sequence must show before its number means anything."""
-    misses = []
-    if energy["closed"] != 1 or energy["extensions"] > max_extensions:
-        misses.append(f"window did not settle within {max_extensions} extensions of {EXTENSION_NS:g} ns")
-    if not energy["edge_a_ns"] < energy["up_ns"] < energy["edge_b_ns"]:
-        misses.append(f"toggle run: Q rose at {energy['up_ns']} ns, not after edge a")
-    if not energy["edge_b_ns"] < energy["down_ns"] < energy["end_ns"]:
-        misses.append(f"toggle run: Q fell at {energy['down_ns']} ns, not after edge b")
-    if energy["quiet_peak_v"] > keep_fraction * vdd:
-        misses.append(f"quiet run: Q reached {energy['quiet_peak_v']} V")
-    for run in ("toggle", "quiet"):
-        if abs(energy[f"{run}_end_v"]) > RAIL_FRACTION * vdd:
-            misses.append(f"{run} run: Q at {energy[f'{run}_end_v']} V at the window end")
-    return misses
+def input_candidates(events, energies, pin, edge, when, output, what):
+    """Energies of the quiet edges of a pin that a table with this when condition covers. A data
+    edge in the clock's high phase away from the stored level also carries the opening clock
+    edge that follows it, less a quiet falling clock edge at the same stored level."""
+    found = {}
+    # the data pin is the side pin of the opening clock edges
+    data = any(other.opening and other.side_pin == pin for other in events)
+    for event in events:
+        if event.pin != pin or event.edge != edge or not event.quiet or event.opening:
+            continue
+        if not admits(when, {event.side_pin: event.side, output: event.q_before}, what):
+            continue
+        found[event.name] = energies[event.name]
+        level = 1 if edge == "rise" else 0
+        if data and event.side == 1 and level != event.q_before:
+            openings = [other for other in events if other.opening and other.q_before == event.q_before
+                        and other.side == level]
+            falls = [other for other in events if other.pin == event.side_pin and other.edge == "fall"
+                     and other.quiet and not other.opening and not other.closing
+                     and other.q_before == event.q_before]
+            if len(openings) != 1 or len(falls) != 1:
+                raise HandcheckError(f"{what}: {event.name} needs its opening clock edge and a quiet clock fall "
+                                     f"at Q={event.q_before}")
+            found[event.name] += energies[openings[0].name] - energies[falls[0].name]
+    if not found:
+        raise HandcheckError(f"{what}: no simulated edge meets when {when}")
+    return found
 
 
-def energy_figures(energy, vdd, load_ff):
-    """Leakage-free difference of the runs, and that less the load's C * Vdd^2, in fJ."""
-    toggle = energy["toggle_fj"] - energy["toggle_leakage_fj"]
-    quiet = energy["quiet_fj"] - energy["quiet_leakage_fj"]
-    load = load_ff * vdd * vdd
-    return {"difference_fj": toggle - quiet, "load_fj": load, "internal_fj": toggle - quiet - load}
+def read_leakage(lines, names, nodes):
+    """Each state's held supply power and last node voltages, by state name."""
+    what = "leakage deck"
+    records = _by(lines, "LEAK", "state", names, ("supply_pw", "early_pw", "clock_pw", "data_pw", "q_v"), what)
+    result = {name: {key: record[key] for key in ("supply_pw", "early_pw", "clock_pw", "data_pw", "q_v")}
+              for name, record in records.items()}
+    for record in _records(lines, "NODE", what):
+        name, node = record.fields.get("state"), record.fields.get("node")
+        if name in result:
+            _fields(record, ("volts",), what)
+            result[name].setdefault("nodes", {})[node] = record["volts"]
+    for name in names:
+        missing = [node for node in nodes if node not in result[name].get("nodes", {})]
+        if missing:
+            raise HandcheckError(f"{what}: {name} reports no voltage for {', '.join(missing)}")
+    return result
+
+
+def read_operating(lines, names):
+    records = _by(lines, "OP", "state", names, ("supply_pw", "q_v"), "leakage operating point")
+    return {name: {key: record[key] for key in ("supply_pw", "q_v")} for name, record in records.items()}
+
+
+def held_misses(held, q, vdd):
+    """What a held state must show before its power means anything."""
+    problems = []
+    if abs(held["q_v"] - q * vdd) > RAIL_FRACTION * vdd:
+        problems.append(f"Q at {held['q_v']:.6g} V at the end of the hold")
+    if held["supply_pw"] <= 0:
+        problems.append(f"supply power {held['supply_pw']} pW has the wrong sense")
+    elif abs(held["early_pw"] - held["supply_pw"]) > LEAKAGE_SETTLE * held["supply_pw"]:
+        problems.append(f"{held['early_pw']:.5g} pW at {LEAKAGE_EARLY_S * 1e3:g} ms against "
+                        f"{held['supply_pw']:.5g} pW at {LEAKAGE_HOLD_S * 1e3:g} ms, not settled within "
+                        f"{100 * LEAKAGE_SETTLE:g} %")
+    return problems
 
 
 # Decks
@@ -326,11 +682,16 @@ class Handchecks:
         self.data = self.description["store"]["pin"]
         self.output = self.description["outputs"][0]
         self.vdd = self.job.corner_values["vdd"]
+        self.keep = self.job.spec["criterion"]["keep_rail_fraction"]
         self.library_path = Path(library or LIBRARY.format(variant=variant, corner=corner))
         self.measurement_path = Path(measurement or MEASUREMENT.format(variant=variant, corner=corner, cell=CELL))
-        self.library = read_library(self.library_path, CELL, self.clock, self.data, self.output)
-        slews = self.library["clock_slews"]
-        self.capacitance_slew_ns = slews[len(slews) // 2]
+        self.library = read_library(self.library_path, CELL, self.clock, self.data)
+        self.nodes = measure.internal_nodes(self.job.netlist, CELL)
+        self.output_events = plan_events(OUTPUT_PLAN, self.clock, self.data)
+        self.input_events = plan_events(INPUT_PLAN, self.clock, self.data)
+        self.states = self.description["leakage_states"]
+        if LEAKAGE_STATE not in self.states:
+            raise HandcheckError(f"{state_when(LEAKAGE_STATE)} is not a leakage state of {CELL}")
 
     def same_netlist(self):
         """The library's numbers are only comparable on the netlist they were measured on."""
@@ -344,14 +705,19 @@ class Handchecks:
         if digest != recorded:
             raise HandcheckError(f"{self.job.netlist} has sha256 {digest}, the library was measured on {recorded}")
 
+    def capacitance_slew(self):
+        """The middle of the CLK power index."""
+        slews = input_power(self.library, self.clock)[0]["rise_power"]["axes"][0]
+        return slews[len(slews) // 2]
+
     def capacitance_deck(self):
         text, again = decks.render_twice(
             "check_capacitance.sp.j2",
             side=measure.side_levels(self.description),
             clock=self.clock,
             data=self.data,
-            slew_s=self.capacitance_slew_ns * 1e-9,
-            load_f=ENERGY_LOAD_PF * 1e-12,
+            slew_s=self.capacitance_slew() * 1e-9,
+            load_f=CAPACITANCE_LOAD_PF * 1e-12,
             reference_f=REFERENCE_FF * 1e-15,
             high_ns=HIGH_NS,
             lead_ns=LEAD_NS,
@@ -360,45 +726,128 @@ class Handchecks:
         )
         return pool.Deck(self.job.name("handcheck", "capacitance"), text, again=again)
 
-    def energy_deck(self, settle_fj=SETTLE_FJ, max_extensions=MAX_EXTENSIONS):
-        runs = []
-        for name in ("toggle", "quiet"):
+    def output_point(self):
+        """CLK slew and Q load of the output check, as the library's own index points."""
+        tables = output_power(self.library, self.output, self.clock)
+        axes = tables["rise_power"]["axes"]
+        if len(axes) != 2 or any(table["axes"] != axes for table in tables.values()):
+            raise HandcheckError(f"{CELL} {self.output}: rise_power and fall_power differ in their index")
+        _, slew = index_point(axes[0], ENERGY_SLEW_NS, f"{CELL} {self.output} index_1")
+        _, load = index_point(axes[1], OUTPUT_LOAD_PF, f"{CELL} {self.output} index_2")
+        return slew, load
+
+    def input_slew(self):
+        slews = set()
+        for pin in (self.clock, self.data):
+            for group in input_power(self.library, pin):
+                for key in ("rise_power", "fall_power"):
+                    slews.add(index_point(group[key]["axes"][0], ENERGY_SLEW_NS, f"{CELL} {pin} index_1")[1])
+        if len(slews) != 1:
+            raise HandcheckError(f"{CELL}: CLK and D power tables place {ENERGY_SLEW_NS} ns at {sorted(slews)}")
+        return slews.pop()
+
+    def energy_deck(self, tag, title, plan, slew_ns, load_pf):
+        ramp_ns = slew_ns / 0.6
+        copies = []
+        for name, (initial, moves) in plan.copies.items():
             ports = [f"{net}_{name}" if net in ("vdd", "dat", "q") else net
                      for net in measure.nets(self.description)]
-            runs.append({"name": name, "ports": ports})
+            copies.append({"name": name, "ports": ports, "data": waveform(initial, moves, self.vdd, ramp_ns)})
+        events = plan_events(plan, self.clock, self.data)
+        end_ns = (max(event.slot for event in events) + 1) * SLOT_NS
         text, again = decks.render_twice(
             "check_energy.sp.j2",
+            title=title,
             side=measure.side_levels(self.description),
-            clock=self.clock,
-            output=self.output,
-            runs=runs,
-            slew_s=ENERGY_SLEW_NS * 1e-9,
-            load_f=ENERGY_LOAD_PF * 1e-12,
-            high_ns=HIGH_NS,
-            extension_ns=EXTENSION_NS,
-            settle_fj=settle_fj,
-            max_extensions=max_extensions,
-            leakage_ns=LEAKAGE_NS,
+            clock=waveform(0, plan.clock, self.vdd, ramp_ns),
+            copies=copies,
+            windows=[{"name": event.name, "instance": event.copy, "start_ns": event.slot * SLOT_NS,
+                      "end_ns": (event.slot + 1) * SLOT_NS} for event in events],
+            slew_s=slew_ns * 1e-9,
+            load_f=load_pf * 1e-12,
+            last_ns=LAST_NS,
+            stop_s=f"{end_ns}n",
+            need_s=f"{end_ns}n",
             **self.job.common(),
         )
-        return pool.Deck(self.job.name("handcheck", "energy"), text, again=again)
+        return pool.Deck(self.job.name("handcheck", tag), text, again=again)
+
+    def output_deck(self):
+        slew, load = self.output_point()
+        return self.energy_deck("energy-output", f"{self.output} energy related to {self.clock}",
+                                OUTPUT_PLAN, slew, load)
+
+    def input_deck(self):
+        return self.energy_deck("energy-input", f"{self.clock} and {self.data} energy with Q quiet",
+                                INPUT_PLAN, self.input_slew(), QUIET_LOAD_PF)
+
+    def held_states(self):
+        output = self.output
+        states = []
+        for state in self.states:
+            name = state_name(state)
+            ports = [f"{net}_{name}" if net in ("vdd", "clk", "dat", "q") else net
+                     for net in measure.nets(self.description)]
+
+            # slot 0 stores Q with a clock pulse, slot 1 sets CLK and slot 2 sets D
+            clock_moves = ((0, 1),) if state[self.clock] else ((0, 1), (1, 0))
+            data_moves = ((2, state[self.data]),) if state[self.data] != state[output] else ()
+            states.append({
+                "name": name, "when": state_when(state), "ports": ports, "q": state[output],
+                "clock_level": state[self.clock], "data_level": state[self.data],
+                "clock": waveform(0, clock_moves, self.vdd, STORE_RAMP_NS),
+                "data": waveform(state[output], data_moves, self.vdd, STORE_RAMP_NS),
+            })
+        return states
+
+    def leakage_decks(self):
+        """One hold per deck. With all eight states in one deck, ngspice found no first operating
+        point at gmin 1e-15 short of its transient op, and every held power came out 1 to 2 % high."""
+        result = []
+        for state in self.held_states():
+            text = decks.render(
+                "check_leakage.sp.j2",
+                side=measure.side_levels(self.description),
+                state=state,
+                nodes=self.nodes,
+                leakage_gmin=LEAKAGE_GMIN,
+                leakage_reltol=LEAKAGE_RELTOL,
+                leakage_abstol=LEAKAGE_ABSTOL,
+                leakage_vntol=LEAKAGE_VNTOL,
+                leakage_tmax_s=LEAKAGE_TMAX_S,
+                hold_s=LEAKAGE_HOLD_S,
+                early_s=LEAKAGE_EARLY_S,
+                **self.job.common(),
+            )
+            result.append(pool.Deck(self.job.name("handcheck", "leakage", state["name"]), text))
+        return result
+
+    def operating_deck(self, held):
+        states = [{**state, "q_v": held[state["name"]]["q_v"], "nodes": held[state["name"]]["nodes"]}
+                  for state in self.held_states()]
+        text = decks.render(
+            "check_leakage_op.sp.j2",
+            side=measure.side_levels(self.description),
+            states=states,
+            leakage_gmin=LEAKAGE_GMIN,
+            **self.job.common(),
+        )
+        return pool.Deck(self.job.name("handcheck", "leakage-op"), text)
 
     def run(self, decks_, jobs=2):
+        """Lines of every deck that ran, and the reason for every deck that failed."""
         results = pool.run_decks(decks_, jobs=jobs, cache_dir=str(self.job.build / "cache"),
                                  work_dir=str(self.job.build / "run"), progress=False)
-        for name, result in results.items():
-            if result.status != "ok":
-                raise HandcheckError(f"{name}: {result.reason}\n{result.log_tail}")
-        return {name: result.lines for name, result in results.items()}
+        return {name: result.lines if result.status == "ok" else HandcheckError(f"{name}: {result.reason}")
+                for name, result in results.items()}
 
     # Checks
 
     def capacitance_check(self, lines):
-        check = Check("capacitance")
+        check = Check("capacitance", notes={"slew_ns": self.capacitance_slew()})
         values = read_capacitance(lines, (self.clock, self.data), self.vdd,
-                                  self.capacitance_slew_ns * 1e3, REFERENCE_FF)
-        keep = self.job.spec["criterion"]["keep_rail_fraction"]
-        if values["q_peak"] > keep * self.vdd:
+                                  check.notes["slew_ns"] * 1e3, REFERENCE_FF)
+        if values["q_peak"] > self.keep * self.vdd:
             check.misses.append(f"Q reached {values['q_peak']} V while it should hold 0")
         for pin in (self.clock, self.data):
             for edge in ("rise", "fall"):
@@ -409,113 +858,398 @@ class Handchecks:
             check.comparisons += compare_capacitance(pin, values[pin], written)
         return check
 
-    def energy_check(self, lines):
-        check = Check("energy")
-        energy = read_energy(lines, self.vdd, ENERGY_SLEW_NS * 1e3, ENERGY_LOAD_PF * 1e3)
-        check.misses += sequence_misses(energy, self.vdd, self.job.spec["criterion"]["keep_rail_fraction"])
-        figures = energy_figures(energy, self.vdd, ENERGY_LOAD_PF * 1e3)
-        written = {key: table_point(self.library["power"][key], ENERGY_SLEW_NS, ENERGY_LOAD_PF,
-                                    f"{self.output} {key}") * 1e3
-                   for key in ("rise_power", "fall_power")}
-        check.comparisons.append(compare_energy(figures["internal_fj"], written["rise_power"],
-                                                written["fall_power"]))
-        check.notes = {**energy, **figures, **{f"written_{key}_fj": value for key, value in written.items()}}
+    def leakage_by_state(self, held):
+        return {(state[self.clock], state[self.data], state[self.output]): held[state_name(state)]["supply_pw"]
+                for state in self.states}
+
+    def output_check(self, lines, held):
+        check = Check("energy_output")
+        slew, load = self.output_point()
+        windows = read_energy(lines, self.output_events, self.vdd, slew * 1e3, load * 1e3, "output energy deck")
+        energies = event_energies(windows, self.output_events, self.leakage_by_state(held), self.vdd, self.keep)
+        figures = output_figures(energies, self.output_events, load * 1e3, self.vdd)
+        tables = output_power(self.library, self.output, self.clock)
+        margins = {}
+        for key in ("rise_power", "fall_power"):
+            written = table_point(tables[key], slew, load, f"{self.output} {key}") * 1e3
+            comparison = compare_energy(f"{self.output} {key}", figures[key], written)
+            check.comparisons.append(comparison)
+            margins[key] = fault_margins(figures[key], comparison.limit, figures["quiet_fj"], figures["load_fj"])
+            for fault, (_, margin) in margins[key].items():
+                if margin <= 0:
+                    check.misses.append(f"{self.output} {key}: the bound would not catch {fault}")
+        check.notes = {"slew_ns": slew, "load_pf": load, "events": self.output_events, "energies": energies,
+                       "figures": figures, "margins": margins}
+        return check
+
+    def input_check(self, lines, held):
+        check = Check("energy_input")
+        slew = self.input_slew()
+        windows = read_energy(lines, self.input_events, self.vdd, slew * 1e3, QUIET_LOAD_PF * 1e3,
+                              "input energy deck")
+        energies = event_energies(windows, self.input_events, self.leakage_by_state(held), self.vdd, self.keep)
+        net = {name: energy["energy_fj"] for name, energy in energies.items()}
+        picks = []
+        for pin in (self.clock, self.data):
+            for group in input_power(self.library, pin):
+                for edge in ("rise", "fall"):
+                    figure = f"{pin} {edge}_power" + (f" when {group['when']}" if group["when"] else "")
+                    candidates = input_candidates(self.input_events, net, pin, edge, group["when"], self.output,
+                                                  figure)
+                    name, value = greatest(candidates, figure)
+                    written = table_point(group[f"{edge}_power"], slew, what=figure) * 1e3
+                    check.comparisons.append(compare_energy(figure, value, written))
+                    picks.append((figure, candidates, name))
+        check.notes = {"slew_ns": slew, "events": self.input_events, "energies": energies, "picks": picks}
+        return check
+
+    def leakage_check(self, held, operating):
+        check = Check("leakage")
+        when = state_when(LEAKAGE_STATE)
+        name = state_name(LEAKAGE_STATE)
+        problems = held_misses(held[name], LEAKAGE_STATE[self.output], self.vdd)
+        if problems:
+            raise HandcheckError(f"{when}: " + "; ".join(problems))
+        for state in self.states:
+            key = state_name(state)
+            check.references.append(compare(f"hold against operating point, {state_when(state)}",
+                                            operating[key]["supply_pw"], held[key]["supply_pw"],
+                                            LEAKAGE_REFERENCE_BOUND, unit="pW"))
+        written = leakage_power(self.library, when)
+        check.comparisons.append(compare_leakage(when, held[name]["supply_pw"], written))
+        listed = {}
+        for state in self.states:
+            try:
+                listed[state_when(state)] = leakage_power(self.library, state_when(state))
+            except HandcheckError:
+                listed[state_when(state)] = None
+        check.notes = {"held": held, "operating": operating, "written": listed,
+                       "states": [(state_when(state), state_name(state)) for state in self.states]}
         return check
 
     def checks(self, jobs=2):
+        """Every check, each failed with its error where it could not run."""
         self.same_netlist()
-        capacitance, energy = self.capacitance_deck(), self.energy_deck()
-        lines = self.run([capacitance, energy], jobs)
-        return self.capacitance_check(lines[capacitance.name]), self.energy_check(lines[energy.name])
+        planned = {}
+        for key, make in (("capacitance", lambda: [self.capacitance_deck()]),
+                          ("energy_output", lambda: [self.output_deck()]),
+                          ("energy_input", lambda: [self.input_deck()]),
+                          ("leakage", self.leakage_decks)):
+            planned[key] = _attempt(key, make)
+        lines = self.run([deck for made in planned.values() if not isinstance(made, Check) for deck in made], jobs)
+
+        def lines_of(key):
+            if isinstance(planned[key], Check):
+                raise HandcheckError(planned[key].error)
+            found = []
+            for deck in planned[key]:
+                if isinstance(lines[deck.name], Exception):
+                    raise lines[deck.name]
+                found += lines[deck.name]
+            return found
+
+        def held():
+            return read_leakage(lines_of("leakage"), [state_name(state) for state in self.states], self.nodes)
+
+        def operating(held_):
+            deck = self.operating_deck(held_)
+            found = self.run([deck], jobs)[deck.name]
+            if isinstance(found, Exception):
+                raise found
+            return read_operating(found, list(held_))
+
+        held_ = _attempt("leakage", held)
+        return [
+            _attempt("capacitance", lambda: self.capacitance_check(lines_of("capacitance"))),
+            _attempt("energy_output", lambda: self.output_check(lines_of("energy_output"), _value(held_))),
+            _attempt("energy_input", lambda: self.input_check(lines_of("energy_input"), _value(held_))),
+            _attempt("leakage", lambda: self.leakage_check(_value(held_), operating(_value(held_)))),
+        ]
+
+
+def _attempt(name, work):
+    """The work's result, or a check named name that failed with the work's error."""
+    try:
+        return work()
+    except HandcheckError as error:
+        return Check(name, error=str(error))
+
+
+def _value(result):
+    if isinstance(result, Check):
+        raise HandcheckError(result.error)
+    return result
 
 
 # Report
 
-def _verdict(ok):
+TITLES = {
+    "capacitance": "Pin capacitance",
+    "energy_output": "Q energy related to CLK",
+    "energy_input": "CLK and D energy",
+    "leakage": "Leakage",
+}
+
+
+def _verdict(check):
+    if check.error:
+        return "could not run"
+    return "pass" if check.ok else "MISS"
+
+
+def _result(ok):
     return "pass" if ok else "MISS"
 
 
 def _row(comparison):
     c = comparison
-    return (f"| {c.figure} | {c.reference:.4f} | {c.value:.4f} | "
-            f"{100 * c.difference / c.reference:+.2f} | {100 * c.limit / c.reference:g} | {_verdict(c.ok)} |")
+    share = f"{100 * c.difference / abs(c.reference):+.2f}" if c.reference else "-"
+    bound = f"{100 * c.limit / abs(c.reference):.3g}" if c.reference else "-"
+    return (f"| {c.figure} | {c.reference:.4f} | {c.value:.4f} | {c.difference:+.4f} | {share} | "
+            f"{c.limit:.4f} | {bound} | {_result(c.ok)} |")
 
 
-def report(checks, command, variant, corner, library_path, capacitance_slew_ns):
-    capacitance, energy = checks
-    notes = energy.notes
-    (comparison,) = energy.comparisons
-    share = 100 * comparison.difference / comparison.reference
-    lines = [
-        f"# Second simulations of dfxtp_1, {variant} netlist, {corner}",
-        "",
-        f"Generated by `{command}`. Both decks run the {variant} netlist of {CELL} at {corner}, and their "
-        f"results are compared with {library_path}. Every bound is a share of the value simulated here, "
-        f"or for a known capacitor, of its own value.",
-        "",
+def _comparisons(title, unit, comparisons):
+    return [
+        f"| {title} | Simulated {unit} | Written {unit} | Difference {unit} | Difference % | Bound {unit} | "
+        f"Bound % | Result |",
+        "|---|---|---|---|---|---|---|---|",
+        *[_row(c) for c in comparisons],
+    ]
+
+
+def _ending(check):
+    lines = [f"Miss: {miss}." for miss in check.misses]
+    if check.error:
+        lines.append(f"The check could not run: {check.error.rstrip('.')}.")
+    lines.append(f"{TITLES[check.name]} check (handchecks:{check.name}): {_verdict(check)}.")
+    return lines
+
+
+def _event_label(event):
+    q = f"Q holds {event.q_before}" if event.quiet else f"Q {event.q_before} to {event.q_after}"
+    return f"{event.pin} {event.edge}, {event.side_pin}={event.side}, {q}"
+
+
+def _side_label(event):
+    return _event_label(event).split(", ", 1)[1]
+
+
+def _windows(events, energies):
+    return [
+        "| Event | Copy | Supply energy fJ | Leakage fJ | Energy fJ | Last ns fJ | Q at start, end V |",
+        "|---|---|---|---|---|---|---|",
+        *[f"| {_event_label(event)} | {event.copy} | {energies[event.name]['supply_fj']:.3f} | "
+          f"{energies[event.name]['leakage_fj']:.1e} | {energies[event.name]['energy_fj']:.3f} | "
+          f"{energies[event.name]['settle_fj']:.4f} | {energies[event.name]['q_start_v']:.4f}, "
+          f"{energies[event.name]['q_end_v']:.4f} |" for event in events],
+    ]
+
+
+def capacitance_section(check):
+    middle = "the middle of the library's CLK index"
+    slew = f"{check.notes['slew_ns']} ns slew ({middle})" if "slew_ns" in check.notes else f"the slew at {middle}"
+    return [
         "## Pin capacitance",
         "",
         f"One deck drives CLK and D of the cell and, beside it, a {REFERENCE_FF:g} fF ideal capacitor for "
-        f"each pin from a source of its own with the same waveform. Each edge is a ramp of "
-        f"{capacitance_slew_ns} ns slew (the middle of the library's CLK index). The CLK edges come with "
-        f"D low and Q holding 0. D rises and falls inside one CLK high phase, so it is never captured. "
+        f"each pin from a source of its own with the same waveform. Each edge is a ramp of {slew}. "
+        f"The CLK edges come with D low and Q holding 0. D rises and falls inside one CLK high phase, so it is never captured. "
         f"Capacitance is the charge drawn from the source from {LEAD_NS:g} ns before the ramp to "
         f"{TAIL_NS:g} ns after it, over Vdd. The known capacitor must come out within "
         f"{100 * REFERENCE_BOUND:g} %, and the written rise_capacitance and fall_capacitance within "
         f"{100 * CAPACITANCE_BOUND:g} % of the simulated pin.",
         "",
-        "| Known capacitor | Value fF | Simulated fF | Difference % | Bound % | Result |",
-        "|---|---|---|---|---|---|",
-        *[_row(c) for c in capacitance.references],
+        *([] if check.error else [
+            "| Known capacitor | Value fF | Simulated fF | Difference fF | Difference % | Bound fF | Bound % "
+            "| Result |",
+            "|---|---|---|---|---|---|---|---|",
+            *[_row(c) for c in check.references],
+            "",
+            *_comparisons("Written figure", "fF", check.comparisons),
+            "",
+        ]),
+        *_ending(check),
         "",
-        "| Written figure | Simulated fF | Written fF | Difference % | Bound % | Result |",
-        "|---|---|---|---|---|---|",
-        *[_row(c) for c in capacitance.comparisons],
+    ]
+
+
+def energy_section():
+    return [
+        "## Energy decks",
         "",
-        *[f"Miss: {miss}." for miss in capacitance.misses],
-        f"Capacitance check: {_verdict(capacitance.ok)}.",
+        f"Both energy decks run copies of the cell on one CLK, each copy with its own supply, D source and "
+        f"load on Q. Every input move has a slot of {SLOT_NS:g} ns to itself. Its ramp (slew over 0.6, "
+        f"so the 20 to 80 % transition is the library's slew) starts {WINDOW_LEAD_NS:g} ns into the slot "
+        f"and reaches the pin through 1 ohm, and the event's window is the whole slot. In a copy's CLK "
+        f"window its D stands still, and in its D window CLK does. The supply energy of an event is Vdd "
+        f"times the charge drawn from the copy's own supply (VPWR and VPB share it) over the window. The "
+        f"charge of the CLK and D sources is not counted. The leakage taken off is the held power of the "
+        f"state the event ends in (see Leakage) over the window.",
         "",
-        "## Q energy over a whole cycle",
+        f"A window counts only when Q is within {100 * RAIL_FRACTION:g} % of Vdd of its rail at both ends, "
+        f"a quiet Q stays within the keep fraction of its rail throughout, and the energy, less leakage, "
+        f"moves by at most {SETTLE_FJ:g} fJ over the last {LAST_NS:g} ns. Otherwise the check cannot run. "
+        f"Every energy must come out within {100 * ENERGY_BOUND:g} % of the simulated value or "
+        f"{ENERGY_FLOOR_FJ:g} fJ, whichever is larger. The energy decks use the timing decks' simulator "
+        f"settings (reltol {decks.SETTINGS['reltol']}, abstol {decks.SETTINGS['abstol']} A, steps of at "
+        f"most {decks.SETTINGS['tmax_ps']} ps, method {decks.SETTINGS['method']}, gmin "
+        f"{decks.SETTINGS['gmin']}).",
         "",
-        f"A second deck runs two copies of the cell on one CLK ({ENERGY_SLEW_NS:g} ns slew, {HIGH_NS} ns "
-        f"high and low phases), each with its own supply, D source and {ENERGY_LOAD_PF * 1e3:g} fF load on "
-        f"Q. After edge 0 stores 0, the toggle run takes Q up at edge a ({notes['edge_a_ns']:.3f} ns) and "
-        f"down at edge b ({notes['edge_b_ns']:.3f} ns). The quiet run raises D at the same time and brings "
-        f"it back before edge a, so Q stays at 0 while D makes the same number of edges. D moves only in "
-        f"the CLK low phases, about {HIGH_NS / 4:g} ns from the nearest CLK edge, so every D edge flips the "
-        f"master latch in both runs alike.",
+    ]
+
+
+def output_section(check):
+    notes = check.notes
+    lines = [
+        "## Q energy related to CLK",
         "",
-        f"The supply energy of each run is integrated over the same window. The window closes once neither "
-        f"run's energy, less leakage, moves by more than {SETTLE_FJ:g} fJ over a further "
-        f"{EXTENSION_NS:g} ns, at most {MAX_EXTENSIONS} extensions. Leakage is the supply current averaged "
-        f"over the {LEAKAGE_NS:g} ns before the window. That stretch still carries settling current from "
-        f"edge 0, far above the DC leakage, but both runs share it, so it drops out of their difference. "
-        f"The supply charges the load once per rise and fall, so C_load * Vdd^2 comes off the difference, "
-        f"and the rest is compared with the written rise_power plus fall_power of Q related to CLK at "
-        f"{ENERGY_SLEW_NS:g} ns and {ENERGY_LOAD_PF:g} pF. The bound is {100 * ENERGY_BOUND:g} % or "
-        f"{ENERGY_FLOOR_FJ:g} fJ, whichever is larger.",
+        f"The output deck runs four copies at a CLK slew of {notes.get('slew_ns', ENERGY_SLEW_NS):g} ns "
+        f"with {notes.get('load_pf', OUTPUT_LOAD_PF):g} pF on every Q, a point of the index of Q's "
+        f"rise_power and fall_power. CLK rises in slot 0, which stores 0 in copies up and quiet0 and 1 in "
+        f"down and quiet1, and runs one more cycle (slots 1 to 3) so that no measured edge is among the "
+        f"first after the operating point. In slot 4 D of up rises and D of down falls. CLK rises in "
+        f"slot 5 and falls in slot 6, both measured: Q of up rises, Q of down falls, and the quiet copies "
+        f"hold their Q. rise_power is the energy of up over both slots less the greater quiet rising and "
+        f"the greater quiet falling edge and less C_load * Vdd^2 / 2, and fall_power is that of down less "
+        f"the same three.",
         "",
-        "| Quantity | Value |",
-        "|---|---|",
-        f"| window | {notes['start_ns']:.3f} to {notes['end_ns']:.3f} ns, {notes['extensions']} extensions, "
-        f"{'closed' if notes['closed'] == 1 else 'open'} |",
-        f"| Q in the toggle run | up at {notes['up_ns']:.3f} ns, down at {notes['down_ns']:.3f} ns |",
-        f"| Q peak in the quiet run | {notes['quiet_peak_v'] * 1e3:.3f} mV |",
-        f"| supply energy, toggle run | {notes['toggle_fj']:.3f} fJ "
-        f"(leakage {notes['toggle_leakage_fj']:.3f} fJ) |",
-        f"| supply energy, quiet run | {notes['quiet_fj']:.3f} fJ "
-        f"(leakage {notes['quiet_leakage_fj']:.3f} fJ) |",
-        f"| leakage-free difference | {notes['difference_fj']:.3f} fJ |",
-        f"| C_load * Vdd^2 | {notes['load_fj']:.3f} fJ |",
-        f"| simulated rise plus fall energy | {comparison.reference:.3f} fJ |",
-        f"| written rise_power | {notes['written_rise_power_fj']:.3f} fJ |",
-        f"| written fall_power | {notes['written_fall_power_fj']:.3f} fJ |",
-        f"| written rise_power + fall_power | {comparison.value:.3f} fJ |",
-        f"| difference | {comparison.difference:+.3f} fJ ({share:+.1f} %) |",
-        f"| bound | {comparison.limit:.3f} fJ |",
+    ]
+    if not check.error:
+        figures = notes["figures"]
+        lines += [
+            f"Here the greater quiet rising edge is {figures['quiet_fj']:.3f} fJ, the greater quiet falling "
+            f"edge {figures['quiet_fall_fj']:.3f} fJ and C_load * Vdd^2 / 2 {figures['load_fj']:.3f} fJ.",
+            "",
+            *_windows(notes["events"], notes["energies"]),
+            "",
+            *_comparisons("Written figure", "fJ", check.comparisons),
+            "",
+            "Each planted error below would move the written figure by the error shown, and the bound "
+            "catches it with the margin shown.",
+            "",
+            "| Written figure | Planted error | Error fJ | Bound fJ | Margin fJ |",
+            "|---|---|---|---|---|",
+        ]
+        for comparison, key in zip(check.comparisons, ("rise_power", "fall_power")):
+            for fault, (error, margin) in notes["margins"][key].items():
+                lines.append(f"| {comparison.figure} | {fault} | {error:.3f} | {comparison.limit:.3f} | "
+                             f"{margin:+.3f} |")
+        lines.append("")
+    return lines + _ending(check) + [""]
+
+
+def input_section(check):
+    notes = check.notes
+    lines = [
+        "## CLK and D energy",
         "",
-        *[f"Miss: {miss}." for miss in energy.misses],
-        f"Energy check: {_verdict(energy.ok)}.",
+        f"The input deck runs eight copies at a slew of {notes.get('slew_ns', ENERGY_SLEW_NS):g} ns (a point "
+        f"of the CLK and D index) with {QUIET_LOAD_PF:g} pF on Q, and Q never moves in a measured window. "
+        f"CLK rises in slot 0, which stores 0 in c0, h0, l0 and o0 and 1 in c1, h1, l1 and o1, and runs one "
+        f"more cycle (slots 1 and 2). While CLK is high, D of h0 rises in slot 3 and falls in slot 4 and D "
+        f"of h1 falls and rises, and D of o0 rises and D of o1 falls in slot 3 and stays. CLK falls in "
+        f"slot 5: the CLK fall of c0 (D=0) and c1 (D=1), and in o0 and o1 the opening edge on which the "
+        f"master takes the new D. While CLK is low, where the master latch follows D, l0 and l1 do what h0 "
+        f"and h1 did, in slots 6 and 7. CLK rises in slot 8, the CLK rise of c0 and c1. Each written table "
+        f"is compared with the greatest of its candidates, the edges of its pin and sense in every side "
+        f"state that its when condition admits (all of them for a table without one); a D edge of the high "
+        f"phase away from the stored level (h0 rising, h1 falling) also carries its opening edge less the "
+        f"quiet CLK fall at the same stored level.",
+        "",
+    ]
+    if not check.error:
+        energies = notes["energies"]
+        lines += [
+            *_windows(notes["events"], energies),
+            "",
+            "| Written figure | Candidates fJ | Greatest |",
+            "|---|---|---|",
+        ]
+        events = {event.name: event for event in notes["events"]}
+        for figure, candidates, chosen in notes["picks"]:
+            listed = ", ".join(f"{_side_label(events[name])}: {value:.3f}" for name, value in candidates.items())
+            lines.append(f"| {figure} | {listed} | {_side_label(events[chosen])} |")
+        lines += ["", *_comparisons("Written figure", "fJ", check.comparisons), ""]
+    return lines + _ending(check) + [""]
+
+
+def leakage_section(check):
+    notes = check.notes
+    when = state_when(LEAKAGE_STATE)
+    lines = [
+        "## Leakage",
+        "",
+        f"Each of the eight states is stored and held in a deck of its own at gmin {LEAKAGE_GMIN}. A clock "
+        f"pulse stores Q, then CLK and D take the state's levels (ramps of {STORE_RAMP_NS:g} ns), and the "
+        f"transient holds them for {LEAKAGE_HOLD_S * 1e3:g} ms with the gear method, reltol "
+        f"{LEAKAGE_RELTOL}, abstol {LEAKAGE_ABSTOL} A and steps of up to {LEAKAGE_TMAX_S * 1e3:g} ms. The "
+        f"supply current shortly after an edge carries tens of nA of settling and integration noise, and "
+        f"some nodes between off transistors charge by leakage alone for milliseconds, so the power is read "
+        f"at the end of the hold and must agree within {100 * LEAKAGE_SETTLE:g} % with its value at "
+        f"{LEAKAGE_EARLY_S * 1e3:g} ms. The leakage is the supply power alone.",
+        "",
+        f"To show that the hold reaches its DC current, a second deck solves an operating point of every "
+        f"state with each node set from the end of its hold, and the two must agree within "
+        f"{100 * LEAKAGE_REFERENCE_BOUND:g} %. Only {when} is compared with the library, within "
+        f"{100 * LEAKAGE_BOUND:g} % of the held power. The other states serve the energy windows and are "
+        f"listed for reference.",
+        "",
+    ]
+    if not check.error:
+        held, operating, written = notes["held"], notes["operating"], notes["written"]
+        inputs = max(abs(entry["clock_pw"]) + abs(entry["data_pw"]) for entry in held.values())
+        lines += [
+            f"The CLK and D sources carry at most {inputs:.2g} pW in any state, which is not counted.",
+            "",
+            "| State | Held 10 ms pW | Held 100 ms pW | Operating point pW | Written pW |",
+            "|---|---|---|---|---|",
+        ]
+        for state, name in notes["states"]:
+            value = f"{written[state]:.3f}" if written[state] is not None else "none"
+            lines.append(f"| {state} | {held[name]['early_pw']:.4f} | {held[name]['supply_pw']:.4f} | "
+                         f"{operating[name]['supply_pw']:.4f} | {value} |")
+        lines += [
+            "",
+            "| Reference | Operating point pW | Held pW | Difference pW | Difference % | Bound pW | Bound % "
+            "| Result |",
+            "|---|---|---|---|---|---|---|---|",
+            *[_row(c) for c in check.references],
+            "",
+            *_comparisons("Written figure", "pW", check.comparisons),
+            "",
+        ]
+    return lines + _ending(check) + [""]
+
+
+def report(checks, command, variant, corner, library_path):
+    by_name = {check.name: check for check in checks}
+    lines = [
+        f"# Second simulations of dfxtp_1, {variant} netlist, {corner}",
+        "",
+        f"Generated by `{command}`. Every check runs small decks of its own, not the product's templates, "
+        f"on the {variant} netlist of {CELL} at {corner} and compares the results with {library_path}. "
+        f"Every bound is a share of the value simulated here, or of a reference's own value.",
+        "",
+        "| Check | Key | Result |",
+        "|---|---|---|",
+        *[f"| {TITLES[check.name]} | handchecks:{check.name} | {_verdict(check)} |" for check in checks],
+        "",
+        *capacitance_section(by_name["capacitance"]),
+        *energy_section(),
+        *output_section(by_name["energy_output"]),
+        *input_section(by_name["energy_input"]),
+        *leakage_section(by_name["leakage"]),
+        "## Not checked",
+        "",
+        f"Each energy table is simulated at one point only: a slew of {ENERGY_SLEW_NS:g} ns, and for Q a "
+        f"load of {OUTPUT_LOAD_PF:g} pF. The other slews and loads, and the interpolation between them, are "
+        f"not checked, nor are the capacitances at other slews. Seven of the eight leakage states are listed "
+        f"but not compared. The quiet CLK rise that Q's figures take off is simulated at the output deck's "
+        f"load, while CLK's own rise_power comes from the input deck at {QUIET_LOAD_PF:g} pF, so the two "
+        f"agree only as far as the load damps Q's glitch. The windows here are fixed at {SLOT_NS:g} ns, and "
+        f"through the supply current's 1/t tail a window of another length moves an energy by a few "
+        f"hundredths of a fJ, well inside the floor.",
         "",
     ]
     return "\n".join(lines)
@@ -545,17 +1279,18 @@ def main(argv=None):
         print(f"handchecks: {error}", file=sys.stderr)
         return 2
     command = " ".join(["python -m stela.handchecks", *(argv if argv is not None else sys.argv[1:])])
-    text = report(checks, command, args.variant, args.corner, handchecks.library_path,
-                  handchecks.capacitance_slew_ns)
+    text = report(checks, command, args.variant, args.corner, handchecks.library_path)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     for check in checks:
-        print(f"{check.name}: {_verdict(check.ok)}")
+        print(f"{check.name}: {_verdict(check)}")
         for c in check.references + check.comparisons:
             print(f"  {c.figure}: {c.value:.4f} {c.unit} against {c.reference:.4f} {c.unit}, "
-                  f"limit {c.limit:.4f} {c.unit}, {_verdict(c.ok)}")
+                  f"limit {c.limit:.4f} {c.unit}, {_result(c.ok)}")
         for miss in check.misses:
             print(f"  miss: {miss}")
+        if check.error:
+            print(f"  could not run: {check.error}")
     print(args.out)
     return verdict(checks, listed)
 
@@ -563,11 +1298,15 @@ def main(argv=None):
 def verdict(checks, listed):
     """0 when every check passes or misses under a listed row, 1 otherwise.
 
-    A listed row under which the check now passes fails too, so it gets removed."""
+    A listed row under which the check now passes fails too, so it gets removed. A check that
+    could not run fails whether or not it is listed, because its row names a miss, not an error."""
     status = 0
     for check in checks:
         key = f"handchecks:{check.name}"
-        if not check.ok and key in listed:
+        if check.error:
+            print(f"{key}: could not run", file=sys.stderr)
+            status = 1
+        elif not check.ok and key in listed:
             print(f"{key}: listed miss")
         elif not check.ok:
             status = 1

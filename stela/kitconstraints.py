@@ -1,18 +1,16 @@
 """Setup and hold against the kit's tables, as a share of our CK-to-Q."""
 
 import argparse
-import re
 import statistics
 import sys
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from .deck import DeckError, kit_liberty, pdk_root
 from .kitreport import histogram
-from .liberty import CELL_START, number_rows, one, text_of
+from .liberty import read_cell_library, number_rows, one, text_of
 from .tables import interpolate
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -70,25 +68,7 @@ _single = partial(one, error=ConstraintError)
 def read_cell(path, cell):
     """The one cell group and the library's templates, with the time unit checked."""
     path = Path(path)
-    if not path.is_file():
-        raise ConstraintError(f"{path}: no such Liberty file")
-    text = path.read_text()
-    first = CELL_START.search(text)
-    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)', text, re.M))
-    if first is None or not starts:
-        raise ConstraintError(f"{path}: no cell {cell}")
-    if len(starts) > 1:
-        raise ConstraintError(f"{path}: cell {cell} given {len(starts)} times")
-
-    # Parse the header and this cell only, because the parser is slow on the
-    # kit's whole library. The last cell stops short of the library's brace.
-    start = starts[0].start()
-    end = CELL_START.search(text, starts[0].end())
-    stop = end.start() if end else text.rindex("}")
-    try:
-        library = parse_liberty(text[:first.start()] + text[start:stop] + "}\n")
-    except Exception as error:
-        raise ConstraintError(f"{path}: Liberty parse failed: {error}") from error
+    library, found = read_cell_library(path, cell, ConstraintError)
 
     unit = text_of(_single(library, "time_unit", path)).replace(" ", "")
     if unit != TIME_UNIT:
@@ -98,10 +78,7 @@ def read_cell(path, cell):
         variables = tuple(text_of(group.get_attribute(f"variable_{axis}")) for axis in (1, 2)
                           if group.get_attribute(f"variable_{axis}") is not None)
         templates[text_of(group.args[0])] = variables
-    cells = library.get_groups("cell")
-    if len(cells) != 1:
-        raise ConstraintError(f"{path}: cut out {len(cells)} cell groups for {cell}")
-    return {"path": path, "cell": cells[0], "templates": templates}
+    return {"path": path, "cell": found, "templates": templates}
 
 
 def _grid(table, templates, variables, where):

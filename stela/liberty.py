@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString, Group
+from liberty.types import EscapedString
 
 
 class LibertyError(ValueError):
@@ -161,6 +161,33 @@ def _parse(text, source):
 
 
 # reading, shared with the checks that raise their own error class
+
+def read_cell_library(path, cell, error=LibertyError):
+    """The library's header and one cell group, parsed, with the cell group itself. Only that
+    much is parsed, because the parser is slow on the kit's whole library."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such Liberty file")
+    text = path.read_text()
+    first = CELL_START.search(text)
+    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)', text, re.M))
+    if first is None or not starts:
+        raise error(f"{path}: no cell {cell}")
+    if len(starts) > 1:
+        raise error(f"{path}: cell {cell} given {len(starts)} times")
+    # the last cell stops short of the library's brace
+    start = starts[0].start()
+    end = CELL_START.search(text, starts[0].end())
+    stop = end.start() if end else text.rindex("}")
+    try:
+        library = parse_liberty(text[:first.start()] + text[start:stop] + "}\n")
+    except Exception as failure:
+        raise error(f"{path}: Liberty parse failed: {failure}") from failure
+    cells = library.get_groups("cell")
+    if len(cells) != 1:
+        raise error(f"{path}: cut out {len(cells)} cell groups for {cell}")
+    return library, cells[0]
+
 
 def text_of(value):
     if isinstance(value, EscapedString):
@@ -729,6 +756,9 @@ def _cell(measurement, description, area, templates, header):
         if pin not in signals:
             raise LibertyError(f"{name}: measured pin {pin} is not a port")
     powers = measurement.get("internal_power", [])
+    groups = [(entry.get("pin"), entry.get("related_pin"), entry.get("when")) for entry in powers]
+    if len(set(groups)) != len(groups):
+        raise LibertyError(f"{name}: an internal_power group is given twice")
     for entry in powers:
         if _need(entry, "pin", f"{name} internal_power") not in signals:
             raise LibertyError(f"{name}: internal_power pin {entry['pin']} is not a port")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from stela import deck as decks
-from stela import netlist, pool, search, tables
+from stela import energy, netlist, pool, search, tables
 from stela.liberty import read_header
 
 CELLS = Path("cells/sky130_fd_sc_hd.toml")
@@ -17,7 +17,6 @@ VARIANTS = ("extracted", "plain")
 CRITERIA = ("pushout", "pass-fail")
 
 DELAY_KEYS = ("cell_rise_ps", "rise_transition_ps", "cell_fall_ps", "fall_transition_ps")
-ENERGY_KEYS = ("rise_fj", "fall_fj", "clock_rise_fj", "clock_fall_fj")
 CAP_KEYS = ("clock_rise_ff", "clock_fall_ff", "data_rise_ff", "data_fall_ff")
 
 # full index positions kept by the sample (first, middle, last of seven)
@@ -107,6 +106,7 @@ class Job:
         if not self.netlist.is_file():
             raise MeasureError(f"netlist missing: {self.netlist} (run stela netlist first)")
         self.corner_values = decks.CORNERS[corner]
+        self.energy_settings = energy.load_settings()
         self.retried = 0
 
     @property
@@ -167,6 +167,20 @@ class Job:
             result.append(pool.Deck(self.name(*parts), text, again=again))
         return result
 
+    def energy_decks(self):
+        """One deck a row of slews: the input edges with the output quiet, then the output's
+        rising and falling event at each load."""
+        result = []
+        for row, slew in enumerate(self.index["slews"]):
+            (text, again), planned = energy.render(self.common(), side_levels(self.description), slew,
+                                                   self.index["loads"], self.energy_settings)
+            result.append((pool.Deck(self.name("energy", str(row)), text, again=again), planned))
+        return result
+
+    @property
+    def leakage_gmin(self):
+        return self.spec["leakage"]["gmin"]
+
     def leakage_states(self, own_supply):
         """One instance per leakage state, with its own input nets and, where asked, its own supply."""
         clock = self.description["clock"]
@@ -197,7 +211,9 @@ class Job:
         for state in states:
             if "nodes" not in state:
                 raise MeasureError(f"{self.cell}: the state deck reported no nodes")
-        text = decks.render("ff_leakage.sp.j2", side=side_levels(self.description), states=states, **self.common())
+        values = self.common()
+        values["gmin"] = self.leakage_gmin
+        text = decks.render("ff_leakage.sp.j2", side=side_levels(self.description), states=states, **values)
         return pool.Deck(self.name("leakage"), text)
 
     # constraint searches
@@ -291,7 +307,7 @@ class Job:
         if not self.delay_only:
             searches = {(arc["timing_type"], edge, number): self.search_decks(arc, edge, number, state)
                         for arc, edge, number, state in self.search_tables()}
-        return delay, searches, self.state_deck()
+        return delay, searches, self.energy_decks(), self.state_deck()
 
     def _run(self, everything, jobs):
         results = pool.run_decks(everything, jobs=jobs, cache_dir=str(self.build / "cache"), work_dir=str(self.build / "run"))
@@ -305,14 +321,15 @@ class Job:
     def run(self, jobs=2):
         if self.searches_only:
             return self.run_searches(jobs)
-        delay, searches, state = self.decks()
+        delay, searches, energies, state = self.decks()
         everything = [d for group in delay.values() for d in group]
         everything += [d for group in searches.values() for d in group]
+        everything += [d for d, _ in energies]
         everything.append(state)
         results = self._run(everything, jobs)
         leakage = self.leakage_deck(results[state.name].lines)
         results.update(self._run([leakage], jobs))
-        return self.assemble(delay, searches, leakage, results)
+        return self.assemble(delay, searches, leakage, results, energies)
 
     def run_searches(self, jobs=2):
         """Only the constraint searches. They replace their arcs in the measurement file where one
@@ -358,12 +375,11 @@ class Job:
             "failures": [],
         }
 
-    def assemble(self, delay, searches, leakage, results):
+    def assemble(self, delay, searches, leakage, results, energies):
         measurement = self.record()
         measurement["retried_transients"] = self.retried
         if self.delay_only:
             measurement["delay_only"] = True
-        power = []
         pins = {}
         for arc in self.description.get("delay", []):
             rows = [self._delay_rows(results[d.name].lines) for d in delay[arc["pin"]]]
@@ -374,30 +390,56 @@ class Job:
                 "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                 "index_1": self.index["slews"], "index_2": self.index["loads"], "tables": tables_,
             })
-            power.append({
-                "pin": arc["pin"], "related_pin": arc["related_pin"],
-                "index_1": self.index["slews"], "index_2": self.index["loads"],
-                "rise_power": [[point["rise_energy"] for point in row] for row in rows],
-                "fall_power": [[point["fall_energy"] for point in row] for row in rows],
-            })
             if arc["related_pin"] == self.description["clock"]:
                 clock = self.description["clock"]
                 data = self.description["store"]["pin"]
-                power.append({
-                    "pin": clock, "index_1": self.index["slews"],
-                    "rise_power": [row[0]["clock_rise_energy"] for row in rows],
-                    "fall_power": [row[0]["clock_fall_energy"] for row in rows],
-                })
                 middle = rows[len(rows) // 2][0]
                 pins[clock] = {"rise_capacitance": middle["clock_rise_cap"], "fall_capacitance": middle["clock_fall_cap"]}
                 pins[data] = {"rise_capacitance": middle["data_rise_cap"], "fall_capacitance": middle["data_fall_cap"]}
         measurement["pins"] = pins
-        measurement["internal_power"] = power
         measurement["leakage"] = self._leakage(results[leakage.name].lines)
+        measurement["internal_power"], measurement["energy"] = self._energy(energies, results, measurement["leakage"])
 
         if not self.delay_only:
             measurement["arcs"] += self.constraint_arcs(searches, results, measurement["failures"])
         return measurement
+
+    def _energy(self, energies, results, leakage):
+        """internal_power of the output (related to the clock) and of the clock and data pins, in
+        the library's energy unit (pJ), and the record of the quiet candidates and windows."""
+        clock = self.description["clock"]
+        data = self.description["store"]["pin"]
+        output = self.description["outputs"][0]
+        vdd = self.corner_values["vdd"]
+        rows = []
+        for deck_, planned in energies:
+            try:
+                rows.append(energy.row(results[deck_.name].lines, planned, vdd, leakage,
+                                       (clock, data, output), self.energy_settings))
+            except (energy.EnergyError, ValueError) as error:
+                raise MeasureError(f"{deck_.name}: {error}") from None
+        figures = energy.tables(rows, self.index["loads"], vdd, self.energy_settings["quiet"])
+
+        def unit(values):
+            return [[round(v * 1e-3, 9) for v in row] if isinstance(row, list) else round(row * 1e-3, 9)
+                    for row in values]
+
+        slews, loads = self.index["slews"], self.index["loads"]
+        power = [
+            {"pin": output, "related_pin": clock, "index_1": slews, "index_2": loads,
+             **{key: unit(figures["output"][key]) for key in ("rise_power", "fall_power")}},
+            {"pin": clock, "index_1": slews, **{key: unit(figures["clock"][key]) for key in ("rise_power", "fall_power")}},
+        ]
+        for level in (0, 1):
+            power.append({"pin": data, "when": ("" if level else "!") + clock, "index_1": slews,
+                          **{key: unit(figures["data"][level][key]) for key in ("rise_power", "fall_power")}})
+        record = {
+            "settings": dict(self.energy_settings), "leakage_gmin": self.leakage_gmin,
+            "most_extensions": figures["most_extensions"],
+            "candidates": [{"slew": slew, **entry} for slew, entries in zip(slews, figures["candidates"])
+                           for entry in entries],
+        }
+        return power, record
 
     def constraint_arcs(self, searches, results, failures):
         arcs = []
@@ -443,9 +485,9 @@ class Job:
 
     def _delay_rows(self, lines):
         records = search.parse_lines(lines)
-        delay, energy, cap = {}, {}, {}
+        delay, cap = {}, {}
         for record in records:
-            kind = {"DELAY": delay, "ENERGY": energy, "CAP": cap}.get(record.kind)
+            kind = {"DELAY": delay, "CAP": cap}.get(record.kind)
             if kind is None:
                 continue
             if record["point"] in kind:
@@ -456,10 +498,10 @@ class Job:
             raise MeasureError(f"delay deck reported points {sorted(delay)}, expected {count}")
         row = []
         for point in range(count):
-            if delay[point]["status"] != "ok" or point not in energy or point not in cap:
+            if delay[point]["status"] != "ok" or point not in cap:
                 raise MeasureError(f"delay point {point}: no output edge")
-            d, e, c = delay[point], energy[point], cap[point]
-            for record, keys in ((d, DELAY_KEYS), (e, ENERGY_KEYS), (c, CAP_KEYS)):
+            d, c = delay[point], cap[point]
+            for record, keys in ((d, DELAY_KEYS), (c, CAP_KEYS)):
                 for key in keys:
                     if not isinstance(record.fields.get(key), (int, float)):
                         raise MeasureError(f"delay point {point}: {record.kind} {key} is missing or not a number")
@@ -468,10 +510,6 @@ class Job:
                 "cell_fall": d["cell_fall_ps"] * 1e-3,
                 "rise_transition": d["rise_transition_ps"] * 1e-3,
                 "fall_transition": d["fall_transition_ps"] * 1e-3,
-                "rise_energy": e["rise_fj"] * 1e-3,
-                "fall_energy": e["fall_fj"] * 1e-3,
-                "clock_rise_energy": e["clock_rise_fj"] * 1e-3,
-                "clock_fall_energy": e["clock_fall_fj"] * 1e-3,
                 "clock_rise_cap": c["clock_rise_ff"] * 1e-3,
                 "clock_fall_cap": c["clock_fall_ff"] * 1e-3,
                 "data_rise_cap": c["data_rise_ff"] * 1e-3,

@@ -6,6 +6,10 @@ from pathlib import Path
 
 # signoff's accuracy checks, and our own accuracy figures, by the check part of the key
 ACCURACY = ("arcs", "reference", "accuracy", "median", "slack", "unseen", "proof", "property")
+# Items of signoff's arcs check that it compares only roughly (its own note says so), by the kind
+# in NAME:arcs:CELL/CORNER/KIND/...: such a row may stand when signoff itself can't judge our
+# figure, and then its reason starts with "tool:". Delays and slews never may.
+ROUGH = ("energy", "leakage", "capacitance")
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+:[A-Za-z0-9_.*-]+(:\S+)?$")
 
 
@@ -28,12 +32,21 @@ def read(path):
     return rows
 
 
+def tool_row(key, reason):
+    """A row on one of signoff's roughly judged arcs items whose reason blames signoff itself."""
+    parts = key.split(":")
+    if len(parts) != 3 or parts[1] != "arcs" or not reason.startswith("tool:"):
+        return False
+    item = parts[2].split("/")
+    return len(item) >= 4 and item[2] in ROUGH
+
+
 def accuracy_rows(rows):
     """Rows whose check is an accuracy figure."""
     found = []
     for key, reason in rows:
         check = key.split(":")[1].lower()
-        if any(word in check for word in ACCURACY):
+        if any(word in check for word in ACCURACY) and not tool_row(key, reason):
             found.append((key, reason))
     return found
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from stela import handchecks, netlist, pool
+from stela import handchecks, netlist
 from stela.handchecks import HandcheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +10,12 @@ CASES = ROOT / "tests" / "cases" / "handchecks"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 VDD = 1.8
 KEEP = 0.10
+LOAD_FF = 9.001611
+OUTPUT_EVENTS = handchecks.plan_events(handchecks.OUTPUT_PLAN)
+INPUT_EVENTS = handchecks.plan_events(handchecks.INPUT_PLAN)
+STATES = [{"CLK": clock, "D": data, "Q": q} for clock in (0, 1) for data in (0, 1) for q in (0, 1)]
+NODES = ["a_1059_315", "a_891_413", "a_193_47", "a_634_159", "a_561_413", "a_27_47", "a_466_413",
+         "a_381_47", "a_592_47", "a_975_413", "a_1017_47"]
 
 
 def case_lines(name):
@@ -26,8 +32,24 @@ def read_capacitance(lines):
     return handchecks.read_capacitance(lines, ("CLK", "D"), VDD, 122.4745, 2.0)
 
 
-def read_energy(lines):
-    return handchecks.read_energy(lines, VDD, 10.0, 0.5)
+def read_held(lines=None):
+    names = [handchecks.state_name(state) for state in STATES]
+    return handchecks.read_leakage(lines or case_lines("leakage.txt"), names, NODES)
+
+
+def leakage_pw():
+    held = read_held()
+    return {(s["CLK"], s["D"], s["Q"]): held[handchecks.state_name(s)]["supply_pw"] for s in STATES}
+
+
+def output_energies(lines=None):
+    windows = handchecks.read_energy(lines or case_lines("energy_output.txt"), OUTPUT_EVENTS, VDD, 10.0, LOAD_FF)
+    return handchecks.event_energies(windows, OUTPUT_EVENTS, leakage_pw(), VDD, KEEP)
+
+
+def input_energies(lines=None):
+    windows = handchecks.read_energy(lines or case_lines("energy_input.txt"), INPUT_EVENTS, VDD, 10.0, 0.5)
+    return handchecks.event_energies(windows, INPUT_EVENTS, leakage_pw(), VDD, KEEP)
 
 
 # Bounds
@@ -47,49 +69,147 @@ def test_known_capacitor_bound(share, ok):
 
 
 @pytest.mark.parametrize("simulated, written, ok", [
-    (42.0, 42.0 * 1.099, True),
-    (42.0, 42.0 * 1.101, False),
-    (42.0, 42.0 * 0.901, True),
-    (42.0, 42.0 * 0.899, False),
-    # below 10 fJ the 1 fJ floor is the larger bound
-    (5.0, 5.99, True),
-    (5.0, 6.01, False),
-    (5.0, 4.01, True),
-    (5.0, 3.99, False),
+    (33.28, 33.28 * 1.0499, True),
+    (33.28, 33.28 * 1.0501, False),
+    (33.28, 33.28 * 0.9501, True),
+    (33.28, 33.28 * 0.9499, False),
+    # below 6 fJ the 0.3 fJ floor is the larger bound, for negative figures too
+    (2.0, 2.299, True),
+    (2.0, 2.301, False),
+    (-0.227, -0.227 - 0.299, True),
+    (-0.227, -0.227 + 0.301, False),
 ])
 def test_energy_bound(simulated, written, ok):
-    result = handchecks.compare_energy(simulated, written / 2, written / 2)
+    assert handchecks.compare_energy("Q rise_power", simulated, written).ok is ok
+
+
+@pytest.mark.parametrize("share, ok", [(0.0999, True), (-0.0999, True), (0.1001, False), (-0.1001, False)])
+def test_leakage_bound(share, ok):
+    assert handchecks.compare_leakage("CLK&!D&Q", 10.125, 10.125 * (1 + share)).ok is ok
+
+
+@pytest.mark.parametrize("share, ok", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_leakage_reference_bound(share, ok):
+    result = handchecks.compare("hold", 10.1266, 10.1266 * (1 + share), handchecks.LEAKAGE_REFERENCE_BOUND)
     assert result.ok is ok
 
 
-# Rise and fall, sense, factor of two
-
-@pytest.mark.parametrize("rise, fall", [(2.0, 2.5), (2.5, 2.0)])
-def test_rise_and_fall_meet_their_own_tables(rise, fall):
-    simulated = {"rise": rise, "fall": fall}
-    matching = handchecks.compare_capacitance("CLK", simulated, {"rise_capacitance": rise, "fall_capacitance": fall})
-    swapped = handchecks.compare_capacitance("CLK", simulated, {"rise_capacitance": fall, "fall_capacitance": rise})
-    assert [c.ok for c in matching] == [True, True]
-    assert [c.ok for c in swapped] == [False, False]
-
-
-@pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_factor_of_two_misses(factor):
-    simulated = {"rise": 2.0, "fall": 2.0}
-    written = {"rise_capacitance": 2.0 * factor, "fall_capacitance": 2.0 * factor}
-    assert not any(c.ok for c in handchecks.compare_capacitance("D", simulated, written))
-    assert not handchecks.compare_energy(42.0, 21.0 * factor, 21.0 * factor).ok
-
-
-@pytest.mark.parametrize("written", [None, float("nan"), "0.04"])
-def test_missing_written_energy_raises(written):
+@pytest.mark.parametrize("written, value", [(None, 33.28), (float("nan"), 33.28), ("0.033", 33.28), (33.28, None)])
+def test_missing_energy_raises(written, value):
     with pytest.raises(HandcheckError):
-        handchecks.compare_energy(42.0, written, 0.02)
+        handchecks.compare_energy("Q rise_power", value, written)
 
 
 def test_missing_written_capacitance_raises():
     with pytest.raises(HandcheckError):
         handchecks.compare_capacitance("CLK", {"rise": 2.0, "fall": 2.0}, {"rise_capacitance": 2.0})
+
+
+# Greatest candidate
+
+@pytest.mark.parametrize("candidates", [
+    {"clk_rise_d0_q0": 19.25, "clk_rise_d1_q1": 17.94},
+    {"clk_rise_d1_q1": 17.94, "clk_rise_d0_q0": 19.25},
+])
+def test_greatest_in_either_order(candidates):
+    assert handchecks.greatest(candidates, "quiet") == ("clk_rise_d0_q0", 19.25)
+
+
+@pytest.mark.parametrize("candidates", [{}, {"a": 1.0, "b": float("nan")}, {"a": None}])
+def test_greatest_without_numbers_raises(candidates):
+    with pytest.raises(HandcheckError):
+        handchecks.greatest(candidates, "quiet")
+
+
+@pytest.mark.parametrize("first, second, chosen", [
+    ("supply_fj=19.2445", "supply_fj=17.9317", "clk_rise_d0_q0"),
+    ("supply_fj=17.9317", "supply_fj=19.2445", "clk_rise_d1_q1"),
+])
+def test_output_takes_the_greater_quiet_edge(first, second, chosen):
+    lines = replaced(case_lines("energy_output.txt"), "clk_rise_d0_q0 start_ns=25.0 end_ns=30.0 supply_fj=19.2445",
+                     f"clk_rise_d0_q0 start_ns=25.0 end_ns=30.0 {first}")
+    lines = replaced(lines, "clk_rise_d1_q1 start_ns=25.0 end_ns=30.0 supply_fj=17.9317",
+                     f"clk_rise_d1_q1 start_ns=25.0 end_ns=30.0 {second}")
+    figures = handchecks.output_figures(output_energies(lines), OUTPUT_EVENTS, LOAD_FF, VDD)
+    assert figures["quiet_name"] == chosen
+    assert figures["quiet_fj"] == pytest.approx(19.2445, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second, chosen", [
+    ("supply_fj=13.4303", "supply_fj=13.0963", "d_rise_clk0_q0"),
+    ("supply_fj=13.0963", "supply_fj=13.4303", "d_rise_clk0_q1"),
+])
+def test_input_takes_the_greatest_candidate(first, second, chosen):
+    lines = replaced(case_lines("energy_input.txt"), "d_rise_clk0_q0 start_ns=30.0 end_ns=35.0 supply_fj=13.4303",
+                     f"d_rise_clk0_q0 start_ns=30.0 end_ns=35.0 {first}")
+    lines = replaced(lines, "d_rise_clk0_q1 start_ns=35.0 end_ns=40.0 supply_fj=13.0963",
+                     f"d_rise_clk0_q1 start_ns=35.0 end_ns=40.0 {second}")
+    energies = {name: energy["energy_fj"] for name, energy in input_energies(lines).items()}
+    candidates = handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", None, "Q", "D rise_power")
+    assert len(candidates) == 4
+    assert handchecks.greatest(candidates, "D rise_power")[0] == chosen
+
+
+@pytest.mark.parametrize("when, names", [
+    ("!CLK", {"d_rise_clk0_q0", "d_rise_clk0_q1"}),
+    ("CLK", {"d_rise_clk1_q0", "d_rise_clk1_q1"}),
+    ("CLK&!Q", {"d_rise_clk1_q0"}),
+])
+def test_a_when_condition_narrows_the_candidates(when, names):
+    energies = {name: energy["energy_fj"] for name, energy in input_energies().items()}
+    assert set(handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", when, "Q", "D")) == names
+
+
+def test_data_edge_away_from_the_stored_level_carries_its_opening_clock_edge():
+    energies = {name: energy["energy_fj"] for name, energy in input_energies().items()}
+    found = handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", "CLK", "Q", "D")
+    # D rises with Q at 0: the master flips when CLK falls, in copy o0, beyond c0's quiet fall
+    assert found["d_rise_clk1_q0"] == pytest.approx(
+        energies["d_rise_clk1_q0"] + energies["clk_fall_d1_q0"] - energies["clk_fall_d0_q0"])
+    # D rises back to the stored 1: nothing more
+    assert found["d_rise_clk1_q1"] == energies["d_rise_clk1_q1"]
+    clock = handchecks.input_candidates(INPUT_EVENTS, energies, "CLK", "fall", None, "Q", "CLK")
+    assert set(clock) == {"clk_fall_d0_q0", "clk_fall_d1_q1"}
+    without = [event for event in INPUT_EVENTS if event.name != "clk_fall_d0_q0"]
+    with pytest.raises(HandcheckError, match="quiet clock fall"):
+        handchecks.input_candidates(without, energies, "D", "rise", "CLK", "Q", "D")
+
+
+@pytest.mark.parametrize("when", ["D", "CLK|Q", "RESET_B"])
+def test_a_when_condition_on_no_side_pin_raises(when):
+    energies = {name: energy["energy_fj"] for name, energy in input_energies().items()}
+    with pytest.raises(HandcheckError):
+        handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", when, "Q", "D")
+
+
+# Schedules
+
+def test_plan_events():
+    names = [event.name for event in OUTPUT_EVENTS]
+    assert names == ["clk_rise_d1_q0", "clk_rise_d0_q1", "clk_rise_d0_q0", "clk_rise_d1_q1",
+                     "clk_fall_d1_q1_closing", "clk_fall_d0_q0_closing", "clk_fall_d0_q0", "clk_fall_d1_q1"]
+    up = OUTPUT_EVENTS[0]
+    assert (up.q_before, up.q_after, up.state, up.quiet) == (0, 1, (1, 1, 1), False)
+    assert all(event.quiet for event in INPUT_EVENTS)
+    assert sorted(e.name for e in INPUT_EVENTS if e.pin == "D") == sorted(
+        f"d_{edge}_clk{clock}_q{q}" for edge in ("rise", "fall") for clock in (0, 1) for q in (0, 1))
+
+
+@pytest.mark.parametrize("copies, windows", [
+    # CLK and D together, nothing at all, and a window before Q is stored
+    ({"up": (0, ((3, 1),))}, (("up", 3),)),
+    ({"up": (0, ((2, 1),))}, (("up", 4),)),
+    ({"up": (0, ((2, 1),))}, (("up", 0),)),
+])
+def test_an_unusable_plan_raises(copies, windows):
+    plan = handchecks.Plan(clock=((0, 1), (1, 0), (3, 1)), copies=copies, windows=windows)
+    with pytest.raises(HandcheckError):
+        handchecks.plan_events(plan)
+
+
+def test_waveform():
+    text = handchecks.waveform(0, ((0, 1), (3, 0)), VDD, 0.01 / 0.6)
+    assert text == "0n 0 0.1n 0 0.116666667n 1.8 15.1n 1.8 15.1166667n 0"
 
 
 # Capacitance deck output
@@ -122,99 +242,233 @@ def test_garbled_capacitance_output_raises(old, new):
 
 # Energy deck output
 
-def test_energy_arithmetic():
-    energy = read_energy(case_lines("energy.txt"))
-    figures = handchecks.energy_figures(energy, VDD, 0.5)
-    assert handchecks.sequence_misses(energy, VDD, KEEP) == []
-    assert figures["difference_fj"] == pytest.approx(184.739 - 140.826)
-    assert figures["load_fj"] == pytest.approx(0.5 * VDD * VDD)
-    assert figures["internal_fj"] == pytest.approx(184.739 - 140.826 - 1.62)
+def test_output_arithmetic():
+    energies = output_energies()
+    figures = handchecks.output_figures(energies, OUTPUT_EVENTS, LOAD_FF, VDD)
+    load = LOAD_FF * VDD * VDD / 2
+    assert load == pytest.approx(14.583, abs=1e-3)
+    assert energies["clk_rise_d1_q0"]["leakage_fj"] == pytest.approx(18.0913 * 5 * 1e-6)
+    up = 67.1182 - energies["clk_rise_d1_q0"]["leakage_fj"]
+    up_closing = 25.4308 - energies["clk_fall_d1_q1_closing"]["leakage_fj"]
+    quiet = 19.2445 - energies["clk_rise_d0_q0"]["leakage_fj"]
+    quiet_fall = 24.5773 - energies["clk_fall_d1_q1"]["leakage_fj"]
+    assert figures["rise_power"] == pytest.approx(up + up_closing - quiet - quiet_fall - load)
+    down = 41.5685 - energies["clk_rise_d0_q1"]["leakage_fj"]
+    down_closing = 24.1343 - energies["clk_fall_d0_q0_closing"]["leakage_fj"]
+    assert figures["fall_power"] == pytest.approx(down + down_closing - quiet - quiet_fall - load)
+
+
+def test_planted_faults_are_caught():
+    figures = handchecks.output_figures(output_energies(), OUTPUT_EVENTS, LOAD_FF, VDD)
+    for key in ("rise_power", "fall_power"):
+        simulated = figures[key]
+        limit = handchecks.compare_energy(key, simulated, simulated).limit
+        margins = handchecks.fault_margins(simulated, limit, figures["quiet_fj"], figures["load_fj"])
+        assert all(margin > 0 for _, margin in margins.values())
+        for written in (simulated * 2, simulated / 2, simulated + figures["load_fj"],
+                        simulated + figures["quiet_fj"]):
+            assert not handchecks.compare_energy(key, simulated, written).ok
+
+    # a figure near zero leaves a factor of two inside the floor
+    margins = handchecks.fault_margins(0.2, handchecks.ENERGY_FLOOR_FJ, 19.25, 14.58)
+    assert margins["written value doubled"][1] < 0 < margins["quiet CLK rise counted in Q as well"][1]
 
 
 @pytest.mark.parametrize("old, new", [
-    ("STELA ENERGY run=quiet supply_fj=140.826 leakage_fj=0.336445", ""),
-    ("supply_fj=140.826", "supply_fj=nan"),
-    ("supply_fj=140.826", "supply_fj=-140.826"),
-    ("supply_fj=184.739 ", ""),
-    ("STELA WINDOW start_ns=2.11667 end_ns=21.2 extensions=0 closed=1", ""),
-    ("extensions=0", "extensions=$&extensions"),
-    ("up_ns=8.41356", "up_ns=nan"),
-    ("STELA OUTPUT run=quiet", "STELA OUTPUT run=toggle"),
-    ("load_ff=0.5", "load_ff=1"),
-    ("run=toggle supply_fj", "run supply_fj"),
+    ("STELA ENERGY event=clk_rise_d0_q1 start_ns=25.0", "STELA NOTE event=clk_rise_d0_q1 start_ns=25.0"),
+    ("supply_fj=41.5685", "supply_fj=nan"),
+    ("supply_fj=41.5685", "supply_fj="),
+    ("supply_fj=41.5685", "supply_fj=$&supplyfj1"),
+    ("supply_fj=41.5685 ", ""),
+    ("event=clk_rise_d0_q1", "event=clk_rise_d1_q0"),
+    ("load_ff=9.00161", "load_ff=0.5"),
+    ("slew_ps=10", "slew_ps=23.0506"),
+    ("event=clk_rise_d0_q0 start_ns=25.0", "event=clk_rise_d0_q0 start_ns=20.0"),
+    ("STELA SETUP vdd=1.8 slew_ps=10 load_ff=9.00161 last_ns=1.0", ""),
 ])
 def test_garbled_energy_output_raises(old, new):
     with pytest.raises(HandcheckError):
-        read_energy(replaced(case_lines("energy.txt"), old, new))
+        output_energies(replaced(case_lines("energy_output.txt"), old, new))
 
 
-@pytest.mark.parametrize("old, new, miss", [
-    ("extensions=0 closed=1", "extensions=11 closed=0", "window did not settle within 10 extensions"),
-    ("extensions=0 closed=1", "extensions=11 closed=1", "window did not settle within 10 extensions"),
-    ("up_ns=8.41356", "up_ns=-1", "toggle run: Q rose"),
-    ("up_ns=8.41356", "up_ns=16.5", "toggle run: Q rose"),
-    ("down_ns=16.4619", "down_ns=-1", "toggle run: Q fell"),
-    ("peak_v=0.000478641", "peak_v=0.181", "quiet run: Q reached"),
-    ("end_v=1.90869E-08", "end_v=0.0019", "toggle run: Q at"),
-    ("end_v=4.7159E-09", "end_v=-0.0019", "quiet run: Q at"),
+@pytest.mark.parametrize("old, new, problem", [
+    ("last_fj=0.00754665", "last_fj=0.031", "clk_rise_d1_q0: energy moved"),
+    ("last_fj=0.00132571", "last_fj=-0.031", "clk_rise_d0_q0: energy moved"),
+    ("q_end_v=1.8 q_low_v=-0.0356145", "q_end_v=4.6E-09 q_low_v=-0.0356145", "clk_rise_d1_q0: Q at"),
+    ("q_start_v=4.66055E-09", "q_start_v=1.8", "clk_rise_d1_q0: Q at"),
+    ("q_end_v=4.62971E-09 q_low_v=4.62971E-09", "q_end_v=0.0019 q_low_v=4.62971E-09", "clk_rise_d0_q1: Q at"),
+    ("q_high_v=0.000314446", "q_high_v=0.181", "clk_rise_d0_q0: Q moved"),
+    ("q_low_v=1.79959", "q_low_v=1.619", "clk_rise_d1_q1: Q moved"),
 ])
-def test_sequence_misses(old, new, miss):
-    energy = read_energy(replaced(case_lines("energy.txt"), old, new))
-    misses = handchecks.sequence_misses(energy, VDD, KEEP)
-    assert len(misses) == 1 and misses[0].startswith(miss)
+def test_unsettled_window_or_wrong_sequence_raises(old, new, problem):
+    with pytest.raises(HandcheckError, match=problem):
+        output_energies(replaced(case_lines("energy_output.txt"), old, new))
 
 
-def test_sequence_just_inside():
-    lines = replaced(case_lines("energy.txt"), "extensions=0", "extensions=10")
-    lines = replaced(lines, "peak_v=0.000478641", "peak_v=0.179")
-    lines = replaced(lines, "end_v=1.90869E-08", "end_v=0.0017")
-    assert handchecks.sequence_misses(read_energy(lines), VDD, KEEP) == []
+def test_window_just_settled():
+    lines = replaced(case_lines("energy_output.txt"), "last_fj=0.00754665", "last_fj=0.0299")
+    lines = replaced(lines, "q_end_v=4.62971E-09", "q_end_v=0.0017")
+    lines = replaced(lines, "q_high_v=0.000314446", "q_high_v=0.179")
+    assert set(output_energies(lines)) == {event.name for event in OUTPUT_EVENTS}
+
+
+def test_garbled_energy_input_raises():
+    with pytest.raises(HandcheckError):
+        input_energies(replaced(case_lines("energy_input.txt"), "supply_fj=5.56105", "supply_fj=inf"))
+    with pytest.raises(HandcheckError):
+        input_energies([line for line in case_lines("energy_input.txt") if "d_fall_clk0_q0" not in line])
+
+
+# Leakage deck output
+
+def test_leakage_from_the_holds():
+    held = read_held()
+    judged = held["clk1_d0_q1"]
+    assert judged["supply_pw"] == pytest.approx(10.1251)
+    assert judged["nodes"]["a_1017_47"] == pytest.approx(0.073949)
+    assert handchecks.held_misses(judged, 1, VDD) == []
+    operating = handchecks.read_operating(case_lines("leakage_op.txt"), list(held))
+    assert operating["clk1_d0_q1"]["supply_pw"] == pytest.approx(10.1266)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("STELA LEAK state=clk1_d0_q1 supply_pw=10.1251", "STELA LEAKAGE state=clk1_d0_q1 supply_pw=10.1251"),
+    ("state=clk1_d0_q1 supply_pw=10.1251", "state=clk1_d0_q1 supply_pw=nan"),
+    ("state=clk1_d0_q1 supply_pw=10.1251", "state=clk1_d0_q1 supply_pw="),
+    ("state=clk1_d0_q1 supply_pw=10.1251 early_pw=10.1249 ", "state=clk1_d0_q1 supply_pw=10.1251 "),
+    ("STELA NODE state=clk1_d0_q1 node=a_1017_47 volts=0.073949", ""),
+    ("state=clk1_d0_q1 node=a_1017_47 volts=0.073949", "state=clk1_d0_q1 node=a_1017_47 volts=$&node0_10"),
+    ("state=clk0_d0_q0 supply_pw", "state=clk1_d0_q1 supply_pw"),
+])
+def test_garbled_leakage_output_raises(old, new):
+    with pytest.raises(HandcheckError):
+        read_held(replaced(case_lines("leakage.txt"), old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("STELA OP state=clk1_d0_q1 supply_pw=10.1266 q_v=1.8", ""),
+    ("supply_pw=10.1266", "supply_pw=ten"),
+])
+def test_garbled_operating_point_raises(old, new):
+    with pytest.raises(HandcheckError):
+        handchecks.read_operating(replaced(case_lines("leakage_op.txt"), old, new), list(read_held()))
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({"early_pw": 10.1251 * 1.0051}, "not settled"),
+    ({"early_pw": 10.1251 * 0.9949}, "not settled"),
+    ({"q_v": 1.79}, "Q at"),
+    ({"supply_pw": -10.1251, "early_pw": -10.1251}, "wrong sense"),
+])
+def test_held_misses(change, problem):
+    held = {**read_held()["clk1_d0_q1"], **change}
+    misses = handchecks.held_misses(held, 1, VDD)
+    assert len(misses) == 1 and problem in misses[0]
+
+
+def test_held_just_settled():
+    held = {**read_held()["clk1_d0_q1"], "early_pw": 10.1251 * 1.0049, "q_v": 1.7983}
+    assert handchecks.held_misses(held, 1, VDD) == []
 
 
 # Library
 
 def read_library(path=CASES / "library.lib"):
-    return handchecks.read_library(path, CELL, "CLK", "D", "Q")
+    return handchecks.read_library(path, CELL, "CLK", "D")
+
+
+def library_with(tmp_path, old, new):
+    text = (CASES / "library.lib").read_text()
+    assert old in text
+    path = tmp_path / "library.lib"
+    path.write_text(text.replace(old, new))
+    return read_library(path)
+
+
+D_TABLE = '''      internal_power () {
+        rise_power ("power_input_3") {
+          values ("0.0134, 0.0132, 0.0136");
+        }
+        fall_power ("power_input_3") {
+          values ("0.0211, 0.0208, 0.0216");
+        }
+      }
+'''
 
 
 def test_library_figures():
     library = read_library()
     assert library["pins"]["CLK"] == {"rise_capacitance": 0.002, "fall_capacitance": 0.0025}
     assert library["pins"]["D"] == {"rise_capacitance": 0.0018, "fall_capacitance": 0.0016}
-    assert library["clock_slews"][len(library["clock_slews"]) // 2] == 0.1224745
-    power = library["power"]
+    (clock,) = handchecks.input_power(library, "CLK")
+    assert clock["when"] is None
     # the rise table takes its index from the template, the fall table carries its own
-    assert handchecks.table_point(power["rise_power"], 0.01, 0.0005, "rise") == 0.0201
-    assert handchecks.table_point(power["fall_power"], 0.01, 0.0005, "fall") == 0.0221
-    assert handchecks.table_point(power["fall_power"], 1.5, 0.01, "fall") == 0.0323
+    assert handchecks.table_point(clock["rise_power"], 0.01, what="CLK") == 0.0192
+    assert handchecks.table_point(clock["fall_power"], 1.5, what="CLK") == 0.0251
+    power = handchecks.output_power(library, "Q", "CLK")
+    assert handchecks.table_point(power["rise_power"], 0.01, 0.0090016, "rise") == 0.0341
+    assert handchecks.table_point(power["fall_power"], 0.01, 0.0090016, "fall") == 0.0073
+    assert handchecks.leakage_power(library, "CLK&!D&Q") == pytest.approx(10.2)
 
 
 def test_point_between_index_values_raises():
-    power = read_library()["power"]
+    power = handchecks.output_power(read_library(), "Q", "CLK")
     with pytest.raises(HandcheckError):
         handchecks.table_point(power["rise_power"], 0.02, 0.0005, "rise")
     with pytest.raises(HandcheckError):
-        handchecks.table_point(power["rise_power"], 0.01, 0.001, "rise")
+        handchecks.table_point(power["rise_power"], 0.01, 0.0091, "rise")
+    with pytest.raises(HandcheckError):
+        handchecks.table_point(power["rise_power"], 0.01, what="rise")
+
+
+def test_library_without_the_d_table_raises(tmp_path):
+    library = library_with(tmp_path, D_TABLE, "")
+    with pytest.raises(HandcheckError):
+        handchecks.input_power(library, "D")
+    assert handchecks.input_power(library, "CLK")
+
+
+def test_d_tables_under_when_conditions(tmp_path):
+    split = D_TABLE.replace("internal_power () {\n", 'internal_power () {\n        when : "!CLK";\n')
+    split += D_TABLE.replace("internal_power () {\n", 'internal_power () {\n        when : "CLK";\n')
+    groups = handchecks.input_power(library_with(tmp_path, D_TABLE, split), "D")
+    assert [group["when"] for group in groups] == ["!CLK", "CLK"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ('when : "CLK&!D&Q";', 'when : "CLK&D&Q";'),
+    ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";'),
+    ("value : 0.0102;", 'value : "low";'),
+])
+def test_missing_leakage_raises(tmp_path, old, new):
+    with pytest.raises(HandcheckError):
+        handchecks.leakage_power(library_with(tmp_path, old, new), "CLK&!D&Q")
+
+
+@pytest.mark.parametrize("old, new", [
+    ('        related_pin : "CLK";\n', ""),
+    ('"0.0222, 0.0122", \\\n', ""),
+    ('"0.0202, 0.0352"', '"0.0202, nan"'),
+    ('index_2 ("0.0005, 0.009001611");\n          values', 'index_2 ("0.0005, 0.0091");\n          values'),
+])
+def test_garbled_output_power_raises(tmp_path, old, new):
+    library = library_with(tmp_path, old, new)
+    with pytest.raises(HandcheckError):
+        power = handchecks.output_power(library, "Q", "CLK")
+        handchecks.table_point(power["fall_power"], 0.01, 0.0090016, "fall")
 
 
 @pytest.mark.parametrize("old, new", [
     ("      fall_capacitance : 0.0016;\n", ""),
     ("rise_capacitance : 0.002;", "rise_capacitance : \"twice\";"),
-    ('        related_pin : "CLK";\n', ""),
-    ('"0.0221, 0.0321", \\\n', ""),
-    ('"0.0202, 0.0302"', '"0.0202, nan"'),
     ('pin ("D")', 'pin ("DATA")'),
     ('cell ("sky130_fd_sc_hd__dfxtp_1")', 'cell ("nokit_dfxtp_1")'),
     ("library (", "library ( {"),
     ('capacitive_load_unit (1, "pf")', 'capacitive_load_unit (1, "ff")'),
 ])
 def test_garbled_library_raises(tmp_path, old, new):
-    text = (CASES / "library.lib").read_text()
-    assert old in text
-    path = tmp_path / "library.lib"
-    path.write_text(text.replace(old, new))
     with pytest.raises(HandcheckError):
-        read_library(path)
+        library_with(tmp_path, old, new)
 
 
 def test_missing_library_raises(tmp_path):
@@ -222,26 +476,80 @@ def test_missing_library_raises(tmp_path):
         read_library(tmp_path / "none.lib")
 
 
-# Both decks on the extracted netlist
+# Checks on the case files
 
 @pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
+def build(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
+    netlist.copy_extracted(CELL, source_dir=str(ROOT / "build" / "extracted"),
+                           out_dir=str(build / "extracted" / "netlists"))
+    return build
+
+
+def made(build, library=CASES / "library.lib"):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        netlist.copy_extracted(CELL, source_dir=str(ROOT / "build" / "extracted"),
-                               out_dir=str(build / "extracted" / "netlists"))
-        checks = handchecks.Handchecks("extracted", build=str(build))
-        capacitance = checks.capacitance_deck()
-        energy = checks.energy_deck()
-        unsettled = checks.energy_deck(settle_fj=1e-6, max_extensions=1)
-        unsettled = pool.Deck(unsettled.name + "-unsettled", unsettled.text)
-        lines = checks.run([capacitance, energy, unsettled])
-        yield checks, lines[capacitance.name], lines[energy.name], lines[unsettled.name]
+        return handchecks.Handchecks("extracted", build=str(build), library=str(library))
+
+
+def test_checks_on_the_case_files(build):
+    checks = made(build)
+    held = read_held()
+    output = checks.output_check(case_lines("energy_output.txt"), held)
+    inputs = checks.input_check(case_lines("energy_input.txt"), held)
+    leakage = checks.leakage_check(held, handchecks.read_operating(case_lines("leakage_op.txt"), list(held)))
+    for check in (output, inputs, leakage):
+        assert check.ok, check
+    assert [c.figure for c in inputs.comparisons] == [
+        "CLK rise_power", "CLK fall_power", "D rise_power", "D fall_power"]
+    assert len(leakage.references) == 8
+    assert leakage.comparisons[0].reference == pytest.approx(10.1251)
+    capacitance = handchecks.Check("capacitance", error="no lines")
+    text = handchecks.report([capacitance, output, inputs, leakage], "test", "extracted", "tt", "library.lib")
+    assert "Pin capacitance check (handchecks:capacitance): could not run." in text
+    assert "| Q rise_power | quiet CLK rise counted in Q as well | 19.244 |" in text
+
+
+def test_input_check_without_the_d_table_raises(build, tmp_path):
+    text = (CASES / "library.lib").read_text()
+    path = tmp_path / "library.lib"
+    path.write_text(text.replace(D_TABLE, ""))
+    checks = made(build, path)
+    with pytest.raises(HandcheckError):
+        checks.input_check(case_lines("energy_input.txt"), read_held())
+    with pytest.raises(HandcheckError):
+        checks.input_deck()
+    assert checks.output_check(case_lines("energy_output.txt"), read_held()).ok
+
+
+def test_output_load_must_be_an_index_point(build, tmp_path):
+    text = (CASES / "library.lib").read_text().replace("0.009001611", "0.01")
+    path = tmp_path / "library.lib"
+    path.write_text(text)
+    with pytest.raises(HandcheckError, match="not an index point"):
+        made(build, path).output_deck()
+
+
+# Decks on the extracted netlist
+
+@pytest.fixture(scope="module")
+def simulated(build):
+    checks = made(build)
+    checks.states = [handchecks.LEAKAGE_STATE]
+    capacitance, output = checks.capacitance_deck(), checks.output_deck()
+    (hold,) = checks.leakage_decks()
+    lines = checks.run([capacitance, output, hold])
+    for found in lines.values():
+        if isinstance(found, Exception):
+            raise found
+    held = handchecks.read_leakage(lines[hold.name], ["clk1_d0_q1"], checks.nodes)
+    operating = checks.operating_deck(held)
+    point = checks.run([operating])[operating.name]
+    yield checks, lines[capacitance.name], lines[output.name], held, point
 
 
 def test_known_capacitor_on_the_extracted_netlist(simulated):
-    checks, lines, _, _ = simulated
+    checks, lines, _, _, _ = simulated
     check = checks.capacitance_check(lines)
     assert len(check.references) == 4
     for reference in check.references:
@@ -249,43 +557,54 @@ def test_known_capacitor_on_the_extracted_netlist(simulated):
     assert check.misses == []
 
 
-def test_energy_deck_on_the_extracted_netlist(simulated):
-    checks, _, lines, _ = simulated
-    energy = read_energy(lines)
-    figures = handchecks.energy_figures(energy, VDD, 0.5)
-    assert handchecks.sequence_misses(energy, VDD, KEEP) == []
-    assert energy["closed"] == 1 and energy["extensions"] <= handchecks.MAX_EXTENSIONS
-    assert energy["toggle_fj"] > energy["quiet_fj"]
-    # Counting each clock edge's own energy (about 20 fJ) into both Q
-    # transitions, as the delay deck does, would put this near 84 fJ.
-    assert 0 < figures["internal_fj"] < 60
+def test_output_deck_on_the_extracted_netlist(simulated):
+    checks, _, lines, _, _ = simulated
+    windows = handchecks.read_energy(lines, OUTPUT_EVENTS, VDD, 10.0, LOAD_FF)
+    energies = handchecks.event_energies(windows, OUTPUT_EVENTS, {state: 0.0 for state in
+                                                                   (event.state for event in OUTPUT_EVENTS)},
+                                         VDD, KEEP)
+    figures = handchecks.output_figures(energies, OUTPUT_EVENTS, LOAD_FF, VDD)
+
+    # The supply charges the load once when Q rises, so that toggle draws at
+    # least C_load * Vdd^2 more than the greater quiet edge.
+    assert energies["clk_rise_d1_q0"]["energy_fj"] - figures["quiet_fj"] > LOAD_FF * VDD * VDD
+    assert energies["clk_rise_d0_q1"]["energy_fj"] > figures["quiet_fj"]
 
 
-def test_energy_window_that_never_settles(simulated):
-    _, _, _, lines = simulated
-    energy = read_energy(lines)
-    assert energy["closed"] == 0 and energy["extensions"] == 2
-    misses = handchecks.sequence_misses(energy, VDD, KEEP, max_extensions=1)
-    assert misses == ["window did not settle within 1 extensions of 1 ns"]
+def test_leakage_hold_on_the_extracted_netlist(simulated):
+    _, _, _, held, point = simulated
+    judged = held["clk1_d0_q1"]
+    assert handchecks.held_misses(judged, 1, VDD) == []
+    operating = handchecks.read_operating(point, ["clk1_d0_q1"])["clk1_d0_q1"]
+    assert handchecks.compare("hold", operating["supply_pw"], judged["supply_pw"],
+                              handchecks.LEAKAGE_REFERENCE_BOUND).ok
+
+    # signoff's own operating point at gmin 1e-15 gives 10.13 pW, and the
+    # timing decks' gmin of 1e-12 about five times as much
+    assert 8 < judged["supply_pw"] < 12
 
 
 # Listed misses
 
-def named_check(name, ok):
+def named_check(name, state):
     check = handchecks.Check(name)
-    if not ok:
+    if state == "miss":
         check.misses.append("planted")
+    if state == "error":
+        check.error = "planted"
     return check
 
 
-@pytest.mark.parametrize("capacitance, energy, listed, status", [
-    (True, True, set(), 0),
-    (True, False, set(), 1),
-    (True, False, {"handchecks:energy"}, 0),
-    (False, False, {"handchecks:energy"}, 1),
-    (True, True, {"handchecks:energy"}, 1),
-    (True, True, {"handchecks:leakage"}, 0),
+@pytest.mark.parametrize("capacitance, leakage, listed, status", [
+    ("pass", "pass", set(), 0),
+    ("pass", "miss", set(), 1),
+    ("pass", "miss", {"handchecks:leakage"}, 0),
+    ("miss", "miss", {"handchecks:leakage"}, 1),
+    ("pass", "pass", {"handchecks:leakage"}, 1),
+    ("pass", "pass", {"handchecks:energy"}, 0),
+    ("pass", "error", {"handchecks:leakage"}, 1),
+    ("pass", "error", set(), 1),
 ])
-def test_verdict_with_listed_rows(capacitance, energy, listed, status):
-    checks = [named_check("capacitance", capacitance), named_check("energy", energy)]
+def test_verdict_with_listed_rows(capacitance, leakage, listed, status):
+    checks = [named_check("capacitance", capacitance), named_check("leakage", leakage)]
     assert handchecks.verdict(checks, listed) == status

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stela import kitreport
+from stela import kitpower, kitreport
 from stela.kitconstraints import CELL, ConstraintError, Entry, entries, main, section, summary
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -318,10 +318,12 @@ def test_kit_report_writes_the_section(tmp_path, monkeypatch):
     shutil.copy(KIT, kit)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.chdir(tmp_path)
+    # the energy and leakage section has its own test in tests/test_kitpower.py
+    monkeypatch.setattr(kitpower, "report", lambda *args, **kwargs: [])
 
     assert kitreport.main(["--out", "reports/kit_tt.md"]) == 0
     text = (tmp_path / "reports" / "kit_tt.md").read_text()
-    assert text.startswith("# Delays, slews and constraints against the kit, tt\n")
+    assert text.startswith("# Delays, slews, constraints, energy and leakage against the kit, tt\n")
     assert "not in this report yet" not in text
     assert "## Setup and hold against the kit, as a share of our CK-to-Q" in text
     assert f"($PDK_ROOT/{KIT_TT.as_posix()})" in text

@@ -221,6 +221,10 @@ def _missing_state(measurement):
     measurement["leakage"].pop()
 
 
+def _repeated_power(measurement):
+    measurement["internal_power"].append(dict(measurement["internal_power"][1]))
+
+
 @pytest.mark.parametrize("damage, message", [
     (_null_entry, "null entry"),
     (_missing_table, "missing tables"),
@@ -230,6 +234,7 @@ def _missing_state(measurement):
     (_unsorted_index, "not strictly increasing"),
     (_repeated_state, "given twice"),
     (_missing_state, "7 leakage states"),
+    (_repeated_power, "internal_power group is given twice"),
 ])
 def test_damaged_measurement_raises(header, cells, measurement, damage, message):
     damage(measurement)

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from stela import measure, netlist, pool
+from test_energy import window_lines
 from stela.deck import DeckError
 from stela.measure import MeasureError
 
@@ -98,7 +99,7 @@ def test_job_sample_index(job):
     assert job.netlist == job.build / "plain" / "netlists" / f"{DFF}.spice"
 
 
-# Delay, energy and capacitance lines
+# Delay and capacitance lines
 
 def test_delay_rows_in_library_units(job):
     rows = job._delay_rows(lines("delay.txt"))
@@ -108,8 +109,7 @@ def test_delay_rows_in_library_units(job):
     assert middle["cell_fall"] == pytest.approx(0.3015)
     assert middle["rise_transition"] == pytest.approx(0.1055)
     assert middle["fall_transition"] == pytest.approx(0.05025)
-    assert middle["rise_energy"] == pytest.approx(0.04275)
-    assert middle["clock_fall_energy"] == pytest.approx(0.02225)
+    assert "rise_energy" not in middle
     assert middle["clock_rise_cap"] == pytest.approx(0.0025)
     assert middle["data_fall_cap"] == pytest.approx(0.001625)
     assert rows[2]["cell_rise"] == pytest.approx(1.4005)
@@ -129,8 +129,8 @@ def test_missing_delay_point_raises(job):
         job._delay_rows(kept)
 
 
-def test_missing_energy_raises(job):
-    kept = [line for line in lines("delay.txt") if not line.startswith("STELA ENERGY point=0")]
+def test_missing_capacitance_raises(job):
+    kept = [line for line in lines("delay.txt") if not line.startswith("STELA CAP point=0")]
     with pytest.raises(MeasureError, match="point 0"):
         job._delay_rows(kept)
 
@@ -221,8 +221,10 @@ def ns(table):
 
 def assemble(job, monkeypatch, tables):
     monkeypatch.setattr(pool, "ngspice_version", lambda: "ngspice-test")
-    delay, searches, _ = job.decks()
+    delay, searches, energies, _ = job.decks()
     results = {}
+    for deck, planned in energies:
+        results[deck.name] = SimpleNamespace(lines=window_lines(planned))
     for group in delay.values():
         for deck in group:
             results[deck.name] = SimpleNamespace(lines=lines("delay.txt"))
@@ -231,7 +233,7 @@ def assemble(job, monkeypatch, tables):
         for row, deck in enumerate(group):
             results[deck.name] = SimpleNamespace(lines=search_lines(table[row]))
     results["leakage"] = SimpleNamespace(lines=lines("leakage.txt"))
-    return job.assemble(delay, searches, SimpleNamespace(name="leakage"), results)
+    return job.assemble(delay, searches, SimpleNamespace(name="leakage"), results, energies)
 
 
 def arc(measurement, timing_type):

@@ -1,4 +1,4 @@
-* stela {{ cell }} {{ related_pin }} to {{ pin }} delay, energy and capacitance {{ variant }} {{ corner }}
+* stela {{ cell }} {{ related_pin }} to {{ pin }} delay and capacitance {{ variant }} {{ corner }}
 {% import "retry.j2" as retry with context -%}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
@@ -80,24 +80,6 @@ while point < npoint
   meas tran mf1 when v(q)={{ vdd * slew_upper / 100 }} fall=1 td=$&tb
   meas tran mf2 when v(q)={{ vdd * slew_lower / 100 }} fall=1 td=$&tb
 
-  * supply energy over each event, less the leakage just before it
-  let w0 = ta - 0.2n
-  let w1 = tb - 0.2n
-  let w2 = tc - 0.2n
-  let w3 = tq - 0.2n
-  meas tran qa integ i(vvdd) from=$&ta to=$&b2
-  meas tran qb integ i(vvdd) from=$&tb to=$&c2
-  meas tran qc integ i(vvdd) from=$&tc to=$&e2
-  meas tran qd integ i(vvdd) from=$&e2 to=$&tq
-  meas tran la avg i(vvdd) from=$&w0 to=$&ta
-  meas tran lb avg i(vvdd) from=$&w1 to=$&tb
-  meas tran lc avg i(vvdd) from=$&w2 to=$&tc
-  meas tran ld avg i(vvdd) from=$&w3 to=$&tq
-  let era = -supply * (qa - la * (b2 - ta)) - cl * supply * supply
-  let efa = -supply * (qb - lb * (c2 - tb))
-  let ecr = -supply * (qc - lc * (e2 - tc))
-  let ecf = -supply * (qd - ld * (tq - e2))
-
   * input charge over each swing with the output quiet, from 0.1 ns before the ramp because
   * a window that opens on the ramp's own breakpoint misses a little of the charge
   let j1 = tc - 0.1n
@@ -119,10 +101,6 @@ while point < npoint
   let cfall = (mb - xb) * 1e12
   let trise = (mr2 - mr1) * 1e12
   let tfall = (mf2 - mf1) * 1e12
-  let erafj = era * 1e15
-  let efafj = efa * 1e15
-  let ecrfj = ecr * 1e15
-  let ecffj = ecf * 1e15
   let cclkr = -qcr / supply * 1e15
   let cclkf = qcf / supply * 1e15
   let cdr = -qdr / supply * 1e15
@@ -131,7 +109,6 @@ while point < npoint
     echo "STELA DELAY point=$&point slew_ps=$&slewps load_ff=$&loadff status=noedge"
   else
     echo "STELA DELAY point=$&point slew_ps=$&slewps load_ff=$&loadff cell_rise_ps=$&crise rise_transition_ps=$&trise cell_fall_ps=$&cfall fall_transition_ps=$&tfall status=ok"
-    echo "STELA ENERGY point=$&point rise_fj=$&erafj fall_fj=$&efafj clock_rise_fj=$&ecrfj clock_fall_fj=$&ecffj"
     echo "STELA CAP point=$&point clock_rise_ff=$&cclkr clock_fall_ff=$&cclkf data_rise_ff=$&cdr data_fall_ff=$&cdf"
   end
   destroy all

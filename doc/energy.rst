@@ -1,0 +1,147 @@
+Energy and leakage
+==================
+
+This is the definition that every cell's internal_power and leakage_power
+follow (Stela architecture, Stimulus and measurement: output energy, input
+energy, event window, leakage). The Liberty header comment of each written
+library repeats it with the settings of the run that made it. The code is
+stela/energy.py and the deck template stela/decks/ff_energy.sp.j2; the
+settings are the ``[energy]`` and ``[leakage]`` tables of stela/spec.toml.
+
+Supply energy
+-------------
+
+The supply energy of an event is Vdd times the charge drawn from the cell's
+one supply (VPWR and VPB) over the event's window. The charge that the input
+sources deliver to the input pins is not internal power and is not counted.
+
+Output energy
+-------------
+
+An output arc's rise_power or fall_power at input transition s and load C
+is the supply energy of the clock edge that switches the output and of the
+clock's next falling edge, less the clock pin's own rise_power and
+fall_power at the same s (the same edges with the output quiet), less the
+leakage over the windows, less C * Vdd^2 / 2 for the transition. The
+falling edge after a toggle (the closing edge) is part of the event because
+the slave latch, which took the new level while its feedback was off,
+settles that feedback when the clock falls: on dfxtp_1 at 10 ps the
+closing edge after Q rose drew 25.31 fJ against 24.56 fJ for a quiet
+falling edge with Q at 1 (reports/energy_tt.md, the step study's 5 ps
+column). Less
+C * Vdd^2 / 2 is the kit's convention: between the smallest and largest
+load the kit's Q rise_power grows and its fall_power falls by about
+C * Vdd^2 / 2. A static timing or power tool that adds the clock pin's
+energy and the output's when Q toggles then gets the whole measured energy
+of the cycle, and the clock's energy is counted once.
+
+Input energy
+------------
+
+An input pin's rise_power and fall_power at transition s is the supply
+energy of its own edge with every output quiet, less leakage. Where the
+quiet edge can happen in several side states, two rules apply:
+
+- A side state that changes what the edge does inside the cell is named by
+  a ``when`` condition and gets its own table. The flip-flop's data pin has
+  one table with the clock low (``when : "!CLK"``), where the master latch
+  follows the data edge at once, and one with the clock high
+  (``when : "CLK"``), where the master is closed at the stored level. A
+  data edge away from that level in the high phase leaves the master to
+  flip when the clock falls and opens it. That opening edge's energy beyond
+  a quiet falling edge at the same stored level (the opening share) belongs
+  to the data edge and is added to its table, so that a data change costs
+  its master flip in either phase and the clock's fall_power stays the
+  quiet edge. Taking the share beyond the quiet edge of the same level,
+  rather than beyond the clock's fall_power, makes a falling edge that both
+  closes an output toggle and opens the master add up to what it draws.
+  A data edge back to the stored level within the same high phase leaves
+  nothing for the clock edge, but the table, which takes the greatest of
+  its candidates, charges it the opening share too: such a pair in the
+  high phase is charged two master flips (about 14 and 15 fJ at 10 ps on
+  dfxtp_1) that the cell never makes. A pair in the low phase flips the
+  master twice and is charged right.
+- Among the remaining side states (the stored level, for the clock pin and
+  within each data table), the table takes the greatest. No quiet edge is
+  then counted short, and since the output's tables subtract the same clock
+  figures, a toggling cycle still sums to its measured energy. For a
+  flip-flop that does not toggle, the clock edges are counted at the
+  greater stored level, an overestimate bounded by the reported spread.
+
+The opening share is measured with the clock and the data edge at the same
+transition s, so D's table carries the share at a clock slew equal to its
+own. OpenSTA charges each of D's tables by the share of time its ``when``
+holds (the clock's duty), whatever the phase in which a D edge comes, so
+an edge is charged the mean of the two tables and misses by up to half
+their difference. reports/energy_tt.md lists every candidate, the chosen
+one and the spread that another choice would make, the opening shares
+across the slews, that half difference, and a falling edge that closes a
+toggle and opens the master at once against what the tables add for it.
+
+History
+-------
+
+The energy of an edge depends a little on the edges before it, through
+nodes that no device drives for a while. On dfxtp_1 at 10 ps, probe decks
+run once on the extracted netlist (not kept) found the opening clock edge
+after a D rise at 37.64 fJ when it came in the first clock cycle after the
+operating point and 36.87 fJ one cycle later, and a quiet rising clock edge
+at 20.02 fJ after the master had flipped twice in the low phase against
+19.24 fJ after a quiet low phase. The schedule therefore stores a level
+with the first clock pulse after the operating point (the store), runs one
+more whole clock cycle before any measured edge, measures a quiet clock
+edge only after a half cycle in which nothing else moved and Q kept its
+level, measures a toggle after a single data edge in the low phase before
+it, and takes the closing edge as part of the toggle. stela/energy.py
+checks each schedule for the whole cycle after the store, the quiet half
+cycle before a quiet clock edge and the toggle before a closing edge.
+
+Event window
+------------
+
+Every input edge has a slot of its own in the deck, and nothing else moves
+inside it: a slot lasts ``lead_ns`` plus the ramp plus ``base_ns`` plus
+``max_extensions`` + 1 steps of ``extension_ns``, and the next edge starts
+when it ends. The window opens ``lead_ns`` before the ramp. Its first end
+is ``base_ns`` after the ramp, and it can be extended ``max_extensions``
+times by ``extension_ns``. It closes at the first end where every output is
+within ``rail_fraction`` of its rail and the energy, less leakage, moves by
+less than ``settle_fj`` up to the next end. The supply current itself is
+not the criterion: in a transient it carries tens of nA of integration
+noise for tens of ns after the output settles, against a leakage of a few
+pA, so a window that waited for it would never close (design review,
+DR14). A window that does not close within its extensions is a named
+failure that stops the cell's characterisation, so no library is written
+from it.
+
+Other cells
+-----------
+
+The output rule above is written for an output that the clock's rising
+edge switches. The latch's D-to-Q arc, the clock gate's GCLK falling with
+CLK, and dfrtp_4's RESET_B clearing Q switch the output on another edge, and
+the data edges of their closed phases (D, SCD, SCE, DE, GATE) defer their
+internal change to an opening edge as the flip-flop's D does. Each of them
+gets its quiet counterpart (the same pin, edge and ``when`` state with the
+output quiet, or nothing where no quiet edge exists) with that cell's decks;
+until then those cells stand on signoff/pending.
+
+Leakage
+-------
+
+leakage_power of each state is the DC supply power of the stored state,
+solved as an operating point with every internal node given the level that a
+transient stored, at gmin 1e-15. At the timing decks' gmin of 1e-12 the
+conductance from every node to ground carried about 80 % of a dfxtp_1
+state's leakage (design review, DR12). An operating point that does not
+converge fails the deck, and one whose output is not within 10 % of the
+state's rail is a named failure. Internal nodes are given their levels by
+``.nodeset`` only, so no source bypasses the supply, and their solved
+levels are not compared with the transient's: in dfxtp_1 a master or slave
+that settled the other way would move Q, which is compared, but a cell
+whose output does not follow every stored node needs that comparison. The
+leakage subtracted over an
+energy window is the DC leakage of the state after the event. signoff's
+simulations are given the same gmin in signoff/stela.toml and
+signoff/stela_plain.toml, so that its leakage and energy checks compare like
+with like.

@@ -33,7 +33,7 @@ Both create `.venv` and install the package with its test extras, so nothing els
 | prove and refine | `python -m stela.proof --refine CELL` | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
 | both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
-| reports | `python -m stela.constraintreport`, `make handchecks`, `python -m stela.kitreport`, `python -m stela.jitter` | `reports/constraints_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
+| reports | `python -m stela.constraintreport`, `python -m stela.energyreport`, `make handchecks`, `python -m stela.kitreport`, `python -m stela.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
 | CI sample | `make sample`, `make proof-sample`, `make compare` | 3 by 3 points of the full index, proved on signoff's netlist and compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
@@ -42,6 +42,8 @@ Both create `.venv` and install the package with its test extras, so nothing els
 Decks are Jinja2 templates in `stela/decks/`. A constraint deck loads the models once and searches a row of points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
 Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The simulator settings of every timing deck are in `stela/spec.toml` ([simulator]): reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with abstol 1e-10. The first three were chosen by the jitter study in reports/jitter_tt.md, which sweeps dfxtp_1's CK-to-Q against offset in 0.05 ps steps across the pushout point, requires the criterion's jitter to stay at most half of 0.05 ps, and then requires the seven CK-to-Q rows to run without an aborted transient. abstol is 100 times ngspice's default because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
+
+Energy and leakage follow doc/energy.rst. An output's rise_power and fall_power is the supply energy of the clock edge that switches it and of the clock's next falling edge, less the clock pin's own rise_power and fall_power at that slew, less leakage, less C_load * Vdd^2 / 2; an input pin's is its own edge with every output quiet, the greatest over the stored levels, and D has one table for each clock level (`when`), the one with the clock high carrying the master's flip at the next falling clock edge. Every edge of the energy deck (`stela/decks/ff_energy.sp.j2`) has a slot of its own, and its window closes at the first end where Q is within 0.1 % of its rail and the energy moves by less than 0.1 fJ over a further 0.5 ns, at most 20 extensions ([energy] in `stela/spec.toml`; the energy decks take a 5 ps maximum step, which moved no event by more than 0.018 fJ from 1 ps in the study of reports/energy_tt.md). Leakage is the DC supply power of each stored state at gmin 1e-15 ([leakage]); at the timing decks' 1e-12 the gmin current was about 80 % of a state's leakage. Both signoff configurations run at the same gmin (`[spice] options`), so that signoff's leakage and energy checks judge the same quantity.
 
 The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/spec.toml`). `--criterion pass-fail` selects the other one per run and writes under its own name. The committed libraries name the criterion and the simulator settings in their header comment, next to the command that made them. Each flop hold is searched twice, with Q already at the captured value (it must stay quiet) and with Q at the opposite value (it must move, within the pushout limit), and the larger hold is written. A trial is judged when Q has had t_settle beyond the later of the reference run's Q 90 % time and the end of the clock ramp.
 
@@ -55,7 +57,7 @@ Each written setup and hold S is proved on signoff's own netlist (`build/extract
 | pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (pushout property) |
 | a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (two-trial proof) |
 
-`make handchecks` compares figures that signoff judges only roughly with second simulations of our own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck, and Q's rise plus fall energy against the supply integrated over a whole cycle. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
+`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
 
 ## Results
 
@@ -67,6 +69,8 @@ From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml`
 | plain | 24.81 % | 25 % |
 
 The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast and the plain library passes its bound only narrowly (23.84 % before the simulator settings of the jitter study, 24.81 % with them). The bound has not been widened. signoff puts dfxtp_1's constraints 13 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q.
+
+Energy and leakage of dfxtp_1 (extracted netlist, `make lib` of 2026-12-21, reports/energy_tt.md and reports/kit_tt.md): Q rise_power at CLK 10 ps, 0.5 fF is 19.79 fJ against the kit's 17.76 fJ (+11.4 %, against the 10 % that the energy work set; 0.75 fJ of it is the closing CLK fall's share, which the kit's tables do not carry, and the miss stands on `signoff/pending` as `kit:energy`), and Q fall_power 20.34 fJ against 19.06 fJ (+6.7 %). Over the kit's 49 points our Q tables are 4.6 % (rise) and 3.8 % (fall) above the kit's at the median, and the CLK tables 6.7 %. D differs by definition: the kit's D tables hold the input stage alone (-0.43 and 5.47 fJ at 10 ps), while ours carry the master latch's flip that a D change causes, 13.2 and 17.5 fJ with CLK low and 13.4 and 21.1 fJ with CLK high, where it comes at the next falling clock edge. Every leakage state is the DC power at gmin 1e-15, from 10.13 to 20.48 pW, equal within 0.03 % to signoff's own figure for the two states it simulates; the kit gives 8.0 to 9.2 pW, which is not a bound here. All four second simulations (capacitance, Q energy, CLK and D energy, leakage) pass. signoff judges D's table by the D edge alone (5.19 to 5.44 fJ) and so fails it; that item stands on `signoff/pending` with a reason starting `tool:`.
 
 The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points after one refinement round) held at 2305 of 2500 points; the 195 that missed, with their estimated errors up to 3.1 ps, are in reports/constraints_tt.md and stand on `signoff/pending` as `constraints:refinement`. All 36 index points of the CI sample held. A setup closed to a 0.05 ps bracket (CLK 0.1225 ns, D 0.01 ns) agreed with the written 35.625 ps.
 
