@@ -380,8 +380,8 @@ Findings after the first landing
      - Partly built. A proof deck carries a whole row of points after one
        model load, and CI proves only the sample's 3 by 3 index points. The
        unseen points come with the calculator.
-     - The CI step times in the README (39 min 23 s in all on two cores,
-       5 min 16 s of it the sample's proofs, run on commit 04c97a6).
+     - The CI step times in the README (43 min 56 s in all on two cores,
+       5 min 24 s of it the sample's proofs, run on commit f6a1a45).
 
 Review of the energy plan
 -------------------------

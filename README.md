@@ -80,7 +80,7 @@ The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points 
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves its setup and hold at its 3 by 3 index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the three faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
 
-On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 04c97a6 with an empty HOME, 2026-12-21) it took 39 min 23 s: install and unit tests 3 min 21 s, sample characterisation 15 min 24 s, proofs of the sample 5 min 16 s, second simulations 38 s, comparison 2 s, signoff on the extracted library 14 min 33 s (of which the three planted faults 14 min 18 s), signoff on the plain library 9 s.
+On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit f6a1a45 with an empty HOME, 2026-12-21) it took 43 min 56 s: install and unit tests 3 min 32 s, sample characterisation 18 min 9 s, proofs of the sample 5 min 24 s, second simulations 3 min 11 s, comparison 3 s, signoff on the extracted library 13 min 28 s (of which the three planted faults 13 min 14 s), signoff on the plain library 9 s.
 
 ## Open items
 
