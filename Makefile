@@ -10,11 +10,14 @@ MODULE = PYTHONPATH=$(CURDIR) $(STELA_PYTHON) -m
 JOBS ?= 2
 CORNER ?= tt
 VARIANT ?= extracted
-CELLS ?= sky130_fd_sc_hd__dfxtp_1
+CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+# the cells whose constraint tables have the two-trial proof, the refinement, the pass-fail
+# criterion and the fine search (the others stand on signoff/pending as proof:cells)
+PROOF_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBNAME = stela_sky130_fd_sc_hd__$(CORNER)
 REPORTS ?= reports
 
-.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks compare signoff clean
+.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks constraintchecks compare signoff clean
 
 venv: $(VENV)/installed
 
@@ -41,12 +44,12 @@ lib: netlists
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) $(CELLS)
 	# misses of the full tables (exit 1) are listed in reports/constraints_CORNER.md and signoff/pending;
 	# an error (exit 2) stops
-	$(MODULE) stela.proof --refine --corner $(CORNER) --jobs $(JOBS) $(CELLS) || [ $$? -eq 1 ]
-	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --criterion pass-fail --searches-only $(CELLS)
-	for cell in $(CELLS); do \
+	$(MODULE) stela.proof --refine --corner $(CORNER) --jobs $(JOBS) $(PROOF_CELLS) || [ $$? -eq 1 ]
+	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --criterion pass-fail --searches-only $(PROOF_CELLS)
+	for cell in $(PROOF_CELLS); do \
 	  $(MODULE) stela.finesearch --corner $(CORNER) $$cell || exit 1; \
 	done
-	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) --delay-only $(CELLS)
+	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) $(CELLS)
 	for variant in extracted plain; do \
 	  mkdir -p lib/$$variant/$(CORNER)/measure; \
 	  for cell in $(CELLS); do \
@@ -54,9 +57,10 @@ lib: netlists
 	  done; \
 	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
 	done
-	$(MODULE) stela.constraintreport --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md $(CELLS)
+	$(MODULE) stela.constraintreport --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md --states $(CELLS) -- $(PROOF_CELLS)
 	$(MODULE) stela.energyreport --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
+	$(MAKE) --no-print-directory constraintchecks
 
 # rewrite a committed library from its committed measurement files
 relib:
@@ -79,17 +83,22 @@ sample: netlists
 sample-searches: venv
 	$(STELA) netlist --variant extracted $(CELLS)
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --sample --searches-only \
-	  $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
+	  $(foreach arc,$(ARCS),--arc $(arc)) $(PROOF_CELLS)
 
 # two-trial proofs and the pushout property at the sample's index points, on signoff's own netlist
 # (ARCS picks some of the arcs, as a planted fault's check does for the arcs that its build remade)
 proof-sample:
-	$(MODULE) stela.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
+	$(MODULE) stela.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(PROOF_CELLS)
 
 # second simulations of the figures that signoff judges only roughly, against the committed library
 handchecks: netlists
 	$(MODULE) stela.handchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
 	  --pending signoff/pending --out $(REPORTS)/handchecks_$(CORNER).md
+
+# recovery and removal of dfrtp_4 against a second simulation of our own, against the committed library
+constraintchecks: netlists
+	$(MODULE) stela.constraintchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
+	  --check recovery --check removal --out $(REPORTS)/constraintchecks_$(CORNER).md
 
 sample-commit: sample
 	for variant in extracted plain; do \

@@ -366,22 +366,34 @@ Findings after the first landing
        edfxtp_1 DE setup fall and DE hold rise, dlclkp_1 GATE setup fall and
        hold rise) would end every point as a failed reference.
      - high
-     - Partly built. The dfxtp_1 hold keep states take their reference run
-       from a capture at the same slews, in the searches and in the proofs.
-       The named capture references of the other cells come with their
-       decks.
-     - The dfxtp_1 hold tables and proofs. The other cells are not yet
-       covered (their ``present`` rows on signoff/pending).
+     - Built for the flip-flops (doc/searches.rst). Such a state names a
+       capture state of the same pin in cells/sky130_fd_sc_hd.toml, and the
+       search deck runs that state's layout for the reference: recovery's
+       run for removal, DE setup rise with D opposite to Q for the DE keep
+       tables. stela/constraints.py works out from the cell's next_state and
+       clear whether a keep state's own reference would move Q, and refuses
+       one that would not and names none. The dfxtp_1 hold keep states keep
+       their own layout with the opposite value stored. The clock gate's
+       GATE tables come with its decks.
+     - tests/test_constraints.py (the three tables refused without their
+       reference, a wrong reference refused); every point of dfrtp_4's
+       removal table closed in the full searches of 2026-12-21, extracted
+       and plain; the removal table in the CI sample. edfxtp_1's four DE
+       keep states closed at one point each (CLK and DE 0.1225 ns) in a
+       probe deck run once on 2026-12-21 and not kept.
    * - DR16
      - The CI step for unseen points and proofs came to 11.1 minutes of
        transients before any model load, and one deck per state table and
        purpose added 7.5 minutes, against 10.
      - medium
-     - Partly built. A proof deck carries a whole row of points after one
-       model load, and CI proves only the sample's 3 by 3 index points. The
-       unseen points come with the calculator.
-     - The CI step times in the README (43 min 56 s in all on two cores,
-       5 min 24 s of it the sample's proofs, run on commit f6a1a45).
+     - Partly built. Every input of a search deck is a ramp altered inside
+       the ``.control`` loop, so one deck holds points of several state
+       tables: the CI sample of dfrtp_4, one point of each of its eight
+       tables, runs in two decks. ``stela characterise`` runs all the cells
+       of a call through one pool. A proof deck carries a whole row of
+       points after one model load, and CI proves only dfxtp_1's sample.
+       The unseen points come with the calculator.
+     - The CI step times in the README.
 
 Review of the energy plan
 -------------------------
@@ -511,3 +523,104 @@ It reported five faults.
      - Defined in doc/energy.rst (History, Event window); the slot length
        is built that way in stela/energy.py ``runs``.
      - tests/test_energy.py ``test_no_other_input_moves_inside_a_window``.
+
+Review of the side-input plan
+-----------------------------
+
+doc/searches.rst, the layout of searches on the cells with inputs beside the
+clock and the store pin, was read by one fresh reviewer who saw only the
+specification and that document. The reviewer ran its own ngspice trials on
+the kit's netlists for S1 and reasoned the rest. It reported seven faults;
+S8 came later from signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan did not say how the states of one table combine. The
+       reviewer found that the stored value alone moves sdfxtp_1's SCE
+       setup rise by 22 ps with every pin at the same level (SCD 0, D 1:
+       138.7 ps with 0 stored, 160.7 ps with 1 stored), and the data
+       polarity moves edfxtp_1's DE setup rise from 71.0 to 159.2 ps.
+     - high
+     - Built. Every table is the largest over its described states through
+       the one ``worst`` function, and the report names the state that set
+       each entry. Both data polarities were already described for the DE
+       and SCE tables; SCE setup now also has a keep state for each
+       polarity, where the selected input repeats the stored value and a
+       late SCE lets the other input through.
+     - tests/test_measure.py (the worst in both orders);
+       tests/test_constraints.py (every described state has a layout);
+       tests/test_constraintreport.py. sdfxtp_1's tables are not run yet
+       (``stela:liberty:sky130_fd_sc_hd__sdfxtp_1/tt/present``).
+   * - S2
+     - Under the pushout criterion a keep trial has no CK-to-Q to compare,
+       and three tables have no capture form.
+     - high
+     - Stated in the plan: a keep trial is judged by Q staying within 10 %
+       of its rail to the window end under either criterion, as dfxtp_1's
+       hold keep states always were. Its reference run gives only the
+       window end.
+     - The dfrtp_4 removal table (every point closed, extracted and plain
+       searches of 2026-12-21).
+   * - S3
+     - A state whose Q changes after the store and before the clock (a
+       clear asserted after storing 1) would be judged against the stored
+       value.
+     - medium
+     - Built. Q just before the clock edge must equal the stored value, or
+       the state is refused.
+     - tests/test_constraints.py
+       ``test_a_stored_value_that_the_clear_removes_before_the_clock_fails``.
+   * - S4
+     - A state in which the constrained pin cannot move Q (removal with D
+       low, DE setup fall with D equal to Q) would run a whole bracket and
+       end as a failed point.
+     - medium
+     - Built. The layout is also evaluated with the pin on the wrong side
+       of the clock edge, and Q must then end elsewhere.
+     - tests/test_constraints.py
+       ``test_a_state_in_which_the_pin_cannot_move_q_fails``.
+   * - S5
+     - The cost figures of the plan could not be reproduced from its own
+       numbers.
+     - low
+     - The plan now gives the state tables of each cell and the cost of
+       the full dfrtp_4 run.
+     - doc/searches.rst, Cost.
+   * - S6
+     - The clear arc's thresholds were written as numbers.
+     - low
+     - Wording. The deck reads the kit library's thresholds, as every
+       delay deck does.
+     - stela/decks/ff_clear.sp.j2.
+   * - S7
+     - The leakage states did not fix the order of the clock and the other
+       inputs.
+     - low
+     - Already so in the state deck: the clock is at the state's level
+       from 1.11 ns, the other inputs move at 1.6 ns, and Q of each state
+       is read back and compared with the state.
+     - tests/test_measure.py (output level just inside and outside).
+   * - S8
+     - Found after the review by signoff's arcs check on the first dfrtp_4
+       library: removal_rising at CLK 10 ps, RESET_B 0.65 ns was written
+       as 398.1 ps, and the cell still failed at 418 ps starting from a
+       held reset. The search stored 0 with a clock pulse and asserted
+       RESET_B after it; started from a held reset the same search gives
+       470.2 ps.
+     - high
+     - Built. A state whose side levels assert the clear with the cleared
+       value stored skips the store: its inputs hold their levels from the
+       start and no clock pulse comes before the measured edge. Recovery
+       and removal were searched again on both netlists.
+     - tests/test_constraints.py
+       ``test_recovery_starts_from_a_held_reset_with_no_store_pulse``;
+       signoff's arcs check on the committed library; the removal second
+       simulation (stela/constraintchecks.py).

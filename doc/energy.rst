@@ -114,6 +114,99 @@ DR14). A window that does not close within its extensions is a named
 failure that stops the cell's characterisation, so no library is written
 from it.
 
+Side pins
+---------
+
+The inputs other than the clock and the data pin are held at the store's
+side levels in the clock and data runs. Each of them also has a run of its
+own at the smallest load, in which it leaves that level and comes back in
+every stored state where neither edge moves Q, the master or the master's
+input. Its rise_power and fall_power follow the input rule above, the
+greatest over those states, and nothing is deferred to a clock edge because
+the master's input does not move. The states are made from the cell's
+next_state and clear, and stela/energy.py checks each edge against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Cell
+     - Pin
+     - Held at
+     - Quiet states of its own run
+   * - dfrtp_4
+     - RESET_B
+     - 1
+     - Q at 0, with CLK low and D at 0 or 1, or CLK high and D at 0
+   * - sdfxtp_1
+     - SCD
+     - 0
+     - SCE at 0, with CLK low and every D and Q, or CLK high and D at Q
+   * - sdfxtp_1
+     - SCE
+     - 0
+     - SCD at D's level, with the same CLK, D and Q as SCD's
+   * - edfxtp_1
+     - DE
+     - 1
+     - D at Q's level, Q at 0 or 1, CLK low or high
+
+The rise_capacitance and fall_capacitance of a side pin are the charge that
+its own source delivers from ``lead_ns`` before the ramp to ``base_ns``
+after it, divided by Vdd, the window that the delay decks use for CLK and
+D. The greatest over the same states at the middle slew of the index is
+written, as the clock and data pins take theirs from the middle slew.
+
+A side pin's table would get a ``when`` of its own where another pin's
+level changes what the edge does inside the cell, as the clock level does
+for D. No quiet side edge is split that way. On the extracted netlists the
+largest move that a level makes is the clock's on RESET_B, 1.0 fJ on each
+edge at 10 ps and at 1.5 ns (fall 6.02 fJ with CLK low against 5.02 fJ with
+CLK high at 10 ps), so the greatest is written and the record lists the
+spread. The figures at 10 ps are close to the kit's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Pin
+     - rise_power fJ, ours / kit
+     - fall_power fJ, ours / kit
+     - rise_capacitance fF, ours / kit
+     - fall_capacitance fF, ours / kit
+   * - dfrtp_4 RESET_B
+     - -4.98 / -5.53
+     - 6.02 / 4.78
+     - 3.76 / 3.64
+     - 3.76 / 3.48
+   * - sdfxtp_1 SCD
+     - -2.59 / -3.20
+     - 3.18 / 3.35
+     - 1.68 / 1.90
+     - 1.66 / 1.72
+   * - sdfxtp_1 SCE
+     - 0.85 / 0.27
+     - 13.02 / 12.72
+     - 3.98 / 3.58
+     - 3.98 / 3.19
+   * - edfxtp_1 DE
+     - 0.28 / 0.21
+     - 11.21 / 11.22
+     - 3.58 / 3.41
+     - 3.62 / 3.17
+
+Our capacitances there are those of the 10 ps row, not the written middle
+slew's. A RESET_B or SCD edge mostly moves charge between its pin and the
+supply through gate overlap, so its rise and fall nearly cancel.
+
+Two things are not built. An edge that moves the master's input (SCD with
+SCE high, SCE with D and SCD apart, DE with D and Q apart) flips the master
+as a D edge does, at once with CLK low or at the next falling clock edge
+with CLK high, and no table charges that flip. The kit's tables for these
+pins are quiet figures too. The output's internal_power related to RESET_B
+(Q cleared from 1) is not measured, so the written dfrtp_4 has no Q group
+related to RESET_B.
+
 Other cells
 -----------
 

@@ -20,18 +20,25 @@ def command_netlist(args):
 
 
 def command_characterise(args):
-    status = 0
+    if args.out and len(args.cells) > 1:
+        raise SystemExit("--out takes one cell")
+    jobs = []
     for cell in args.cells:
-        job = measure.Job(cell, args.variant, args.corner, sample=args.sample,
-                          criterion=args.criterion, build=args.build, delay_only=args.delay_only,
-                          searches_only=args.searches_only, arcs=args.arcs)
+        jobs.append(measure.Job(cell, args.variant, args.corner, sample=args.sample,
+                                criterion=args.criterion, build=args.build, delay_only=args.delay_only,
+                                searches_only=args.searches_only, arcs=args.arcs))
         if args.variant == "extracted":
             netlist.check_extracted(cell, source_dir=f"{args.build}/extracted",
                                     out_dir=f"{args.build}/extracted/netlists")
-        result = job.run(jobs=args.jobs)
+    if args.searches_only:
+        results = [job.run(jobs=args.jobs) for job in jobs]
+    else:
+        results = measure.run_together(jobs, jobs=args.jobs)
+    status = 0
+    for job, result in zip(jobs, results):
         path = measure.write(result, args.out or job.measure_path())
         for failure in result["failures"]:
-            print(f"{cell}: {failure['deck']} point {failure['point']}: {failure['reason']}", file=sys.stderr)
+            print(f"{job.cell}: {failure['deck']} point {failure['point']}: {failure['reason']}", file=sys.stderr)
             status = 1
         print(path)
     return status

@@ -6,7 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from stela import proof, tables
+from stela import measure, proof, tables
 
 SAMPLE = (0, 3, 6)
 
@@ -143,11 +143,65 @@ def fine_section(fine, command):
     return lines
 
 
+def setting_state(values):
+    """The number of the state that sets a merged entry (the largest), "=" where two tie, and "-"
+    where any state has no value (the entry is then a failure and not written)."""
+    if any(value is None for value in values):
+        return "-"
+    top = max(values)
+    winners = [number for number, value in enumerate(values) if value == top]
+    return "=" if len(winners) > 1 else str(winners[0])
+
+
+def states_section(measurement, description):
+    """Per constraint table with several side states, which state set each written entry."""
+    cell = measurement["cell"]
+    lines = [f"## Side states that set the tables, {cell}, {measurement['variant']}", "",
+             "Each written entry is the largest over the table's side states (one `worst` function); the grid gives "
+             "the number of the state that set it, = where two states gave the same value, - where a state has no "
+             "value. Rows are the CLK transitions, columns the constrained pin's, in ns.", ""]
+    described = {arc["timing_type"] + arc["pin"]: arc for arc in description.get("constraint", [])}
+    found = False
+    for arc in measurement["arcs"]:
+        if arc["kind"] != "constraint":
+            continue
+        source = described.get(arc["timing_type"] + arc["pin"])
+        if source is None:
+            raise ReportError(f"{cell}: {arc['pin']} {arc['timing_type']} is not in the cell description")
+        for edge in ("rise", "fall"):
+            per_state = arc["states"].get(f"{edge}_constraint_states")
+            if per_state is None or len(per_state) < 2:
+                continue
+            if len(per_state) != len(source[edge]):
+                raise ReportError(f"{cell} {arc['pin']} {arc['timing_type']} {edge}: {len(per_state)} state tables, "
+                                  f"the description has {len(source[edge])}")
+            found = True
+            lines += [f"{arc['pin']} {arc['timing_type']} {edge}_constraint, states: " + "; ".join(
+                f"{number} q={state['q']} {state['class']}"
+                + (" " + ",".join(f"{k}={v}" for k, v in state.get("side", {}).items()) if state.get("side") else "")
+                for number, state in enumerate(source[edge])), "",
+                "| CLK \\ pin | " + " | ".join(f"{value:g}" for value in arc["index_2"]) + " |",
+                "|---" * (len(arc["index_2"]) + 1) + "|"]
+            for i, clock in enumerate(arc["index_1"]):
+                marks = [setting_state([state[i][j] for state in per_state]) for j in range(len(arc["index_2"]))]
+                lines.append(f"| {clock:g} | " + " | ".join(marks) + " |")
+            spread = [max(state[i][j] for state in per_state) - min(state[i][j] for state in per_state)
+                      for i in range(len(arc["index_1"])) for j in range(len(arc["index_2"]))
+                      if all(state[i][j] is not None for state in per_state)]
+            lines += ["", f"Largest difference between the states: {max(spread) * 1e3:.1f} ps." if spread else
+                      "No entry has a value in every state.", ""]
+    if not found:
+        lines += ["No table of this cell has more than one side state.", ""]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stela.constraintreport")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--states", nargs="*", default=[], metavar="CELL",
+                        help="cells whose side states are listed, from both netlists' measurements")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     base = Path(args.build) / "extracted"
@@ -166,7 +220,14 @@ def main(argv=None):
                                       f"stela characterise --variant extracted --criterion pass-fail --searches-only {cell}")
             fine = _load(base / "proof" / args.corner / f"{cell}.fine.json", "run python -m stela.finesearch")
             parts += fine_section(fine, f"python -m stela.finesearch {cell}")
-    except (ReportError, KeyError, ValueError) as error:
+        descriptions = measure.load_cells()
+        for cell in args.states:
+            for variant in ("extracted", "plain"):
+                measured = _load(Path(args.build) / variant / "measure" / args.corner / f"{cell}.json", "run make lib")
+                if cell not in descriptions:
+                    raise ReportError(f"{cell} is not described")
+                parts += states_section(measured, descriptions[cell])
+    except (ReportError, KeyError, ValueError, TypeError) as error:
         print(f"constraintreport: {error}", file=sys.stderr)
         return 1
     head = [

@@ -12,7 +12,9 @@ latch follows the data edge only with the clock low; with the clock high it flip
 falls, and that opening edge's energy beyond a quiet falling edge is the data edge's too.
 Where a quiet edge can still happen in several side states (the stored level), the table takes
 the greatest of them, so that no side state's edge is counted short, and a toggling cycle, whose
-output tables subtract the clock's figures, still sums to its whole measured energy.
+output tables subtract the clock's figures, still sums to its whole measured energy. A side pin
+(RESET_B, SCD, SCE, DE) has a run of its own, with its edges in every stored state where they
+leave Q, the master and the master's input as they are, and its capacitance from its own source.
 """
 
 import math
@@ -20,7 +22,7 @@ import tomllib
 from dataclasses import dataclass
 
 from stela import deck as decks
-from stela import search
+from stela import logic, search
 
 SETTINGS = ("lead_ns", "base_ns", "extension_ns", "max_extensions", "rail_fraction", "settle_fj", "tmax_ps", "quiet")
 CHOICES = {"greatest": max}
@@ -119,37 +121,80 @@ TABLES = {
     # a falling edge that closes the output's rise and opens the master at once, which no table
     # takes: the report sets it against the closing and opening shares that the tables add
     "combined_fall": (None, None),
+    # an edge of a side pin (the pin is the label's second word) that leaves the master as it is
+    "side_rise": ("side", "rise_power"),
+    "side_fall": ("side", "fall_power"),
 }
 
 
-def walk(schedule):
-    """The levels of CLK, D and Q after each edge, each label checked against them."""
-    clk, dat = 0, 0
-    master, q = dat, None               # CLK low: the master follows D; Q is unknown until stored
+@dataclass(frozen=True)
+class Logic:
+    """What the master takes in and what clears the cell: the ff group's next_state and clear over
+    the data pin (dat in a schedule), the side pins and the stored state, with the side pins'
+    levels in the order of the deck's sources."""
+    data: str = "D"
+    stored: str = "IQ"
+    next_state: str = "D"
+    clear: str | None = None
+    sides: tuple = ()
+
+    @classmethod
+    def of(cls, description, side):
+        ff = description["ff"]
+        return cls(description["store"]["pin"], ff["variables"][0], ff["next_state"], ff.get("clear"),
+                   tuple(side.items()))
+
+    def _evaluate(self, text, levels, q):
+        values = {self.data: levels["dat"], self.stored: q, **{pin: levels[pin] for pin, _ in self.sides}}
+        try:
+            return logic.evaluate(text, values)
+        except logic.LogicError as error:
+            raise EnergyError(str(error)) from None
+
+    def effective(self, levels, q):
+        """The master's input, or None while it depends on a stored level that is not yet known."""
+        found = {self._evaluate(self.next_state, levels, stored) for stored in ((0, 1) if q is None else (q,))}
+        return found.pop() if len(found) == 1 else None
+
+    def cleared(self, levels):
+        return self.clear is not None and self._evaluate(self.clear, levels, 0) == 1
+
+
+DFF = Logic()
+
+
+def walk(schedule, cell=DFF):
+    """The levels of CLK, D, the side pins and Q after each edge, each label checked against them.
+    With CLK high a clear holds the master at 0 as well; with CLK low the master follows its input
+    (dfrtp_4's master keeps following D while RESET_B is low)."""
+    levels = {"clk": 0, "dat": 0, **dict(cell.sides)}
+    q = None                            # unknown until stored
+    master = cell.effective(levels, q)
     toggled = None                      # Q's new level, from the rising edge that moved it to the next clock edge
     rises = 0
     states = []
     for pin, level, label in schedule:
-        if pin not in ("clk", "dat"):
+        if pin not in levels:
             raise EnergyError(f"unknown pin {pin!r}")
-        if level == (clk if pin == "clk" else dat):
+        if level == levels[pin]:
             raise EnergyError(f"{pin} edge to {level} from {level}")
+        levels[pin] = level
         if pin == "clk":
             toggled = None
-            clk = level
-            if clk == 1:
-                toggled = master if q is not None and master != q else None
+            if level == 1:
+                toggled = master if q is not None and master is not None and master != q else None
                 q = master
                 rises += 1
-            else:
-                master = dat
-        else:
-            dat = level
-            if clk == 0:
-                master = dat
+        if cell.cleared(levels):
+            q = 0
+            if levels["clk"] == 1:
+                master = 0
+        if levels["clk"] == 0:
+            master = cell.effective(levels, q)
         before = states[-1] if states else None
-        states.append({"clk": clk, "dat": dat, "q": q, "master": master, "toggled": toggled, "pin": pin,
-                       "rises": rises})
+        states.append({"clk": levels["clk"], "dat": levels["dat"], "q": q, "master": master, "toggled": toggled,
+                       "pin": pin, "rises": rises, "effective": cell.effective(levels, q),
+                       "sides": {name: levels[name] for name, _ in cell.sides}})
         if label is not None:
             _check_label(label, pin, level, before, states[-1])
     return states
@@ -182,6 +227,20 @@ def _check_label(label, pin, level, before, after):
         if pin != "clk" or edge != "rise" or before["q"] == wanted or after["q"] != wanted:
             raise EnergyError(f"{label}: a {pin} {edge} edge with Q from {before['q']} to {after['q']}")
         return
+    elif kind.startswith("side"):
+        if pin in ("clk", "dat") or not parts or parts[0] != pin or not kind.endswith(edge):
+            raise EnergyError(f"{label}: a {pin} {edge} edge")
+        if before["toggled"] is not None:
+            raise EnergyError(f"{label}: Q moved on the last clock edge")
+        if after["master"] != before["master"] or after["effective"] != before["effective"]:
+            raise EnergyError(f"{label}: the master or its input moves")
+        if after["q"] != before["q"]:
+            raise EnergyError(f"{label}: Q moves")
+        named = {part.rstrip("01"): int(part[-1]) for part in parts[1:]}
+        levels = {"clk": after["clk"], "dat": after["dat"], "q": after["q"], **after["sides"]}
+        if not {"clk", "dat", "q"} <= set(named) or any(levels.get(name) != value for name, value in named.items()):
+            raise EnergyError(f"{label}: the state is {after}")
+        return
     elif pin != ("clk" if kind.startswith("clock") else "dat") or not kind.endswith(edge):
         raise EnergyError(f"{label}: a {pin} {edge} edge")
     elif kind.startswith("clock") and after["master"] != before["master"]:
@@ -195,8 +254,89 @@ def _check_label(label, pin, level, before, after):
         raise EnergyError(f"{label}: the state is {after}")
 
 
-def runs(slew_ns, loads_pf, settings):
-    """The transients of one row: the quiet edges at the first load, then one toggle run a load.
+# Side pins
+#
+# A side pin's quiet edges are taken in every stored state in which both its edges leave Q, the
+# master and the master's input as they are: CLK low with each level of Q and of the master, and
+# CLK high with each level of Q (the master holds the same level). The data pin sits at the
+# master's level, and another side pin keeps its own level unless the edge is quiet only with it
+# moved (sdfxtp_1's SCD at D's level for an SCE edge). The pin leaves its level and comes back.
+# A state with CLK high is reached with a rising edge that left Q as it was.
+
+PRELUDE = (("clk", 1, None), ("clk", 0, None), ("clk", 1, None), ("clk", 0, None))
+
+
+def side_states(pin, cell):
+    sides = dict(cell.sides)
+    others = [name for name in sides if name != pin]
+    choices = [()] + [(name,) for name in others]
+    if len(others) > 1:
+        choices.append(tuple(others))
+    result = []
+    for clk in (0, 1):
+        for q in (0, 1):
+            for master in ((0, 1) if clk == 0 else (q,)):
+                for moved in choices:
+                    levels = {"clk": clk, "dat": master, **sides, **{name: 1 - sides[name] for name in moved}}
+                    away = {**levels, pin: 1 - sides[pin]}
+                    if cell.effective(levels, q) != master or cell.effective(away, q) != master:
+                        continue
+                    if cell.cleared(levels) or (q == 1 and cell.cleared(away)):
+                        continue
+                    result.append({"q": q, **levels})
+                    break
+    return result
+
+
+def side_schedule(pin, cell):
+    """The edges of one side pin's run: the store, one whole clock cycle, then each quiet state in
+    turn with the pin's edge away from its level and back."""
+    sides = dict(cell.sides)
+    schedule = list(PRELUDE)
+    for target in side_states(pin, cell):
+        schedule += _route(schedule, target, cell)
+        words = [pin, f"clk{target['clk']}", f"dat{target['dat']}", f"q{target['q']}"]
+        words += [f"{name}{target[name]}" for name in sides if name != pin and target[name] != sides[name]]
+        for level in (1 - sides[pin], sides[pin]):
+            schedule.append((pin, level, f"side_{'rise' if level else 'fall'} {' '.join(words)}"))
+    walk(schedule, cell)
+    return tuple(schedule)
+
+
+def _route(schedule, target, cell):
+    """Unlabelled edges from the end of a schedule to a side pin's quiet state."""
+    moves = []
+    levels = {"clk": 0, "dat": 0, **dict(cell.sides)}
+    for pin, level, _ in schedule:
+        levels[pin] = level
+
+    def move(pin, level):
+        if levels[pin] != level:
+            moves.append((pin, level, None))
+            levels[pin] = level
+
+    def store(q):
+        move("clk", 0)
+        for name, level in cell.sides:
+            move(name, level)
+        move("dat", q)
+        move("clk", 1)
+
+    state = walk(schedule, cell)[-1]
+    if state["q"] != target["q"]:
+        store(target["q"])
+    if target["clk"] == 1 and (levels["clk"] == 0 or walk(schedule + moves, cell)[-1]["toggled"] is not None):
+        store(target["q"])
+    if target["clk"] == 0:
+        move("clk", 0)
+    for name in ["dat"] + [name for name, _ in cell.sides]:
+        move(name, target[name])
+    return moves
+
+
+def runs(slew_ns, loads_pf, settings, cell=DFF):
+    """The transients of one row: the quiet edges at the first load, one toggle run a load, then
+    one run a side pin with its own quiet edges at the first load.
 
     Times in ns. An edge's ramp starts at the start of its slot plus the lead; its window ends are
     base_ns after the ramp and then every extension_ns, and the last of them is the next slot's
@@ -205,33 +345,35 @@ def runs(slew_ns, loads_pf, settings):
     lead, base, step = settings["lead_ns"], settings["base_ns"], settings["extension_ns"]
     count = settings["max_extensions"]
     slot = lead + ramp + base + (count + 1) * step
+    planned = [(QUIET, loads_pf[0], "input edges with Q quiet")]
+    planned += [(TOGGLE, load, "Q rising and falling") for load in loads_pf]
+    planned += [(side_schedule(pin, cell), loads_pf[0], f"{pin} edges with Q quiet") for pin, _ in cell.sides]
     result = []
-    for number, (schedule, load, about) in enumerate(
-            [(QUIET, loads_pf[0], "input edges with Q quiet")] +
-            [(TOGGLE, load, "Q rising and falling") for load in loads_pf]):
-        walk(schedule)
-        clk, dat = [0.0, 0.0], [0.0, 0.0]
-        levels = {"clk": 0, "dat": 0}
+    for number, (schedule, load, about) in enumerate(planned):
+        states = walk(schedule, cell)
+        levels = {"clk": 0, "dat": 0, **dict(cell.sides)}
+        waves = {pin: [0.0, float(level)] for pin, level in levels.items()}
         events = []
         for position, (pin, level, label) in enumerate(schedule):
             start = position * slot
             ramp_start = start + lead
-            wave = clk if pin == "clk" else dat
-            wave += [_ns(ramp_start), levels[pin], _ns(ramp_start + ramp), level]
+            waves[pin] += [_ns(ramp_start), levels[pin], _ns(ramp_start + ramp), level]
             levels[pin] = level
             if label is not None:
                 ramp_end = ramp_start + ramp
                 ends = [_ns(ramp_end + base + k * step) for k in range(count + 2)]
                 events.append({"number": len(events), "position": position, "label": label,
-                               "start_ns": _ns(start), "ends_ns": ends})
+                               "start_ns": _ns(start), "ends_ns": ends,
+                               "source": None if pin in ("clk", "dat") else f"vside_{pin.lower()}"})
+        seconds = {pin: [value * (1e-9 if i % 2 == 0 else 1) for i, value in enumerate(wave)]
+                   for pin, wave in waves.items()}
         # the run goes one lead past the last window end, which it must reach
         stop = len(schedule) * slot + lead
         result.append({
             "number": number, "about": about, "load_pf": load, "slot_ns": _ns(slot), "stop_ns": _ns(stop),
-            "need": f"{_ns(len(schedule) * slot)}e-9",
-            "clk": [value * (1e-9 if i % 2 == 0 else 1) for i, value in enumerate(clk)],
-            "dat": [value * (1e-9 if i % 2 == 0 else 1) for i, value in enumerate(dat)],
-            "events": events, "states": walk(schedule),
+            "need": f"{_ns(len(schedule) * slot)}e-9", "clk": seconds["clk"], "dat": seconds["dat"],
+            "sides": [{"source": f"vside_{pin.lower()}", "wave": seconds[pin]} for pin, _ in cell.sides],
+            "events": events, "states": states,
         })
     return result
 
@@ -240,14 +382,24 @@ def _ns(value):
     return float(f"{value:.9g}")
 
 
-def render(common, side, slew_ns, loads_pf, settings):
-    """The energy deck of one row of slews."""
-    planned = runs(slew_ns, loads_pf, settings)
+def render(common, side, slew_ns, loads_pf, settings, description=None):
+    """The energy deck of one row of slews. The side pins are ramp sources, held at their levels
+    except in their own runs, which need the cell's description for its next_state and clear."""
+    if side and description is None:
+        raise EnergyError(f"side pins {sorted(side)} without the cell's description")
+    cell = DFF if description is None else Logic.of(description, side)
+    planned = runs(slew_ns, loads_pf, settings, cell)
     vdd = common["vdd"]
+
+    def volts(wave):
+        return [value * vdd if i % 2 else value for i, value in enumerate(wave)]
+
     for run in planned:
         run["load_f"] = f"{run['load_pf']}e-12"
-        run["clk"] = [value * vdd if i % 2 else value for i, value in enumerate(run["clk"])]
-        run["dat"] = [value * vdd if i % 2 else value for i, value in enumerate(run["dat"])]
+        run["clk"] = volts(run["clk"])
+        run["dat"] = volts(run["dat"])
+        for source in run["sides"]:
+            source["wave"] = volts(source["wave"])
     text = decks.render_twice("ff_energy.sp.j2", runs=planned, side=side, energy_tmax_ps=settings["tmax_ps"], **common)
     return text, planned
 
@@ -293,7 +445,7 @@ def choose(candidates, rule):
 
 def leakage_of(leakage, clock, data, output, state):
     """The DC leakage (nW) of the state after an event, from the leakage deck's records."""
-    wanted = {clock: state["clk"], data: state["dat"], output: state["q"]}
+    wanted = {clock: state["clk"], data: state["dat"], output: state["q"], **state.get("sides", {})}
     for entry in leakage:
         literals = {}
         for literal in entry["when"].split("&"):
@@ -305,20 +457,28 @@ def leakage_of(leakage, clock, data, output, state):
 
 
 def row(lines, planned, vdd, leakage, pins, settings):
-    """Every event's window and energy (fJ) of one row from its deck's lines."""
+    """Every event's window and energy (fJ) of one row from its deck's lines, and a side pin's
+    capacitance (fF) on each of its own edges."""
     clock, data, output = pins
-    records = [r for r in search.parse_lines(lines) if r.kind == "WINDOW"]
-    if not any(r.kind == "END" for r in search.parse_lines(lines)):
+    parsed = search.parse_lines(lines)
+    if not any(r.kind == "END" for r in parsed):
         raise EnergyError("the energy deck did not reach its end")
-    found = {}
-    for record in records:
-        for key in ("run", "event", "end", "end_ns", "supply_fj", "q_v"):
-            if not isinstance(record.fields.get(key), (int, float)):
-                raise EnergyError(f"WINDOW line without a number for {key}: {record.fields}")
-        key = (record["run"], record["event"], record["end"])
-        if key in found:
-            raise EnergyError(f"WINDOW {key} given twice")
-        found[key] = record
+    found, charges = {}, {}
+    for record in parsed:
+        if record.kind == "WINDOW":
+            names, key, table = ("run", "event", "end", "end_ns", "supply_fj", "q_v"), ("run", "event", "end"), found
+        elif record.kind == "CHARGE":
+            names, key, table = ("run", "event", "charge_fc"), ("run", "event"), charges
+        else:
+            continue
+        for name in names:
+            value = record.fields.get(name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise EnergyError(f"{record.kind} line without a number for {name}: {record.fields}")
+        key = tuple(record[name] for name in key)
+        if key in table:
+            raise EnergyError(f"{record.kind} {key} given twice")
+        table[key] = record
     result = []
     for run in planned:
         events = {}
@@ -342,6 +502,16 @@ def row(lines, planned, vdd, leakage, pins, settings):
             span = window.end_ns - event["start_ns"]
             energy = window.supply_fj - leak * span * 1e-3
             events[event["label"]] = {"energy_fj": energy, "extensions": window.end, "window_ns": span}
+            if event.get("source"):
+                charge = charges.get((run["number"], event["number"]))
+                if charge is None:
+                    raise EnergyError(f"run {run['number']} event {event['label']}: no charge of its pin")
+                rising = event["label"].startswith("side_rise")
+                capacitance = (1 if rising else -1) * charge["charge_fc"] / vdd
+                if not capacitance > 0:
+                    raise EnergyError(f"run {run['number']} event {event['label']}: the pin drew "
+                                      f"{charge['charge_fc']} fC, a capacitance of {capacitance} fF")
+                events[event["label"]]["capacitance_ff"] = capacitance
         result.append(events)
     return result
 
@@ -364,16 +534,21 @@ def _deferred(label, quiet):
     return quiet[opening]["energy_fj"] - quiet[fall]["energy_fj"]
 
 
-def tables(rows, loads_pf, vdd, rule):
-    """Per row of slews: the chosen quiet figures, the candidates and the output tables (fJ).
+def tables(rows, loads_pf, vdd, rule, splits=None):
+    """Per row of slews: the chosen quiet figures, the candidates and the output tables (fJ), and
+    the side pins' tables and capacitances (fF).
 
     The data pin's tables are split by the clock level, which a `when` names: with the clock low
     the master follows the data edge; with it high the master flips at the next falling clock
     edge instead, and that share is added to the data edge (_deferred). Within a table, and for
-    the clock pin, the rule picks among the stored levels."""
+    the clock pin, the rule picks among the stored levels. A side pin's edges leave the master as
+    it is, so its tables take the rule over its quiet states, split where splits names the levels
+    (clk, dat or a side pin) that divide them."""
+    splits = SPLITS if splits is None else splits
     clock = {"rise_power": [], "fall_power": []}
     data = {level: {"rise_power": [], "fall_power": []} for level in (0, 1)}
     output = {"rise_power": [], "fall_power": []}
+    side, capacitance = {}, []
     candidates, most = [], 0
     for events in rows:
         quiet = events[0]
@@ -402,6 +577,8 @@ def tables(rows, loads_pf, vdd, rule):
             opening = _deferred("data_fall clk1 q1", quiet)
             listed.append({"event": "combined_fall", "drawn_fj": quiet["combined_fall q1"]["energy_fj"],
                            "tables_fj": chosen["clock_fall", None] + closing + opening})
+        pins = _side_tables(events[1 + len(loads_pf):], rule, splits, side, listed)
+        capacitance.append(pins)
         candidates.append(listed)
         rises, falls = [], []
         for load, toggles in zip(loads_pf, events[1:]):
@@ -412,4 +589,43 @@ def tables(rows, loads_pf, vdd, rule):
         output["rise_power"].append(rises)
         output["fall_power"].append(falls)
         most = max([most] + [event["extensions"] for run in events for event in run.values()])
-    return {"clock": clock, "data": data, "output": output, "candidates": candidates, "most_extensions": most}
+    for pin, groups in side.items():
+        for split, table in groups.items():
+            if any(len(values) != len(rows) for values in table.values()):
+                raise EnergyError(f"{pin} {' '.join(split)}: not measured at every slew")
+    return {"clock": clock, "data": data, "output": output, "side": side, "capacitance": capacitance,
+            "candidates": candidates, "most_extensions": most}
+
+
+# Levels by which a side pin's tables are split, each table with a `when` of its own. None is
+# split: no level changes what a quiet side edge does inside the cell, and at 10 ps the largest
+# move that a level makes is the clock's on RESET_B, 1.0 fJ (doc/energy.rst, Side pins).
+SPLITS = {}
+
+
+def _side_tables(runs_, rule, splits, side, listed):
+    """One row's side pin figures: each table's value appended to side, the candidates to listed,
+    and the greatest capacitance of each pin and edge returned."""
+    grouped, charged = {}, {}
+    for run in runs_:
+        for label, event in run.items():
+            kind, pin, *state = label.split()
+            key = "rise_power" if kind == "side_rise" else "fall_power"
+            split = tuple(part for part in state if part.rstrip("01") in splits.get(pin, ()))
+            grouped.setdefault((pin, split), {"rise_power": {}, "fall_power": {}})[key][label] = event["energy_fj"]
+            edge = key.replace("power", "capacitance")
+            charged.setdefault(pin, {"rise_capacitance": {}, "fall_capacitance": {}})[edge][label] = \
+                event["capacitance_ff"]
+    for (pin, split), named in grouped.items():
+        for key, candidates in named.items():
+            name, value, spread = choose(candidates, rule)
+            side.setdefault(pin, {}).setdefault(split, {"rise_power": [], "fall_power": []})[key].append(value)
+            listed.append({"event": " ".join([f"side_{key.split('_')[0]} {pin}", *split]), "chosen": name,
+                           "spread_fj": spread, "candidates": candidates})
+    result = {}
+    for pin, edges in charged.items():
+        for key, candidates in edges.items():
+            name, value, spread = choose(candidates, rule)
+            result.setdefault(pin, {})[key] = value
+            listed.append({"event": f"{pin} {key}", "chosen": name, "spread_ff": spread, "capacitance_ff": candidates})
+    return result

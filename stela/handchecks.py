@@ -1,8 +1,9 @@
-"""Second simulations of dfxtp_1's pin capacitances, energies and one leakage state, each in a
-small deck of its own, against the written library.
+"""Second simulations of dfxtp_1's pin capacitances, energies and one leakage state, and of
+dfrtp_4's RESET_B capacitance and energy and two leakage states, each in a small deck of its own,
+against the written library.
 
 Every energy is the supply charge of one input edge times Vdd, over a window of its own, in
-decks where several copies of the cell share one clock. Leakage is the DC supply current of a
+decks where several copies of the cell run side by side. Leakage is the DC supply current of a
 stored state held for 100 ms at gmin 1e-15, checked against an operating point solved from the
 hold's own last nodes."""
 
@@ -87,6 +88,23 @@ LEAKAGE_ABSTOL = "1e-16"
 LEAKAGE_VNTOL = "1e-9"
 LEAKAGE_SETTLE = 0.005
 STORE_RAMP_NS = 0.5
+
+# dfrtp_4's RESET_B. Its edges are taken with Q at 0, where the clear leaves Q as it is, with CLK
+# low and D at either level and with CLK high and D at 0. With CLK high and D at 1 the master
+# holds 0 against its input and flips at the next CLK fall, so that state is left out, as the
+# characterisation leaves it out. The deck runs at the middle of RESET_B's power index, where
+# the characterisation also takes its capacitance.
+SIDE_CELL = "sky130_fd_sc_hd__dfrtp_4"
+SIDE_STATES = ({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0})
+
+# slot 0 stores 0, slots 1 to 3 run one more clock cycle, and slot 4 sets each copy's CLK and D
+SIDE_CYCLE = ((0, 1), (1, 0), (2, 1), (3, 0))
+SIDE_SET_SLOT = 4
+SIDE_MOVES = ((5, 0), (6, 1))
+
+# One held state with RESET_B low and one with it high. They hold 28.4 and 16.3 pW, so the two
+# swapped would be caught as well.
+SIDE_LEAKAGE_STATES = ({"CLK": 1, "D": 1, "RESET_B": 0, "Q": 0}, {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1})
 
 # an echoed setting, printed with six digits, against the value the deck was given
 ECHO_MATCH = 1e-4
@@ -212,9 +230,9 @@ def _table(group, key, templates, what):
     return {"axes": axes, "values": values}
 
 
-def read_library(path, cell, clock, data):
-    """The cell's group and its pin capacitances in pF. The power and leakage tables are read
-    by the check that needs them, so that a missing one stops that check alone."""
+def read_library(path, cell, *pins_):
+    """The cell's group and the capacitances in pF of the pins given. The power and leakage
+    tables are read by the check that needs them, so that a missing one stops that check alone."""
     path = Path(path)
     if not path.is_file():
         raise HandcheckError(f"{path}: no such Liberty file")
@@ -231,10 +249,14 @@ def read_library(path, cell, clock, data):
                      for value in library.get_attributes("leakage_power_unit")]
     templates = {text_of(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
                  for group in library.get_groups(kind) if len(group.args) == 1}
-    group = _named(library.get_groups("cell"), cell, str(path))
-    result = {"path": str(path), "cell": group, "templates": templates, "leakage_units": leakage_units}
+    cells = [group for group in library.get_groups("cell") if [text_of(arg) for arg in group.args] == [cell]]
+    if not cells:
+        raise HandcheckError(f"{path}: no cell {cell}")
+    group = _named(cells, cell, str(path))
+    result = {"path": str(path), "name": cell, "cell": group, "templates": templates,
+              "leakage_units": leakage_units}
     pins = {}
-    for name in (clock, data):
+    for name in pins_:
         pin = _named(group.get_groups("pin"), name, f"{path} {cell}")
         pins[name] = {key: _numbers(_one(pin, key, f"{cell} {name}"), f"{cell} {name} {key}")[0]
                       for key in ("rise_capacitance", "fall_capacitance")}
@@ -243,27 +265,28 @@ def read_library(path, cell, clock, data):
 
 
 def _pin(library, name):
-    return _named(library["cell"].get_groups("pin"), name, f"{library['path']} {CELL}")
+    return _named(library["cell"].get_groups("pin"), name, f"{library['path']} {library['name']}")
 
 
 def input_power(library, pin):
     """rise_power and fall_power of each internal_power group of an input pin, with its when
     condition (None for a group without one)."""
+    cell = library["name"]
     groups = _pin(library, pin).get_groups("internal_power")
     if not groups:
-        raise HandcheckError(f"{CELL} {pin}: no internal_power group")
+        raise HandcheckError(f"{cell} {pin}: no internal_power group")
     result = []
     for group in groups:
         if group.get_attributes("related_pin"):
-            raise HandcheckError(f"{CELL} {pin}: an input's internal_power group names a related_pin")
+            raise HandcheckError(f"{cell} {pin}: an input's internal_power group names a related_pin")
         conditions = [text_of(value).replace(" ", "") for value in group.get_attributes("when")]
         if len(conditions) > 1:
-            raise HandcheckError(f"{CELL} {pin}: internal_power with {len(conditions)} when conditions")
-        what = f"{CELL} {pin}" + (f" when {conditions[0]}" if conditions else "")
+            raise HandcheckError(f"{cell} {pin}: internal_power with {len(conditions)} when conditions")
+        what = f"{cell} {pin}" + (f" when {conditions[0]}" if conditions else "")
         tables = {key: _table(group, key, library["templates"], what) for key in ("rise_power", "fall_power")}
         result.append({"when": conditions[0] if conditions else None, **tables})
     if len({entry["when"] for entry in result}) != len(result):
-        raise HandcheckError(f"{CELL} {pin}: two internal_power groups with the same when")
+        raise HandcheckError(f"{cell} {pin}: two internal_power groups with the same when")
     return result
 
 
@@ -281,24 +304,26 @@ def admits(when, levels, what):
 
 
 def output_power(library, output, related):
+    cell = library["name"]
     groups = [power for power in _pin(library, output).get_groups("internal_power")
               if [text_of(value) for value in power.get_attributes("related_pin")] == [related]]
     if len(groups) != 1:
-        raise HandcheckError(f"{CELL} {output}: {len(groups)} internal_power groups related to {related}")
-    return {key: _table(groups[0], key, library["templates"], f"{CELL} {output}")
+        raise HandcheckError(f"{cell} {output}: {len(groups)} internal_power groups related to {related}")
+    return {key: _table(groups[0], key, library["templates"], f"{cell} {output}")
             for key in ("rise_power", "fall_power")}
 
 
 def leakage_power(library, when):
     """The written leakage_power of one state, in pW."""
+    cell = library["name"]
     if library["leakage_units"] != ["1nw"]:
         raise HandcheckError(f"{library['path']}: leakage_power_unit {library['leakage_units']}, "
                              "the check reads 1nW")
     found = [group for group in library["cell"].get_groups("leakage_power")
              if [text_of(value).replace(" ", "") for value in group.get_attributes("when")] == [when]]
     if len(found) != 1:
-        raise HandcheckError(f"{CELL}: {len(found)} leakage_power groups for {when}")
-    what = f"{CELL} leakage_power {when}"
+        raise HandcheckError(f"{cell}: {len(found)} leakage_power groups for {when}")
+    what = f"{cell} leakage_power {when}"
     return _numbers(_one(found[0], "value", what), what)[0] * 1e3
 
 
@@ -456,6 +481,77 @@ def state_name(state):
 
 def state_when(state):
     return "&".join(("" if level else "!") + pin for pin, level in state.items())
+
+
+@dataclass(frozen=True)
+class SideEvent:
+    name: str
+    copy: str
+    slot: int
+    edge: str
+    # CLK and D at the edge, with Q at 0
+    state: tuple
+
+
+def side_copies(states, clock, data, pin):
+    """Each copy's inputs as {pin: (initial level, moves)}, by copy name."""
+    copies = {}
+    for state in states:
+        name = f"{clock.lower()}{state[clock]}_{data.lower()}{state[data]}"
+        clock_moves = SIDE_CYCLE + (((SIDE_SET_SLOT, 1),) if state[clock] else ())
+        data_moves = ((SIDE_SET_SLOT, 1),) if state[data] else ()
+        copies[name] = {clock: (0, clock_moves), data: (0, data_moves), pin: (1, SIDE_MOVES)}
+    return copies
+
+
+def side_walk(inputs, clock, data, pin, slots):
+    """Q and the master after each slot. The master follows D while CLK is low and is cleared
+    while CLK is high and the pin low, Q takes the master at a rising CLK, and the pin low
+    clears Q."""
+    start = {name: inputs[name][0] for name in (clock, data, pin)}
+    master = None if start[clock] else start[data]
+    q = None if start[pin] else 0
+    result = []
+    for slot in range(slots):
+        levels = {name: _level(*inputs[name], slot) for name in (clock, data, pin)}
+        if levels[clock] and not _level(*inputs[clock], slot - 1):
+            q = master
+        if not levels[clock]:
+            master = levels[data]
+        elif not levels[pin]:
+            master = 0
+        if not levels[pin]:
+            q = 0
+        result.append({"q": q, "master": master, **levels})
+    return result
+
+
+def side_events(copies, clock, data, pin):
+    """The pin's edges of every copy, each checked to move alone and to leave Q at 0 and the
+    master at its input's level, a whole clock cycle after the store."""
+    events = []
+    for copy, inputs in copies.items():
+        moves = {name: {slot for slot, _ in inputs[name][1]} for name in inputs}
+        last = max(slot for slots in moves.values() for slot in slots)
+        walked = side_walk(inputs, clock, data, pin, last + 1)
+        for slot in sorted(moves[pin]):
+            others = sorted(name for name in inputs if name != pin and slot in moves[name])
+            if others:
+                raise HandcheckError(f"{copy} slot {slot}: {pin} moves with {', '.join(others)}")
+            stored = next((step for step in range(slot) if walked[step]["q"] is not None), slot)
+            cycle = [step for step in range(stored + 1, slot) if walked[step][clock] != walked[step - 1][clock]]
+            before, after = walked[slot - 1], walked[slot]
+            if len(cycle) < 2:
+                raise HandcheckError(f"{copy} slot {slot}: less than a whole clock cycle after the store")
+            if before["q"] != 0 or after["q"] != 0:
+                raise HandcheckError(f"{copy} slot {slot}: Q from {before['q']} to {after['q']}, not held at 0")
+            if not before["master"] == after["master"] == after[data]:
+                raise HandcheckError(f"{copy} slot {slot}: the master from {before['master']} to "
+                                     f"{after['master']} with D at {after[data]}")
+            edge = "rise" if after[pin] else "fall"
+            events.append(SideEvent(f"{pin.lower()}_{edge}_{copy}", copy, slot, edge,
+                                    (after[clock], after[data])))
+    return events
 
 
 # Deck output
@@ -635,12 +731,18 @@ def input_candidates(events, energies, pin, edge, when, output, what):
     return found
 
 
-def read_leakage(lines, names, nodes):
-    """Each state's held supply power and last node voltages, by state name."""
+def read_leakage(lines, names, nodes, sides=()):
+    """Each state's held supply power, the power of any source other than CLK and D, and the last
+    node voltages, by state name."""
     what = "leakage deck"
     records = _by(lines, "LEAK", "state", names, ("supply_pw", "early_pw", "clock_pw", "data_pw", "q_v"), what)
     result = {name: {key: record[key] for key in ("supply_pw", "early_pw", "clock_pw", "data_pw", "q_v")}
               for name, record in records.items()}
+    for record in _records(lines, "SIDE", what):
+        name, pin = record.fields.get("state"), record.fields.get("pin")
+        if name in result:
+            _fields(record, ("side_pw",), what)
+            result[name].setdefault("sides_pw", {})[pin] = record["side_pw"]
     for record in _records(lines, "NODE", what):
         name, node = record.fields.get("state"), record.fields.get("node")
         if name in result:
@@ -650,6 +752,9 @@ def read_leakage(lines, names, nodes):
         missing = [node for node in nodes if node not in result[name].get("nodes", {})]
         if missing:
             raise HandcheckError(f"{what}: {name} reports no voltage for {', '.join(missing)}")
+        missing = [pin for pin in sides if pin not in result[name].get("sides_pw", {})]
+        if missing:
+            raise HandcheckError(f"{what}: {name} reports no power for {', '.join(missing)}")
     return result
 
 
@@ -672,26 +777,132 @@ def held_misses(held, q, vdd):
     return problems
 
 
+SIDE_KEYS = ("start_ns", "end_ns", "supply_fj", "last_fj", "pin_fc", "q_start_v", "q_end_v", "q_low_v", "q_high_v")
+
+
+def read_side(lines, events, pin, vdd, slew_ps, load_ff, reference_ff):
+    """The known capacitor's capacitance in fF by edge, and every event's window as the deck
+    measured it, by event name."""
+    what = f"{pin} deck"
+    setup = _single(lines, "SETUP", ("vdd", "slew_ps", "load_ff", "reference_ff", "last_ns"), what)
+    _echoed(setup, "vdd", vdd, what)
+    _echoed(setup, "slew_ps", slew_ps, what)
+    _echoed(setup, "load_ff", load_ff, what)
+    _echoed(setup, "reference_ff", reference_ff, what)
+    _echoed(setup, "last_ns", LAST_NS, what)
+    edges = sorted({event.edge for event in events})
+    references = _by(lines, "REFERENCE", "edge", edges, ("charge_fc",), what)
+    reference = {edge: _drawn(references[edge]["charge_fc"], edge, f"{what}: known capacitor {edge}") / vdd
+                 for edge in edges}
+    records = _by(lines, "ENERGY", "event", [event.name for event in events], SIDE_KEYS, what)
+    windows = {}
+    for event in events:
+        record = records[event.name]
+        _echoed(record, "start_ns", event.slot * SLOT_NS, f"{what} {event.name}")
+        _echoed(record, "end_ns", (event.slot + 1) * SLOT_NS, f"{what} {event.name}")
+        windows[event.name] = {key: record[key] for key in SIDE_KEYS}
+    return reference, windows
+
+
+def _drawn(charge_fc, edge, what):
+    """The charge a source delivers over a swing. It sinks current while its node rises, so a
+    rising swing integrates negative and a falling one positive."""
+    drawn = -charge_fc if edge == "rise" else charge_fc
+    if drawn <= 0:
+        raise HandcheckError(f"{what}: charge {charge_fc} fC has the wrong sign")
+    return drawn
+
+
+def q_problems(window, name, vdd, keep_fraction):
+    """How a window's Q left 0, which it must hold."""
+    problems = []
+    for key in ("q_start_v", "q_end_v"):
+        if abs(window[key]) > RAIL_FRACTION * vdd:
+            problems.append(f"{name}: Q at {window[key]:.6g} V at the window {key.split('_')[1]}, "
+                            f"not within {100 * RAIL_FRACTION:g} % of 0 V")
+    swing = max(abs(window["q_low_v"]), abs(window["q_high_v"]))
+    if swing > keep_fraction * vdd:
+        problems.append(f"{name}: Q moved {swing:.4g} V while it should hold 0")
+    return problems
+
+
+def side_capacitances(windows, events, vdd):
+    """Each event's pin capacitance in fF, by event name."""
+    return {event.name: _drawn(windows[event.name]["pin_fc"], event.edge, event.name) / vdd for event in events}
+
+
+def side_energies(windows, events, vdd, keep_fraction):
+    """Each event's supply energy in fJ. A window whose Q left 0 or whose energy still moves
+    raises."""
+    problems = []
+    for event in events:
+        window = windows[event.name]
+        problems += q_problems(window, event.name, vdd, keep_fraction)
+        if abs(window["last_fj"]) > SETTLE_FJ:
+            problems.append(f"{event.name}: energy moved {window['last_fj']:.4g} fJ over the last {LAST_NS:g} ns, "
+                            f"more than {SETTLE_FJ:g} fJ")
+    if problems:
+        raise HandcheckError("; ".join(problems))
+    return {event.name: windows[event.name]["supply_fj"] for event in events}
+
+
+def side_candidates(events, energies, edge, when, pins, what):
+    """Energies of the pin's edges that a table with this when condition covers. pins names the
+    clock, the data pin and the output, and Q is 0 in every state."""
+    clock, data, output = pins
+    found = {event.name: energies[event.name] for event in events if event.edge == edge
+             and admits(when, {clock: event.state[0], data: event.state[1], output: 0}, what)}
+    if not found:
+        raise HandcheckError(f"{what}: no simulated edge meets when {when}")
+    return found
+
+
+def side_margins(simulated, other, limit):
+    """How far beyond the bound each planted error of one of the pin's energies would land, in
+    fJ. other is the simulated energy of the opposite edge."""
+    errors = {
+        "written value halved": abs(simulated) / 2,
+        "written value doubled": abs(simulated),
+        "sign reversed": 2 * abs(simulated),
+        "rise and fall swapped": abs(other - simulated),
+    }
+    return {fault: (error, error - limit) for fault, error in errors.items()}
+
+
+def leakage_margins(held, limits):
+    """How far beyond the bound each planted error of a held state's written leakage would land,
+    in pW, with the states' written figures swapped among the held states."""
+    result = {}
+    for when, value in held.items():
+        errors = {"written value halved": value / 2, "written value doubled": value}
+        for other, other_value in held.items():
+            if other != when:
+                errors[f"written as {other}"] = abs(other_value - value)
+        result[when] = {fault: (error, error - limits[when]) for fault, error in errors.items()}
+    return result
+
+
 # Decks
 
-class Handchecks:
+class CellChecks:
+    """What the checks of one cell share: its job, library, netlist and leakage holds."""
+    cell = None
+    names = ()
+
     def __init__(self, variant, corner="tt", build="build", library=None, measurement=None):
-        self.job = measure.Job(CELL, variant, corner, build=build)
+        self.job = measure.Job(self.cell, variant, corner, build=build)
         self.description = self.job.description
         self.clock = self.description["clock"]
         self.data = self.description["store"]["pin"]
         self.output = self.description["outputs"][0]
+        self.sides = measure.side_levels(self.description)
         self.vdd = self.job.corner_values["vdd"]
         self.keep = self.job.spec["criterion"]["keep_rail_fraction"]
         self.library_path = Path(library or LIBRARY.format(variant=variant, corner=corner))
-        self.measurement_path = Path(measurement or MEASUREMENT.format(variant=variant, corner=corner, cell=CELL))
-        self.library = read_library(self.library_path, CELL, self.clock, self.data)
-        self.nodes = measure.internal_nodes(self.job.netlist, CELL)
-        self.output_events = plan_events(OUTPUT_PLAN, self.clock, self.data)
-        self.input_events = plan_events(INPUT_PLAN, self.clock, self.data)
+        self.measurement_path = Path(measurement or MEASUREMENT.format(variant=variant, corner=corner,
+                                                                       cell=self.cell))
+        self.nodes = measure.internal_nodes(self.job.netlist, self.cell)
         self.states = self.description["leakage_states"]
-        if LEAKAGE_STATE not in self.states:
-            raise HandcheckError(f"{state_when(LEAKAGE_STATE)} is not a leakage state of {CELL}")
 
     def same_netlist(self):
         """The library's numbers are only comparable on the netlist they were measured on."""
@@ -704,6 +915,101 @@ class Handchecks:
         digest = netlist.file_sha256(self.job.netlist)
         if digest != recorded:
             raise HandcheckError(f"{self.job.netlist} has sha256 {digest}, the library was measured on {recorded}")
+
+    def held_states(self):
+        output = self.output
+        states = []
+        for state in self.states:
+            name = state_name(state)
+            ports = [f"{net}_{name}" if net in ("vdd", "clk", "dat", "q") or net.startswith("side_") else net
+                     for net in measure.nets(self.description)]
+
+            # slot 0 stores Q with a clock pulse, slot 1 sets CLK, slot 2 sets D and slot 3 the
+            # other inputs, which hold their store levels until then
+            clock_moves = ((0, 1),) if state[self.clock] else ((0, 1), (1, 0))
+            data_moves = ((2, state[self.data]),) if state[self.data] != state[output] else ()
+            sides = [{"pin": pin, "net": f"side_{pin.lower()}_{name}", "level": state[pin],
+                      "wave": waveform(stored, ((3, state[pin]),) if state[pin] != stored else (), self.vdd,
+                                       STORE_RAMP_NS)}
+                     for pin, stored in self.sides.items()]
+            states.append({
+                "name": name, "when": state_when(state), "ports": ports, "q": state[output],
+                "clock_level": state[self.clock], "data_level": state[self.data],
+                "clock": waveform(0, clock_moves, self.vdd, STORE_RAMP_NS),
+                "data": waveform(state[output], data_moves, self.vdd, STORE_RAMP_NS),
+                "sides": sides,
+            })
+        return states
+
+    def leakage_decks(self):
+        """One hold per deck. With all eight states in one deck, ngspice found no first operating
+        point at gmin 1e-15 short of its transient op, and every held power came out 1 to 2 % high."""
+        result = []
+        for state in self.held_states():
+            text = decks.render(
+                "check_leakage.sp.j2",
+                side={},
+                state=state,
+                nodes=self.nodes,
+                leakage_gmin=LEAKAGE_GMIN,
+                leakage_reltol=LEAKAGE_RELTOL,
+                leakage_abstol=LEAKAGE_ABSTOL,
+                leakage_vntol=LEAKAGE_VNTOL,
+                leakage_tmax_s=LEAKAGE_TMAX_S,
+                hold_s=LEAKAGE_HOLD_S,
+                early_s=LEAKAGE_EARLY_S,
+                **self.job.common(),
+            )
+            result.append(pool.Deck(self.job.name("handcheck", "leakage", state["name"]), text))
+        return result
+
+    def operating_deck(self, held):
+        states = [{**state, "q_v": held[state["name"]]["q_v"], "nodes": held[state["name"]]["nodes"]}
+                  for state in self.held_states()]
+        text = decks.render(
+            "check_leakage_op.sp.j2",
+            side={},
+            states=states,
+            leakage_gmin=LEAKAGE_GMIN,
+            **self.job.common(),
+        )
+        return pool.Deck(self.job.name("handcheck", "leakage-op"), text)
+
+    def run(self, decks_, jobs=2):
+        """Lines of every deck that ran, and the reason for every deck that failed."""
+        results = pool.run_decks(decks_, jobs=jobs, cache_dir=str(self.job.build / "cache"),
+                                 work_dir=str(self.job.build / "run"), progress=False)
+        return {name: result.lines if result.status == "ok" else HandcheckError(f"{name}: {result.reason}")
+                for name, result in results.items()}
+
+    def held(self, lines):
+        return read_leakage(lines, [state_name(state) for state in self.states], self.nodes, tuple(self.sides))
+
+    def operating(self, held, jobs=2):
+        deck = self.operating_deck(held)
+        found = self.run([deck], jobs)[deck.name]
+        if isinstance(found, Exception):
+            raise found
+        return read_operating(found, list(held))
+
+    def planned(self):
+        """The decks of each check by name, or the check failed where they cannot be made."""
+        return {name: _attempt(name, make) for name, make in self.makers().items()}
+
+
+class Handchecks(CellChecks):
+    """dfxtp_1: pin capacitance of CLK and D, Q's energy related to CLK, CLK's and D's energy and
+    the leakage of every state, of which one is compared with the library."""
+    cell = CELL
+    names = ("capacitance", "energy_output", "energy_input", "leakage")
+
+    def __init__(self, variant, corner="tt", build="build", library=None, measurement=None):
+        super().__init__(variant, corner, build, library, measurement)
+        self.library = read_library(self.library_path, self.cell, self.clock, self.data)
+        self.output_events = plan_events(OUTPUT_PLAN, self.clock, self.data)
+        self.input_events = plan_events(INPUT_PLAN, self.clock, self.data)
+        if LEAKAGE_STATE not in self.states:
+            raise HandcheckError(f"{state_when(LEAKAGE_STATE)} is not a leakage state of {CELL}")
 
     def capacitance_slew(self):
         """The middle of the CLK power index."""
@@ -780,66 +1086,6 @@ class Handchecks:
     def input_deck(self):
         return self.energy_deck("energy-input", f"{self.clock} and {self.data} energy with Q quiet",
                                 INPUT_PLAN, self.input_slew(), QUIET_LOAD_PF)
-
-    def held_states(self):
-        output = self.output
-        states = []
-        for state in self.states:
-            name = state_name(state)
-            ports = [f"{net}_{name}" if net in ("vdd", "clk", "dat", "q") else net
-                     for net in measure.nets(self.description)]
-
-            # slot 0 stores Q with a clock pulse, slot 1 sets CLK and slot 2 sets D
-            clock_moves = ((0, 1),) if state[self.clock] else ((0, 1), (1, 0))
-            data_moves = ((2, state[self.data]),) if state[self.data] != state[output] else ()
-            states.append({
-                "name": name, "when": state_when(state), "ports": ports, "q": state[output],
-                "clock_level": state[self.clock], "data_level": state[self.data],
-                "clock": waveform(0, clock_moves, self.vdd, STORE_RAMP_NS),
-                "data": waveform(state[output], data_moves, self.vdd, STORE_RAMP_NS),
-            })
-        return states
-
-    def leakage_decks(self):
-        """One hold per deck. With all eight states in one deck, ngspice found no first operating
-        point at gmin 1e-15 short of its transient op, and every held power came out 1 to 2 % high."""
-        result = []
-        for state in self.held_states():
-            text = decks.render(
-                "check_leakage.sp.j2",
-                side=measure.side_levels(self.description),
-                state=state,
-                nodes=self.nodes,
-                leakage_gmin=LEAKAGE_GMIN,
-                leakage_reltol=LEAKAGE_RELTOL,
-                leakage_abstol=LEAKAGE_ABSTOL,
-                leakage_vntol=LEAKAGE_VNTOL,
-                leakage_tmax_s=LEAKAGE_TMAX_S,
-                hold_s=LEAKAGE_HOLD_S,
-                early_s=LEAKAGE_EARLY_S,
-                **self.job.common(),
-            )
-            result.append(pool.Deck(self.job.name("handcheck", "leakage", state["name"]), text))
-        return result
-
-    def operating_deck(self, held):
-        states = [{**state, "q_v": held[state["name"]]["q_v"], "nodes": held[state["name"]]["nodes"]}
-                  for state in self.held_states()]
-        text = decks.render(
-            "check_leakage_op.sp.j2",
-            side=measure.side_levels(self.description),
-            states=states,
-            leakage_gmin=LEAKAGE_GMIN,
-            **self.job.common(),
-        )
-        return pool.Deck(self.job.name("handcheck", "leakage-op"), text)
-
-    def run(self, decks_, jobs=2):
-        """Lines of every deck that ran, and the reason for every deck that failed."""
-        results = pool.run_decks(decks_, jobs=jobs, cache_dir=str(self.job.build / "cache"),
-                                 work_dir=str(self.job.build / "run"), progress=False)
-        return {name: result.lines if result.status == "ok" else HandcheckError(f"{name}: {result.reason}")
-                for name, result in results.items()}
 
     # Checks
 
@@ -927,44 +1173,200 @@ class Handchecks:
                        "states": [(state_when(state), state_name(state)) for state in self.states]}
         return check
 
-    def checks(self, jobs=2):
-        """Every check, each failed with its error where it could not run."""
-        self.same_netlist()
-        planned = {}
-        for key, make in (("capacitance", lambda: [self.capacitance_deck()]),
-                          ("energy_output", lambda: [self.output_deck()]),
-                          ("energy_input", lambda: [self.input_deck()]),
-                          ("leakage", self.leakage_decks)):
-            planned[key] = _attempt(key, make)
-        lines = self.run([deck for made in planned.values() if not isinstance(made, Check) for deck in made], jobs)
+    def makers(self):
+        return {"capacitance": lambda: [self.capacitance_deck()], "energy_output": lambda: [self.output_deck()],
+                "energy_input": lambda: [self.input_deck()], "leakage": self.leakage_decks}
 
-        def lines_of(key):
-            if isinstance(planned[key], Check):
-                raise HandcheckError(planned[key].error)
-            found = []
-            for deck in planned[key]:
-                if isinstance(lines[deck.name], Exception):
-                    raise lines[deck.name]
-                found += lines[deck.name]
-            return found
+    def finish(self, planned, lines, jobs=2):
+        def lines_of(name):
+            return _lines(planned, lines, name)
 
-        def held():
-            return read_leakage(lines_of("leakage"), [state_name(state) for state in self.states], self.nodes)
-
-        def operating(held_):
-            deck = self.operating_deck(held_)
-            found = self.run([deck], jobs)[deck.name]
-            if isinstance(found, Exception):
-                raise found
-            return read_operating(found, list(held_))
-
-        held_ = _attempt("leakage", held)
+        held = _attempt("leakage", lambda: self.held(lines_of("leakage")))
         return [
             _attempt("capacitance", lambda: self.capacitance_check(lines_of("capacitance"))),
-            _attempt("energy_output", lambda: self.output_check(lines_of("energy_output"), _value(held_))),
-            _attempt("energy_input", lambda: self.input_check(lines_of("energy_input"), _value(held_))),
-            _attempt("leakage", lambda: self.leakage_check(_value(held_), operating(_value(held_)))),
+            _attempt("energy_output", lambda: self.output_check(lines_of("energy_output"), _value(held))),
+            _attempt("energy_input", lambda: self.input_check(lines_of("energy_input"), _value(held))),
+            _attempt("leakage", lambda: self.leakage_check(_value(held), self.operating(_value(held), jobs))),
         ]
+
+
+class SideHandchecks(CellChecks):
+    """dfrtp_4: RESET_B's pin capacitance and energy with Q held at 0, and two leakage states."""
+    cell = SIDE_CELL
+    names = ("dfrtp_4_capacitance", "dfrtp_4_energy", "dfrtp_4_leakage")
+
+    def __init__(self, variant, corner="tt", build="build", library=None, measurement=None):
+        super().__init__(variant, corner, build, library, measurement)
+        clear = self.description["ff"].get("clear", "")
+        self.pin = clear[1:]
+        if not clear.startswith("!") or self.sides.get(self.pin) != 1:
+            raise HandcheckError(f"{self.cell}: clear {clear!r} is not an active-low input held high")
+        self.library = read_library(self.library_path, self.cell, self.pin)
+        self.copies = side_copies(SIDE_STATES, self.clock, self.data, self.pin)
+        self.events = side_events(self.copies, self.clock, self.data, self.pin)
+        for state in SIDE_LEAKAGE_STATES:
+            if state not in self.states:
+                raise HandcheckError(f"{state_when(state)} is not a leakage state of {self.cell}")
+        self.states = list(SIDE_LEAKAGE_STATES)
+
+    def slew(self):
+        """The middle of the index of the pin's power tables, which must all share it."""
+        axes = [group[key]["axes"][0] for group in input_power(self.library, self.pin)
+                for key in ("rise_power", "fall_power")]
+        if any(axis != axes[0] for axis in axes):
+            raise HandcheckError(f"{self.cell} {self.pin}: power tables with different indexes")
+        return axes[0][len(axes[0]) // 2]
+
+    def side_deck(self):
+        slew_ns = self.slew()
+        ramp_ns = slew_ns / 0.6
+        nets = dict(zip(self.description["ports"], measure.nets(self.description)))
+        copies = []
+        for name, inputs in self.copies.items():
+            clock, data = next(event.state for event in self.events if event.copy == name)
+            copies.append({
+                "name": name,
+                "about": f"{self.clock} at {clock} and {self.data} at {data} when {self.pin} moves",
+                "ports": [net if net == "0" else f"{net}_{name}" for net in nets.values()],
+                "inputs": [{"net": f"{nets[pin]}_{name}", "wave": waveform(*inputs[pin], self.vdd, ramp_ns)}
+                           for pin in (self.clock, self.data, self.pin)],
+            })
+        windows = [{"name": event.name, "instance": event.copy, "source": f"{nets[self.pin]}_{event.copy}",
+                    "start_ns": event.slot * SLOT_NS, "end_ns": (event.slot + 1) * SLOT_NS,
+                    **self.swing(event.slot, ramp_ns)} for event in self.events]
+        edges = {event.edge: {"edge": event.edge, **self.swing(event.slot, ramp_ns)} for event in self.events}
+        end_ns = (max(event.slot for event in self.events) + 1) * SLOT_NS
+        text, again = decks.render_twice(
+            "check_side.sp.j2",
+            title=f"{self.pin} capacitance and energy with Q at 0",
+            pin=self.pin,
+            copies=copies,
+            reference=waveform(1, SIDE_MOVES, self.vdd, ramp_ns),
+            reference_f=REFERENCE_FF * 1e-15,
+            edges=sorted(edges.values(), key=lambda edge: edge["from_ns"]),
+            windows=windows,
+            slew_s=slew_ns * 1e-9,
+            load_f=QUIET_LOAD_PF * 1e-12,
+            last_ns=LAST_NS,
+            stop_s=f"{end_ns}n",
+            need_s=f"{end_ns}n",
+            **self.job.common(),
+        )
+        return pool.Deck(self.job.name("handcheck", self.pin.lower()), text, again=again)
+
+    @staticmethod
+    def swing(slot, ramp_ns):
+        """The charge window of a ramp in a slot, from LEAD_NS before it to TAIL_NS after it."""
+        start = slot * SLOT_NS + WINDOW_LEAD_NS
+        return {"from_ns": float(f"{start - LEAD_NS:.9g}"), "to_ns": float(f"{start + ramp_ns + TAIL_NS:.9g}")}
+
+    def read(self, lines):
+        slew = self.slew()
+        return read_side(lines, self.events, self.pin, self.vdd, slew * 1e3, QUIET_LOAD_PF * 1e3, REFERENCE_FF)
+
+    # Checks
+
+    def capacitance_check(self, lines):
+        check = Check("dfrtp_4_capacitance", notes={"slew_ns": self.slew()})
+        reference, windows = self.read(lines)
+        values = side_capacitances(windows, self.events, self.vdd)
+        for event in self.events:
+            check.misses += q_problems(windows[event.name], event.name, self.vdd, self.keep)
+        for edge in ("rise", "fall"):
+            check.references.append(compare(f"beside {self.pin}, {edge}", REFERENCE_FF, reference[edge],
+                                            REFERENCE_BOUND, unit="fF"))
+        simulated = {edge: greatest({event.name: values[event.name] for event in self.events if event.edge == edge},
+                                    f"{self.pin} {edge}_capacitance")[1] for edge in ("rise", "fall")}
+        written = {key: value * 1e3 for key, value in self.library["pins"][self.pin].items()}
+        check.comparisons += compare_capacitance(self.pin, simulated, written)
+        check.notes.update({"events": self.events, "values": values})
+        return check
+
+    def energy_check(self, lines):
+        check = Check("dfrtp_4_energy", notes={"slew_ns": self.slew()})
+        _, windows = self.read(lines)
+        energies = side_energies(windows, self.events, self.vdd, self.keep)
+        pins = (self.clock, self.data, self.output)
+        picks, margins = [], []
+        for group in input_power(self.library, self.pin):
+            chosen = {}
+            for edge in ("rise", "fall"):
+                figure = f"{self.pin} {edge}_power" + (f" when {group['when']}" if group["when"] else "")
+                candidates = side_candidates(self.events, energies, edge, group["when"], pins, figure)
+                name, value = greatest(candidates, figure)
+                written = table_point(group[f"{edge}_power"], check.notes["slew_ns"], what=figure) * 1e3
+                comparison = compare_energy(figure, value, written)
+                check.comparisons.append(comparison)
+                picks.append((figure, candidates, name))
+                chosen[edge] = (comparison, value)
+            for edge, other in (("rise", "fall"), ("fall", "rise")):
+                comparison, value = chosen[edge]
+                found = side_margins(value, chosen[other][1], comparison.limit)
+                margins.append((comparison.figure, found))
+                for fault, (_, margin) in found.items():
+                    if margin <= 0:
+                        check.misses.append(f"{comparison.figure}: the bound would not catch {fault}")
+        check.notes.update({"events": self.events, "windows": windows, "picks": picks, "margins": margins})
+        return check
+
+    def leakage_check(self, held, operating):
+        check = Check("dfrtp_4_leakage")
+        simulated, limits = {}, {}
+        for state in self.states:
+            when, name = state_when(state), state_name(state)
+            problems = held_misses(held[name], state[self.output], self.vdd)
+            if problems:
+                raise HandcheckError(f"{when}: " + "; ".join(problems))
+            check.references.append(compare(f"hold against operating point, {when}", operating[name]["supply_pw"],
+                                            held[name]["supply_pw"], LEAKAGE_REFERENCE_BOUND, unit="pW"))
+        for state in self.states:
+            when, name = state_when(state), state_name(state)
+            comparison = compare_leakage(when, held[name]["supply_pw"], leakage_power(self.library, when))
+            check.comparisons.append(comparison)
+            simulated[when], limits[when] = comparison.reference, comparison.limit
+        margins = leakage_margins(simulated, limits)
+        for when, found in margins.items():
+            for fault, (_, margin) in found.items():
+                if margin <= 0:
+                    check.misses.append(f"leakage_power {when}: the bound would not catch {fault}")
+        check.notes = {"held": held, "operating": operating, "margins": margins,
+                       "states": [(state_when(state), state_name(state)) for state in self.states]}
+        return check
+
+    def makers(self):
+        return {"side": lambda: [self.side_deck()], "leakage": self.leakage_decks}
+
+    def finish(self, planned, lines, jobs=2):
+        def lines_of(name):
+            return _lines(planned, lines, name)
+
+        held = _attempt("dfrtp_4_leakage", lambda: self.held(lines_of("leakage")))
+        return [
+            _attempt("dfrtp_4_capacitance", lambda: self.capacitance_check(lines_of("side"))),
+            _attempt("dfrtp_4_energy", lambda: self.energy_check(lines_of("side"))),
+            _attempt("dfrtp_4_leakage",
+                     lambda: self.leakage_check(_value(held), self.operating(_value(held), jobs))),
+        ]
+
+
+def run_checks(cells, jobs=2):
+    """Every check of every cell, the first decks of all cells in one run."""
+    planned = [cell.planned() for cell in cells]
+    decks_ = [deck for made in planned for found in made.values() if not isinstance(found, Check) for deck in found]
+    lines = cells[0].run(decks_, jobs) if decks_ else {}
+    return [check for cell, made in zip(cells, planned) for check in cell.finish(made, lines, jobs)]
+
+
+def _lines(planned, lines, name):
+    """The output of every deck of one check, or the error that stopped it."""
+    if isinstance(planned[name], Check):
+        raise HandcheckError(planned[name].error)
+    found = []
+    for deck in planned[name]:
+        if isinstance(lines[deck.name], Exception):
+            raise lines[deck.name]
+        found += lines[deck.name]
+    return found
 
 
 def _attempt(name, work):
@@ -988,6 +1390,9 @@ TITLES = {
     "energy_output": "Q energy related to CLK",
     "energy_input": "CLK and D energy",
     "leakage": "Leakage",
+    "dfrtp_4_capacitance": "dfrtp_4 RESET_B capacitance",
+    "dfrtp_4_energy": "dfrtp_4 RESET_B energy",
+    "dfrtp_4_leakage": "dfrtp_4 leakage",
 }
 
 
@@ -1222,26 +1627,165 @@ def leakage_section(check):
     return lines + _ending(check) + [""]
 
 
-def report(checks, command, variant, corner, library_path):
-    by_name = {check.name: check for check in checks}
+def side_deck_section(capacitance, energy):
+    slew = capacitance.notes.get("slew_ns", energy.notes.get("slew_ns"))
+    index = "the index of RESET_B's rise_power and fall_power"
+    at = f"a slew of {slew} ns (the middle of {index})" if slew else f"the middle slew of {index}"
+    return [
+        "## dfrtp_4 RESET_B deck",
+        "",
+        f"RESET_B clears dfrtp_4 while it is low. One deck runs three copies of {SIDE_CELL} at {at} with "
+        f"{QUIET_LOAD_PF:g} pF on Q. Each copy has its own supply and a source of its own on CLK, D and "
+        f"RESET_B, and every ramp (slew over 0.6) starts {WINDOW_LEAD_NS:g} ns into a slot of {SLOT_NS:g} ns "
+        f"and reaches its pin through 1 ohm. CLK rises in slot 0 with D low and RESET_B high, which stores 0, "
+        f"and runs one more cycle (slots 1 to 3). In slot 4 D of clk0_d1 rises and CLK of clk1_d0 rises. "
+        f"RESET_B falls in slot 5 and rises in slot 6 in every copy, so its edges come with Q at 0 and CLK "
+        f"low with D at 0 (clk0_d0) or 1 (clk0_d1), or CLK high with D at 0 (clk1_d0). These are the states "
+        f"in which a RESET_B edge moves neither Q nor the master. With Q at 1 the clear would move Q, and with "
+        f"CLK high and D at 1 the master holds 0 against its input until CLK falls. A {REFERENCE_FF:g} fF "
+        f"ideal capacitor beside the copies follows RESET_B's waveform from a source of its own. The deck "
+        f"uses the timing decks' simulator settings.",
+        "",
+    ]
+
+
+def side_capacitance_section(check):
     lines = [
-        f"# Second simulations of dfxtp_1, {variant} netlist, {corner}",
+        "## dfrtp_4 RESET_B capacitance",
         "",
-        f"Generated by `{command}`. Every check runs small decks of its own, not the product's templates, "
-        f"on the {variant} netlist of {CELL} at {corner} and compares the results with {library_path}. "
-        f"Every bound is a share of the value simulated here, or of a reference's own value.",
+        f"A copy's capacitance is the charge drawn from its own RESET_B source from {LEAD_NS:g} ns before the "
+        f"ramp to {TAIL_NS:g} ns after it, over Vdd, and the known capacitor's is taken alike. The known "
+        f"capacitor must come out within {100 * REFERENCE_BOUND:g} %, and the written rise_capacitance and "
+        f"fall_capacitance within {100 * CAPACITANCE_BOUND:g} % of the greatest copy.",
         "",
-        "| Check | Key | Result |",
-        "|---|---|---|",
-        *[f"| {TITLES[check.name]} | handchecks:{check.name} | {_verdict(check)} |" for check in checks],
+    ]
+    if not check.error:
+        values = check.notes["values"]
+        by_copy = {}
+        for event in check.notes["events"]:
+            by_copy.setdefault(event.copy, {})[event.edge] = values[event.name]
+        lines += [
+            "| Known capacitor | Value fF | Simulated fF | Difference fF | Difference % | Bound fF | Bound % "
+            "| Result |",
+            "|---|---|---|---|---|---|---|---|",
+            *[_row(c) for c in check.references],
+            "",
+            "| Copy | Rise fF | Fall fF |",
+            "|---|---|---|",
+            *[f"| {copy} | {edges['rise']:.4f} | {edges['fall']:.4f} |" for copy, edges in by_copy.items()],
+            "",
+            *_comparisons("Written figure", "fF", check.comparisons),
+            "",
+        ]
+    return lines + _ending(check) + [""]
+
+
+def side_energy_section(check, leakage):
+    held = leakage.notes.get("held") if not leakage.error else None
+    if held:
+        most = max(entry["supply_pw"] for entry in held.values())
+        aside = (f"nor is leakage, of which a {SLOT_NS:g} ns window at the {most:.1f} pW held below "
+                 f"holds {most * SLOT_NS * 1e-6:.5f} fJ")
+    else:
+        aside = "nor is leakage, some tens of pW, which a window holds as a few ten-thousandths of a fJ"
+    lines = [
+        "## dfrtp_4 RESET_B energy",
         "",
-        *capacitance_section(by_name["capacitance"]),
-        *energy_section(),
-        *output_section(by_name["energy_output"]),
-        *input_section(by_name["energy_input"]),
-        *leakage_section(by_name["leakage"]),
-        "## Not checked",
+        f"The energy of an edge is Vdd times the charge drawn from the copy's own supply over its slot. The "
+        f"charge of the input sources is not counted, {aside}. A window counts only when Q is within "
+        f"{100 * RAIL_FRACTION:g} % of Vdd of 0 at both ends and within the keep fraction throughout, and the "
+        f"energy moves by at most {SETTLE_FJ:g} fJ over the last {LAST_NS:g} ns. Otherwise the check cannot "
+        f"run. Each written table is compared with the greatest of the edges of its sense in the states that "
+        f"its when condition admits (all three for a table without one), within {100 * ENERGY_BOUND:g} % or "
+        f"{ENERGY_FLOOR_FJ:g} fJ, whichever is larger.",
         "",
+    ]
+    if not check.error:
+        windows = check.notes["windows"]
+        lines += [
+            "| Event | Copy | Energy fJ | Last ns fJ | Q at start, end V | Q lowest, highest V |",
+            "|---|---|---|---|---|---|",
+        ]
+        for event in check.notes["events"]:
+            window = windows[event.name]
+            lines.append(f"| RESET_B {event.edge}, CLK={event.state[0]}, D={event.state[1]}, Q holds 0 | "
+                         f"{event.copy} | {window['supply_fj']:.3f} | {window['last_fj']:.4f} | "
+                         f"{window['q_start_v']:.4f}, {window['q_end_v']:.4f} | "
+                         f"{window['q_low_v']:.4f}, {window['q_high_v']:.4f} |")
+        copies = {event.name: event.copy for event in check.notes["events"]}
+        lines += ["", "| Written figure | Candidates fJ | Greatest |", "|---|---|---|"]
+        for figure, candidates, chosen in check.notes["picks"]:
+            listed = ", ".join(f"{copies[name]}: {value:.3f}" for name, value in candidates.items())
+            lines.append(f"| {figure} | {listed} | {copies[chosen]} |")
+        lines += [
+            "",
+            *_comparisons("Written figure", "fJ", check.comparisons),
+            "",
+            "Each planted error below would move the written figure by the error shown, and the bound "
+            "catches it with the margin shown.",
+            "",
+            *_margins("fJ", check.notes["margins"], {c.figure: c.limit for c in check.comparisons}),
+            "",
+        ]
+    return lines + _ending(check) + [""]
+
+
+def side_leakage_section(check):
+    notes = check.notes
+    whens = " and ".join(state_when(state) for state in SIDE_LEAKAGE_STATES)
+    lines = [
+        "## dfrtp_4 leakage",
+        "",
+        f"The states {whens} are each held in a deck of its own at gmin {LEAKAGE_GMIN} for "
+        f"{LEAKAGE_HOLD_S * 1e3:g} ms, with the gear method, reltol {LEAKAGE_RELTOL} and abstol "
+        f"{LEAKAGE_ABSTOL} A. A clock pulse with RESET_B high stores Q, then CLK, D and RESET_B take the "
+        f"state's levels in slots 1 to 3 (ramps of {STORE_RAMP_NS:g} ns). In the first state RESET_B holds Q "
+        f"and the master at 0 while CLK is high and D is 1. The power is read at the end of the hold and must "
+        f"agree within {100 * LEAKAGE_SETTLE:g} % with its value at {LEAKAGE_EARLY_S * 1e3:g} ms and within "
+        f"{100 * LEAKAGE_REFERENCE_BOUND:g} % with an operating point solved from the hold's last nodes. The "
+        f"written leakage_power must come out within {100 * LEAKAGE_BOUND:g} % of the held power.",
+        "",
+    ]
+    if not check.error:
+        held, operating = notes["held"], notes["operating"]
+        inputs = max(abs(entry["clock_pw"]) + abs(entry["data_pw"]) + sum(map(abs, entry["sides_pw"].values()))
+                     for entry in held.values())
+        lines += [
+            f"The CLK, D and RESET_B sources carry at most {inputs:.2g} pW in either state, which is not counted.",
+            "",
+            "| State | Held 10 ms pW | Held 100 ms pW | Operating point pW |",
+            "|---|---|---|---|",
+            *[f"| {when} | {held[name]['early_pw']:.4f} | {held[name]['supply_pw']:.4f} | "
+              f"{operating[name]['supply_pw']:.4f} |" for when, name in notes["states"]],
+            "",
+            "| Reference | Operating point pW | Held pW | Difference pW | Difference % | Bound pW | Bound % "
+            "| Result |",
+            "|---|---|---|---|---|---|---|---|",
+            *[_row(c) for c in check.references],
+            "",
+            *_comparisons("Written figure", "pW", check.comparisons),
+            "",
+            "Each planted error below would move the written figure by the error shown, and the bound "
+            "catches it with the margin shown.",
+            "",
+            *_margins("pW", [(f"leakage_power {when}", found) for when, found in notes["margins"].items()],
+                      {c.figure: c.limit for c in check.comparisons}),
+            "",
+        ]
+    return lines + _ending(check) + [""]
+
+
+def _margins(unit, margins, limits):
+    return [
+        f"| Written figure | Planted error | Error {unit} | Bound {unit} | Margin {unit} |",
+        "|---|---|---|---|---|",
+        *[f"| {figure} | {fault} | {error:.3f} | {limits[figure]:.3f} | {margin:+.3f} |"
+          for figure, found in margins for fault, (error, margin) in found.items()],
+    ]
+
+
+NOT_CHECKED = {
+    CELL: (
         f"Each energy table is simulated at one point only: a slew of {ENERGY_SLEW_NS:g} ns, and for Q a "
         f"load of {OUTPUT_LOAD_PF:g} pF. The other slews and loads, and the interpolation between them, are "
         f"not checked, nor are the capacitances at other slews. Seven of the eight leakage states are listed "
@@ -1249,10 +1793,80 @@ def report(checks, command, variant, corner, library_path):
         f"load, while CLK's own rise_power comes from the input deck at {QUIET_LOAD_PF:g} pF, so the two "
         f"agree only as far as the load damps Q's glitch. The windows here are fixed at {SLOT_NS:g} ns, and "
         f"through the supply current's 1/t tail a window of another length moves an energy by a few "
-        f"hundredths of a fJ, well inside the floor.",
+        f"hundredths of a fJ, well inside the floor."
+    ),
+    SIDE_CELL: (
+        "On dfrtp_4 only RESET_B's capacitance and energy at one slew and two leakage states are simulated "
+        "here. CLK's, D's and Q's figures, the other ten leakage states and the other slews are not. RESET_B's "
+        "rise and fall capacitance differ by a fraction of a percent, so the two swapped would pass. A state "
+        "with RESET_B low and Q at 0 draws within a fraction of a percent of the same state with RESET_B "
+        "high, so a when with RESET_B's sense reversed on such a state would pass as well. The energy check "
+        "takes the greatest state, as the characterisation does. A library that took another state would be "
+        "caught where the two differ by more than the bound, as the CLK level makes them (about 1 fJ), but "
+        "not where only D's level differs."
+    ),
+}
+
+
+def report(checks, command, variant, corner, library_path):
+    by_name = {check.name: check for check in checks}
+    cells = [kind.cell for kind in CHECKERS if any(name in by_name for name in kind.names)]
+    lines = [
+        f"# Second simulations of {' and '.join(cell.split('__')[-1] for cell in cells)}, {variant} netlist, "
+        f"{corner}",
+        "",
+        f"Generated by `{command}`. Every check runs small decks of its own, not the product's templates, "
+        f"on the {variant} netlist{'s' if len(cells) > 1 else ''} of {' and '.join(cells)} at {corner} and "
+        f"compares the results with {library_path}. Every bound is a share of the value simulated here, or "
+        f"of a reference's own value.",
+        "",
+        "| Check | Key | Result |",
+        "|---|---|---|",
+        *[f"| {TITLES[check.name]} | handchecks:{check.name} | {_verdict(check)} |" for check in checks],
         "",
     ]
+    if CELL in cells:
+        lines += [
+            *capacitance_section(by_name["capacitance"]),
+            *energy_section(),
+            *output_section(by_name["energy_output"]),
+            *input_section(by_name["energy_input"]),
+            *leakage_section(by_name["leakage"]),
+        ]
+    if SIDE_CELL in cells:
+        capacitance, energy, leakage = (by_name[name] for name in SideHandchecks.names)
+        lines += [
+            *side_deck_section(capacitance, energy),
+            *side_capacitance_section(capacitance),
+            *side_energy_section(energy, leakage),
+            *side_leakage_section(leakage),
+        ]
+    lines += ["## Not checked", ""]
+    for cell in cells:
+        lines += [NOT_CHECKED[cell], ""]
     return "\n".join(lines)
+
+
+CHECKERS = (Handchecks, SideHandchecks)
+
+
+def check_cells(kinds, variant, corner, build, library, measurements, jobs):
+    """Every check of the cells given, in their order. A cell whose library, measurement file or
+    netlist does not fit fails each of its checks with that error."""
+    made, failed = [], {}
+    for kind in kinds:
+        measurement = Path(measurements) / f"{kind.cell}.json" if measurements else None
+        try:
+            cell = kind(variant, corner, build, library, measurement)
+            cell.same_netlist()
+            made.append(cell)
+        except HandcheckError as error:
+            failed[kind.cell] = [Check(name, error=str(error)) for name in kind.names]
+    found = {}
+    for check in run_checks(made, jobs) if made else []:
+        found[check.name] = check
+    return [failed[kind.cell][kind.names.index(name)] if kind.cell in failed else found[name]
+            for kind in kinds for name in kind.names]
 
 
 def main(argv=None):
@@ -1261,25 +1875,28 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--build", default="build")
     parser.add_argument("--library", help="Liberty to check (default lib/VARIANT/CORNER/...)")
-    parser.add_argument("--measurement",
-                        help="measurement file of the library (default lib/VARIANT/CORNER/measure/...)")
+    parser.add_argument("--measurements",
+                        help="folder of the library's measurement files (default lib/VARIANT/CORNER/measure)")
+    parser.add_argument("--cell", action="append", choices=[kind.cell for kind in CHECKERS],
+                        help="a cell to check, once for each (default every cell)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--pending", help="a list of open rows; a miss listed there as handchecks:NAME "
                                           "is reported but does not fail")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    library = Path(args.library or LIBRARY.format(variant=args.variant, corner=args.corner))
     try:
         listed = set()
         if args.pending:
             listed = {key for key, _ in pending.read(args.pending) if key.startswith("handchecks:")}
-        handchecks = Handchecks(args.variant, args.corner, args.build, args.library, args.measurement)
-        checks = handchecks.checks(args.jobs)
+        checks = check_cells([kind for kind in CHECKERS if not args.cell or kind.cell in args.cell],
+                             args.variant, args.corner, args.build, library, args.measurements, args.jobs)
     except (HandcheckError, measure.MeasureError, decks.DeckError, netlist.NetlistError, FileNotFoundError,
             RuntimeError, pending.PendingError) as error:
         print(f"handchecks: {error}", file=sys.stderr)
         return 2
     command = " ".join(["python -m stela.handchecks", *(argv if argv is not None else sys.argv[1:])])
-    text = report(checks, command, args.variant, args.corner, handchecks.library_path)
+    text = report(checks, command, args.variant, args.corner, library)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     for check in checks:

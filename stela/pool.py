@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -260,10 +261,31 @@ def _simulate_twice(deck: Deck, folder: Path) -> tuple[str, Result]:
 
 # Progress
 
+# Names run <variant>-<corner>-<full|sample>-<criterion>-<cell>-<what>, with the criterion
+# left out where it is the default. The pass-fail criterion holds a hyphen of its own, so
+# the cell is found by its drive suffix (dfxtp_1) rather than by position.
+_deck_name = re.compile(r"^[a-z]+-[A-Za-z0-9_.]+-(?:full|sample)-(?:[a-z-]+?-)?"
+                        r"(?P<cell>[a-z][a-z0-9]*_\d+)(?:-(?P<what>.+))?$")
+
+
+def describe(name: str) -> tuple[str, str]:
+    """Cell and what the deck measures, read from its name, or the whole name and nothing."""
+    match = _deck_name.match(name)
+    if not match:
+        return name, ""
+    return match["cell"], (match["what"] or "").replace("-", " ")
+
+
+def _clock(seconds: float) -> str:
+    minutes, seconds = divmod(int(seconds), 60)
+    return f"{minutes}m{seconds:02d}s"
+
+
 class _Tally:
-    def __init__(self, total: int, show: bool):
+    def __init__(self, total: int, show: bool, start: float):
         self.total = total
         self.show = show
+        self.start = start
         self.done = self.cached = self.failed = self.points = 0
 
     def add(self, result: Result):
@@ -273,14 +295,22 @@ class _Tally:
         self.points += sum(line.startswith(("STELA POINT", "STELA DELAY"))
                            for line in result.lines)
 
-    def report(self):
+    def report(self, finished: str):
         if not self.show:
             return
-        line = (f"pool: {self.done}/{self.total} decks done ({self.cached} cached), "
-                f"{self.points} points")
+        line = (f"pool: {_clock(time.monotonic() - self.start)} {self.done}/{self.total} decks done "
+                f"({self.cached} cached), {self.points} points")
         if self.failed:
             line += f", {self.failed} failed"
-        print(line, file=sys.stderr, flush=True)
+        print(f"{line}: {finished}", file=sys.stderr, flush=True)
+
+    def report_cached(self, names: list[str]):
+        sources = dict.fromkeys(describe(name)[0] for name in names)
+        self.report(f"{', '.join(sources)} from the cache")
+
+    def report_run(self, name: str, result: Result):
+        label = " ".join(part for part in describe(name) if part)
+        self.report(label if result.status == "ok" else f"{label} failed")
 
 
 def retries(results) -> int:
@@ -295,6 +325,7 @@ def retries(results) -> int:
 def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache",
               work_dir: str | os.PathLike = "build/run",
               progress: bool = True) -> dict[str, Result]:
+    start = time.monotonic()
     decks = list(decks)
     cache_dir = Path(cache_dir)
     work_dir = Path(work_dir)
@@ -309,7 +340,7 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
         raise ValueError(f"deck names used twice: {', '.join(duplicates)}")
 
     # Cache lookup
-    tally = _Tally(len(decks), progress)
+    tally = _Tally(len(decks), progress, start)
     results: dict[str, Result] = {}
     keys: dict[str, str] = {}
     again_keys: dict[str, str] = {}
@@ -331,7 +362,7 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
             results[deck.name] = Result("ok", lines, None, "", cached=True, again=again)
             tally.add(results[deck.name])
     if results:
-        tally.report()
+        tally.report_cached(list(results))
 
     # Simulation
     if pending:
@@ -344,6 +375,6 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
                 _store_entry(cache_dir / f"{key}.json", name, result.lines)
             results[name] = result
             tally.add(result)
-            tally.report()
+            tally.report_run(name, result)
 
     return {name: results[name] for name in names}

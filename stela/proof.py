@@ -258,7 +258,7 @@ def proof_deck(job, reference, arc, edge, state, row, name, rules):
         state=state,
         reference=Path(reference).name,
         side=measure.side_levels(job.description, state.get("side")),
-        load_pf=job.index["loads"][0],
+        load_pf=job.index["search_load"],
         points=[(point.clock * 1e-9, point.data * 1e-9, round(point.written * 1e3, 4)) for point in row],
         offsets=[point.offsets for point in row],
         first=[sum(len(previous.offsets) for previous in row[:k]) for k in range(len(row))],

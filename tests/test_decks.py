@@ -17,6 +17,7 @@ def job_factory(tmp_path, monkeypatch):
     def make(criterion):
         job = measure.Job(CELL, "plain", criterion=criterion, build=str(tmp_path))
         job.index["constraint"] = [0.01]
+        job.index["data"] = [0.01]
         return job
 
     return make
@@ -25,7 +26,7 @@ def job_factory(tmp_path, monkeypatch):
 def search_value(job, timing_type, edge, number):
     arc = next(a for a in job.description["constraint"] if a["timing_type"] == timing_type)
     state = arc[edge][number]
-    decks = job.search_decks(arc, edge, number, state)
+    decks = [job.search_deck(arc, edge, state, [(0.01, 0.01)], job.name(timing_type, edge, f"state{number}", "0"))]
     results = pool.run_decks(decks, jobs=2, cache_dir=str(job.build / "cache"),
                              work_dir=str(job.build / "run"), progress=False)
     (result,) = results.values()

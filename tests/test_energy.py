@@ -1,7 +1,14 @@
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
-from stela import energy
+from stela import deck as decks
+from stela import energy, measure, netlist, power
 from stela.energy import EnergyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "energy"
 
 SETTINGS = {"lead_ns": 0.1, "base_ns": 0.5, "extension_ns": 0.5, "max_extensions": 4, "rail_fraction": 0.001,
             "settle_fj": 0.1, "tmax_ps": 5, "quiet": "greatest"}
@@ -11,17 +18,25 @@ LEAKAGE = [{"when": f"{'' if c else '!'}CLK&{'' if d else '!'}D&{'' if q else '!
            for c in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
-def window_lines(planned, energy_of=None, settle_at=0):
-    """WINDOW lines for every planned event: Q at its rail, the supply energy flat from end settle_at."""
+def window_lines(planned, energy_of=None, settle_at=0, capacitance_of=None):
+    """WINDOW lines for every planned event: Q at its rail, the supply energy flat from end settle_at
+    (a number, or a function of the run and event). A side pin's edge also gets a CHARGE line, of
+    2 fF unless capacitance_of gives another."""
     lines = []
     for run in planned:
         for event in run["events"]:
             state = run["states"][event["position"]]
             value = energy_of(run, event) if energy_of else 10.0 + event["number"] + run["number"]
+            settled = settle_at(run, event) if callable(settle_at) else settle_at
             for k, end in enumerate(event["ends_ns"]):
-                supply = value - (0.5 * (settle_at - k) if k < settle_at else 0.0)
+                supply = value - (0.5 * (settled - k) if k < settled else 0.0)
                 lines.append(f"STELA WINDOW run={run['number']} event={event['number']} end={k} end_ns={end} "
                              f"supply_fj={supply} q_v={state['q'] * VDD}")
+            if event.get("source"):
+                capacitance = capacitance_of(run, event) if capacitance_of else 2.0
+                sign = 1 if event["label"].startswith("side_rise") else -1
+                lines.append(f"STELA CHARGE run={run['number']} event={event['number']} "
+                             f"charge_fc={sign * capacitance * VDD}")
     return lines + ["STELA END"]
 
 
@@ -223,6 +238,251 @@ def test_missing_opening_or_quiet_fall_fails():
         energy._deferred("data_rise clk1 q0", {"clock_fall q0": {"energy_fj": 24.0}})
     with pytest.raises(EnergyError, match="no clock_fall q0"):
         energy._deferred("data_rise clk1 q0", {"opening_rise q0": {"energy_fj": 36.0}})
+
+
+# Side pins
+
+DESCRIPTIONS = measure.load_cells(ROOT / "cells" / "sky130_fd_sc_hd.toml")
+DFRTP, SDFXTP, EDFXTP = (f"sky130_fd_sc_hd__{name}" for name in ("dfrtp_4", "sdfxtp_1", "edfxtp_1"))
+
+
+def logic_of(cell):
+    description = DESCRIPTIONS[cell]
+    return energy.Logic.of(description, measure.side_levels(description))
+
+
+def leakage_of_cell(cell, value=lambda state: 0.0):
+    return [{"when": "&".join(("" if state[pin] else "!") + pin for pin in state), "value": value(state)}
+            for state in DESCRIPTIONS[cell]["leakage_states"]]
+
+
+def side_plan(cell, loads=(0.0005, 0.162)):
+    return energy.runs(0.01, list(loads), SETTINGS, logic_of(cell))
+
+
+@pytest.mark.parametrize("cell, pin, states", [
+    (DFRTP, "RESET_B", {"clk0 dat0 q0", "clk0 dat1 q0", "clk1 dat0 q0"}),
+    (SDFXTP, "SCD", {"clk0 dat0 q0", "clk0 dat1 q0", "clk0 dat0 q1", "clk0 dat1 q1", "clk1 dat0 q0", "clk1 dat1 q1"}),
+    (SDFXTP, "SCE", {"clk0 dat0 q0", "clk0 dat1 q0 SCD1", "clk0 dat0 q1", "clk0 dat1 q1 SCD1", "clk1 dat0 q0",
+                     "clk1 dat1 q1 SCD1"}),
+    (EDFXTP, "DE", {"clk0 dat0 q0", "clk0 dat1 q1", "clk1 dat0 q0", "clk1 dat1 q1"}),
+])
+def test_side_pin_edges_in_every_quiet_state(cell, pin, states):
+    logic = logic_of(cell)
+    schedule = energy.side_schedule(pin, logic)
+    walked = energy.walk(schedule, logic)
+    found = {}
+    for position, (moved, level, label) in enumerate(schedule):
+        if label is None:
+            continue
+        kind, named, *state = label.split()
+        before, after = walked[position - 1], walked[position]
+        assert moved == named == pin and kind == ("side_rise" if level else "side_fall")
+        assert (before["q"], before["master"], before["effective"]) == (after["q"], after["master"], after["effective"])
+        found.setdefault(" ".join(state), []).append(kind)
+    # each state's edge leaves the pin's level and comes back
+    side = dict(logic.sides)[pin]
+    assert found == {state: ["side_fall", "side_rise"] if side else ["side_rise", "side_fall"] for state in states}
+
+
+def test_no_other_input_moves_inside_a_side_cell_window():
+    for cell in (DFRTP, SDFXTP, EDFXTP):
+        planned = side_plan(cell)
+        assert [run["about"] for run in planned][:3] == ["input edges with Q quiet"] + ["Q rising and falling"] * 2
+        assert len(planned) == 3 + len(logic_of(cell).sides)
+        for run in planned:
+            edges = sorted(t for wave in [run["clk"], run["dat"]] + [s["wave"] for s in run["sides"]]
+                           for t in wave[2::4])
+            for event in run["events"]:
+                start, last = event["start_ns"] * 1e-9, event["ends_ns"][-1] * 1e-9
+                assert len([t for t in edges if start <= t < last]) == 1
+
+
+PRELUDE = energy.PRELUDE
+
+
+@pytest.mark.parametrize("cell, schedule", [
+    # RESET_B falling with Q at 1 clears it
+    (DFRTP, PRELUDE + (("dat", 1, None), ("clk", 1, None), ("clk", 0, None), ("clk", 1, None),
+                       ("RESET_B", 0, "side_fall RESET_B clk1 dat1 q1"))),
+    # SCD is selected with SCE high
+    (SDFXTP, PRELUDE + (("SCE", 1, None), ("SCD", 1, "side_rise SCD clk0 dat0 q0 SCE1"))),
+    # SCE moves the master's input with D and SCD apart
+    (SDFXTP, PRELUDE + (("dat", 1, None), ("SCE", 1, "side_rise SCE clk0 dat1 q0"))),
+    # with DE low the master takes Q, not D
+    (EDFXTP, PRELUDE + (("dat", 1, None), ("DE", 0, "side_fall DE clk0 dat1 q0"))),
+    # the master is closed, but its input moves
+    (EDFXTP, PRELUDE + (("clk", 1, None), ("dat", 1, None), ("DE", 0, "side_fall DE clk1 dat1 q0"))),
+    # Q moved on the clock edge before
+    (EDFXTP, PRELUDE + (("dat", 1, None), ("clk", 1, None), ("DE", 0, "side_fall DE clk1 dat1 q1"))),
+    # the label names another state, pin or edge
+    (EDFXTP, PRELUDE + (("DE", 0, "side_fall DE clk0 dat0 q1"),)),
+    (EDFXTP, PRELUDE + (("DE", 0, "side_fall DE clk0 dat0"),)),
+    (SDFXTP, PRELUDE + (("SCE", 1, "side_rise SCD clk0 dat0 q0"),)),
+    (EDFXTP, PRELUDE + (("DE", 0, "side_rise DE clk0 dat0 q0"),)),
+    (EDFXTP, PRELUDE + (("dat", 1, "side_rise dat clk0 dat1 q0"),)),
+    # less than a whole clock cycle after the store
+    (EDFXTP, (("clk", 1, None), ("DE", 0, "side_fall DE clk1 dat0 q0"))),
+    # no such pin on the cell
+    (EDFXTP, PRELUDE + (("SCD", 1, None),)),
+])
+def test_wrong_side_label_fails(cell, schedule):
+    with pytest.raises(EnergyError):
+        energy.walk(schedule, logic_of(cell))
+
+
+def test_a_clear_holds_q_and_a_closed_master_at_0():
+    logic = logic_of(DFRTP)
+    states = energy.walk(PRELUDE + (("dat", 1, None), ("clk", 1, None), ("RESET_B", 0, None), ("clk", 0, None),
+                                    ("RESET_B", 1, None)), logic)
+    assert [(s["q"], s["master"]) for s in states[4:]] == [(0, 1), (1, 1), (0, 0), (0, 1), (0, 1)]
+
+
+def test_side_cell_needs_its_description():
+    common = {"vdd": VDD}
+    with pytest.raises(EnergyError, match="without the cell's description"):
+        energy.render(common, {"RESET_B": 1}, 0.01, [0.0005], SETTINGS)
+
+
+# a side pin's row: leakage of 1 nW in every state with RESET_B low
+def reset_leakage(state):
+    return 1.0 if state.get("RESET_B") == 0 else 0.0
+
+
+def side_events(lines, planned, cell=DFRTP, leakage=None):
+    return energy.row(lines, planned, VDD, leakage or leakage_of_cell(cell), PINS, SETTINGS)[-1]
+
+
+def test_side_window_closes_with_the_leakage_of_its_own_state():
+    planned = side_plan(DFRTP)
+    lines = window_lines(planned, settle_at=lambda run, event: 3 if event.get("source") else 0)
+    events = side_events(lines, planned, leakage=leakage_of_cell(DFRTP, reset_leakage))
+    fall, rise = events["side_fall RESET_B clk1 dat0 q0"], events["side_rise RESET_B clk1 dat0 q0"]
+    assert fall["extensions"] == rise["extensions"] == 3
+    run = planned[-1]
+    number = {event["label"]: event["number"] for event in run["events"]}
+    # 1 nW with RESET_B low after the fall, none after the rise
+    assert fall["energy_fj"] == pytest.approx(10.0 + number["side_fall RESET_B clk1 dat0 q0"] + run["number"]
+                                              - fall["window_ns"] * 1e-3)
+    assert rise["energy_fj"] == pytest.approx(10.0 + number["side_rise RESET_B clk1 dat0 q0"] + run["number"])
+    assert fall["capacitance_ff"] == pytest.approx(2.0) and rise["capacitance_ff"] == pytest.approx(2.0)
+
+
+def test_side_window_that_does_not_settle_is_a_named_failure():
+    planned = side_plan(EDFXTP)
+    lines = window_lines(planned, settle_at=lambda run, event: 6 if event["label"] == "side_rise DE clk1 dat1 q1" else 0)
+    with pytest.raises(EnergyError, match="side_rise DE clk1 dat1 q1 at load 0.0005 pF: the window did not settle"):
+        side_events(lines, planned, EDFXTP)
+
+
+def side_line(lines, kind, run, event):
+    [index] = [i for i, line in enumerate(lines) if line.startswith(f"STELA {kind} run={run} event={event} ")]
+    return index
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("drop window", "window ends missing"),
+    ("garble window", "not key=value"),
+    ("text window", "WINDOW line without a number"),
+    ("drop charge", "no charge of its pin"),
+    ("garble charge", "CHARGE line without a number"),
+    ("nan charge", "CHARGE line without a number"),
+    ("twice", "given twice"),
+    ("sign", "a capacitance of"),
+])
+def test_missing_or_garbled_side_line_fails(edit, message):
+    planned = side_plan(SDFXTP)
+    lines = window_lines(planned)
+    run = planned[-1]["number"]
+    charge = side_line(lines, "CHARGE", run, 3)
+    window = side_line(lines, "WINDOW", run, "3 end=2")
+    if edit == "drop window":
+        del lines[window]
+    elif edit == "garble window":
+        lines[window] = lines[window].replace("supply_fj=", "supply_fj ")
+    elif edit == "text window":
+        lines[window] = lines[window].replace("supply_fj=", "supply_fj=x")
+    elif edit == "drop charge":
+        del lines[charge]
+    elif edit == "garble charge":
+        lines[charge] = lines[charge].replace("charge_fc=", "charge_fc=x")
+    elif edit == "nan charge":
+        lines[charge] = lines[charge].split("charge_fc=")[0] + "charge_fc=nan"
+    elif edit == "twice":
+        lines.insert(charge, lines[charge])
+    else:
+        value = lines[charge].split("charge_fc=")[1]
+        lines[charge] = lines[charge].replace(f"charge_fc={value}", f"charge_fc={-float(value)}")
+    with pytest.raises((EnergyError, ValueError), match=message):
+        side_events(lines, planned, SDFXTP)
+
+
+@pytest.mark.parametrize("high, low", [(2.5, 1.5), (1.5, 2.5)])
+def test_side_tables_take_the_greatest_in_both_orders(high, low):
+    loads = [0.0005]
+    planned = side_plan(DFRTP, loads)
+    figures = {"side_fall RESET_B clk0 dat0 q0": high, "side_fall RESET_B clk1 dat0 q0": low,
+               "side_rise RESET_B clk0 dat1 q0": low, "side_rise RESET_B clk1 dat0 q0": high}
+    farads = {"side_fall RESET_B clk0 dat0 q0": 2.0 + high / 10, "side_fall RESET_B clk1 dat0 q0": 2.0 + low / 10,
+              "side_fall RESET_B clk0 dat1 q0": 2.2}
+    lines = window_lines(planned, lambda run, event: figures.get(event["label"], 0.5),
+                         capacitance_of=lambda run, event: farads.get(event["label"], 1.0))
+    events = energy.row(lines, planned, VDD, leakage_of_cell(DFRTP), PINS, SETTINGS)
+    tables = energy.tables([events], loads, VDD, "greatest")
+    assert tables["side"]["RESET_B"][()] == {"rise_power": [2.5], "fall_power": [2.5]}
+    assert tables["capacitance"] == [{"RESET_B": {"rise_capacitance": pytest.approx(1.0),
+                                                  "fall_capacitance": pytest.approx(2.25)}}]
+    [entry] = [c for c in tables["candidates"][0] if c["event"] == "side_fall RESET_B"]
+    assert entry["chosen"] == ("side_fall RESET_B clk0 dat0 q0" if high > low else "side_fall RESET_B clk1 dat0 q0")
+    assert entry["spread_fj"] == pytest.approx(2.0)
+    [entry] = [c for c in tables["candidates"][0] if c["event"] == "RESET_B fall_capacitance"]
+    assert entry["spread_ff"] == pytest.approx(0.1)
+
+
+def test_side_tables_split_by_a_named_level():
+    loads = [0.0005]
+    planned = side_plan(DFRTP, loads)
+    figures = {"side_fall RESET_B clk0 dat0 q0": 1.0, "side_fall RESET_B clk0 dat1 q0": 3.0,
+               "side_fall RESET_B clk1 dat0 q0": 2.0}
+    events = energy.row(window_lines(planned, lambda run, event: figures.get(event["label"], 0.5)), planned, VDD,
+                        leakage_of_cell(DFRTP), PINS, SETTINGS)
+    tables = energy.tables([events], loads, VDD, "greatest", {"RESET_B": ("clk",)})
+    assert tables["side"]["RESET_B"] == {("clk0",): {"rise_power": [0.5], "fall_power": [3.0]},
+                                         ("clk1",): {"rise_power": [0.5], "fall_power": [2.0]}}
+
+
+def test_side_pins_in_the_measurement_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    netlist.write_plain(SDFXTP, out_dir=tmp_path / "plain" / "netlists")
+    job = measure.Job(SDFXTP, "plain", sample=True, build=tmp_path)
+    energies = job.energy_decks()
+    results = {}
+    for row, (deck, planned) in enumerate(energies):
+        # SCE's edges cost 3 fJ more, and each row of slews has its own capacitance
+        results[deck.name] = SimpleNamespace(lines=window_lines(
+            planned, lambda run, event: 4.0 + 3.0 * (" SCE " in f" {event['label']} "),
+            capacitance_of=lambda run, event, row=row: 1.5 + row + (" SCE " in f" {event['label']} ")))
+    entries, record = job.power.assemble(energies, results, leakage_of_cell(SDFXTP))
+    side = {entry["pin"]: entry for entry in entries if entry["pin"] in ("SCD", "SCE")}
+    slews = job.index["slews"]
+    assert side["SCE"] == {"pin": "SCE", "index_1": slews, "rise_power": [0.007] * 3, "fall_power": [0.007] * 3}
+    assert side["SCD"]["rise_power"] == [0.004] * 3 and "when" not in side["SCD"]
+    # the middle slew's, in pF
+    assert power.Power.pins(record) == {"SCE": {"rise_capacitance": 0.0035, "fall_capacitance": 0.0035},
+                                        "SCD": {"rise_capacitance": 0.0025, "fall_capacitance": 0.0025}}
+    assert record["capacitance"]["slew"] == slews[1]
+
+
+def test_dfxtp_1_energy_deck_is_unchanged(tmp_path, monkeypatch):
+    # the dfxtp_1 decks that are cached must keep their text; the copy was rendered before the
+    # side pins' runs were added
+    monkeypatch.chdir(ROOT)
+    netlist.write_plain("sky130_fd_sc_hd__dfxtp_1", out_dir=tmp_path / "plain" / "netlists")
+    job = measure.Job("sky130_fd_sc_hd__dfxtp_1", "plain", sample=True, build=tmp_path)
+    deck, _ = job.energy_decks()[0]
+    models = str(decks.models_path())
+    assert deck.text.replace(models, "MODELS") == (CASES / "dfxtp_1_row0.sp").read_text()
+    assert deck.again.replace(models, "MODELS") == (CASES / "dfxtp_1_row0.again.sp").read_text()
 
 
 # Settings

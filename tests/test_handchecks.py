@@ -608,3 +608,303 @@ def named_check(name, state):
 def test_verdict_with_listed_rows(capacitance, leakage, listed, status):
     checks = [named_check("capacitance", capacitance), named_check("leakage", leakage)]
     assert handchecks.verdict(checks, listed) == status
+
+
+# dfrtp_4
+
+SIDE_CELL = "sky130_fd_sc_hd__dfrtp_4"
+SIDE_COPIES = handchecks.side_copies(handchecks.SIDE_STATES, "CLK", "D", "RESET_B")
+SIDE_EVENTS = handchecks.side_events(SIDE_COPIES, "CLK", "D", "RESET_B")
+SIDE_HELD = [handchecks.state_name(state) for state in handchecks.SIDE_LEAKAGE_STATES]
+SIDE_NODES = ["a_805_47", "a_761_289", "a_639_47", "a_1217_47", "a_27_47", "a_1108_47", "a_1283_21",
+              "a_1462_47", "a_651_413", "a_543_47", "a_193_47", "a_448_47", "a_1270_413"]
+
+
+def read_side(lines=None):
+    return handchecks.read_side(lines or case_lines("side.txt"), SIDE_EVENTS, "RESET_B", VDD, 122.4745, 0.5, 2.0)
+
+
+def read_side_held(lines=None):
+    return handchecks.read_leakage(lines or case_lines("side_leakage.txt"), SIDE_HELD, SIDE_NODES, ("RESET_B",))
+
+
+def test_side_events():
+    assert [event.name for event in SIDE_EVENTS] == [
+        f"reset_b_{edge}_{copy}" for copy in ("clk0_d0", "clk0_d1", "clk1_d0") for edge in ("fall", "rise")]
+    assert {event.copy: event.state for event in SIDE_EVENTS} == {
+        "clk0_d0": (0, 0), "clk0_d1": (0, 1), "clk1_d0": (1, 0)}
+    assert {event.slot for event in SIDE_EVENTS if event.edge == "fall"} == {5}
+
+
+def moved(copy, pin, moves):
+    return {**SIDE_COPIES, copy: {**SIDE_COPIES[copy], pin: (SIDE_COPIES[copy][pin][0], moves)}}
+
+
+@pytest.mark.parametrize("copies, problem", [
+    # RESET_B with CLK, with Q stored at 1, against a master that differs from D, before a whole cycle
+    (moved("clk0_d0", "CLK", ((0, 1), (1, 0), (2, 1), (3, 0), (5, 1))), "moves with CLK"),
+    (moved("clk0_d1", "D", ((1, 1),)), "not held at 0"),
+    (handchecks.side_copies([{"CLK": 1, "D": 1}], "CLK", "D", "RESET_B"), "the master"),
+    (moved("clk0_d0", "CLK", ((0, 1), (1, 0))), "whole clock cycle"),
+])
+def test_an_unusable_side_plan_raises(copies, problem):
+    with pytest.raises(HandcheckError, match=problem):
+        handchecks.side_events(copies, "CLK", "D", "RESET_B")
+
+
+def test_side_figures_from_the_deck():
+    reference, windows = read_side()
+    assert reference == {"fall": pytest.approx(2.0), "rise": pytest.approx(2.0)}
+    capacitance = handchecks.side_capacitances(windows, SIDE_EVENTS, VDD)
+    assert capacitance["reset_b_rise_clk0_d1"] == pytest.approx(6.78605 / VDD)
+    assert capacitance["reset_b_fall_clk0_d0"] == pytest.approx(6.77816 / VDD)
+    energies = handchecks.side_energies(windows, SIDE_EVENTS, VDD, KEEP)
+    assert energies["reset_b_rise_clk1_d0"] == pytest.approx(-4.99159)
+    candidates = handchecks.side_candidates(SIDE_EVENTS, energies, "fall", None, ("CLK", "D", "Q"), "fall")
+    assert handchecks.greatest(candidates, "fall") == ("reset_b_fall_clk0_d1", pytest.approx(5.93999))
+    narrowed = handchecks.side_candidates(SIDE_EVENTS, energies, "fall", "CLK", ("CLK", "D", "Q"), "fall")
+    assert set(narrowed) == {"reset_b_fall_clk1_d0"}
+    with pytest.raises(HandcheckError):
+        handchecks.side_candidates(SIDE_EVENTS, energies, "fall", "RESET_B", ("CLK", "D", "Q"), "fall")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("STELA ENERGY event=reset_b_rise_clk0_d1", "STELA NOTE event=reset_b_rise_clk0_d1"),
+    ("supply_fj=5.93999", "supply_fj=nan"),
+    ("supply_fj=5.93999 ", ""),
+    ("pin_fc=-6.78605", "pin_fc=6.78605"),
+    ("pin_fc=6.77816", "pin_fc=$&pinfc0"),
+    ("charge_fc=-3.6", "charge_fc=3.6"),
+    ("STELA REFERENCE edge=fall from_ns=25.0 to_ns=25.8041242 charge_fc=3.6", ""),
+    ("event=reset_b_fall_clk1_d0", "event=reset_b_fall_clk0_d0"),
+    ("event=reset_b_fall_clk0_d0 start_ns=25.0", "event=reset_b_fall_clk0_d0 start_ns=20.0"),
+    ("slew_ps=122.475", "slew_ps=10"),
+    ("reference_ff=2", "reference_ff=4"),
+    ("STELA SETUP vdd=1.8 slew_ps=122.475 load_ff=0.5 reference_ff=2 last_ns=1.0", ""),
+])
+def test_garbled_side_output_raises(old, new):
+    with pytest.raises(HandcheckError):
+        _, windows = read_side(replaced(case_lines("side.txt"), old, new))
+        handchecks.side_capacitances(windows, SIDE_EVENTS, VDD)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("last_fj=0.00128129", "last_fj=0.0301", "reset_b_fall_clk0_d0: energy moved"),
+    ("last_fj=0.000951293", "last_fj=-0.0301", "reset_b_rise_clk0_d0: energy moved"),
+    ("q_end_v=4.64851E-09", "q_end_v=0.0019", "reset_b_fall_clk0_d1: Q at"),
+    ("q_high_v=0.000458635", "q_high_v=0.181", "reset_b_fall_clk1_d0: Q moved"),
+])
+def test_unsettled_side_window_raises(old, new, problem):
+    _, windows = read_side(replaced(case_lines("side.txt"), old, new))
+    with pytest.raises(HandcheckError, match=problem):
+        handchecks.side_energies(windows, SIDE_EVENTS, VDD, KEEP)
+
+
+def test_side_window_just_settled():
+    lines = replaced(case_lines("side.txt"), "last_fj=0.00128129", "last_fj=0.0299")
+    lines = replaced(lines, "q_end_v=4.64851E-09", "q_end_v=0.0017")
+    lines = replaced(lines, "q_high_v=0.000458635", "q_high_v=0.179")
+    _, windows = read_side(lines)
+    assert len(handchecks.side_energies(windows, SIDE_EVENTS, VDD, KEEP)) == 6
+
+
+def test_side_leakage_from_the_holds():
+    held = read_side_held()
+    assert held["clk1_d1_reset_b0_q0"]["supply_pw"] == pytest.approx(28.4077)
+    assert held["clk1_d0_reset_b1_q1"]["sides_pw"] == {"RESET_B": 0}
+    assert handchecks.held_misses(held["clk1_d0_reset_b1_q1"], 1, VDD) == []
+    operating = handchecks.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
+    assert operating["clk1_d0_reset_b1_q1"]["supply_pw"] == pytest.approx(16.2566)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("STELA SIDE state=clk1_d0_reset_b1_q1 pin=RESET_B side_pw=-0\n", ""),
+    ("pin=RESET_B side_pw=0", "pin=RESET_B side_pw=nan"),
+    ("STELA LEAK state=clk1_d1_reset_b0_q0", "STELA LEAK state=clk0_d1_reset_b0_q0"),
+])
+def test_garbled_side_leakage_output_raises(old, new):
+    with pytest.raises(HandcheckError):
+        read_side_held(replaced(case_lines("side_leakage.txt"), old, new))
+
+
+def side_library(tmp_path=None, old=None, new=None):
+    path = CASES / "side_library.lib"
+    if old is not None:
+        text = path.read_text()
+        assert old in text
+        path = tmp_path / "side_library.lib"
+        path.write_text(text.replace(old, new))
+    return path
+
+
+def test_side_library_figures():
+    library = handchecks.read_library(side_library(), SIDE_CELL, "RESET_B")
+    assert library["pins"]["RESET_B"] == {"rise_capacitance": 0.00377, "fall_capacitance": 0.003766}
+    (group,) = handchecks.input_power(library, "RESET_B")
+    assert handchecks.table_point(group["rise_power"], 0.1224745, what="RESET_B") == -0.005
+    assert handchecks.leakage_power(library, "CLK&D&!RESET_B&!Q") == pytest.approx(28.5)
+
+
+def test_a_cell_missing_from_the_library_raises():
+    with pytest.raises(HandcheckError, match=f"no cell {SIDE_CELL}"):
+        handchecks.read_library(CASES / "library.lib", SIDE_CELL, "RESET_B")
+
+
+@pytest.fixture(scope="module")
+def side_build(build):
+    netlist.copy_extracted(SIDE_CELL, source_dir=str(ROOT / "build" / "extracted"),
+                           out_dir=str(build / "extracted" / "netlists"))
+    return build
+
+
+def made_side(build, library=None):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return handchecks.SideHandchecks("extracted", build=str(build), library=str(library or side_library()))
+
+
+def side_checks(checks):
+    held = read_side_held()
+    operating = handchecks.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
+    return (checks.capacitance_check(case_lines("side.txt")), checks.energy_check(case_lines("side.txt")),
+            checks.leakage_check(held, operating))
+
+
+def test_side_checks_on_the_case_files(side_build):
+    checks = made_side(side_build)
+    assert checks.slew() == 0.1224745
+    capacitance, energy, leakage = side_checks(checks)
+    for check in (capacitance, energy, leakage):
+        assert check.ok, check
+    assert [c.figure for c in capacitance.comparisons] == ["RESET_B rise_capacitance", "RESET_B fall_capacitance"]
+    assert capacitance.comparisons[0].reference == pytest.approx(6.78605 / VDD)
+    assert [c.figure for c in energy.comparisons] == ["RESET_B rise_power", "RESET_B fall_power"]
+    assert [c.reference for c in energy.comparisons] == [pytest.approx(-4.99159), pytest.approx(5.93999)]
+    assert [c.figure for c in leakage.comparisons] == [
+        "leakage_power CLK&D&!RESET_B&!Q", "leakage_power CLK&!D&RESET_B&Q"]
+    text = handchecks.report([capacitance, energy, leakage], "test", "extracted", "tt", "side_library.lib")
+    assert text.startswith("# Second simulations of dfrtp_4, extracted netlist, tt")
+    assert "| RESET_B fall_power | rise and fall swapped | 10.932 | 0.300 | +10.632 |" in text
+    assert "| leakage_power CLK&!D&RESET_B&Q | written as CLK&D&!RESET_B&!Q | 12.150 |" in text
+    assert "## Pin capacitance" not in text
+
+
+# simulated 6.78605 / 1.8 fF, -4.99159 and 5.93999 fJ (a bound of 0.3 fJ each), 28.4077 pW
+SIMULATED_RISE_FF = 6.78605 / VDD
+
+
+@pytest.mark.parametrize("old, new, ok", [
+    ("rise_capacitance : 0.00377;", f"rise_capacitance : {SIMULATED_RISE_FF * 1.0499e-3:.9f};", True),
+    ("rise_capacitance : 0.00377;", f"rise_capacitance : {SIMULATED_RISE_FF * 1.0501e-3:.9f};", False),
+    ("rise_capacitance : 0.00377;", f"rise_capacitance : {SIMULATED_RISE_FF * 0.9501e-3:.9f};", True),
+    ("rise_capacitance : 0.00377;", f"rise_capacitance : {SIMULATED_RISE_FF * 0.9499e-3:.9f};", False),
+    ('"0.00602, 0.0059, 0.0071"', '"0.00602, 0.00623899, 0.0071"', True),
+    ('"0.00602, 0.0059, 0.0071"', '"0.00602, 0.00624099, 0.0071"', False),
+    ('"-0.00498, -0.0050, -0.0061"', '"-0.00498, -0.00529059, -0.0061"', True),
+    ('"-0.00498, -0.0050, -0.0061"', '"-0.00498, -0.00529259, -0.0061"', False),
+    ("value : 0.0285;", f"value : {28.4077 * 1.0999e-3:.9f};", True),
+    ("value : 0.0285;", f"value : {28.4077 * 1.1001e-3:.9f};", False),
+    ("value : 0.0162;", f"value : {16.2575 * 0.9001e-3:.9f};", True),
+    ("value : 0.0162;", f"value : {16.2575 * 0.8999e-3:.9f};", False),
+])
+def test_side_bounds(side_build, tmp_path, old, new, ok):
+    checks = side_checks(made_side(side_build, side_library(tmp_path, old, new)))
+    assert all(check.ok for check in checks) is ok
+
+
+@pytest.mark.parametrize("old, new", [
+    ("rise_capacitance : 0.00377;", "rise_capacitance : 0.00754;"),
+    ("fall_capacitance : 0.003766;", "fall_capacitance : 0.001883;"),
+    ('"0.00602, 0.0059, 0.0071"', '"0.00602, 0.0118, 0.0071"'),
+    ('"-0.00498, -0.0050, -0.0061"', '"-0.00498, -0.0025, -0.0061"'),
+    ("value : 0.0285;", "value : 0.057;"),
+    ("value : 0.0162;", "value : 0.0081;"),
+    # rise and fall swapped, and the two held states swapped
+    ('"-0.00498, -0.0050, -0.0061"', '"-0.00498, 0.0059, -0.0061"'),
+    ("value : 0.0285;", "value : 0.0162;"),
+])
+def test_side_planted_errors_are_caught(side_build, tmp_path, old, new):
+    checks = side_checks(made_side(side_build, side_library(tmp_path, old, new)))
+    assert not all(check.ok for check in checks)
+
+
+def test_side_margins():
+    margins = handchecks.side_margins(-4.99159, 5.93999, 0.3)
+    assert all(margin > 0 for _, margin in margins.values())
+    assert margins["rise and fall swapped"][0] == pytest.approx(10.93158)
+
+    # a figure near zero leaves a factor of two inside the floor
+    assert handchecks.side_margins(0.2, 6.0, 0.3)["written value doubled"][1] < 0
+    margins = handchecks.leakage_margins({"a": 28.4, "b": 27.0}, {"a": 2.84, "b": 2.7})
+    assert margins["a"]["written as b"][1] < 0 < margins["a"]["written value doubled"][1]
+
+
+# The deck's slew is the middle of RESET_B's power index, so without a power table
+# the capacitance cannot run either.
+@pytest.mark.parametrize("old, new, stopped, problem", [
+    ('rise_power ("power_input_3") {\n          values ("-0.00498', 'rise_pow ("power_input_3") {\n          values ("-0.00498',
+     ("capacitance", "energy"), "rise_power"),
+    ('when : "CLK&!D&RESET_B&Q";', 'when : "CLK&D&RESET_B&Q";', ("leakage",), "CLK&!D&RESET_B&Q"),
+    ("value : 0.0285;", 'value : "high";', ("leakage",), "not a number"),
+])
+def test_side_library_without_a_figure_raises(side_build, tmp_path, old, new, stopped, problem):
+    checks = made_side(side_build, side_library(tmp_path, old, new))
+    held = read_side_held()
+    operating = handchecks.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
+    run = {"capacitance": lambda: checks.capacitance_check(case_lines("side.txt")),
+           "energy": lambda: checks.energy_check(case_lines("side.txt")),
+           "leakage": lambda: checks.leakage_check(held, operating)}
+    for which in stopped:
+        with pytest.raises(HandcheckError, match=problem):
+            run.pop(which)()
+    assert all(check().ok for check in run.values())
+
+
+def test_side_library_without_a_capacitance_raises(side_build, tmp_path):
+    with pytest.raises(HandcheckError, match="fall_capacitance"):
+        made_side(side_build, side_library(tmp_path, "      fall_capacitance : 0.003766;\n", ""))
+
+
+def test_a_cell_missing_from_the_library_fails_its_checks(side_build):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        checks = handchecks.check_cells([handchecks.SideHandchecks], "extracted", "tt", str(side_build),
+                                        CASES / "library.lib", None, 1)
+    assert [check.name for check in checks] == list(handchecks.SideHandchecks.names)
+    assert all(f"no cell {SIDE_CELL}" in check.error for check in checks)
+    assert handchecks.verdict(checks, set()) == 1
+    assert handchecks.verdict(checks, {f"handchecks:{name}" for name in handchecks.SideHandchecks.names}) == 1
+    text = handchecks.report(checks, "test", "extracted", "tt", "library.lib")
+    assert "dfrtp_4 RESET_B energy check (handchecks:dfrtp_4_energy): could not run." in text
+
+
+def test_a_missing_measurement_file_fails_the_checks(side_build, tmp_path):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        checks = handchecks.check_cells([handchecks.SideHandchecks], "extracted", "tt", str(side_build),
+                                        side_library(), tmp_path, 1)
+    assert all("no such measurement file" in check.error for check in checks)
+
+
+def test_side_deck_on_the_extracted_netlist(side_build):
+    # one copy of the three, to keep the run short
+    checks = made_side(side_build)
+    checks.copies = {"clk1_d0": checks.copies["clk1_d0"]}
+    checks.events = [event for event in checks.events if event.copy == "clk1_d0"]
+    deck = checks.side_deck()
+    lines = checks.run([deck])[deck.name]
+    if isinstance(lines, Exception):
+        raise lines
+    reference, windows = checks.read(lines)
+    for value in reference.values():
+        assert handchecks.compare("known", 2.0, value, handchecks.REFERENCE_BOUND).ok
+    energies = handchecks.side_energies(windows, checks.events, VDD, KEEP)
+    capacitance = handchecks.side_capacitances(windows, checks.events, VDD)
+
+    # the same copy's figures in the case file, which ran all three
+    _, recorded = read_side()
+    for event in checks.events:
+        assert energies[event.name] == pytest.approx(recorded[event.name]["supply_fj"], abs=0.01)
+        assert capacitance[event.name] == pytest.approx(-recorded[event.name]["pin_fc"] / VDD
+                                                        if event.edge == "rise" else
+                                                        recorded[event.name]["pin_fc"] / VDD, rel=1e-3)

@@ -201,22 +201,25 @@ def test_section_lists_tables_states_and_misses(capsys):
 
 
 def test_kit_report_adds_the_section(tmp_path, monkeypatch):
-    for name, variant in (("stela", "extracted"), ("stela_plain", "plain")):
-        folder = tmp_path / "build" / "signoff" / name
-        (folder / "models").mkdir(parents=True)
-        (folder / "models" / "reference.tt.csv").write_text(
-            f"cell,arc,timing_type,table,own_ps,kit_ps\n{CELL},CLK-Q,rising_edge,cell_rise,110,100\n")
-        report = {**json.loads(REPORT.read_text()), "figures": {f"kit_median_error_tt_{variant}_pct": 10.0}}
-        (folder / "report.json").write_text(json.dumps(report))
+    folder = tmp_path / "build" / "signoff" / "stela"
+    folder.mkdir(parents=True)
+    shutil.copy(REPORT, folder / "report.json")
     for source, target in ((OURS, tmp_path / "lib" / "extracted" / "tt" / "stela_sky130_fd_sc_hd__tt.lib"),
                            (KIT, tmp_path / "pdk" / KIT_TT)):
         target.parent.mkdir(parents=True)
         shutil.copy(source, target)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(kitconstraints, "report", lambda corner: [])
+    # the other sections have their own tests in tests/test_kitreport.py and tests/test_kitconstraints.py
+    monkeypatch.setattr(kitreport, "delay_section", lambda *args, **kwargs: [])
+    monkeypatch.setattr(kitconstraints, "report", lambda *args, **kwargs: [])
 
-    assert kitreport.main(["--out", "kit_tt.md"]) == 0
+    assert kitreport.main(["--out", "kit_tt.md", "--cells", str(ROOT / "cells" / "sky130_fd_sc_hd.toml")]) == 0
     text = (tmp_path / "kit_tt.md").read_text()
     assert text.startswith("# Delays, slews, constraints, energy and leakage against the kit, tt\n")
     assert "Signoff (build/signoff/stela/report.json) simulates" in text
+
+    (tmp_path / "kit_tt.md").unlink()
+    (folder / "report.json").unlink()
+    assert kitreport.main(["--out", "kit_tt.md", "--cells", str(ROOT / "cells" / "sky130_fd_sc_hd.toml")]) == 1
+    assert not (tmp_path / "kit_tt.md").exists()

@@ -228,10 +228,10 @@ def assemble(job, monkeypatch, tables):
     for group in delay.values():
         for deck in group:
             results[deck.name] = SimpleNamespace(lines=lines("delay.txt"))
-    for key, group in searches.items():
-        table = tables.get(key, PLAIN)
-        for row, deck in enumerate(group):
-            results[deck.name] = SimpleNamespace(lines=search_lines(table[row]))
+    for deck, where in searches:
+        key, row, _ = where[0]
+        assert all(point[0] == key and point[1] == row for point in where)
+        results[deck.name] = SimpleNamespace(lines=search_lines(tables.get(key, PLAIN)[row]))
     results["leakage"] = SimpleNamespace(lines=lines("leakage.txt"))
     return job.assemble(delay, searches, SimpleNamespace(name="leakage"), results, energies)
 
@@ -244,7 +244,7 @@ def arc(measurement, timing_type):
 
 @pytest.mark.parametrize("first, second", [(LOW_FIRST, CROSSING), (CROSSING, LOW_FIRST)])
 def test_side_states_merge_to_the_larger_value(job, monkeypatch, first, second):
-    measurement = assemble(job, monkeypatch, {("hold_rising", "rise", 0): first, ("hold_rising", "rise", 1): second})
+    measurement = assemble(job, monkeypatch, {("D", "hold_rising", "rise", 0): first, ("D", "hold_rising", "rise", 1): second})
     hold = arc(measurement, "hold_rising")
     larger = [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
     assert larger != first and larger != second
@@ -263,7 +263,7 @@ def test_side_states_merge_to_the_larger_value(job, monkeypatch, first, second):
 def test_failed_side_state_leaves_the_entry_empty(job, monkeypatch, failed_state):
     failed = [row[:] for row in LOW_FIRST]
     failed[2][1] = None
-    tables = {("hold_rising", "fall", failed_state): failed, ("hold_rising", "fall", 1 - failed_state): CROSSING}
+    tables = {("D", "hold_rising", "fall", failed_state): failed, ("D", "hold_rising", "fall", 1 - failed_state): CROSSING}
     measurement = assemble(job, monkeypatch, tables)
     merged = arc(measurement, "hold_rising")["tables"]["fall_constraint"]
     assert merged[2][1] is None
@@ -313,3 +313,22 @@ def test_searches_of_one_arc_replace_only_that_arc(tmp_path, monkeypatch):
     assert [f["timing_type"] for f in result["failures"]] == ["hold_rising"]
     assert result["searches"]["arcs"] == ["setup_rising"]
     assert [a for a in result["arcs"] if a["kind"] == "delay"] == [a for a in first["arcs"] if a["kind"] == "delay"]
+
+
+def test_runs_together_share_one_build_folder(job, tmp_path):
+    other = tmp_path / "other"
+    netlist.write_plain(DFF, out_dir=other / "plain" / "netlists")
+    with pytest.raises(measure.MeasureError, match="one build folder"):
+        measure.run_together([job, measure.Job(DFF, "plain", sample=True, build=other)])
+
+
+def test_one_cell_twice_in_a_run_together_fails(job, monkeypatch):
+    monkeypatch.setattr(pool, "run_decks", lambda *args, **kwargs: pytest.fail("the pool ran"))
+    with pytest.raises(measure.MeasureError, match="share a name"):
+        measure.run_together([job, job])
+
+
+def test_a_searches_only_run_does_not_run_together(job, tmp_path):
+    searches = measure.Job(DFF, "plain", sample=True, build=tmp_path, searches_only=True)
+    with pytest.raises(measure.MeasureError, match="cell by cell"):
+        measure.run_together([job, searches])

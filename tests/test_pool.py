@@ -1,10 +1,11 @@
 import json
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from stela.pool import Deck, cache_key, judge, ngspice_version, referenced_files, retries, run_decks
+from stela.pool import Deck, _clock, cache_key, describe, judge, ngspice_version, referenced_files, retries, run_decks
 
 CASES = Path(__file__).parent / "cases" / "pool"
 
@@ -26,7 +27,7 @@ def test_rc_deck_runs_then_comes_from_cache(tmp_path, capsys):
     assert first.status == "ok" and not first.cached and first.returncode == 0
     assert first.lines[0].startswith("STELA POINT half=")
     assert first.lines[-1] == "STELA END"
-    assert "pool: 1/1 decks done (0 cached), 1 points" in capsys.readouterr().err
+    assert "1/1 decks done (0 cached), 1 points: rc\n" in capsys.readouterr().err
 
     second = run(tmp_path, [case("rc")])["rc"]
     assert second.cached and second.status == "ok"
@@ -42,6 +43,52 @@ def test_deck_text_changes_key():
     deck = case("rc")
     edited = Deck("rc", deck.text.replace("R1 in out 1k", "R1 in out 2k"))
     assert cache_key(deck) != cache_key(edited)
+
+
+# Progress lines
+
+@pytest.mark.parametrize("name, cell, what", [
+    ("extracted-tt-full-dfxtp_1-setup_rising-rise-state0-3", "dfxtp_1", "setup_rising rise state0 3"),
+    ("extracted-tt-full-dfxtp_1-delay-Q-2", "dfxtp_1", "delay Q 2"),
+    ("extracted-tt-full-dfxtp_1-energy-4", "dfxtp_1", "energy 4"),
+    ("extracted-tt-full-dfxtp_1-state", "dfxtp_1", "state"),
+    ("extracted-tt-full-dfxtp_1-leakage", "dfxtp_1", "leakage"),
+    ("plain-tt-sample-dfrtp_4-clear-Q-1", "dfrtp_4", "clear Q 1"),
+    ("extracted-tt-sample-sdfxtp_1-searches-0", "sdfxtp_1", "searches 0"),
+    ("extracted-tt-full-pass-fail-dfxtp_1-hold_rising-fall-state1-6", "dfxtp_1", "hold_rising fall state1 6"),
+    ("extracted-tt-full-dfxtp_1-jitter0-delay-Q-0", "dfxtp_1", "jitter0 delay Q 0"),
+    ("extracted-tt-full-dfxtp_1", "dfxtp_1", ""),
+    ("rc", "rc", ""),
+    ("extracted-tt-dfxtp_1-delay-Q-2", "extracted-tt-dfxtp_1-delay-Q-2", ""),
+    ("extracted-tt-full-delay-Q-2", "extracted-tt-full-delay-Q-2", ""),
+])
+def test_deck_name_gives_cell_and_measurement(name, cell, what):
+    assert describe(name) == (cell, what)
+
+
+@pytest.mark.parametrize("seconds, shown", [(0, "0m00s"), (59.9, "0m59s"), (61, "1m01s"), (1805, "30m05s")])
+def test_elapsed_time_in_minutes_and_seconds(seconds, shown):
+    assert _clock(seconds) == shown
+
+
+def test_progress_names_each_deck_and_the_cached_ones(tmp_path, capsys):
+    good = case("rc", "extracted-tt-full-dfxtp_1-delay-Q-0")
+    bad = case("no_end", "extracted-tt-full-dfxtp_1-delay-Q-1")
+    run(tmp_path, [good, bad], progress=True)
+    lines = sorted(capsys.readouterr().err.splitlines(), key=lambda line: line.endswith("failed"))
+    assert len(lines) == 2
+    assert re.fullmatch(r"pool: 0m0\ds [12]/2 decks done \(0 cached\), \d points(, 1 failed)?: "
+                        r"dfxtp_1 delay Q 0", lines[0])
+    assert re.fullmatch(r"pool: 0m0\ds [12]/2 decks done \(0 cached\), \d points, 1 failed: "
+                        r"dfxtp_1 delay Q 1 failed", lines[1])
+
+    same = case("rc", "plain-tt-full-dfrtp_4-energy-0")
+    edited = Deck("rc", good.text.replace("R1 in out 1k", "R1 in out 2k"))
+    run(tmp_path, [good, same, edited], progress=True)
+    lines = capsys.readouterr().err.splitlines()
+    assert re.fullmatch(r"pool: 0m0\ds 2/3 decks done \(2 cached\), 2 points: dfxtp_1, dfrtp_4 from the cache",
+                        lines[0])
+    assert lines[1].endswith(" 3/3 decks done (2 cached), 3 points: rc")
 
 
 # Files read by a deck

@@ -15,6 +15,11 @@ vclk clk_{{ state.name }}_source 0 pwl({{ state.clock }})
 rclk clk_{{ state.name }}_source clk_{{ state.name }} 1
 vdat dat_{{ state.name }}_source 0 pwl({{ state.data }})
 rdat dat_{{ state.name }}_source dat_{{ state.name }} 1
+{% for input in state.sides -%}
+* {{ input.pin }} keeps its store level through the clock pulse, then takes the state's
+v{{ input.net }} {{ input.net }}_source 0 pwl({{ input.wave }})
+r{{ input.net }} {{ input.net }}_source {{ input.net }} 1
+{% endfor -%}
 x{{ state.name }} {{ state.ports|join(" ") }} {{ cell }}
 .nodeset v(q_{{ state.name }})={{ state.q * vdd }}
 
@@ -37,6 +42,11 @@ let earlypw = -{{ vdd }} * early * 1e12
 let clockpw = -{{ state.clock_level * vdd }} * clock * 1e12
 let datapw = -{{ state.data_level * vdd }} * data * 1e12
 echo "STELA LEAK state={{ state.name }} supply_pw=$&supplypw early_pw=$&earlypw clock_pw=$&clockpw data_pw=$&datapw q_v=$&q"
+{% for input in state.sides -%}
+meas tran side{{ loop.index0 }} find i(v{{ input.net }}) at={{ hold_s }}
+let sidepw{{ loop.index0 }} = -{{ input.level * vdd }} * side{{ loop.index0 }} * 1e12
+echo "STELA SIDE state={{ state.name }} pin={{ input.pin }} side_pw=$&sidepw{{ loop.index0 }}"
+{% endfor -%}
 {% for node in nodes -%}
 meas tran node{{ loop.index0 }} find v(x{{ state.name }}.{{ node }}) at={{ hold_s }}
 echo "STELA NODE state={{ state.name }} node={{ node }} volts=$&node{{ loop.index0 }}"

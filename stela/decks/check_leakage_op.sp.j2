@@ -12,6 +12,9 @@ vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 vvdd_{{ state.name }} vdd_{{ state.name }} 0 {{ vdd }}
 vclk_{{ state.name }} clk_{{ state.name }} 0 {{ state.clock_level * vdd }}
 vdat_{{ state.name }} dat_{{ state.name }} 0 {{ state.data_level * vdd }}
+{% for input in state.sides -%}
+v{{ input.net }} {{ input.net }} 0 {{ input.level * vdd }}
+{% endfor -%}
 x{{ state.name }} {{ state.ports|join(" ") }} {{ cell }}
 .nodeset v(q_{{ state.name }})={{ state.q_v }}{% for node, volts in state.nodes.items() %} v(x{{ state.name }}.{{ node }})={{ volts }}{% endfor %}
 {% endfor %}

@@ -14,7 +14,8 @@ rclk clk_source clk 1
 vdat dat_source 0 pwl(0 0 1n 0)
 rdat dat_source dat 1
 {% for name, level in side.items() -%}
-vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
+vside_{{ name|lower }} side_{{ name|lower }}_source 0 pwl(0 {{ level * vdd }} 1n {{ level * vdd }})
+rside_{{ name|lower }} side_{{ name|lower }}_source side_{{ name|lower }} 1
 {% endfor -%}
 xdut {{ ports|join(" ") }} {{ cell }}
 cload q 0 1f
@@ -30,6 +31,9 @@ let supply = {{ vdd }}
 alter cload = {{ run.load_f }}
 alter @vclk[pwl] = [ {{ run.clk|vector }} ]
 alter @vdat[pwl] = [ {{ run.dat|vector }} ]
+{% for source in run.sides -%}
+alter @{{ source.source }}[pwl] = [ {{ source.wave|vector }} ]
+{% endfor -%}
 let tstop = {{ run.stop_ns }}e-9
 {{ retry.tran(method, run.need, "") }}
 {% for event in run.events %}
@@ -40,6 +44,12 @@ meas tran v{{ loop.index0 }} find v(q) at={{ end }}e-9
 let efj = -supply * e{{ loop.index0 }} * 1e15
 echo "STELA WINDOW run={{ run.number }} event={{ event.number }} end={{ loop.index0 }} end_ns={{ end }} supply_fj=$&efj q_v=$&v{{ loop.index0 }}"
 {% endfor -%}
+{% if event.source -%}
+* the charge that the pin's own source delivers over the swing, as the delay decks take it
+meas tran qpin integ i({{ event.source }}) from={{ event.start_ns }}e-9 to={{ event.ends_ns[0] }}e-9
+let qfc = -qpin * 1e15
+echo "STELA CHARGE run={{ run.number }} event={{ event.number }} charge_fc=$&qfc"
+{% endif -%}
 {% endfor -%}
 destroy all
 {% endfor %}

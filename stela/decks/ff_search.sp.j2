@@ -1,4 +1,11 @@
+{% if general -%}
+* stela {{ cell }} constraint searches {{ variant }} {{ corner }}
+{% for line in described -%}
+* point {{ loop.index0 }}: {{ line }}
+{% endfor -%}
+{% else -%}
 * stela {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} q={{ state.q }} {{ state.class }} {{ variant }} {{ corner }}
+{% endif -%}
 {% import "retry.j2" as retry with context -%}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
@@ -10,11 +17,20 @@ vvdd vdd 0 {{ vdd }}
 * transients at the ramp's corners (Timestep too small on the source's branch)
 vclk clk_source 0 pwl(0 0 1n 0)
 rclk clk_source clk 1
+{% if general -%}
+* every other input is a ramp too, altered for each run: its store level, its level after the
+* store, and its level after the measured edge (the same unless it is the constrained pin)
+{% for net in inputs -%}
+v{{ net }} {{ net }}_source 0 pwl(0 0 1n 0)
+r{{ net }} {{ net }}_source {{ net }} 1
+{% endfor -%}
+{% else -%}
 vdat dat_source 0 pwl(0 0 1n 0)
 rdat dat_source dat 1
 {% for name, level in side.items() -%}
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
+{% endif -%}
 xdut {{ ports|join(" ") }} {{ cell }}
 cload q 0 {{ load_pf }}p
 
@@ -27,12 +43,44 @@ compose sclk values {{ points|map(attribute=0)|vector }} 0
 compose sdat values {{ points|map(attribute=1)|vector }} 0
 let npoint = {{ points|length }}
 let supply = {{ vdd }}
+{%- if general %}
+* per point: the trial's kind (1 for a hold or removal), the Q level it must leave and whether
+* it is a keep, then the same for its reference run
+compose thold values {{ trial_hold|vector }} 0
+compose tcapt values {{ trial_captured|vector }} 0
+compose tkeep values {{ trial_keep|vector }} 0
+compose rhold values {{ reference_hold|vector }} 0
+compose rcapt values {{ reference_captured|vector }} 0
+{%- for net in inputs %}
+{%- set k = loop.index0 %}
+* {{ net }}: store level, level after the store, level after the measured edge; trial, then reference
+compose pin{{ k }}s values {{ trial_levels[k][0]|vector }} 0
+compose pin{{ k }}p values {{ trial_levels[k][1]|vector }} 0
+compose pin{{ k }}f values {{ trial_levels[k][2]|vector }} 0
+compose ref{{ k }}s values {{ reference_levels[k][0]|vector }} 0
+compose ref{{ k }}p values {{ reference_levels[k][1]|vector }} 0
+compose ref{{ k }}f values {{ reference_levels[k][2]|vector }} 0
+{%- endfor %}
+let captured = 0
+let keep = 0
+let hold = 0
+{%- if unstored %}
+* per point, 1 where a clock pulse stores the value and 0 where the asserted clear stores it
+compose tpulse values {{ trial_pulse|vector }} 0
+compose rpulse values {{ reference_pulse|vector }} 0
+let pulse = 1
+{%- endif %}
+let v0 = 0
+let v1 = 0
+let v2 = 0
+{%- else %}
 let store = {{ state.q }}
 let before = {{ before }}
 let after = {{ after }}
 let captured = {{ captured }}
 let keep = {{ 1 if state.class == "keep" else 0 }}
 let hold = {{ 1 if kind == "hold" else 0 }}
+{%- endif %}
 let pushout = {{ 1 if criterion == "pushout" else 0 }}
 let fraction = {{ pushout_fraction }}
 let settle = {{ t_settle_ns }}n
@@ -77,6 +125,15 @@ let bisect = 0
 while point < npoint
   let rc = sclk[point] / 0.6
   let rd = sdat[point] / 0.6
+{%- if general %}
+  let hold = thold[point]
+  let captured = tcapt[point]
+  let keep = tkeep[point]
+  if phase < 2
+    let hold = rhold[point]
+    let captured = rcapt[point]
+  end
+{%- endif %}
 
   * offset of this run (ps)
 {% if starts %}
@@ -93,12 +150,14 @@ while point < npoint
   if phase = 1
     let x = 2 * relaxed
   end
+{%- if not general %}
 
   * stored value, and reference runs capture from the opposite value
   let qinit = store
   if phase < 2
     let qinit = 1 - captured
   end
+{%- endif %}
 
   * timing layout: store edge, data move to its level before the edge, measured edge
   let ts = 0.1n
@@ -125,6 +184,32 @@ while point < npoint
   let c3 = tc - rc / 2
   let c4 = tc + rc / 2
   alter @vclk[pwl] = [ 0 0 $&ts 0 $&c1 $&supply $&tfall $&supply $&c2 0 $&c3 0 $&c4 $&supply ]
+{%- if general and unstored %}
+  let pulse = tpulse[point]
+  if phase < 2
+    let pulse = rpulse[point]
+  end
+  if pulse = 0
+    alter @vclk[pwl] = [ 0 0 $&c3 0 $&c4 $&supply ]
+  end
+{%- endif %}
+{%- if general %}
+  let b1 = tb + rd
+  let d1 = td - rd / 2
+  let d2 = td + rd / 2
+{%- for net in inputs %}
+{%- set k = loop.index0 %}
+  let v0 = pin{{ k }}s[point] * supply
+  let v1 = pin{{ k }}p[point] * supply
+  let v2 = pin{{ k }}f[point] * supply
+  if phase < 2
+    let v0 = ref{{ k }}s[point] * supply
+    let v1 = ref{{ k }}p[point] * supply
+    let v2 = ref{{ k }}f[point] * supply
+  end
+  alter @v{{ net }}[pwl] = [ 0 $&v0 $&tb $&v0 $&b1 $&v1 $&d1 $&v1 $&d2 $&v2 ]
+{%- endfor %}
+{%- else %}
   let v0 = qinit * supply
   let v1 = before * supply
   let v2 = after * supply
@@ -132,6 +217,7 @@ while point < npoint
   let d1 = td - rd / 2
   let d2 = td + rd / 2
   alter @vdat[pwl] = [ 0 $&v0 $&tb $&v0 $&b1 $&v1 $&d1 $&v1 $&d2 $&v2 ]
+{%- endif %}
 
 {{ retry.tran(method, "twin", "  ") }}
 

@@ -9,8 +9,8 @@ vvdd vdd 0 {{ vdd }}
 * state {{ k }}: store {{ state.q }} with one clock edge, then move the data pin with the flop closed
 vclk{{ k }} clk{{ k }} 0 pwl(0 0 0.1n 0 0.11n {{ vdd }} 1.1n {{ vdd }} 1.11n {{ state.clock * vdd }})
 vdat{{ k }} dat{{ k }} 0 pwl(0 {{ state.q * vdd }} 1.6n {{ state.q * vdd }} 1.61n {{ state.data * vdd }})
-{% for name, level in side.items() -%}
-vside{{ k }}_{{ name|lower }} side{{ k }}_{{ name|lower }} 0 {{ level * vdd }}
+{% for name, level in state.side.items() -%}
+vside{{ k }}_{{ name|lower }} side{{ k }}_{{ name|lower }} 0 pwl(0 {{ state.store_side[name] * vdd }} 1.6n {{ state.store_side[name] * vdd }} 1.61n {{ level * vdd }})
 {% endfor -%}
 x{{ k }} {{ state.ports|join(" ") }} {{ cell }}
 {% endfor %}

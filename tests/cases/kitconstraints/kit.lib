@@ -81,4 +81,85 @@ library ("kc_kit") {
       direction : "output";
     }
   }
+  cell ("sky130_fd_sc_hd__dfrtp_4") {
+    area : 25;
+    pin ("RESET_B") {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        rise_constraint ("vio_2_2") {
+          index_1 ("0.02, 0.6");
+          index_2 ("0.03, 0.8");
+          values ("0.19, 0.25", \
+            "0.13, 0.2");
+        }
+        timing_type : "recovery_rising";
+      }
+      timing () {
+        related_pin : "CLK";
+        rise_constraint ("vio_2_2") {
+          index_1 ("0.02, 0.6");
+          index_2 ("0.03, 0.8");
+          values ("-0.09, -0.15", \
+            "0.0, -0.1");
+        }
+        timing_type : "removal_rising";
+      }
+      timing () {
+        fall_constraint ("pulse_2") {
+          index_1 ("0.05, 0.6");
+          values ("0.3, 0.7");
+        }
+        related_output_pin : "Q";
+        related_pin : "RESET_B";
+        timing_type : "min_pulse_width";
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+    }
+  }
+  cell ("sky130_fd_sc_hd__edfxtp_1") {
+    area : 30;
+    pin ("DE") {
+      direction : "input";
+      timing () {
+        fall_constraint ("vio_2_2") {
+          index_1 ("0.02, 0.6");
+          index_2 ("0.03, 0.8");
+          values ("0.1, 0.15", \
+            "0.07, 0.13");
+        }
+        related_pin : "CLK";
+        rise_constraint ("vio_2_2") {
+          index_1 ("0.02, 0.6");
+          index_2 ("0.03, 0.8");
+          values ("0.14, 0.2", \
+            "0.1, 0.17");
+        }
+        timing_type : "setup_rising";
+      }
+      timing () {
+        related_pin : "CLK";
+        rise_constraint ("vio_2_2") {
+          index_1 ("0.02, 0.6");
+          index_2 ("0.03, 0.8");
+          values ("-0.05, -0.1", \
+            "0.0, -0.06");
+        }
+        timing_type : "hold_rising";
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+    }
+  }
+  cell ("sky130_fd_sc_hd__sdfxtp_1") {
+    area : 28;
+    pin ("Q") {
+      direction : "output";
+    }
+  }
 }

@@ -7,7 +7,7 @@ Stela characterises the sequential cells of sky130_fd_sc_hd (flip-flops, latches
 On a fresh machine with the tools below on the PATH and `PDK_ROOT` pointing at the open PDKs:
 
 ```
-make lib     # characterise the default cells at tt and merge the libraries
+make lib     # characterise the default cells (dfxtp_1 and dfrtp_4) at tt and merge the libraries
 make test    # create the virtual environment, make the netlists and run the tests
 ```
 
@@ -30,14 +30,14 @@ Both create `.venv` and install the package with its test extras, so nothing els
 |---|---|---|
 | netlists | `make netlists` | `build/extracted/netlists/CELL.spice` (a hash-checked copy of `signoff extract`'s netlist) and `build/plain/netlists/CELL.spice` (the kit's subcircuit) |
 | characterise | `stela characterise --variant extracted CELL` | `build/VARIANT/measure/tt/CELL.json` |
-| prove and refine | `python -m stela.proof --refine CELL` | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
+| prove and refine | `python -m stela.proof --refine CELL` (dfxtp_1 only, `PROOF_CELLS`) | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
 | both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
 | reports | `python -m stela.constraintreport`, `python -m stela.energyreport`, `make handchecks`, `python -m stela.kitreport`, `python -m stela.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
-| CI sample | `make sample`, `make proof-sample`, `make compare` | 3 by 3 points of the full index, proved on signoff's netlist and compared with the committed library |
+| CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index, proved on signoff's netlist, and dfrtp_4 at the one delay and constraint point its description names, all compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
-`make lib` runs every step up to the reports in that order.
+`make lib` runs every step up to the reports in that order. The cells with inputs beside the clock and the store pin (dfrtp_4 now, sdfxtp_1 and edfxtp_1 later) are searched as doc/searches.rst describes: every input is a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
 
 Decks are Jinja2 templates in `stela/decks/`. A constraint deck loads the models once and searches a row of points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
@@ -54,21 +54,24 @@ Each written setup and hold S is proved on signoff's own netlist (`build/extract
 | Planted fault | Patch | Build | Caught by |
 |---|---|---|---|
 | setup and hold exchanged (F1) | tests/faults/setup_hold_exchanged.patch | `make relib` | signoff's arcs |
+| dfrtp_4 D setup_rising rise and fall constraints swapped (F2) | tests/faults/rise_fall_swapped.patch | `make relib` | signoff's arcs |
 | pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (pushout property) |
 | a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (two-trial proof) |
 
-`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
+`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). For dfrtp_4 the same report checks RESET_B's capacitance against a known capacitor, RESET_B's rise_power and fall_power at the middle slew in the three states where its edges leave Q and the master alone, and two leakage states with RESET_B low and high. `make constraintchecks` (reports/constraintchecks_tt.md) tries dfrtp_4's written recovery and removal at the middle index point in a deck of its own, at S + 2 ps, which must pass, and S - 2 ps, which must fail; an exchange of the two moves recovery by hundreds of ps. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps and, for every table with several side states, the state that set each entry, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
 
 ## Results
 
-From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml` on the committed libraries, run on 2026-12-21 after `make lib` (details in reports/kit_tt.md):
+From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml` on the committed libraries of dfxtp_1 and dfrtp_4, run on 2026-12-21 after `make lib` (details in reports/kit_tt.md):
 
-| Library | Median error of delays and slews against the kit | Bound |
-|---|---|---|
-| extracted | 5.07 % | 10 % |
-| plain | 24.81 % | 25 % |
+| Library | Median error of delays and slews against the kit | dfxtp_1 | dfrtp_4 | Bound |
+|---|---|---|---|---|
+| extracted | 3.74 % over 490 entries | 5.07 % | 2.82 % | 10 % |
+| plain | 20.35 % over 490 entries | 24.81 % | 19.84 % | 25 % |
 
-The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast and the plain library passes its bound only narrowly (23.84 % before the simulator settings of the jitter study, 24.81 % with them). The bound has not been widened. signoff puts dfxtp_1's constraints 13 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q.
+The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast, and dfxtp_1's plain tables alone sit close to the bound (24.81 %). The bound has not been widened. signoff puts the constraints of the extracted library 10.5 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.3 %).
+
+dfrtp_4 (extracted netlist, `make lib` of 2026-12-21): D setup_rising rise and fall differ most at CLK 0.1225 ns, D 1.5 ns (220.0 against 624.2 ps), which is the CI sample's constraint point. Recovery runs from -448.3 to 360.2 ps and removal from 275.9 to 899.2 ps over the 7 by 7 grid, both searched from a held reset (doc/searches.rst). RESET_B to Q cell_fall is the larger of the clock low and the clock high at every point; the two differ by less than 5 ps up to RESET_B slews of 0.28 ns and by up to 50 ps at 1.5 ns with the larger loads, where the clock low is slower. RESET_B's capacitance is 3.77 fF, its rise_power and fall_power at 10 ps -4.98 and 6.02 fJ, and the twelve leakage states run from 16.3 to 28.5 pW. The hand checks of RESET_B's capacitance and energy and of two leakage states, and the second simulations of recovery and removal at the middle point, pass.
 
 Energy and leakage of dfxtp_1 (extracted netlist, `make lib` of 2026-12-21, reports/energy_tt.md and reports/kit_tt.md): Q rise_power at CLK 10 ps, 0.5 fF is 19.79 fJ against the kit's 17.76 fJ (+11.4 %, against the 10 % that the energy work set; 0.75 fJ of it is the closing CLK fall's share, which the kit's tables do not carry, and the miss stands on `signoff/pending` as `kit:energy`), and Q fall_power 20.34 fJ against 19.06 fJ (+6.7 %). Over the kit's 49 points our Q tables are 4.6 % (rise) and 3.8 % (fall) above the kit's at the median, and the CLK tables 6.7 %. D differs by definition: the kit's D tables hold the input stage alone (-0.43 and 5.47 fJ at 10 ps), while ours carry the master latch's flip that a D change causes, 13.2 and 17.5 fJ with CLK low and 13.4 and 21.1 fJ with CLK high, where it comes at the next falling clock edge. Every leakage state is the DC power at gmin 1e-15, from 10.13 to 20.48 pW, equal within 0.03 % to signoff's own figure for the two states it simulates; the kit gives 8.0 to 9.2 pW, which is not a bound here. All four second simulations (capacitance, Q energy, CLK and D energy, leakage) pass. signoff judges D's table by the D edge alone (5.19 to 5.44 fJ) and so fails it; that item stands on `signoff/pending` with a reason starting `tool:`.
 
@@ -84,4 +87,4 @@ On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit f6a1a45 w
 
 ## Open items
 
-`signoff/pending` lists every cell, arc, corner, fault and part of the specification that is not built yet, each with its reason. Only dfxtp_1 is characterised so far.
+`signoff/pending` lists every cell, arc, corner, fault and part of the specification that is not built yet, each with its reason. dfxtp_1 and dfrtp_4 are characterised so far; sdfxtp_1 and edfxtp_1 have their decks but not their full tables.

@@ -238,3 +238,143 @@ The pass-fail tables come from `stela characterise --variant extracted --criteri
 | Written ps | Fine search ps | Difference ps | Result |
 |---|---|---|---|
 | 35.6250 | 35.6250 | 0.0000 | held |
+
+## Side states that set the tables, sky130_fd_sc_hd__dfxtp_1, extracted
+
+Each written entry is the largest over the table's side states (one `worst` function); the grid gives the number of the state that set it, = where two states gave the same value, - where a state has no value. Rows are the CLK transitions, columns the constrained pin's, in ns.
+
+D hold_rising rise_constraint, states: 0 q=0 keep; 1 q=1 capture
+
+| CLK \ pin | 0.01 | 0.0165253 | 0.0230506 | 0.0380918 | 0.0531329 | 0.0878037 | 0.122475 | 0.202393 | 0.282311 | 0.466527 | 0.650743 | 1.07537 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0165253 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0380918 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0878037 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.202393 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.466527 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.07537 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Largest difference between the states: 30.3 ps.
+
+D hold_rising fall_constraint, states: 0 q=1 keep; 1 q=0 capture
+
+| CLK \ pin | 0.01 | 0.0165253 | 0.0230506 | 0.0380918 | 0.0531329 | 0.0878037 | 0.122475 | 0.202393 | 0.282311 | 0.466527 | 0.650743 | 1.07537 | 1.5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0165253 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0380918 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0878037 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.202393 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.466527 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.07537 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Largest difference between the states: 149.5 ps.
+
+## Side states that set the tables, sky130_fd_sc_hd__dfxtp_1, plain
+
+Each written entry is the largest over the table's side states (one `worst` function); the grid gives the number of the state that set it, = where two states gave the same value, - where a state has no value. Rows are the CLK transitions, columns the constrained pin's, in ns.
+
+D hold_rising rise_constraint, states: 0 q=0 keep; 1 q=1 capture
+
+| CLK \ pin | 0.01 | 0.0230506 | 0.0531329 | 0.122475 | 0.282311 | 0.650743 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
+
+Largest difference between the states: 37.8 ps.
+
+D hold_rising fall_constraint, states: 0 q=1 keep; 1 q=0 capture
+
+| CLK \ pin | 0.01 | 0.0230506 | 0.0531329 | 0.122475 | 0.282311 | 0.650743 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Largest difference between the states: 85.0 ps.
+
+## Side states that set the tables, sky130_fd_sc_hd__dfrtp_4, extracted
+
+Each written entry is the largest over the table's side states (one `worst` function); the grid gives the number of the state that set it, = where two states gave the same value, - where a state has no value. Rows are the CLK transitions, columns the constrained pin's, in ns.
+
+D hold_rising rise_constraint, states: 0 q=0 keep RESET_B=1; 1 q=1 capture RESET_B=1
+
+| CLK \ pin | 0.01 | 0.0230506 | 0.0531329 | 0.122475 | 0.282311 | 0.650743 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Largest difference between the states: 24.2 ps.
+
+D hold_rising fall_constraint, states: 0 q=1 keep RESET_B=1; 1 q=0 capture RESET_B=1
+
+| CLK \ pin | 0.01 | 0.0230506 | 0.0531329 | 0.122475 | 0.282311 | 0.650743 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Largest difference between the states: 160.6 ps.
+
+## Side states that set the tables, sky130_fd_sc_hd__dfrtp_4, plain
+
+Each written entry is the largest over the table's side states (one `worst` function); the grid gives the number of the state that set it, = where two states gave the same value, - where a state has no value. Rows are the CLK transitions, columns the constrained pin's, in ns.
+
+D hold_rising rise_constraint, states: 0 q=0 keep RESET_B=1; 1 q=1 capture RESET_B=1
+
+| CLK \ pin | 0.01 | 0.0230506 | 0.0531329 | 0.122475 | 0.282311 | 0.650743 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 0 | 0 | 0 | 0 | 0 | = | 1 |
+
+Largest difference between the states: 26.3 ps.
+
+D hold_rising fall_constraint, states: 0 q=1 keep RESET_B=1; 1 q=0 capture RESET_B=1
+
+| CLK \ pin | 0.01 | 0.0230506 | 0.0531329 | 0.122475 | 0.282311 | 0.650743 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0230506 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.0531329 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Largest difference between the states: 89.2 ps.
