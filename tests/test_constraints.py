@@ -5,7 +5,7 @@ import copy
 
 import pytest
 
-from stela import constraints, logic, measure
+from stela import constraints, logic, measure, netlist
 
 CELLS = measure.load_cells()
 DFF = "sky130_fd_sc_hd__dfxtp_1"
@@ -227,8 +227,9 @@ def test_a_deck_of_several_tables_names_each_point_and_starts_each_search_afresh
     assert "alter @vside_reset_b[pwl]" in deck.text and "alter @vdat[pwl]" in deck.text
 
 
-def test_two_pins_with_one_timing_type_keep_their_own_decks_and_tables():
-    job = measure.Job(EDF, "extracted", sample=True)
+def test_two_pins_with_one_timing_type_keep_their_own_decks_and_tables(tmp_path):
+    netlist.write_plain(EDF, out_dir=tmp_path / "plain" / "netlists")
+    job = measure.Job(EDF, "plain", sample=True, build=tmp_path)
     decks = job.searches.decks()
     names = [deck.name for deck, _ in decks]
     assert len(set(names)) == len(names)
