@@ -393,7 +393,9 @@ Findings after the first landing
        of a call through one pool. A proof deck carries a whole row of
        points after one model load, and CI proves only dfxtp_1's sample.
        The unseen points come with the calculator.
-     - The CI step times in the README.
+     - The CI step times in the README (54 min 39 s in all on two cores,
+       run on commit 894dea1; dfxtp_1's and dfrtp_4's extracted sample
+       21 min 9 s in one pool).
 
 Review of the energy plan
 -------------------------

@@ -81,9 +81,9 @@ The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points 
 
 `make test` makes the netlists (some tests simulate signoff's extraction) and runs pytest. Test inputs that we write are kept in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`.
 
-`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves its setup and hold at its 3 by 3 index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the three faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
+`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves dfxtp_1's setup and hold at its 3 by 3 index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail, and `make constraintchecks`), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the four faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
 
-On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit f6a1a45 with an empty HOME, 2026-12-21) it took 43 min 56 s: install and unit tests 3 min 32 s, sample characterisation 18 min 9 s, proofs of the sample 5 min 24 s, second simulations 3 min 11 s, comparison 3 s, signoff on the extracted library 13 min 28 s (of which the three planted faults 13 min 14 s), signoff on the plain library 9 s.
+On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 894dea1 with an empty HOME, 2026-12-21) it took 54 min 39 s: install and unit tests 5 min 15 s, sample characterisation 25 min 11 s (dfxtp_1's 3 by 3 sample and dfrtp_4's one point, extracted 21 min 9 s in one pool of 31 decks, plain 3 min 13 s), proofs of the sample 6 min 3 s, second simulations 2 min 45 s, recovery and removal 48 s, comparison 3 s, signoff on the extracted library 14 min 15 s (of which the four planted faults 13 min 35 s), signoff on the plain library 19 s. That leaves about 5 minutes of the hour, so the samples of sdfxtp_1 and edfxtp_1 will not fit beside these steps as they are: on the probe runs their one point a table would add 28 and 14 searches, some 6 to 10 minutes on two cores. The plan is to measure that when their full tables exist and to move time out of the faults' rebuilds (13 min 35 s), not to thin a check.
 
 ## Open items
 
