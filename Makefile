@@ -44,10 +44,10 @@ lib: netlists
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) $(CELLS)
 	# misses of the full tables (exit 1) are listed in reports/constraints_CORNER.md and signoff/pending;
 	# an error (exit 2) stops
-	$(MODULE) stela.proof --refine --corner $(CORNER) --jobs $(JOBS) $(PROOF_CELLS) || [ $$? -eq 1 ]
+	$(MODULE) stela.verify.proof --refine --corner $(CORNER) --jobs $(JOBS) $(PROOF_CELLS) || [ $$? -eq 1 ]
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --criterion pass-fail --searches-only $(PROOF_CELLS)
 	for cell in $(PROOF_CELLS); do \
-	  $(MODULE) stela.finesearch --corner $(CORNER) $$cell || exit 1; \
+	  $(MODULE) stela.verify.finesearch --corner $(CORNER) $$cell || exit 1; \
 	done
 	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) $(CELLS)
 	for variant in extracted plain; do \
@@ -57,8 +57,8 @@ lib: netlists
 	  done; \
 	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
 	done
-	$(MODULE) stela.constraintreport --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md --states $(CELLS) -- $(PROOF_CELLS)
-	$(MODULE) stela.energyreport --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
+	$(MODULE) stela.report.constraints --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md --states $(CELLS) -- $(PROOF_CELLS)
+	$(MODULE) stela.report.energy --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
 	$(MAKE) --no-print-directory constraintchecks
 
@@ -88,16 +88,16 @@ sample-searches: venv
 # two-trial proofs and the pushout property at the sample's index points, on signoff's own netlist
 # (ARCS picks some of the arcs, as a planted fault's check does for the arcs that its build remade)
 proof-sample:
-	$(MODULE) stela.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(PROOF_CELLS)
+	$(MODULE) stela.verify.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(PROOF_CELLS)
 
 # second simulations of the figures that signoff judges only roughly, against the committed library
 handchecks: netlists
-	$(MODULE) stela.handchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
+	$(MODULE) stela.verify.handchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
 	  --pending signoff/pending --out $(REPORTS)/handchecks_$(CORNER).md
 
 # recovery and removal of dfrtp_4 against a second simulation of our own, against the committed library
 constraintchecks: netlists
-	$(MODULE) stela.constraintchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
+	$(MODULE) stela.verify.constraintchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
 	  --check recovery --check removal --out $(REPORTS)/constraintchecks_$(CORNER).md
 
 sample-commit: sample
@@ -109,7 +109,7 @@ sample-commit: sample
 # our own check: the fresh sample against the committed full library
 compare:
 	for variant in extracted plain; do \
-	  $(MODULE) stela.compare build/$$variant/sample/lib/$(CORNER)/*.lib \
+	  $(MODULE) stela.verify.compare build/$$variant/sample/lib/$(CORNER)/*.lib \
 	    --full lib/$$variant/$(CORNER)/$(LIBNAME).lib || exit 1; \
 	done
 

@@ -75,7 +75,7 @@ Findings DR1 to DR10
        models once and starts each point from its finished neighbour.
        Verification proves a written value S with two trials on signoff's
        own netlist, S + 2 ps passing and S - 2 ps failing, in decks of its
-       own (stela/decks/ff_proof.sp.j2, judged in stela/proof.py).
+       own (stela/spice/decks/ff_proof.sp.j2, judged in stela/verify/proof.py).
      - tests/test_proof.py (verdicts on written trial logs, side states in
        both orders, a missing reference netlist), the proofs of the full
        dfxtp_1 tables in reports/constraints_tt.md (``make lib`` of
@@ -92,7 +92,7 @@ Findings DR1 to DR10
        either axis and at the centre of every cell, so the last interval of
        both axes too, is proved with two trials at 2 ps, and a midpoint that
        fails adds its index value, whose row or column is searched and
-       proved in turn (``python -m stela.proof --refine``). The round limit
+       proved in turn (``python -m stela.verify.proof --refine``). The round limit
        in stela/spec.toml is 1: one round took dfxtp_1 from 7 by 7 to 13 by
        13 points in about two hours on eight cores, and a second would search
        138 decks. After it, 195 of 2500 points still miss (worst estimated
@@ -146,7 +146,7 @@ Findings DR1 to DR10
        ``test_second_text_reports_a_run_that_stops_a_hair_short``, tests/test_pool.py
        ``test_unaccounted_abort_runs_the_second_text_and_caches_it`` and
        ``test_second_text_that_fails_too_fails_the_deck``, and
-       reports/jitter_tt.md (``python -m stela.jitter``).
+       reports/jitter_tt.md (``python -m stela.verify.jitter``).
    * - DR8
      - The dfrtp_4 CLK-to-Q rise at 0.551 pF reaches 90 % 2.4 to 2.7 ns after
        the clock, later than a fixed 2 ns t_settle allows. At ss a fixed 2 ns
@@ -210,7 +210,7 @@ Cases from the second review
        cells/sky130_fd_sc_hd.toml. One is the keep state, the other starts
        with Q at the opposite value and is judged as a capture with the
        pushout limit. The larger of the two holds is written
-       (stela/measure.py).
+       (stela/measure/job.py).
      - Fixed for dfxtp_1, where both states are simulated in the sample and
        in the full library, and the two-trial proof runs in both states: the
        later trial must pass in each, the earlier one fail in at least one.
@@ -304,7 +304,7 @@ Findings after the first landing
        less the clock pin's own rise_power and fall_power at that slew (the
        greatest quiet edges over the stored levels), less leakage, less
        C_load * Vdd^2 / 2. Every input edge has its own slot in
-       stela/decks/ff_energy.sp.j2, so no other input moves inside a window,
+       stela/spice/decks/ff_energy.sp.j2, so no other input moves inside a window,
        and the window closes on a settled output and energy. D has tables of
        its own, split by the clock level with ``when``. Q rise_power at
        CLK 10 ps, 0.5 fF is now 19.79 fJ against the kit's 17.76 fJ
@@ -353,7 +353,7 @@ Findings after the first landing
        it to reach leakage never closes.
      - high
      - Built in the characterisation decks. Each window's energy is printed
-       at its first end and after every extension; stela/energy.py closes it
+       at its first end and after every extension; stela/measure/energy.py closes it
        at the first end where Q is within 0.1 % of its rail and the energy,
        less DC leakage, moves by less than 0.1 fJ over the next 0.5 ns, at
        most 20 extensions, and a window that does not close is a named
@@ -370,7 +370,7 @@ Findings after the first landing
        capture state of the same pin in cells/sky130_fd_sc_hd.toml, and the
        search deck runs that state's layout for the reference: recovery's
        run for removal, DE setup rise with D opposite to Q for the DE keep
-       tables. stela/constraints.py works out from the cell's next_state and
+       tables. stela/measure/constraints.py works out from the cell's next_state and
        clear whether a keep state's own reference would move Q, and refuses
        one that would not and names none. The dfxtp_1 hold keep states keep
        their own layout with the opposite value stored. The clock gate's
@@ -523,7 +523,7 @@ It reported five faults.
        defined.
      - low
      - Defined in doc/energy.rst (History, Event window); the slot length
-       is built that way in stela/energy.py ``runs``.
+       is built that way in stela/measure/energy.py ``runs``.
      - tests/test_energy.py ``test_no_other_input_moves_inside_a_window``.
 
 Review of the side-input plan
@@ -601,7 +601,7 @@ S8 came later from signoff.
      - low
      - Wording. The deck reads the kit library's thresholds, as every
        delay deck does.
-     - stela/decks/ff_clear.sp.j2.
+     - stela/spice/decks/ff_clear.sp.j2.
    * - S7
      - The leakage states did not fix the order of the clock and the other
        inputs.
@@ -625,4 +625,4 @@ S8 came later from signoff.
      - tests/test_constraints.py
        ``test_recovery_starts_from_a_held_reset_with_no_store_pulse``;
        signoff's arcs check on the committed library; the removal second
-       simulation (stela/constraintchecks.py).
+       simulation (stela/verify/constraintchecks.py).

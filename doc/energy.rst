@@ -5,8 +5,9 @@ This is the definition that every cell's internal_power and leakage_power
 follow (Stela architecture, Stimulus and measurement: output energy, input
 energy, event window, leakage). The Liberty header comment of each written
 library repeats it with the settings of the run that made it. The code is
-stela/energy.py and the deck template stela/decks/ff_energy.sp.j2; the
-settings are the ``[energy]`` and ``[leakage]`` tables of stela/spec.toml.
+stela/measure/energy.py and the deck template
+stela/spice/decks/ff_energy.sp.j2; the settings are the ``[energy]`` and
+``[leakage]`` tables of stela/spec.toml.
 
 Supply energy
 -------------
@@ -92,7 +93,7 @@ with the first clock pulse after the operating point (the store), runs one
 more whole clock cycle before any measured edge, measures a quiet clock
 edge only after a half cycle in which nothing else moved and Q kept its
 level, measures a toggle after a single data edge in the low phase before
-it, and takes the closing edge as part of the toggle. stela/energy.py
+it, and takes the closing edge as part of the toggle. stela/measure/energy.py
 checks each schedule for the whole cycle after the store, the quiet half
 cycle before a quiet clock edge and the toggle before a closing edge.
 
@@ -124,7 +125,8 @@ every stored state where neither edge moves Q, the master or the master's
 input. Its rise_power and fall_power follow the input rule above, the
 greatest over those states, and nothing is deferred to a clock edge because
 the master's input does not move. The states are made from the cell's
-next_state and clear, and stela/energy.py checks each edge against them.
+next_state and clear, and stela/measure/energy.py checks each edge against
+them.
 
 .. list-table::
    :header-rows: 1

@@ -6,9 +6,9 @@ else. The other flip-flops have inputs beside the clock and the store pin
 (RESET_B, SCD, SCE, DE), and their tables are searched with those inputs at
 given levels, the side states of cells/sky130_fd_sc_hd.toml. This note says
 how a deck lays out such a search, where its reference run comes from and
-how the clear arc is timed. The code is stela/constraints.py and
-stela/delays.py; the templates are stela/decks/ff_search.sp.j2 and
-stela/decks/ff_clear.sp.j2.
+how the clear arc is timed. The code is stela/measure/constraints.py and
+stela/measure/delays.py; the templates are stela/spice/decks/ff_search.sp.j2 and
+stela/spice/decks/ff_clear.sp.j2.
 
 Layout of a trial
 -----------------
@@ -37,7 +37,7 @@ signoff's arcs check, which starts from the held reset, found the cell still
 failing 20 ps above the shorter value.
 
 Each state is checked against the cell's Liberty functions before a deck is
-written. stela/logic.py evaluates next_state and clear at the levels of each
+written. stela/liberty/logic.py evaluates next_state and clear at the levels of each
 phase. The store must store q whatever the cell held, Q must still be q just
 before the measured clock edge (so a clear asserted after the store refuses a
 state with q at 1), and the clock edge must leave Q at q for a keep state and
@@ -71,7 +71,7 @@ clock does) and edfxtp_1's DE setup fall and DE hold rise (DE is low at the
 clock edge, so Q keeps whatever is stored). Those states name a capture state
 of the same pin in the cell description, and the deck runs that state's
 layout for the reference: recovery's run for removal, DE setup rise with D
-opposite to Q for the DE tables. stela/constraints.py finds from the cell's
+opposite to Q for the DE tables. stela/measure/constraints.py finds from the cell's
 functions whether the default reference moves Q, and refuses a keep state
 whose reference would not and that names none.
 

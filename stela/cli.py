@@ -5,8 +5,10 @@ import json
 import sys
 from pathlib import Path
 
-from stela import deck as decks
-from stela import liberty, measure, netlist
+from stela.liberty import library as liberty
+from stela.measure import job as measure
+from stela.spice import deck as decks
+from stela.spice import netlist
 
 
 def command_netlist(args):

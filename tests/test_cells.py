@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from stela import netlist
+from stela.spice import netlist
 
 CELLS_FILE = Path(__file__).parents[1] / "cells" / "sky130_fd_sc_hd.toml"
 PREFIX = "sky130_fd_sc_hd__"

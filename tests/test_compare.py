@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from stela.compare import CompareError, compare, main
+from stela.verify.compare import CompareError, compare, main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "compare"

@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from stela import constraintchecks as checks_
-from stela import measure, netlist
-from stela.constraintchecks import BY_NAME, ConstraintCheckError, Run, Trace, Trial, Verdict
+from stela.measure import job as measure
+from stela.spice import netlist
+from stela.verify import constraintchecks as checks_
+from stela.verify.constraintchecks import BY_NAME, ConstraintCheckError, Run, Trace, Trial, Verdict
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "constraintchecks"

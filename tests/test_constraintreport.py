@@ -2,7 +2,8 @@
 
 import pytest
 
-from stela import constraintreport, measure
+from stela.measure import job as measure
+from stela.report import constraints as constraintreport
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 

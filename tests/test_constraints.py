@@ -5,7 +5,10 @@ import copy
 
 import pytest
 
-from stela import constraints, logic, measure, netlist
+from stela.liberty import logic
+from stela.measure import constraints
+from stela.measure import job as measure
+from stela.spice import netlist
 
 CELLS = measure.load_cells()
 DFF = "sky130_fd_sc_hd__dfxtp_1"

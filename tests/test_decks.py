@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from stela import measure, netlist, pool, search
+from stela.measure import job as measure
+from stela.measure import search
+from stela.spice import netlist, pool
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -57,7 +59,7 @@ def test_hold_states_differ(job_factory):
 
 
 def test_vector_keeps_negative_values_apart():
-    from stela.deck import DeckError, vector
+    from stela.spice.deck import DeckError, vector
     assert vector([1e-11, -24.7188, 0, -3]) == "1e-11 (-24.7188) 0 (-3)"
     with pytest.raises(DeckError):
         vector([1.0, "2"])
@@ -66,7 +68,7 @@ def test_vector_keeps_negative_values_apart():
 def test_proof_deck_runs_negative_offsets(job_factory, tmp_path):
     # the plain netlist stands in for the reference here, because signoff's extraction
     # is made after the unit tests in CI
-    from stela import proof
+    from stela.verify import proof
     job = job_factory("pushout")
     arc = next(a for a in job.description["constraint"] if a["timing_type"] == "hold_rising")
     table = [[-0.03, -0.031], [-0.029, -0.032]]
@@ -87,7 +89,7 @@ def test_proof_deck_runs_negative_offsets(job_factory, tmp_path):
 
 
 def test_simulator_settings_must_be_complete(tmp_path):
-    from stela import deck
+    from stela.spice import deck
     spec = deck.SPEC.read_text()
     assert deck._settings(deck.SPEC) == deck.SETTINGS
     method = f'method = "{deck.SETTINGS["method"]}"\n'
@@ -103,7 +105,7 @@ def test_simulator_settings_must_be_complete(tmp_path):
 
 def test_transient_that_stops_short_is_retried_then_fails(tmp_path):
     # a stop point makes both runs end at 2 ns, as an aborted transient would
-    from stela import deck
+    from stela.spice import deck
     template = deck._environment.from_string(
         "* RC low-pass whose transient stops short\n"
         '{% import "retry.j2" as retry -%}\n'
@@ -124,7 +126,7 @@ def test_transient_that_stops_short_is_retried_then_fails(tmp_path):
 
 
 def test_second_text_changes_only_the_late_test():
-    from stela import deck
+    from stela.spice import deck
     values = dict(cell="sky130_fd_sc_hd__dfxtp_1", pin="D", timing_type="setup_rising", constraint="rise_constraint")
     template = deck._environment.from_string(
         '{% import "retry.j2" as retry with context -%}\n.control\n{{ retry.tran("trap", "need", "  ") }}\n.endc\n')
@@ -138,7 +140,7 @@ def test_second_text_changes_only_the_late_test():
 
 def test_second_text_reports_a_run_that_stops_a_hair_short(tmp_path):
     # a stop point 9e-22 s before the 5 ns stop stands for ngspice giving up on the last step
-    from stela import deck
+    from stela.spice import deck
     template = deck._environment.from_string(
         "* RC low-pass whose transient stops a hair short\n"
         '{% import "retry.j2" as retry with context -%}\n'

@@ -6,7 +6,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from stela import delays, measure
+from stela.measure import delays
+from stela.measure import job as measure
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 

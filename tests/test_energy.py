@@ -3,9 +3,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from stela import deck as decks
-from stela import energy, measure, netlist, power
-from stela.energy import EnergyError
+from stela.measure import energy, power
+from stela.measure import job as measure
+from stela.measure.energy import EnergyError
+from stela.spice import deck as decks
+from stela.spice import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "energy"

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from stela import energyreport
-from stela.energyreport import ReportError
+from stela.report import energy as energyreport
+from stela.report.energy import ReportError
 
 
 def test_missing_file_or_record_fails(tmp_path):

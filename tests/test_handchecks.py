@@ -2,8 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from stela import handchecks, netlist
-from stela.handchecks import HandcheckError
+import stela.verify.handchecks.capacitance
+import stela.verify.handchecks.cells
+import stela.verify.handchecks.common
+import stela.verify.handchecks.energy
+import stela.verify.handchecks.leakage
+import stela.verify.handchecks.report
+from stela.spice import netlist
+from stela.verify import handchecks
+from stela.verify.handchecks.common import HandcheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "handchecks"
@@ -11,8 +18,8 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 VDD = 1.8
 KEEP = 0.10
 LOAD_FF = 9.001611
-OUTPUT_EVENTS = handchecks.plan_events(handchecks.OUTPUT_PLAN)
-INPUT_EVENTS = handchecks.plan_events(handchecks.INPUT_PLAN)
+OUTPUT_EVENTS = handchecks.energy.plan_events(handchecks.energy.OUTPUT_PLAN)
+INPUT_EVENTS = handchecks.energy.plan_events(handchecks.energy.INPUT_PLAN)
 STATES = [{"CLK": clock, "D": data, "Q": q} for clock in (0, 1) for data in (0, 1) for q in (0, 1)]
 NODES = ["a_1059_315", "a_891_413", "a_193_47", "a_634_159", "a_561_413", "a_27_47", "a_466_413",
          "a_381_47", "a_592_47", "a_975_413", "a_1017_47"]
@@ -29,27 +36,27 @@ def replaced(lines, old, new):
 
 
 def read_capacitance(lines):
-    return handchecks.read_capacitance(lines, ("CLK", "D"), VDD, 122.4745, 2.0)
+    return handchecks.capacitance.read_capacitance(lines, ("CLK", "D"), VDD, 122.4745, 2.0)
 
 
 def read_held(lines=None):
-    names = [handchecks.state_name(state) for state in STATES]
-    return handchecks.read_leakage(lines or case_lines("leakage.txt"), names, NODES)
+    names = [handchecks.common.state_name(state) for state in STATES]
+    return handchecks.leakage.read_leakage(lines or case_lines("leakage.txt"), names, NODES)
 
 
 def leakage_pw():
     held = read_held()
-    return {(s["CLK"], s["D"], s["Q"]): held[handchecks.state_name(s)]["supply_pw"] for s in STATES}
+    return {(s["CLK"], s["D"], s["Q"]): held[handchecks.common.state_name(s)]["supply_pw"] for s in STATES}
 
 
 def output_energies(lines=None):
-    windows = handchecks.read_energy(lines or case_lines("energy_output.txt"), OUTPUT_EVENTS, VDD, 10.0, LOAD_FF)
-    return handchecks.event_energies(windows, OUTPUT_EVENTS, leakage_pw(), VDD, KEEP)
+    windows = handchecks.energy.read_energy(lines or case_lines("energy_output.txt"), OUTPUT_EVENTS, VDD, 10.0, LOAD_FF)
+    return handchecks.energy.event_energies(windows, OUTPUT_EVENTS, leakage_pw(), VDD, KEEP)
 
 
 def input_energies(lines=None):
-    windows = handchecks.read_energy(lines or case_lines("energy_input.txt"), INPUT_EVENTS, VDD, 10.0, 0.5)
-    return handchecks.event_energies(windows, INPUT_EVENTS, leakage_pw(), VDD, KEEP)
+    windows = handchecks.energy.read_energy(lines or case_lines("energy_input.txt"), INPUT_EVENTS, VDD, 10.0, 0.5)
+    return handchecks.energy.event_energies(windows, INPUT_EVENTS, leakage_pw(), VDD, KEEP)
 
 
 # Bounds
@@ -58,13 +65,13 @@ def input_energies(lines=None):
 def test_capacitance_bound(share, ok):
     simulated = {"rise": 2.0, "fall": 2.0}
     written = {"rise_capacitance": 2.0 * (1 + share), "fall_capacitance": 2.0}
-    rise, fall = handchecks.compare_capacitance("CLK", simulated, written)
+    rise, fall = handchecks.capacitance.compare_capacitance("CLK", simulated, written)
     assert rise.ok is ok and fall.ok
 
 
 @pytest.mark.parametrize("share, ok", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
 def test_known_capacitor_bound(share, ok):
-    result = handchecks.compare("beside CLK, rise", 2.0, 2.0 * (1 + share), handchecks.REFERENCE_BOUND)
+    result = handchecks.common.compare("beside CLK, rise", 2.0, 2.0 * (1 + share), handchecks.common.REFERENCE_BOUND)
     assert result.ok is ok
 
 
@@ -80,29 +87,30 @@ def test_known_capacitor_bound(share, ok):
     (-0.227, -0.227 + 0.301, False),
 ])
 def test_energy_bound(simulated, written, ok):
-    assert handchecks.compare_energy("Q rise_power", simulated, written).ok is ok
+    assert handchecks.energy.compare_energy("Q rise_power", simulated, written).ok is ok
 
 
 @pytest.mark.parametrize("share, ok", [(0.0999, True), (-0.0999, True), (0.1001, False), (-0.1001, False)])
 def test_leakage_bound(share, ok):
-    assert handchecks.compare_leakage("CLK&!D&Q", 10.125, 10.125 * (1 + share)).ok is ok
+    assert handchecks.leakage.compare_leakage("CLK&!D&Q", 10.125, 10.125 * (1 + share)).ok is ok
 
 
 @pytest.mark.parametrize("share, ok", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
 def test_leakage_reference_bound(share, ok):
-    result = handchecks.compare("hold", 10.1266, 10.1266 * (1 + share), handchecks.LEAKAGE_REFERENCE_BOUND)
+    result = handchecks.common.compare("hold", 10.1266, 10.1266 * (1 + share),
+                                       handchecks.common.LEAKAGE_REFERENCE_BOUND)
     assert result.ok is ok
 
 
 @pytest.mark.parametrize("written, value", [(None, 33.28), (float("nan"), 33.28), ("0.033", 33.28), (33.28, None)])
 def test_missing_energy_raises(written, value):
     with pytest.raises(HandcheckError):
-        handchecks.compare_energy("Q rise_power", value, written)
+        handchecks.energy.compare_energy("Q rise_power", value, written)
 
 
 def test_missing_written_capacitance_raises():
     with pytest.raises(HandcheckError):
-        handchecks.compare_capacitance("CLK", {"rise": 2.0, "fall": 2.0}, {"rise_capacitance": 2.0})
+        handchecks.capacitance.compare_capacitance("CLK", {"rise": 2.0, "fall": 2.0}, {"rise_capacitance": 2.0})
 
 
 # Greatest candidate
@@ -112,13 +120,13 @@ def test_missing_written_capacitance_raises():
     {"clk_rise_d1_q1": 17.94, "clk_rise_d0_q0": 19.25},
 ])
 def test_greatest_in_either_order(candidates):
-    assert handchecks.greatest(candidates, "quiet") == ("clk_rise_d0_q0", 19.25)
+    assert handchecks.common.greatest(candidates, "quiet") == ("clk_rise_d0_q0", 19.25)
 
 
 @pytest.mark.parametrize("candidates", [{}, {"a": 1.0, "b": float("nan")}, {"a": None}])
 def test_greatest_without_numbers_raises(candidates):
     with pytest.raises(HandcheckError):
-        handchecks.greatest(candidates, "quiet")
+        handchecks.common.greatest(candidates, "quiet")
 
 
 @pytest.mark.parametrize("first, second, chosen", [
@@ -130,7 +138,7 @@ def test_output_takes_the_greater_quiet_edge(first, second, chosen):
                      f"clk_rise_d0_q0 start_ns=25.0 end_ns=30.0 {first}")
     lines = replaced(lines, "clk_rise_d1_q1 start_ns=25.0 end_ns=30.0 supply_fj=17.9317",
                      f"clk_rise_d1_q1 start_ns=25.0 end_ns=30.0 {second}")
-    figures = handchecks.output_figures(output_energies(lines), OUTPUT_EVENTS, LOAD_FF, VDD)
+    figures = handchecks.energy.output_figures(output_energies(lines), OUTPUT_EVENTS, LOAD_FF, VDD)
     assert figures["quiet_name"] == chosen
     assert figures["quiet_fj"] == pytest.approx(19.2445, abs=1e-3)
 
@@ -145,9 +153,9 @@ def test_input_takes_the_greatest_candidate(first, second, chosen):
     lines = replaced(lines, "d_rise_clk0_q1 start_ns=35.0 end_ns=40.0 supply_fj=13.0963",
                      f"d_rise_clk0_q1 start_ns=35.0 end_ns=40.0 {second}")
     energies = {name: energy["energy_fj"] for name, energy in input_energies(lines).items()}
-    candidates = handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", None, "Q", "D rise_power")
+    candidates = handchecks.energy.input_candidates(INPUT_EVENTS, energies, "D", "rise", None, "Q", "D rise_power")
     assert len(candidates) == 4
-    assert handchecks.greatest(candidates, "D rise_power")[0] == chosen
+    assert handchecks.common.greatest(candidates, "D rise_power")[0] == chosen
 
 
 @pytest.mark.parametrize("when, names", [
@@ -157,29 +165,29 @@ def test_input_takes_the_greatest_candidate(first, second, chosen):
 ])
 def test_a_when_condition_narrows_the_candidates(when, names):
     energies = {name: energy["energy_fj"] for name, energy in input_energies().items()}
-    assert set(handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", when, "Q", "D")) == names
+    assert set(handchecks.energy.input_candidates(INPUT_EVENTS, energies, "D", "rise", when, "Q", "D")) == names
 
 
 def test_data_edge_away_from_the_stored_level_carries_its_opening_clock_edge():
     energies = {name: energy["energy_fj"] for name, energy in input_energies().items()}
-    found = handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", "CLK", "Q", "D")
+    found = handchecks.energy.input_candidates(INPUT_EVENTS, energies, "D", "rise", "CLK", "Q", "D")
     # D rises with Q at 0: the master flips when CLK falls, in copy o0, beyond c0's quiet fall
     assert found["d_rise_clk1_q0"] == pytest.approx(
         energies["d_rise_clk1_q0"] + energies["clk_fall_d1_q0"] - energies["clk_fall_d0_q0"])
     # D rises back to the stored 1: nothing more
     assert found["d_rise_clk1_q1"] == energies["d_rise_clk1_q1"]
-    clock = handchecks.input_candidates(INPUT_EVENTS, energies, "CLK", "fall", None, "Q", "CLK")
+    clock = handchecks.energy.input_candidates(INPUT_EVENTS, energies, "CLK", "fall", None, "Q", "CLK")
     assert set(clock) == {"clk_fall_d0_q0", "clk_fall_d1_q1"}
     without = [event for event in INPUT_EVENTS if event.name != "clk_fall_d0_q0"]
     with pytest.raises(HandcheckError, match="quiet clock fall"):
-        handchecks.input_candidates(without, energies, "D", "rise", "CLK", "Q", "D")
+        handchecks.energy.input_candidates(without, energies, "D", "rise", "CLK", "Q", "D")
 
 
 @pytest.mark.parametrize("when", ["D", "CLK|Q", "RESET_B"])
 def test_a_when_condition_on_no_side_pin_raises(when):
     energies = {name: energy["energy_fj"] for name, energy in input_energies().items()}
     with pytest.raises(HandcheckError):
-        handchecks.input_candidates(INPUT_EVENTS, energies, "D", "rise", when, "Q", "D")
+        handchecks.energy.input_candidates(INPUT_EVENTS, energies, "D", "rise", when, "Q", "D")
 
 
 # Schedules
@@ -202,13 +210,13 @@ def test_plan_events():
     ({"up": (0, ((2, 1),))}, (("up", 0),)),
 ])
 def test_an_unusable_plan_raises(copies, windows):
-    plan = handchecks.Plan(clock=((0, 1), (1, 0), (3, 1)), copies=copies, windows=windows)
+    plan = handchecks.energy.Plan(clock=((0, 1), (1, 0), (3, 1)), copies=copies, windows=windows)
     with pytest.raises(HandcheckError):
-        handchecks.plan_events(plan)
+        handchecks.energy.plan_events(plan)
 
 
 def test_waveform():
-    text = handchecks.waveform(0, ((0, 1), (3, 0)), VDD, 0.01 / 0.6)
+    text = handchecks.energy.waveform(0, ((0, 1), (3, 0)), VDD, 0.01 / 0.6)
     assert text == "0n 0 0.1n 0 0.116666667n 1.8 15.1n 1.8 15.1166667n 0"
 
 
@@ -244,7 +252,7 @@ def test_garbled_capacitance_output_raises(old, new):
 
 def test_output_arithmetic():
     energies = output_energies()
-    figures = handchecks.output_figures(energies, OUTPUT_EVENTS, LOAD_FF, VDD)
+    figures = handchecks.energy.output_figures(energies, OUTPUT_EVENTS, LOAD_FF, VDD)
     load = LOAD_FF * VDD * VDD / 2
     assert load == pytest.approx(14.583, abs=1e-3)
     assert energies["clk_rise_d1_q0"]["leakage_fj"] == pytest.approx(18.0913 * 5 * 1e-6)
@@ -259,18 +267,18 @@ def test_output_arithmetic():
 
 
 def test_planted_faults_are_caught():
-    figures = handchecks.output_figures(output_energies(), OUTPUT_EVENTS, LOAD_FF, VDD)
+    figures = handchecks.energy.output_figures(output_energies(), OUTPUT_EVENTS, LOAD_FF, VDD)
     for key in ("rise_power", "fall_power"):
         simulated = figures[key]
-        limit = handchecks.compare_energy(key, simulated, simulated).limit
-        margins = handchecks.fault_margins(simulated, limit, figures["quiet_fj"], figures["load_fj"])
+        limit = handchecks.energy.compare_energy(key, simulated, simulated).limit
+        margins = handchecks.energy.fault_margins(simulated, limit, figures["quiet_fj"], figures["load_fj"])
         assert all(margin > 0 for _, margin in margins.values())
         for written in (simulated * 2, simulated / 2, simulated + figures["load_fj"],
                         simulated + figures["quiet_fj"]):
-            assert not handchecks.compare_energy(key, simulated, written).ok
+            assert not handchecks.energy.compare_energy(key, simulated, written).ok
 
     # a figure near zero leaves a factor of two inside the floor
-    margins = handchecks.fault_margins(0.2, handchecks.ENERGY_FLOOR_FJ, 19.25, 14.58)
+    margins = handchecks.energy.fault_margins(0.2, handchecks.common.ENERGY_FLOOR_FJ, 19.25, 14.58)
     assert margins["written value doubled"][1] < 0 < margins["quiet CLK rise counted in Q as well"][1]
 
 
@@ -326,8 +334,8 @@ def test_leakage_from_the_holds():
     judged = held["clk1_d0_q1"]
     assert judged["supply_pw"] == pytest.approx(10.1251)
     assert judged["nodes"]["a_1017_47"] == pytest.approx(0.073949)
-    assert handchecks.held_misses(judged, 1, VDD) == []
-    operating = handchecks.read_operating(case_lines("leakage_op.txt"), list(held))
+    assert handchecks.leakage.held_misses(judged, 1, VDD) == []
+    operating = handchecks.leakage.read_operating(case_lines("leakage_op.txt"), list(held))
     assert operating["clk1_d0_q1"]["supply_pw"] == pytest.approx(10.1266)
 
 
@@ -351,7 +359,7 @@ def test_garbled_leakage_output_raises(old, new):
 ])
 def test_garbled_operating_point_raises(old, new):
     with pytest.raises(HandcheckError):
-        handchecks.read_operating(replaced(case_lines("leakage_op.txt"), old, new), list(read_held()))
+        handchecks.leakage.read_operating(replaced(case_lines("leakage_op.txt"), old, new), list(read_held()))
 
 
 @pytest.mark.parametrize("change, problem", [
@@ -362,19 +370,19 @@ def test_garbled_operating_point_raises(old, new):
 ])
 def test_held_misses(change, problem):
     held = {**read_held()["clk1_d0_q1"], **change}
-    misses = handchecks.held_misses(held, 1, VDD)
+    misses = handchecks.leakage.held_misses(held, 1, VDD)
     assert len(misses) == 1 and problem in misses[0]
 
 
 def test_held_just_settled():
     held = {**read_held()["clk1_d0_q1"], "early_pw": 10.1251 * 1.0049, "q_v": 1.7983}
-    assert handchecks.held_misses(held, 1, VDD) == []
+    assert handchecks.leakage.held_misses(held, 1, VDD) == []
 
 
 # Library
 
 def read_library(path=CASES / "library.lib"):
-    return handchecks.read_library(path, CELL, "CLK", "D")
+    return handchecks.common.read_library(path, CELL, "CLK", "D")
 
 
 def library_with(tmp_path, old, new):
@@ -400,38 +408,38 @@ def test_library_figures():
     library = read_library()
     assert library["pins"]["CLK"] == {"rise_capacitance": 0.002, "fall_capacitance": 0.0025}
     assert library["pins"]["D"] == {"rise_capacitance": 0.0018, "fall_capacitance": 0.0016}
-    (clock,) = handchecks.input_power(library, "CLK")
+    (clock,) = handchecks.energy.input_power(library, "CLK")
     assert clock["when"] is None
     # the rise table takes its index from the template, the fall table carries its own
-    assert handchecks.table_point(clock["rise_power"], 0.01, what="CLK") == 0.0192
-    assert handchecks.table_point(clock["fall_power"], 1.5, what="CLK") == 0.0251
-    power = handchecks.output_power(library, "Q", "CLK")
-    assert handchecks.table_point(power["rise_power"], 0.01, 0.0090016, "rise") == 0.0341
-    assert handchecks.table_point(power["fall_power"], 0.01, 0.0090016, "fall") == 0.0073
-    assert handchecks.leakage_power(library, "CLK&!D&Q") == pytest.approx(10.2)
+    assert handchecks.energy.table_point(clock["rise_power"], 0.01, what="CLK") == 0.0192
+    assert handchecks.energy.table_point(clock["fall_power"], 1.5, what="CLK") == 0.0251
+    power = handchecks.energy.output_power(library, "Q", "CLK")
+    assert handchecks.energy.table_point(power["rise_power"], 0.01, 0.0090016, "rise") == 0.0341
+    assert handchecks.energy.table_point(power["fall_power"], 0.01, 0.0090016, "fall") == 0.0073
+    assert handchecks.leakage.leakage_power(library, "CLK&!D&Q") == pytest.approx(10.2)
 
 
 def test_point_between_index_values_raises():
-    power = handchecks.output_power(read_library(), "Q", "CLK")
+    power = handchecks.energy.output_power(read_library(), "Q", "CLK")
     with pytest.raises(HandcheckError):
-        handchecks.table_point(power["rise_power"], 0.02, 0.0005, "rise")
+        handchecks.energy.table_point(power["rise_power"], 0.02, 0.0005, "rise")
     with pytest.raises(HandcheckError):
-        handchecks.table_point(power["rise_power"], 0.01, 0.0091, "rise")
+        handchecks.energy.table_point(power["rise_power"], 0.01, 0.0091, "rise")
     with pytest.raises(HandcheckError):
-        handchecks.table_point(power["rise_power"], 0.01, what="rise")
+        handchecks.energy.table_point(power["rise_power"], 0.01, what="rise")
 
 
 def test_library_without_the_d_table_raises(tmp_path):
     library = library_with(tmp_path, D_TABLE, "")
     with pytest.raises(HandcheckError):
-        handchecks.input_power(library, "D")
-    assert handchecks.input_power(library, "CLK")
+        handchecks.energy.input_power(library, "D")
+    assert handchecks.energy.input_power(library, "CLK")
 
 
 def test_d_tables_under_when_conditions(tmp_path):
     split = D_TABLE.replace("internal_power () {\n", 'internal_power () {\n        when : "!CLK";\n')
     split += D_TABLE.replace("internal_power () {\n", 'internal_power () {\n        when : "CLK";\n')
-    groups = handchecks.input_power(library_with(tmp_path, D_TABLE, split), "D")
+    groups = handchecks.energy.input_power(library_with(tmp_path, D_TABLE, split), "D")
     assert [group["when"] for group in groups] == ["!CLK", "CLK"]
 
 
@@ -442,7 +450,7 @@ def test_d_tables_under_when_conditions(tmp_path):
 ])
 def test_missing_leakage_raises(tmp_path, old, new):
     with pytest.raises(HandcheckError):
-        handchecks.leakage_power(library_with(tmp_path, old, new), "CLK&!D&Q")
+        handchecks.leakage.leakage_power(library_with(tmp_path, old, new), "CLK&!D&Q")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -454,8 +462,8 @@ def test_missing_leakage_raises(tmp_path, old, new):
 def test_garbled_output_power_raises(tmp_path, old, new):
     library = library_with(tmp_path, old, new)
     with pytest.raises(HandcheckError):
-        power = handchecks.output_power(library, "Q", "CLK")
-        handchecks.table_point(power["fall_power"], 0.01, 0.0090016, "fall")
+        power = handchecks.energy.output_power(library, "Q", "CLK")
+        handchecks.energy.table_point(power["fall_power"], 0.01, 0.0090016, "fall")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -489,7 +497,7 @@ def build(tmp_path_factory):
 def made(build, library=CASES / "library.lib"):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        return handchecks.Handchecks("extracted", build=str(build), library=str(library))
+        return handchecks.cells.Handchecks("extracted", build=str(build), library=str(library))
 
 
 def test_checks_on_the_case_files(build):
@@ -497,15 +505,15 @@ def test_checks_on_the_case_files(build):
     held = read_held()
     output = checks.output_check(case_lines("energy_output.txt"), held)
     inputs = checks.input_check(case_lines("energy_input.txt"), held)
-    leakage = checks.leakage_check(held, handchecks.read_operating(case_lines("leakage_op.txt"), list(held)))
+    leakage = checks.leakage_check(held, handchecks.leakage.read_operating(case_lines("leakage_op.txt"), list(held)))
     for check in (output, inputs, leakage):
         assert check.ok, check
     assert [c.figure for c in inputs.comparisons] == [
         "CLK rise_power", "CLK fall_power", "D rise_power", "D fall_power"]
     assert len(leakage.references) == 8
     assert leakage.comparisons[0].reference == pytest.approx(10.1251)
-    capacitance = handchecks.Check("capacitance", error="no lines")
-    text = handchecks.report([capacitance, output, inputs, leakage], "test", "extracted", "tt", "library.lib")
+    capacitance = handchecks.common.Check("capacitance", error="no lines")
+    text = handchecks.report.report([capacitance, output, inputs, leakage], "test", "extracted", "tt", "library.lib")
     assert "Pin capacitance check (handchecks:capacitance): could not run." in text
     assert "| Q rise_power | quiet CLK rise counted in Q as well | 19.244 |" in text
 
@@ -535,14 +543,14 @@ def test_output_load_must_be_an_index_point(build, tmp_path):
 @pytest.fixture(scope="module")
 def simulated(build):
     checks = made(build)
-    checks.states = [handchecks.LEAKAGE_STATE]
+    checks.states = [handchecks.leakage.LEAKAGE_STATE]
     capacitance, output = checks.capacitance_deck(), checks.output_deck()
     (hold,) = checks.leakage_decks()
     lines = checks.run([capacitance, output, hold])
     for found in lines.values():
         if isinstance(found, Exception):
             raise found
-    held = handchecks.read_leakage(lines[hold.name], ["clk1_d0_q1"], checks.nodes)
+    held = handchecks.leakage.read_leakage(lines[hold.name], ["clk1_d0_q1"], checks.nodes)
     operating = checks.operating_deck(held)
     point = checks.run([operating])[operating.name]
     yield checks, lines[capacitance.name], lines[output.name], held, point
@@ -559,11 +567,11 @@ def test_known_capacitor_on_the_extracted_netlist(simulated):
 
 def test_output_deck_on_the_extracted_netlist(simulated):
     checks, _, lines, _, _ = simulated
-    windows = handchecks.read_energy(lines, OUTPUT_EVENTS, VDD, 10.0, LOAD_FF)
-    energies = handchecks.event_energies(windows, OUTPUT_EVENTS, {state: 0.0 for state in
+    windows = handchecks.energy.read_energy(lines, OUTPUT_EVENTS, VDD, 10.0, LOAD_FF)
+    energies = handchecks.energy.event_energies(windows, OUTPUT_EVENTS, {state: 0.0 for state in
                                                                    (event.state for event in OUTPUT_EVENTS)},
                                          VDD, KEEP)
-    figures = handchecks.output_figures(energies, OUTPUT_EVENTS, LOAD_FF, VDD)
+    figures = handchecks.energy.output_figures(energies, OUTPUT_EVENTS, LOAD_FF, VDD)
 
     # The supply charges the load once when Q rises, so that toggle draws at
     # least C_load * Vdd^2 more than the greater quiet edge.
@@ -574,10 +582,10 @@ def test_output_deck_on_the_extracted_netlist(simulated):
 def test_leakage_hold_on_the_extracted_netlist(simulated):
     _, _, _, held, point = simulated
     judged = held["clk1_d0_q1"]
-    assert handchecks.held_misses(judged, 1, VDD) == []
-    operating = handchecks.read_operating(point, ["clk1_d0_q1"])["clk1_d0_q1"]
-    assert handchecks.compare("hold", operating["supply_pw"], judged["supply_pw"],
-                              handchecks.LEAKAGE_REFERENCE_BOUND).ok
+    assert handchecks.leakage.held_misses(judged, 1, VDD) == []
+    operating = handchecks.leakage.read_operating(point, ["clk1_d0_q1"])["clk1_d0_q1"]
+    assert handchecks.common.compare("hold", operating["supply_pw"], judged["supply_pw"],
+                                     handchecks.common.LEAKAGE_REFERENCE_BOUND).ok
 
     # signoff's own operating point at gmin 1e-15 gives 10.13 pW, and the
     # timing decks' gmin of 1e-12 about five times as much
@@ -587,7 +595,7 @@ def test_leakage_hold_on_the_extracted_netlist(simulated):
 # Listed misses
 
 def named_check(name, state):
-    check = handchecks.Check(name)
+    check = handchecks.common.Check(name)
     if state == "miss":
         check.misses.append("planted")
     if state == "error":
@@ -607,25 +615,25 @@ def named_check(name, state):
 ])
 def test_verdict_with_listed_rows(capacitance, leakage, listed, status):
     checks = [named_check("capacitance", capacitance), named_check("leakage", leakage)]
-    assert handchecks.verdict(checks, listed) == status
+    assert handchecks.report.verdict(checks, listed) == status
 
 
 # dfrtp_4
 
 SIDE_CELL = "sky130_fd_sc_hd__dfrtp_4"
-SIDE_COPIES = handchecks.side_copies(handchecks.SIDE_STATES, "CLK", "D", "RESET_B")
-SIDE_EVENTS = handchecks.side_events(SIDE_COPIES, "CLK", "D", "RESET_B")
-SIDE_HELD = [handchecks.state_name(state) for state in handchecks.SIDE_LEAKAGE_STATES]
+SIDE_COPIES = handchecks.energy.side_copies(handchecks.energy.SIDE_STATES, "CLK", "D", "RESET_B")
+SIDE_EVENTS = handchecks.energy.side_events(SIDE_COPIES, "CLK", "D", "RESET_B")
+SIDE_HELD = [handchecks.common.state_name(state) for state in handchecks.leakage.SIDE_LEAKAGE_STATES]
 SIDE_NODES = ["a_805_47", "a_761_289", "a_639_47", "a_1217_47", "a_27_47", "a_1108_47", "a_1283_21",
               "a_1462_47", "a_651_413", "a_543_47", "a_193_47", "a_448_47", "a_1270_413"]
 
 
 def read_side(lines=None):
-    return handchecks.read_side(lines or case_lines("side.txt"), SIDE_EVENTS, "RESET_B", VDD, 122.4745, 0.5, 2.0)
+    return handchecks.energy.read_side(lines or case_lines("side.txt"), SIDE_EVENTS, "RESET_B", VDD, 122.4745, 0.5, 2.0)
 
 
 def read_side_held(lines=None):
-    return handchecks.read_leakage(lines or case_lines("side_leakage.txt"), SIDE_HELD, SIDE_NODES, ("RESET_B",))
+    return handchecks.leakage.read_leakage(lines or case_lines("side_leakage.txt"), SIDE_HELD, SIDE_NODES, ("RESET_B",))
 
 
 def test_side_events():
@@ -644,28 +652,28 @@ def moved(copy, pin, moves):
     # RESET_B with CLK, with Q stored at 1, against a master that differs from D, before a whole cycle
     (moved("clk0_d0", "CLK", ((0, 1), (1, 0), (2, 1), (3, 0), (5, 1))), "moves with CLK"),
     (moved("clk0_d1", "D", ((1, 1),)), "not held at 0"),
-    (handchecks.side_copies([{"CLK": 1, "D": 1}], "CLK", "D", "RESET_B"), "the master"),
+    (handchecks.energy.side_copies([{"CLK": 1, "D": 1}], "CLK", "D", "RESET_B"), "the master"),
     (moved("clk0_d0", "CLK", ((0, 1), (1, 0))), "whole clock cycle"),
 ])
 def test_an_unusable_side_plan_raises(copies, problem):
     with pytest.raises(HandcheckError, match=problem):
-        handchecks.side_events(copies, "CLK", "D", "RESET_B")
+        handchecks.energy.side_events(copies, "CLK", "D", "RESET_B")
 
 
 def test_side_figures_from_the_deck():
     reference, windows = read_side()
     assert reference == {"fall": pytest.approx(2.0), "rise": pytest.approx(2.0)}
-    capacitance = handchecks.side_capacitances(windows, SIDE_EVENTS, VDD)
+    capacitance = handchecks.capacitance.side_capacitances(windows, SIDE_EVENTS, VDD)
     assert capacitance["reset_b_rise_clk0_d1"] == pytest.approx(6.78605 / VDD)
     assert capacitance["reset_b_fall_clk0_d0"] == pytest.approx(6.77816 / VDD)
-    energies = handchecks.side_energies(windows, SIDE_EVENTS, VDD, KEEP)
+    energies = handchecks.energy.side_energies(windows, SIDE_EVENTS, VDD, KEEP)
     assert energies["reset_b_rise_clk1_d0"] == pytest.approx(-4.99159)
-    candidates = handchecks.side_candidates(SIDE_EVENTS, energies, "fall", None, ("CLK", "D", "Q"), "fall")
-    assert handchecks.greatest(candidates, "fall") == ("reset_b_fall_clk0_d1", pytest.approx(5.93999))
-    narrowed = handchecks.side_candidates(SIDE_EVENTS, energies, "fall", "CLK", ("CLK", "D", "Q"), "fall")
+    candidates = handchecks.energy.side_candidates(SIDE_EVENTS, energies, "fall", None, ("CLK", "D", "Q"), "fall")
+    assert handchecks.common.greatest(candidates, "fall") == ("reset_b_fall_clk0_d1", pytest.approx(5.93999))
+    narrowed = handchecks.energy.side_candidates(SIDE_EVENTS, energies, "fall", "CLK", ("CLK", "D", "Q"), "fall")
     assert set(narrowed) == {"reset_b_fall_clk1_d0"}
     with pytest.raises(HandcheckError):
-        handchecks.side_candidates(SIDE_EVENTS, energies, "fall", "RESET_B", ("CLK", "D", "Q"), "fall")
+        handchecks.energy.side_candidates(SIDE_EVENTS, energies, "fall", "RESET_B", ("CLK", "D", "Q"), "fall")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -685,7 +693,7 @@ def test_side_figures_from_the_deck():
 def test_garbled_side_output_raises(old, new):
     with pytest.raises(HandcheckError):
         _, windows = read_side(replaced(case_lines("side.txt"), old, new))
-        handchecks.side_capacitances(windows, SIDE_EVENTS, VDD)
+        handchecks.capacitance.side_capacitances(windows, SIDE_EVENTS, VDD)
 
 
 @pytest.mark.parametrize("old, new, problem", [
@@ -697,7 +705,7 @@ def test_garbled_side_output_raises(old, new):
 def test_unsettled_side_window_raises(old, new, problem):
     _, windows = read_side(replaced(case_lines("side.txt"), old, new))
     with pytest.raises(HandcheckError, match=problem):
-        handchecks.side_energies(windows, SIDE_EVENTS, VDD, KEEP)
+        handchecks.energy.side_energies(windows, SIDE_EVENTS, VDD, KEEP)
 
 
 def test_side_window_just_settled():
@@ -705,15 +713,15 @@ def test_side_window_just_settled():
     lines = replaced(lines, "q_end_v=4.64851E-09", "q_end_v=0.0017")
     lines = replaced(lines, "q_high_v=0.000458635", "q_high_v=0.179")
     _, windows = read_side(lines)
-    assert len(handchecks.side_energies(windows, SIDE_EVENTS, VDD, KEEP)) == 6
+    assert len(handchecks.energy.side_energies(windows, SIDE_EVENTS, VDD, KEEP)) == 6
 
 
 def test_side_leakage_from_the_holds():
     held = read_side_held()
     assert held["clk1_d1_reset_b0_q0"]["supply_pw"] == pytest.approx(28.4077)
     assert held["clk1_d0_reset_b1_q1"]["sides_pw"] == {"RESET_B": 0}
-    assert handchecks.held_misses(held["clk1_d0_reset_b1_q1"], 1, VDD) == []
-    operating = handchecks.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
+    assert handchecks.leakage.held_misses(held["clk1_d0_reset_b1_q1"], 1, VDD) == []
+    operating = handchecks.leakage.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
     assert operating["clk1_d0_reset_b1_q1"]["supply_pw"] == pytest.approx(16.2566)
 
 
@@ -738,16 +746,16 @@ def side_library(tmp_path=None, old=None, new=None):
 
 
 def test_side_library_figures():
-    library = handchecks.read_library(side_library(), SIDE_CELL, "RESET_B")
+    library = handchecks.common.read_library(side_library(), SIDE_CELL, "RESET_B")
     assert library["pins"]["RESET_B"] == {"rise_capacitance": 0.00377, "fall_capacitance": 0.003766}
-    (group,) = handchecks.input_power(library, "RESET_B")
-    assert handchecks.table_point(group["rise_power"], 0.1224745, what="RESET_B") == -0.005
-    assert handchecks.leakage_power(library, "CLK&D&!RESET_B&!Q") == pytest.approx(28.5)
+    (group,) = handchecks.energy.input_power(library, "RESET_B")
+    assert handchecks.energy.table_point(group["rise_power"], 0.1224745, what="RESET_B") == -0.005
+    assert handchecks.leakage.leakage_power(library, "CLK&D&!RESET_B&!Q") == pytest.approx(28.5)
 
 
 def test_a_cell_missing_from_the_library_raises():
     with pytest.raises(HandcheckError, match=f"no cell {SIDE_CELL}"):
-        handchecks.read_library(CASES / "library.lib", SIDE_CELL, "RESET_B")
+        handchecks.common.read_library(CASES / "library.lib", SIDE_CELL, "RESET_B")
 
 
 @pytest.fixture(scope="module")
@@ -760,12 +768,12 @@ def side_build(build):
 def made_side(build, library=None):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        return handchecks.SideHandchecks("extracted", build=str(build), library=str(library or side_library()))
+        return handchecks.cells.SideHandchecks("extracted", build=str(build), library=str(library or side_library()))
 
 
 def side_checks(checks):
     held = read_side_held()
-    operating = handchecks.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
+    operating = handchecks.leakage.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
     return (checks.capacitance_check(case_lines("side.txt")), checks.energy_check(case_lines("side.txt")),
             checks.leakage_check(held, operating))
 
@@ -782,7 +790,7 @@ def test_side_checks_on_the_case_files(side_build):
     assert [c.reference for c in energy.comparisons] == [pytest.approx(-4.99159), pytest.approx(5.93999)]
     assert [c.figure for c in leakage.comparisons] == [
         "leakage_power CLK&D&!RESET_B&!Q", "leakage_power CLK&!D&RESET_B&Q"]
-    text = handchecks.report([capacitance, energy, leakage], "test", "extracted", "tt", "side_library.lib")
+    text = handchecks.report.report([capacitance, energy, leakage], "test", "extracted", "tt", "side_library.lib")
     assert text.startswith("# Second simulations of dfrtp_4, extracted netlist, tt")
     assert "| RESET_B fall_power | rise and fall swapped | 10.932 | 0.300 | +10.632 |" in text
     assert "| leakage_power CLK&!D&RESET_B&Q | written as CLK&D&!RESET_B&!Q | 12.150 |" in text
@@ -829,13 +837,13 @@ def test_side_planted_errors_are_caught(side_build, tmp_path, old, new):
 
 
 def test_side_margins():
-    margins = handchecks.side_margins(-4.99159, 5.93999, 0.3)
+    margins = handchecks.energy.side_margins(-4.99159, 5.93999, 0.3)
     assert all(margin > 0 for _, margin in margins.values())
     assert margins["rise and fall swapped"][0] == pytest.approx(10.93158)
 
     # a figure near zero leaves a factor of two inside the floor
-    assert handchecks.side_margins(0.2, 6.0, 0.3)["written value doubled"][1] < 0
-    margins = handchecks.leakage_margins({"a": 28.4, "b": 27.0}, {"a": 2.84, "b": 2.7})
+    assert handchecks.energy.side_margins(0.2, 6.0, 0.3)["written value doubled"][1] < 0
+    margins = handchecks.leakage.leakage_margins({"a": 28.4, "b": 27.0}, {"a": 2.84, "b": 2.7})
     assert margins["a"]["written as b"][1] < 0 < margins["a"]["written value doubled"][1]
 
 
@@ -850,7 +858,7 @@ def test_side_margins():
 def test_side_library_without_a_figure_raises(side_build, tmp_path, old, new, stopped, problem):
     checks = made_side(side_build, side_library(tmp_path, old, new))
     held = read_side_held()
-    operating = handchecks.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
+    operating = handchecks.leakage.read_operating(case_lines("side_leakage_op.txt"), SIDE_HELD)
     run = {"capacitance": lambda: checks.capacitance_check(case_lines("side.txt")),
            "energy": lambda: checks.energy_check(case_lines("side.txt")),
            "leakage": lambda: checks.leakage_check(held, operating)}
@@ -868,21 +876,22 @@ def test_side_library_without_a_capacitance_raises(side_build, tmp_path):
 def test_a_cell_missing_from_the_library_fails_its_checks(side_build):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        checks = handchecks.check_cells([handchecks.SideHandchecks], "extracted", "tt", str(side_build),
-                                        CASES / "library.lib", None, 1)
-    assert [check.name for check in checks] == list(handchecks.SideHandchecks.names)
+        checks = handchecks.report.check_cells([handchecks.cells.SideHandchecks], "extracted", "tt", str(side_build),
+                                               CASES / "library.lib", None, 1)
+    assert [check.name for check in checks] == list(handchecks.cells.SideHandchecks.names)
     assert all(f"no cell {SIDE_CELL}" in check.error for check in checks)
-    assert handchecks.verdict(checks, set()) == 1
-    assert handchecks.verdict(checks, {f"handchecks:{name}" for name in handchecks.SideHandchecks.names}) == 1
-    text = handchecks.report(checks, "test", "extracted", "tt", "library.lib")
+    assert handchecks.report.verdict(checks, set()) == 1
+    listed = {f"handchecks:{name}" for name in handchecks.cells.SideHandchecks.names}
+    assert handchecks.report.verdict(checks, listed) == 1
+    text = handchecks.report.report(checks, "test", "extracted", "tt", "library.lib")
     assert "dfrtp_4 RESET_B energy check (handchecks:dfrtp_4_energy): could not run." in text
 
 
 def test_a_missing_measurement_file_fails_the_checks(side_build, tmp_path):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        checks = handchecks.check_cells([handchecks.SideHandchecks], "extracted", "tt", str(side_build),
-                                        side_library(), tmp_path, 1)
+        checks = handchecks.report.check_cells([handchecks.cells.SideHandchecks], "extracted", "tt", str(side_build),
+                                               side_library(), tmp_path, 1)
     assert all("no such measurement file" in check.error for check in checks)
 
 
@@ -897,9 +906,9 @@ def test_side_deck_on_the_extracted_netlist(side_build):
         raise lines
     reference, windows = checks.read(lines)
     for value in reference.values():
-        assert handchecks.compare("known", 2.0, value, handchecks.REFERENCE_BOUND).ok
-    energies = handchecks.side_energies(windows, checks.events, VDD, KEEP)
-    capacitance = handchecks.side_capacitances(windows, checks.events, VDD)
+        assert handchecks.common.compare("known", 2.0, value, handchecks.common.REFERENCE_BOUND).ok
+    energies = handchecks.energy.side_energies(windows, checks.events, VDD, KEEP)
+    capacitance = handchecks.capacitance.side_capacitances(windows, checks.events, VDD)
 
     # the same copy's figures in the case file, which ran all three
     _, recorded = read_side()

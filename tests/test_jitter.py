@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from stela import jitter
+from stela.verify import jitter
 
 CASES = Path(__file__).parent / "cases" / "jitter"
 FRACTION = 0.1

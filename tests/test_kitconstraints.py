@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from stela import kitconstraints, kitpower, kitreport
-from stela.kitconstraints import (BINS, CELL, MEAN, ConstraintError, Entry, _ckq, _ckq_tables, cell_entries,
-                                  ckq_rule, ckq_rules, compare, histogram, load_descriptions, main, read_cell,
-                                  section, summary)
+from stela.report import kit as kitreport
+from stela.report import kitconstraints, kitpower
+from stela.report.kitconstraints import (BINS, CELL, MEAN, ConstraintError, Entry, _ckq, _ckq_tables, cell_entries,
+                                         ckq_rule, ckq_rules, compare, histogram, load_descriptions, main, read_cell,
+                                         section, summary)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kitconstraints"

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from stela import kitconstraints, kitreport
-from stela.kitpower import (CELL, PowerError, energy_entries, judge, leakage_rows, main, read_cell,
-                            signoff_leakage, summary)
+from stela.report import kit as kitreport
+from stela.report import kitconstraints
+from stela.report.kitpower import (CELL, PowerError, energy_entries, judge, leakage_rows, main, read_cell,
+                                   signoff_leakage, summary)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kitpower"

@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from stela import kitconstraints, kitpower, kitreport
-from stela.kitconstraints import ConstraintError, load_descriptions
-from stela.kitreport import (Delays, ReportError, constraint_rows, delay_coverage, delay_tables, figure, main,
-                             read_rows, section, table_summary)
+from stela.report import kit as kitreport
+from stela.report import kitconstraints, kitpower
+from stela.report.kit import (Delays, ReportError, constraint_rows, delay_coverage, delay_tables, figure, main,
+                              read_rows, section, table_summary)
+from stela.report.kitconstraints import ConstraintError, load_descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kitreport"

@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from stela import liberty
-from stela.liberty import LibertyError
+from stela.liberty import library as liberty
+from stela.liberty.library import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"

@@ -3,10 +3,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from stela import measure, netlist, pool
+from stela.measure import job as measure
+from stela.spice import netlist, pool
 from test_energy import window_lines
-from stela.deck import DeckError
-from stela.measure import MeasureError
+from stela.measure.job import MeasureError
+from stela.spice.deck import DeckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"

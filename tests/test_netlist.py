@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from stela import netlist
-from stela.netlist import NetlistError
+from stela.spice import netlist
+from stela.spice.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"

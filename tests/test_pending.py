@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from stela import pending
+from stela.report import pending
 
 CASES = Path(__file__).parent / "cases" / "pending"
 

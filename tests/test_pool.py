@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from stela.pool import Deck, _clock, cache_key, describe, judge, ngspice_version, referenced_files, retries, run_decks
+from stela.spice.pool import (Deck, _clock, cache_key, describe, judge, ngspice_version, referenced_files, retries,
+                              run_decks)
 
 CASES = Path(__file__).parent / "cases" / "pool"
 

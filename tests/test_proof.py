@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from stela import proof
+from stela.verify import proof
 
 CASES = Path(__file__).parent / "cases" / "proof"
 RULES = proof.load_rules()
@@ -251,7 +251,7 @@ def test_missing_reference_netlist_fails_the_command(tmp_path, monkeypatch, caps
     monkeypatch.chdir(root)
     plain = tmp_path / "extracted" / "netlists"
     plain.mkdir(parents=True)
-    from stela import netlist
+    from stela.spice import netlist
     netlist.write_plain("sky130_fd_sc_hd__dfxtp_1", out_dir=str(plain))
     assert proof.main(["--build", str(tmp_path), "--sample", "sky130_fd_sc_hd__dfxtp_1"]) == 2
     assert "reference netlist" in capsys.readouterr().err
@@ -310,7 +310,8 @@ def capture_value(clock, data):
 
 @pytest.fixture
 def hold_job(tmp_path, monkeypatch):
-    from stela import measure, netlist
+    from stela.measure import job as measure
+    from stela.spice import netlist
     monkeypatch.chdir(Path(__file__).resolve().parent.parent)
     netlist.write_plain("sky130_fd_sc_hd__dfxtp_1", out_dir=str(tmp_path / "extracted" / "netlists"))
     job = measure.Job("sky130_fd_sc_hd__dfxtp_1", "extracted", build=str(tmp_path))
@@ -453,7 +454,8 @@ def test_proof_trial_agrees_with_the_search_after_a_slow_data_edge(tmp_path, mon
     # hold_rising rise_constraint at CLK 0.01 ns, D 0.2823 ns with Q starting at 1: the search deck's
     # trial at -90 ps captures the 0 with CK-to-Q 303 ps (limit 1.1 x 286.7 ps), as the written hold
     # of -97.3 ps says; the proof deck's trial at the same offset keeps Q at 1
-    from stela import measure, pool
+    from stela.measure import job as measure
+    from stela.spice import pool
     monkeypatch.chdir(Path(__file__).resolve().parent.parent)
     job = measure.Job("sky130_fd_sc_hd__dfxtp_1", "extracted", build="build")
     arc = next(a for a in job.description["constraint"] if a["timing_type"] == "hold_rising")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from stela.search import Outcome, audit, audit_all, load_limits, parse_lines
+from stela.measure.search import Outcome, audit, audit_all, load_limits, parse_lines
 
 CASES = Path(__file__).parent / "cases" / "search"
 LIMITS = load_limits()

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from stela.search import Outcome
-from stela.tables import interpolate, midpoints, worst
+from stela.measure.search import Outcome
+from stela.measure.tables import interpolate, midpoints, worst
 
 INDEX_1 = [0.01, 0.1, 0.5]
 INDEX_2 = [0.02, 0.2, 1.0]

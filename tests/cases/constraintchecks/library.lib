@@ -1,4 +1,4 @@
-/* Test case for stela.constraintchecks. The two RESET_B values of dfrtp_4 at CLK and RESET_B
+/* Test case for stela.verify.constraintchecks. The two RESET_B values of dfrtp_4 at CLK and RESET_B
    0.1224745 ns are copied from the product's searches on the extracted netlist at tt (make lib run
    of 2026-12-21, recovery and removal searched from a held reset), not from a library file. */
 library ("constraintchecks") {

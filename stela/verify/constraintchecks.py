@@ -8,9 +8,12 @@ from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
-from stela import deck as decks
-from stela import logic, measure, netlist, pool, search
-from stela.liberty import named, number_rows, numbers, one, read_cell_library, text_of
+from stela.liberty import logic
+from stela.liberty.library import named, number_rows, numbers, one, read_cell_library, text_of
+from stela.measure import job as measure
+from stela.measure import search
+from stela.spice import deck as decks
+from stela.spice import netlist, pool
 
 LIBRARY = "lib/{variant}/{corner}/stela_sky130_fd_sc_hd__{corner}.lib"
 
@@ -728,7 +731,7 @@ def report(checks, command, variant, corner, library_path, checker):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.constraintchecks")
+    parser = argparse.ArgumentParser(prog="python -m stela.verify.constraintchecks")
     parser.add_argument("--variant", choices=measure.VARIANTS, default="extracted")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--build", default="build")
@@ -750,7 +753,7 @@ def main(argv=None):
             RuntimeError, ValueError) as error:
         print(f"constraintchecks: {error}", file=sys.stderr)
         return 2
-    command = " ".join(["python -m stela.constraintchecks", *(argv if argv is not None else sys.argv[1:])])
+    command = " ".join(["python -m stela.verify.constraintchecks", *(argv if argv is not None else sys.argv[1:])])
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(report(checks, command, args.variant, args.corner, checker.library_path, checker))
     for check in checks:

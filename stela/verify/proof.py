@@ -8,8 +8,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from stela import deck as decks
-from stela import measure, netlist, pool, search, tables
+from stela.measure import job as measure
+from stela.measure import search, tables
+from stela.spice import deck as decks
+from stela.spice import netlist, pool
 
 # ngspice echoes a number with six significant digits
 ECHO_DIGITS = 1e-5
@@ -563,7 +565,7 @@ def chosen(measurement, arcs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.proof")
+    parser = argparse.ArgumentParser(prog="python -m stela.verify.proof")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=decks.load_spec()["pool"]["jobs"])

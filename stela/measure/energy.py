@@ -21,8 +21,9 @@ import math
 import tomllib
 from dataclasses import dataclass
 
-from stela import deck as decks
-from stela import logic, search
+from stela.liberty import logic
+from stela.measure import search
+from stela.spice import deck as decks
 
 SETTINGS = ("lead_ns", "base_ns", "extension_ns", "max_extensions", "rail_fraction", "settle_fj", "tmax_ps", "quiet")
 CHOICES = {"greatest": max}

@@ -2,8 +2,10 @@
 run, the search decks, and the tables merged over the side states (Stela architecture,
 Constraint search; design review, DR15 and DR16)."""
 
-from stela import deck as decks
-from stela import logic, pool, search, tables
+from stela.liberty import logic
+from stela.measure import search, tables
+from stela.spice import deck as decks
+from stela.spice import pool
 
 # a constraint's kind: 0 when the constrained pin moves before the clock edge, 1 after it
 KINDS = {"setup": 0, "recovery": 0, "hold": 1, "removal": 1}

@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from .liberty import number_rows, text_of
+from ..liberty.library import number_rows, text_of
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power", "power")
@@ -397,7 +397,7 @@ def compare(sample_path, full_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.compare",
+    parser = argparse.ArgumentParser(prog="python -m stela.verify.compare",
                                      description="compare sample libraries with the full library")
     parser.add_argument("samples", nargs="+", metavar="SAMPLE.lib")
     parser.add_argument("--full", required=True, metavar="FULL.lib")

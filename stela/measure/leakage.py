@@ -3,8 +3,9 @@ with every state held by a nodeset (design review, DR12)."""
 
 import math
 
-from stela import deck as decks
-from stela import netlist, pool, search
+from stela.measure import search
+from stela.spice import deck as decks
+from stela.spice import netlist, pool
 
 
 class LeakageError(Exception):

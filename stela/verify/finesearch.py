@@ -6,7 +6,9 @@ import json
 import sys
 from pathlib import Path
 
-from stela import measure, pool, search
+from stela.measure import job as measure
+from stela.measure import search
+from stela.spice import pool
 
 TIMING_TYPE = "setup_rising"
 EDGE = "rise"
@@ -58,7 +60,7 @@ def run(job, measurement, jobs=1):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.finesearch")
+    parser = argparse.ArgumentParser(prog="python -m stela.verify.finesearch")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("cell")

@@ -1,4 +1,4 @@
-"""Deck rendering from the templates in stela/decks."""
+"""Deck rendering from the templates in stela/spice/decks."""
 
 import os
 import tomllib
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-PACKAGE = Path(__file__).resolve().parent
+PACKAGE = Path(__file__).resolve().parents[1]
 SPEC = PACKAGE / "spec.toml"
 CORNERS = {"tt": {"section": "tt", "vdd": 1.8, "temp": 25, "liberty": "sky130_fd_sc_hd__tt_025C_1v80.lib"}}
 
@@ -24,7 +24,7 @@ def _settings(path=SPEC):
 SETTINGS = _settings()
 
 _environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(PACKAGE / "decks")),
+    loader=jinja2.FileSystemLoader(str(PACKAGE / "spice" / "decks")),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
@@ -95,5 +95,5 @@ def render(template, **values):
 
 def render_twice(template, **values):
     """A deck's text and its second text, which differs only in that a run stopping short of its
-    stop time by any amount says so on a STELA LATE line (stela/decks/retry.j2, stela/pool.py)."""
+    stop time by any amount says so on a STELA LATE line (stela/spice/decks/retry.j2, stela/spice/pool.py)."""
     return render(template, **values), render(template, exact_stop=True, **values)

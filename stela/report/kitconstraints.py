@@ -10,9 +10,9 @@ from functools import partial
 from pathlib import Path
 
 
-from .deck import DeckError, kit_liberty, pdk_root
-from .liberty import read_cell_library, number_rows, one, text_of
-from .tables import interpolate
+from ..liberty.library import read_cell_library, number_rows, one, text_of
+from ..measure.tables import interpolate
+from ..spice.deck import DeckError, kit_liberty, pdk_root
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 DESCRIPTIONS = Path("cells/sky130_fd_sc_hd.toml")
@@ -467,7 +467,7 @@ def report(corner, ours_path=None, kit_path=None, descriptions_path=DESCRIPTIONS
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.kitconstraints",
+    parser = argparse.ArgumentParser(prog="python -m stela.report.kitconstraints",
                                      description="print the constraint section of reports/kit_CORNER.md")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ours", help="our library (default lib/extracted/CORNER/stela_sky130_fd_sc_hd__CORNER.lib)")

@@ -11,10 +11,10 @@ from functools import partial
 from pathlib import Path
 
 
-from .deck import DeckError, kit_liberty
+from ..liberty.library import read_cell_library, number_rows, numbers, one, text_of
+from ..measure.tables import interpolate
+from ..spice.deck import DeckError, kit_liberty
 from .kitconstraints import CELL, own_library, shown
-from .liberty import read_cell_library, number_rows, numbers, one, text_of
-from .tables import interpolate
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
 CAPACITANCE_UNIT = (1.0, "pf")
@@ -448,7 +448,7 @@ def report(corner, ours_path=None, kit_path=None, signoff_path=None, cell=CELL):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.kitpower",
+    parser = argparse.ArgumentParser(prog="python -m stela.report.kitpower",
                                      description="print the energy and leakage section of reports/kit_CORNER.md")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ours", help="our library (default lib/extracted/CORNER/stela_sky130_fd_sc_hd__CORNER.lib)")

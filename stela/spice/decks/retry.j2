@@ -1,5 +1,5 @@
 {% macro tran(method, need, pad="") -%}
-{#- A deck's second text (stela/deck.py, render_twice) sets exact_stop: ngspice gave up on the
+{#- A deck's second text (stela/spice/deck.py, render_twice) sets exact_stop: ngspice gave up on the
     last step of some runs, 8e-23 s short of tstop, which the relative margin of the first text
     reads as a finished run. -#}
 {{ pad }}* the run ends on a 10 ps grid, so that tran is given exactly tstop

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-SPEC = Path(__file__).with_name("spec.toml")
+SPEC = Path(__file__).parents[1] / "spec.toml"
 
 REASONS = ("failed reference", "count exceeded", "unclosed bracket", "reversal")
 

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from stela import deck as decks
-from stela import constraints, delays, energy, leakage, netlist, pool, power, search
-from stela.liberty import read_header
+from stela.liberty.library import read_header
+from stela.measure import constraints, delays, energy, leakage, power, search
+from stela.spice import deck as decks
+from stela.spice import netlist, pool
 
 CELLS = Path("cells/sky130_fd_sc_hd.toml")
 VARIANTS = ("extracted", "plain")
@@ -206,7 +207,7 @@ class Job:
     def leakage_gmin(self):
         return self.spec["leakage"]["gmin"]
 
-    # constraint searches (stela/constraints.py)
+    # constraint searches (stela/measure/constraints.py)
 
     def nets(self):
         return nets(self.description)

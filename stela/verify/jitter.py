@@ -6,8 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from stela import deck as decks
-from stela import measure, pool, search
+from stela.measure import job as measure
+from stela.measure import search
+from stela.spice import deck as decks
+from stela.spice import pool
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 ARC = ("setup_rising", "rise", 0)
@@ -246,7 +248,7 @@ def render(grid, results, screened, fraction, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stela.jitter")
+    parser = argparse.ArgumentParser(prog="python -m stela.verify.jitter")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=decks.load_spec()["pool"]["jobs"])
     parser.add_argument("--out", required=True)
@@ -256,7 +258,7 @@ def main(argv=None):
     except (JitterError, measure.MeasureError, decks.DeckError, ValueError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
-    command = " ".join(["python -m stela.jitter", *(argv if argv is not None else sys.argv[1:])])
+    command = " ".join(["python -m stela.verify.jitter", *(argv if argv is not None else sys.argv[1:])])
     text, chosen = render(grid, results, screened, fraction, command)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)

@@ -1,6 +1,7 @@
 """Energy decks of one cell and its internal_power tables (doc/energy.rst)."""
 
-from stela import energy, pool
+from stela.measure import energy
+from stela.spice import pool
 
 
 class PowerError(Exception):

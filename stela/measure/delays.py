@@ -2,8 +2,10 @@
 
 import math
 
-from stela import deck as decks
-from stela import logic, pool, search
+from stela.liberty import logic
+from stela.measure import search
+from stela.spice import deck as decks
+from stela.spice import pool
 
 # timing types of an asynchronous input moving the output (a clear or a preset), with the output's edge
 ASYNC = {"clear": "fall", "preset": "rise"}

@@ -1,0 +1,1 @@
+"""Measuring: the characterisation job and its searches, delays, energy and leakage."""

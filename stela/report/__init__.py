@@ -1,0 +1,1 @@
+"""Reports on the written libraries and the list of open items."""

@@ -1,0 +1,1 @@
+"""Running ngspice: deck rendering, the pool of runs and the netlists."""

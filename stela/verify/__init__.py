@@ -1,0 +1,1 @@
+"""Verifying the written tables with second simulations of our own."""

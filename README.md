@@ -30,26 +30,26 @@ Both create `.venv` and install the package with its test extras, so nothing els
 |---|---|---|
 | netlists | `make netlists` | `build/extracted/netlists/CELL.spice` (a hash-checked copy of `signoff extract`'s netlist) and `build/plain/netlists/CELL.spice` (the kit's subcircuit) |
 | characterise | `stela characterise --variant extracted CELL` | `build/VARIANT/measure/tt/CELL.json` |
-| prove and refine | `python -m stela.proof --refine CELL` (dfxtp_1 only, `PROOF_CELLS`) | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
+| prove and refine | `python -m stela.verify.proof --refine CELL` (dfxtp_1 only, `PROOF_CELLS`) | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
 | both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
-| reports | `python -m stela.constraintreport`, `python -m stela.energyreport`, `make handchecks`, `python -m stela.kitreport`, `python -m stela.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
+| reports | `python -m stela.report.constraints`, `python -m stela.report.energy`, `make handchecks`, `python -m stela.report.kit`, `python -m stela.verify.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
 | CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index, proved on signoff's netlist, and dfrtp_4 at the one delay and constraint point its description names, all compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
 `make lib` runs every step up to the reports in that order. The cells with inputs beside the clock and the store pin (dfrtp_4 now, sdfxtp_1 and edfxtp_1 later) are searched as doc/searches.rst describes: every input is a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
 
-Decks are Jinja2 templates in `stela/decks/`. A constraint deck loads the models once and searches a row of points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
+Decks are Jinja2 templates in `stela/spice/decks/`. A constraint deck loads the models once and searches a row of points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
 Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The simulator settings of every timing deck are in `stela/spec.toml` ([simulator]): reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with abstol 1e-10. The first three were chosen by the jitter study in reports/jitter_tt.md, which sweeps dfxtp_1's CK-to-Q against offset in 0.05 ps steps across the pushout point, requires the criterion's jitter to stay at most half of 0.05 ps, and then requires the seven CK-to-Q rows to run without an aborted transient. abstol is 100 times ngspice's default because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
 
-Energy and leakage follow doc/energy.rst. An output's rise_power and fall_power is the supply energy of the clock edge that switches it and of the clock's next falling edge, less the clock pin's own rise_power and fall_power at that slew, less leakage, less C_load * Vdd^2 / 2; an input pin's is its own edge with every output quiet, the greatest over the stored levels, and D has one table for each clock level (`when`), the one with the clock high carrying the master's flip at the next falling clock edge. Every edge of the energy deck (`stela/decks/ff_energy.sp.j2`) has a slot of its own, and its window closes at the first end where Q is within 0.1 % of its rail and the energy moves by less than 0.1 fJ over a further 0.5 ns, at most 20 extensions ([energy] in `stela/spec.toml`; the energy decks take a 5 ps maximum step, which moved no event by more than 0.018 fJ from 1 ps in the study of reports/energy_tt.md). Leakage is the DC supply power of each stored state at gmin 1e-15 ([leakage]); at the timing decks' 1e-12 the gmin current was about 80 % of a state's leakage. Both signoff configurations run at the same gmin (`[spice] options`), so that signoff's leakage and energy checks judge the same quantity.
+Energy and leakage follow doc/energy.rst. An output's rise_power and fall_power is the supply energy of the clock edge that switches it and of the clock's next falling edge, less the clock pin's own rise_power and fall_power at that slew, less leakage, less C_load * Vdd^2 / 2; an input pin's is its own edge with every output quiet, the greatest over the stored levels, and D has one table for each clock level (`when`), the one with the clock high carrying the master's flip at the next falling clock edge. Every edge of the energy deck (`stela/spice/decks/ff_energy.sp.j2`) has a slot of its own, and its window closes at the first end where Q is within 0.1 % of its rail and the energy moves by less than 0.1 fJ over a further 0.5 ns, at most 20 extensions ([energy] in `stela/spec.toml`; the energy decks take a 5 ps maximum step, which moved no event by more than 0.018 fJ from 1 ps in the study of reports/energy_tt.md). Leakage is the DC supply power of each stored state at gmin 1e-15 ([leakage]); at the timing decks' 1e-12 the gmin current was about 80 % of a state's leakage. Both signoff configurations run at the same gmin (`[spice] options`), so that signoff's leakage and energy checks judge the same quantity.
 
 The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/spec.toml`). `--criterion pass-fail` selects the other one per run and writes under its own name. The committed libraries name the criterion and the simulator settings in their header comment, next to the command that made them. Each flop hold is searched twice, with Q already at the captured value (it must stay quiet) and with Q at the opposite value (it must move, within the pushout limit), and the larger hold is written. A trial is judged when Q has had t_settle beyond the later of the reference run's Q 90 % time and the end of the clock ramp.
 
 ## Verification of the constraints
 
-Each written setup and hold S is proved on signoff's own netlist (`build/extracted/CELL.spice`, read in place, never the characterised copy) by two trials in decks of their own (`stela/decks/ff_proof.sp.j2`): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The trials report raw observations only, and `stela/proof.py` judges them by the criterion with f from `stela/spec.toml`. `make lib` proves every index point and every midpoint, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them. A midpoint that fails adds its index value, the new row or column is searched and proved, and this repeats up to the round limit in `stela/spec.toml` (1 for now: the one round took dfxtp_1 from 7 by 7 to 13 by 13 points in about two hours on eight cores). `make lib` goes on when points still miss after the last round, lists them in reports/constraints_tt.md, and stops only on an error; what still misses stands on `signoff/pending` (`constraints:refinement`). At the index points of the setup tables the pushout property is checked too: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
+Each written setup and hold S is proved on signoff's own netlist (`build/extracted/CELL.spice`, read in place, never the characterised copy) by two trials in decks of their own (`stela/spice/decks/ff_proof.sp.j2`): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The trials report raw observations only, and `stela/verify/proof.py` judges them by the criterion with f from `stela/spec.toml`. `make lib` proves every index point and every midpoint, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them. A midpoint that fails adds its index value, the new row or column is searched and proved, and this repeats up to the round limit in `stela/spec.toml` (1 for now: the one round took dfxtp_1 from 7 by 7 to 13 by 13 points in about two hours on eight cores). `make lib` goes on when points still miss after the last round, lists them in reports/constraints_tt.md, and stops only on an error; what still misses stands on `signoff/pending` (`constraints:refinement`). At the index points of the setup tables the pushout property is checked too: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
 
 | Planted fault | Patch | Build | Caught by |
 |---|---|---|---|
