@@ -15,9 +15,11 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
 # criterion and the fine search (the others stand on signoff/pending as proof:cells)
 PROOF_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBNAME = stela_sky130_fd_sc_hd__$(CORNER)
+# the commit whose committed tables the constraint report compares the new ones with
+BEFORE ?= HEAD
 REPORTS ?= reports
 
-.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks constraintchecks compare signoff clean
+.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks constraintchecks compare signoff bench layout clean
 
 venv: $(VENV)/installed
 
@@ -57,10 +59,12 @@ lib: netlists
 	  done; \
 	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
 	done
-	$(MODULE) stela.report.constraints --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md --states $(CELLS) -- $(PROOF_CELLS)
+	$(MODULE) stela.report.constraints --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md \
+	  --before $(BEFORE) --states $(CELLS) -- $(PROOF_CELLS)
 	$(MODULE) stela.report.energy --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
 	$(MAKE) --no-print-directory constraintchecks
+	$(MAKE) --no-print-directory layout
 
 # rewrite a committed library from its committed measurement files
 relib:
@@ -112,6 +116,15 @@ compare:
 	  $(MODULE) stela.verify.compare build/$$variant/sample/lib/$(CORNER)/*.lib \
 	    --full lib/$$variant/$(CORNER)/$(LIBNAME).lib || exit 1; \
 	done
+
+# checks of the constraint decks' trial layout: clock low phase, store slews, shared reference
+layout: netlists
+	$(MODULE) stela.verify.layout --jobs $(JOBS) --out $(REPORTS)/layout_$(CORNER).md
+
+# cost of one constraint table searched from an empty cache and of its row's proofs; PREVIOUS=REV
+# measures that commit's code too, in a worktree under build/bench
+bench: netlists
+	$(MODULE) stela.verify.bench --out $(REPORTS)/bench_$(CORNER).md $(if $(PREVIOUS),--previous $(PREVIOUS))
 
 signoff:
 	signoff run signoff/stela.toml

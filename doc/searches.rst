@@ -1,30 +1,80 @@
-Searches with side inputs
-=========================
+Constraint searches
+===================
 
-dfxtp_1 has one data pin, so its constraint decks drive D and CLK and nothing
-else. The other flip-flops have inputs beside the clock and the store pin
-(RESET_B, SCD, SCE, DE), and their tables are searched with those inputs at
-given levels, the side states of cells/sky130_fd_sc_hd.toml. This note says
-how a deck lays out such a search, where its reference run comes from and
-how the clear arc is timed. The code is stela/measure/constraints.py and
-stela/measure/delays.py; the templates are stela/spice/decks/ff_search.sp.j2 and
-stela/spice/decks/ff_clear.sp.j2.
+A constraint table is searched inside ngspice decks that load the models
+once and then bracket and bisect the data-to-clock offset of one point after
+another. This note says how a deck lays out a trial, where its reference run
+comes from, how a table is split into decks and where each search starts,
+and what a point costs. dfxtp_1 has one data pin, so its decks drive D and
+CLK and nothing else. The other flip-flops have inputs beside the clock and
+the store pin (RESET_B, SCD, SCE, DE), and their tables are searched with
+those inputs at given levels, the side states of cells/sky130_fd_sc_hd.toml.
+The code is stela/measure/constraints.py and stela/measure/starts.py, and
+the template is stela/spice/decks/ff_search.sp.j2. The clear arc, timed in
+stela/measure/delays.py and stela/spice/decks/ff_clear.sp.j2, is described
+at the end.
 
 Layout of a trial
 -----------------
 
-Every input other than the clock is a ramp through 1 ohm, and every ramp is
-rewritten for each run inside the deck's ``.control`` loop. A run has three
-phases:
+Every input is a ramp through 1 ohm, and every ramp is rewritten for each run
+inside the deck's ``.control`` loop. A run has three phases:
 
 1. The store. One clock pulse stores the value q with the store pin at q and
    the store's side levels (RESET_B high for dfrtp_4, SCE low for sdfxtp_1,
    DE high for edfxtp_1).
-2. After the store, while the clock is still high, every input moves to its
-   level in the state: the side pins to the state's levels, the constrained
-   pin to its level before the measured edge.
-3. The constrained pin moves to its other level at the offset from the
-   measured clock edge.
+2. The level set. Before the clock falls, every input moves to its level in
+   the state: the side pins to the state's levels, the constrained pin to
+   its level before the measured edge.
+3. The measured edges. The clock rises after a low phase, and the
+   constrained pin moves to its other level at the offset from it.
+
+The store pulse and the level set ramp at the fastest slew of the full
+constraint grid (0.01 ns), whatever the point's slews. Only the measured
+clock and data edges carry the point's slews, so a trial at 1.5 ns slews
+simulates two slow ramps, not four. The times come from [layout] in
+stela/spec.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Value
+   * - store pulse rises
+     - 0.1 ns
+   * - clock high
+     - 0.5 ns, or longer where the level set needs it (only the comparison
+       below, whose level set ramps at the point's own data slew, does)
+   * - level set ends
+     - 0.2 ns before the clock falls
+   * - clock low before the measured clock edge starts
+     - at least 3 ns
+   * - level set end to the measured data edge's start
+     - at least 0.2 ns
+
+The clock low phase is long because nodes between stacked devices in the
+master float while the clock is low and drift for nanoseconds. With a
+0.5 ns low phase, dfxtp_1's hold rise with Q holding 1 came out 11 ps short
+at CLK 0.01 ns, D 0.12 ns (-56.7 against -68.1 ps), and the hold fall at
+D 1.5 ns 2 ps short. From a 3 ns low phase on, every point of the study in
+reports/layout_tt.md lies within the search's 0.25 ps of its answer at 8 ns.
+The level set ends before the clock falls for the same reason: a slow level
+set that spans the clock's fall leaves a different charge on those nodes
+and moved the same hold by 1.6 ps.
+
+A trial's window ends t_settle (0.5 ns) after the later of its reference's
+Q 90 % time, counted from the later measured edge, and the end of the
+measured clock ramp. A keep trial is judged by Q staying within 10 % of its
+rail from the start of the first measured edge to the window end, and its
+window also lasts until t_settle after its data ramp has ended, because a
+slow pin that gets through (a RESET_B released too early, say) moves Q only
+once its ramp has passed the cell's threshold. The keep window starts no
+earlier, because a setup edge with a slow ramp can start as little as 0.4 ns
+after the level set and the store before it.
+
+Every run saves v(q) alone, the only vector its measures read, and echoes
+its number of time steps on a STELA TRAN line, so the cost of every deck is
+counted from its log.
 
 A table whose side levels assert the clear, with the cleared value stored
 (dfrtp_4's recovery and removal), skips the store. Every input holds its
@@ -48,11 +98,11 @@ run.
 
 A capture trial is judged by the pushout criterion against its reference's
 CK-to-Q. A keep trial has no CK-to-Q of its own and is judged by Q staying
-within 10 % of its rail from before the edges to the window end, whichever
-criterion the run names.
+within 10 % of its rail, whichever criterion the run names.
 
 The states of each table are listed in the cell description, and the written
-table is the largest over them at each point. A table whose inputs other than
+table is the largest over them at each point. An entry with a failed state is
+a failure, whatever the other states gave. A table whose inputs other than
 the constrained pin can take two polarities is searched with both, and a
 stored value that the selected input repeats is searched as a keep state, as
 sdfxtp_1's SCE setup is (a late SCE there lets the unselected input through).
@@ -62,37 +112,76 @@ state that set each entry.
 Reference runs
 --------------
 
-A search first runs its relaxed reference twice, at an offset far from the
-answer, to get CK-to-Q, the Q 90 % time and the window end. A capture table
-is its own reference. A keep table's reference is its own layout with the
-opposite value stored, so that the clock edge moves Q. That fails where the
-table's arc never moves Q: dfrtp_4 removal (Q is held cleared whatever the
-clock does) and edfxtp_1's DE setup fall and DE hold rise (DE is low at the
-clock edge, so Q keeps whatever is stored). Those states name a capture state
-of the same pin in the cell description, and the deck runs that state's
-layout for the reference: recovery's run for removal, DE setup rise with D
-opposite to Q for the DE tables. stela/measure/constraints.py finds from the cell's
-functions whether the default reference moves Q, and refuses a keep state
-whose reference would not and that names none.
+A search is judged against a relaxed reference, run at an offset far from
+the answer and again at twice that offset, which gives CK-to-Q, the Q 90 %
+time and the window end. The two must agree within 0.25 ps, or the offset is
+doubled, at most four times. A capture table is its own reference. A keep
+table's reference is its own layout with the opposite value stored, so that
+the clock edge moves Q. That fails where the table's arc never moves Q:
+dfrtp_4 removal (Q is held cleared whatever the clock does) and edfxtp_1's
+DE setup fall and DE hold rise (DE is low at the clock edge, so Q keeps
+whatever is stored). Those states name a capture state of the same pin in
+the cell description, and the deck runs that state's layout for the
+reference: recovery's run for removal, DE setup rise with D opposite to Q for
+the DE tables. stela/measure/constraints.py finds from the cell's functions
+whether the default reference moves Q, and refuses a keep state whose
+reference would not and that names none.
+
+The points of one clock slew of one state table that follow each other in a
+deck form a row, and the row shares one relaxed run and its check. The run
+takes the row's slowest data slew and an offset of the row's largest start
+guess plus two full ramps of the slower input plus 50 ps, because CK-to-Q
+does not depend on the data slew once the data has settled. Every point
+echoes the row's reference on its own REF line with the row's number, and
+the audit refuses a log whose points of one row give two references. A row
+whose reference fails fails each of its points as a failed reference. A
+transparent table (the latch's setup, timed D-to-Q from D, which grows with
+the D slew) will make every point a row of its own, so that each point keeps
+its own reference (design review, DR17).
 
 The deck keeps two sets of levels a point, the trial's and the reference's,
 and picks by the search phase. The Q level a run must reach and the kind of
 the layout (the pin moving before or after the clock) come with each set.
 
-Several tables in one deck
---------------------------
+Passes and start guesses
+------------------------
 
-A deck searches up to seven points, in the order of the tables and then of
-the rows. A full 7 by 7 table gives one deck a clock slew row, each point
-starting from its neighbour's answer, as dfxtp_1's decks always did. The CI
-sample of a cell with side inputs has one point a table, so one deck holds
-four tables and loads its models once for them. A point of another table
-starts from the fixed guess (100 ps for a setup or recovery, 0 for a hold or
-removal), never from its neighbour.
+A full table is searched in two passes, each one deck a state table, so that
+a deck's model load (about 6.5 s) is shared by many points:
 
-dfxtp_1's decks render exactly as they did before side inputs came, so their
-cached results and the proofs built on them stand. A test compares three of
-them with copies made by the older code.
+1. The coarse pass searches the subgrid of the first, middle and last index
+   values of each axis (the CI sample's 3 by 3 points), row by row, each row
+   in the reverse order of the one before.
+2. The fine pass searches every other point, the middle row first and then
+   the rows outward to either edge.
+
+A point starts from a guess made of answers already found, in the deck or in
+an earlier one. Rows of a constraint table run nearly parallel, so where a
+point's neighbour in an adjacent row and the two points beside them in the
+point's own row and that row are found, the guess is the neighbour's value
+plus this row's step between the two columns (for the point (i, j) with (i',
+j), (i, j') and (i', j') found: v(i', j) + v(i, j') - v(i', j')). Elsewhere
+the guess is the coarse subgrid interpolated on log slew axes, and with no
+subgrid (the coarse pass itself) it is the finished neighbour of the deck, or
+for the first point the fixed guess of 100 ps for a setup or recovery and
+0 for a hold or removal. A guess that refers to a point whose search failed
+falls back to the interpolated one. Extrapolating along a row alone missed by
+6 to 97 ps on the geometric slew axis (design review, DR20); the
+parallelogram missed by 0.4 to 0.8 ps at the median over dfxtp_1's six state
+tables, and the log interpolation by 7 to 12 ps.
+
+The bracket's first step is half the miss of the deck's previous guess (its
+answer less its start), at least 0.5 ps, and 5 ps where the previous point
+is not a closed search. The step doubles until one end passes and the other
+fails, at most 10 steps, and bisection runs until the bracket is at most
+0.25 ps wide, at most 16 steps. The audit recomputes every first step from
+the log and refuses a deck that took another.
+
+A refinement round searches its new rows and columns in one deck a state
+table, each point starting from the table being refined interpolated there.
+The CI sample of a cell with side inputs has one point a table, so one deck
+holds four tables and loads its models once for them; such a point starts
+from the fixed guess of its kind, never from a neighbour of another table.
 
 The clear arc
 -------------
@@ -117,13 +206,16 @@ states with SCE high select SCD.
 Cost
 ----
 
-A search runs about a dozen transients at the 1 ps maximum step, and the
-slow slews take longest. The state tables a netlist are 8 for dfrtp_4 (D
-setup rise and fall, D hold with a keep and a capture state each way,
-recovery, removal), 14 for edfxtp_1 and 28 for sdfxtp_1, 49 points each.
-dfrtp_4's full extracted searches, 392 of them, took 44 minutes on six of
-eight busy cores on 2026-12-21, about 40 core-seconds a search, so a netlist
-of dfrtp_4 costs about 4.4 core-hours, edfxtp_1 about 7.6 and sdfxtp_1 about
-15. Single probe searches at the middle slews took 18 s (dfrtp_4), 28 s
-(edfxtp_1) and 23 s (sdfxtp_1) on one core. The CI sample searches one point
-a table.
+A point's cost is counted in transients and time steps, from the STELA TRAN
+lines of its deck, and in core-seconds, from the CPU time of the ngspice
+process, which the pool keeps with each cached result. The first two are
+exact and repeatable, the third is not. The measurement file of every run
+records the three for its searches (``search_cost``), and reports/bench_tt.md
+measures one whole table from an empty cache against the code before these
+changes.
+
+The constraint decks run at reltol 1e-6 with a 5 ps maximum step and the
+trapezoidal method, chosen by cost in reports/jitter_tt.md, while the delay,
+clear and energy decks keep their own settings. A trial at the middle slews
+takes about 900 time steps, most of them in the 3 ns clock low phase.
+

@@ -223,7 +223,7 @@ def test_recovery_and_removal_states():
 
 def test_a_held_reset_has_no_store_pulse():
     ((state, _, _),) = checks_.states(DFRTP_DESCRIPTION, BY_NAME["removal"])
-    layout = checks_.Layout.of(0.1, 0.1, [0.0])
+    layout = checks_.Layout.of(0.1, 0.1, [0.0], 0.01)
     clock = checks_.waveforms(layout, state, "RESET_B", "CLK", 0.0, 1.8)[0]["pwl"]
     assert clock.count(" 1.8") == 1
     pulsed = checks_.waveforms(layout, checks_.State("x", state.stored, state.before, 1, 0, 0, True),
@@ -249,14 +249,31 @@ def test_every_target_has_a_layout_in_the_cell_description(name):
 
 
 def test_layout_places_the_pin_by_its_offset():
-    layout = checks_.Layout.of(0.12, 0.06, [1.4, 2.8, -0.1])
+    layout = checks_.Layout.of(0.12, 0.06, [1.4, 2.8, -0.1], 0.006)
     assert layout.clock_ramp == pytest.approx(0.2)
-    assert layout.clock == pytest.approx(0.1 + 0.4 + 1.0 + 0.5 + 0.1 + 0.5 + 0.05 + 2.8)
+    assert layout.store_ramp == pytest.approx(0.01)
+    # the pulse and the moves at the fast ramp, then the pin's ramp, half its ramp and the largest lead
+    assert layout.clock == pytest.approx(0.1 + 0.02 + 1.0 + 0.5 + 0.01 + 0.5 + 0.05 + 2.8)
     assert layout.pin_time(0.2) == pytest.approx(layout.clock - 0.2)
     assert layout.start(-0.3) == pytest.approx(layout.clock - 0.1)
     # a removal's window runs from the late pin
     assert layout.trial_end(-0.3, 0.44, 0.5) == pytest.approx(layout.clock + 0.3 + 0.44 + 0.5)
     assert layout.trial_end(0.2, 0.05, 0.5) == pytest.approx(layout.clock + 0.1 + 0.5)
+
+
+def test_the_clock_waits_its_low_phase_after_the_pulse():
+    layout = checks_.Layout.of(1.5, 0.01, [0.0], 0.01)
+    ended = 0.1 + 2 * 0.01 / 0.6 + 1.0
+    assert layout.clock - layout.clock_ramp / 2 == pytest.approx(ended + checks_.LOW_NS)
+    fall = 0.1 + 0.01 / 0.6 + 1.0
+    state = checks_.State("x", {"D": 0}, {"D": 1}, 1, 0, 0, False)
+    clock = checks_.waveforms(layout, state, "D", "CLK", 0.0, 1.8)[0]["pwl"]
+    times = [float(word[:-1]) for word in clock.split()[0::2]]
+    # store pulse at the fast ramp, measured edge at the point's own
+    assert times[2] - times[1] == pytest.approx(0.01 / 0.6, abs=1e-6)
+    assert times[4] - times[3] == pytest.approx(0.01 / 0.6, abs=1e-6)
+    assert times[3] == pytest.approx(fall, abs=1e-6)
+    assert times[6] - times[5] == pytest.approx(2.5, abs=1e-6)
 
 
 def test_ramps():

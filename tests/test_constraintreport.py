@@ -50,3 +50,31 @@ def test_an_undescribed_table_fails():
     broken["arcs"][0]["timing_type"] = "setup_falling"
     with pytest.raises(constraintreport.ReportError, match="not in the cell description"):
         constraintreport.states_section(broken, measure.load_cells()[CELL])
+
+
+def table_arc(index, values):
+    return {"kind": "constraint", "timing_type": "setup_rising", "index_1": index, "index_2": index,
+            "tables": {"rise_constraint": values}}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_changes_find_the_largest_either_way_at_common_points(sign):
+    before = {"arcs": [table_arc([0.01, 0.1, 1.5], [[0.05, 0.06, 0.07], [0.04, 0.05, 0.06], [0.03, 0.04, 0.05]])]}
+    # the new table has one more index value, and two changes of unequal size
+    after_values = [[0.05, 0.055, 0.06, 0.07], [0.04, 0.045, 0.05, 0.06], [0.03, 0.035, 0.04, 0.05]]
+    after_values[0][0] += sign * 0.0009
+    after_values[2][3] -= sign * 0.0015
+    after = {"arcs": [table_arc([0.01, 0.1, 1.5], [[0.0] * 3] * 3)]}
+    after["arcs"][0]["index_2"] = [0.01, 0.05, 0.1, 1.5]
+    after["arcs"][0]["tables"]["rise_constraint"] = after_values
+    (row,) = constraintreport.changes(before, after)
+    assert row["points"] == 9
+    change, clock, data = row["largest"]
+    assert change == pytest.approx(-sign * 1.5) and (clock, data) == (1.5, 1.5)
+    assert [item[1:] for item in row["over"]] == [(1.5, 1.5)]
+
+
+def test_a_missing_commit_fails_and_a_cell_it_lacks_is_none():
+    with pytest.raises(constraintreport.ReportError):
+        constraintreport.committed("norevision", "extracted", "tt", "sky130_fd_sc_hd__dfxtp_1")
+    assert constraintreport.committed("HEAD", "extracted", "tt", "nocell") is None

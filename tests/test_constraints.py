@@ -183,14 +183,6 @@ def test_every_described_state_has_a_layout(cell):
                 assert moved["captured"] in (0, 1)
 
 
-def test_only_dfxtp_1_keeps_the_first_deck_layout():
-    assert all(constraints.legacy(CELLS[DFF], arc, state) for arc in CELLS[DFF]["constraint"]
-               for edge in ("rise", "fall") for state in arc.get(edge, []))
-    for cell in (DFR, SDF, EDF):
-        assert not any(constraints.legacy(CELLS[cell], arc, state) for arc in CELLS[cell]["constraint"]
-                       for edge in ("rise", "fall") for state in arc.get(edge, []))
-
-
 def test_unknown_kinds_have_no_deck():
     with pytest.raises(constraints.ConstraintError):
         constraints.kind_of("skew_rising")
@@ -201,20 +193,14 @@ def test_unknown_kinds_have_no_deck():
 CASES = __import__("pathlib").Path(__file__).parent / "cases" / "decks"
 
 
-@pytest.mark.parametrize("name, sample", [
-    ("extracted-tt-full-dfxtp_1-hold_rising-rise-state1-2", False),
-    ("extracted-tt-sample-dfxtp_1-setup_rising-fall-state0-0", True),
-    ("extracted-tt-full-dfxtp_1-state", False),
-])
-def test_dfxtp_1_decks_are_the_text_of_their_cached_runs(name, sample):
-    """dfxtp_1's decks, whose cached results and proofs stand, render as the copies made by the
-    code before the side inputs came (tests/cases/decks, the kit's path replaced by PDK_ROOT)."""
-    job = measure.Job(DFF, "extracted", sample=sample)
-    _, searches, _, state = job.decks()
-    every = {deck.name: deck.text for deck, _ in searches}
-    every[state.name] = state.text
+def test_dfxtp_1_state_deck_is_the_text_of_its_cached_run():
+    """dfxtp_1's state deck renders as the copy made by the code before the side inputs came
+    (tests/cases/decks, the kit's path replaced by PDK_ROOT)."""
+    name = "extracted-tt-full-dfxtp_1-state"
+    job = measure.Job(DFF, "extracted")
     root = str(measure.decks.pdk_root())
-    assert every[name].replace(root, "PDK_ROOT") == (CASES / f"{name}.sp").read_text()
+    assert job.state_deck().name == name
+    assert job.state_deck().text.replace(root, "PDK_ROOT") == (CASES / f"{name}.sp").read_text()
 
 
 def test_a_deck_of_several_tables_names_each_point_and_starts_each_search_afresh():
@@ -224,7 +210,8 @@ def test_a_deck_of_several_tables_names_each_point_and_starts_each_search_afresh
     deck = job.searches.deck_of(tables, [(0.01, 1.5), (0.5, 0.01)], "two")
     assert "* point 0: RESET_B removal_rising rise_constraint state 0 q=0 keep" in deck.text
     assert "* point 1: D setup_rising fall_constraint state 0 q=1 capture" in deck.text
-    assert "compose sguess values 0.0 100.0 0" in deck.text
+    assert "compose gconst values 0.0 100.0 0" in deck.text
+    assert "compose prow values 1 2 0" in deck.text
     assert "compose thold values 1 0 0" in deck.text
     assert "compose rhold values 0 0 0" in deck.text
     assert "alter @vside_reset_b[pwl]" in deck.text and "alter @vdat[pwl]" in deck.text
@@ -233,7 +220,7 @@ def test_a_deck_of_several_tables_names_each_point_and_starts_each_search_afresh
 def test_two_pins_with_one_timing_type_keep_their_own_decks_and_tables(tmp_path):
     netlist.write_plain(EDF, out_dir=tmp_path / "plain" / "netlists")
     job = measure.Job(EDF, "plain", sample=True, build=tmp_path)
-    decks = job.searches.decks()
+    decks = job.searches.coarse_decks()
     names = [deck.name for deck, _ in decks]
     assert len(set(names)) == len(names)
     assert any("-DE-setup_rising-" in name for name in names)

@@ -155,3 +155,65 @@ def test_second_text_reports_a_run_that_stops_a_hair_short(tmp_path):
                              work_dir=str(tmp_path / "run"), progress=False)
     assert not any(line.startswith("STELA LATE") for line in results["first"].lines)
     assert [line.split()[1] for line in results["second"].lines[:1]] == ["LATE"]
+
+
+def pwl_of(job, own_store):
+    """The clock and data PWL of each run of a one-point deck at CLK 1.5 ns, D 1.5 ns, read back
+    from the sources after the deck alters them."""
+    arc = next(a for a in job.description["constraint"] if a["timing_type"] == "setup_rising")
+    deck = job.search_deck(arc, "rise", arc["rise"][0], [(1.5, 1.5)], job.name("layout", str(own_store)),
+                           listed=[[300.0]], own_store=own_store)
+    lines = []
+    for line in deck.text.splitlines():
+        lines.append(line)
+        for source in ("vclk", "vdat"):
+            if line.strip().startswith(f"alter @{source}[pwl]"):
+                lines += [f"  let pw = @{source}[pwl]", f"  echo STELA PWL source={source} values=$&pw"]
+    deck = pool.Deck(deck.name, "\n".join(lines) + "\n")
+    (result,) = pool.run_decks([deck], jobs=1, cache_dir=str(job.build / "cache"),
+                               work_dir=str(job.build / "run"), progress=False).values()
+    assert result.status == "ok", result.reason
+    runs = []
+    for line in result.lines:
+        if line.startswith("STELA PWL"):
+            source = line.split("source=")[1].split()[0]
+            values = [float(word) for word in line.split("values=")[1].split()]
+            if source == "vclk":
+                runs.append({})
+            runs[-1][source] = values
+    return runs, result.lines
+
+
+@pytest.mark.parametrize("own_store", [False, True])
+def test_store_pulse_and_level_set_ramp_at_the_fastest_index_slew(job_factory, own_store):
+    job = job_factory("pushout")
+    runs, lines = pwl_of(job, own_store)
+    fast, slow = 0.01e-9 / 0.6, 1.5e-9 / 0.6
+    store = slow if own_store else fast
+    # the relaxed run, its check and the one listed trial
+    assert len(runs) == 3
+    for run in runs:
+        clock, data = run["vclk"], run["vdat"]
+        times = clock[0::2]
+        assert times[2] - times[1] == pytest.approx(store, rel=1e-3)   # store pulse rises
+        assert times[4] - times[3] == pytest.approx(store, rel=1e-3)   # and falls
+        assert times[6] - times[5] == pytest.approx(slow, rel=1e-3)    # measured clock edge
+        edges = data[0::2]
+        assert edges[2] - edges[1] == pytest.approx(store, rel=1e-3)   # level set before the edge
+        assert edges[4] - edges[3] == pytest.approx(slow, rel=1e-3)    # measured data edge
+    counted = pool.cost(lines)
+    assert counted["transients"] == 3 and counted["steps"] > 100
+
+
+def test_constraint_settings_must_be_complete(tmp_path):
+    from stela.spice import deck
+    assert deck._settings(deck.SPEC, "constraint") == deck.CONSTRAINT_SETTINGS
+    spec = deck.SPEC.read_text()
+    head, tail = spec.split("[simulator.constraint]")
+    path = tmp_path / "spec.toml"
+    path.write_text(head + "[simulator.constraint]" + tail.replace("tmax_ps", "tmax", 1))
+    with pytest.raises(ValueError, match="simulator.constraint"):
+        deck._settings(path, "constraint")
+    path.write_text(head)
+    with pytest.raises(ValueError, match="simulator.constraint"):
+        deck._settings(path, "constraint")

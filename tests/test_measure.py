@@ -6,6 +6,7 @@ import pytest
 from stela.measure import job as measure
 from stela.spice import netlist, pool
 from test_energy import window_lines
+from searchlog import search_lines
 from stela.measure.job import MeasureError
 from stela.spice.deck import DeckError
 
@@ -191,25 +192,6 @@ def test_missing_leakage_state_raises(job):
 
 # Side states merged by Job.assemble
 
-def search_lines(values):
-    """Closed searches (or a failed reference for None) that audit to the given values in ps."""
-    result = []
-    for point, value in enumerate(values):
-        if value is None:
-            result += [
-                f"STELA REF point={point} offset_ps=420.5 ckq_ps=nan q90_ps=nan check_ps=nan status=fail",
-                f"STELA POINT point={point} pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=noref",
-            ]
-            continue
-        result += [
-            f"STELA REF point={point} offset_ps=420.5 ckq_ps=300 q90_ps=360 check_ps=300 status=ok",
-            f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value} level=1.79 ckq_ps=310 verdict=pass",
-            f"STELA TRIAL point={point} phase=bracket n=1 offset_ps={value - 0.25} level=0.01 ckq_ps=nan verdict=fail",
-            f"STELA POINT point={point} pass_ps={value} fail_ps={value - 0.25} bracket=1 bisect=0 status=closed",
-        ]
-    return result + ["STELA END"]
-
-
 # hold tables in ps, unequal in every entry, each state the larger in some entries
 LOW_FIRST = [[-20 + 5 * i + j for j in range(3)] for i in range(3)]
 CROSSING = [[LOW_FIRST[i][j] + (1.5 if (i + j) % 2 == 0 else -1.5) for j in range(3)] for i in range(3)]
@@ -230,9 +212,11 @@ def assemble(job, monkeypatch, tables):
         for deck in group:
             results[deck.name] = SimpleNamespace(lines=lines("delay.txt"))
     for deck, where in searches:
-        key, row, _ = where[0]
-        assert all(point[0] == key and point[1] == row for point in where)
-        results[deck.name] = SimpleNamespace(lines=search_lines(tables.get(key, PLAIN)[row]))
+        key = where[0][0]
+        assert all(point[0] == key for point in where)
+        values = [tables.get(key, PLAIN)[i][j] for _, i, j in where]
+        rows = [1 + i for _, i, _ in where]
+        results[deck.name] = SimpleNamespace(lines=search_lines(values, rows))
     results["leakage"] = SimpleNamespace(lines=lines("leakage.txt"))
     return job.assemble(delay, searches, SimpleNamespace(name="leakage"), results, energies)
 
@@ -261,17 +245,18 @@ def test_side_states_merge_to_the_larger_value(job, monkeypatch, first, second):
 
 
 @pytest.mark.parametrize("failed_state", [0, 1])
-def test_failed_side_state_leaves_the_entry_empty(job, monkeypatch, failed_state):
+def test_failed_side_state_leaves_the_entries_empty(job, monkeypatch, failed_state):
+    # a row whose shared reference fails fails each of its points
     failed = [row[:] for row in LOW_FIRST]
-    failed[2][1] = None
+    failed[2] = [None, None, None]
     tables = {("D", "hold_rising", "fall", failed_state): failed, ("D", "hold_rising", "fall", 1 - failed_state): CROSSING}
     measurement = assemble(job, monkeypatch, tables)
     merged = arc(measurement, "hold_rising")["tables"]["fall_constraint"]
-    assert merged[2][1] is None
-    assert [value is None for row in merged for value in row].count(True) == 1
+    assert merged[2] == [None, None, None]
+    assert [value is None for row in merged for value in row].count(True) == 3
     assert merged[0][0] == ns(CROSSING)[0][0]
-    assert [(f["point"], f["reason"]) for f in measurement["failures"]] == [(1, "failed reference")]
-    assert f"hold_rising-fall-state{failed_state}-2" in measurement["failures"][0]["deck"]
+    assert [(f["point"], f["reason"]) for f in measurement["failures"]] == [(k, "failed reference") for k in (6, 7, 8)]
+    assert all(f"hold_rising-fall-state{failed_state}-coarse" in f["deck"] for f in measurement["failures"])
 
 
 # Searches alone, for some arcs
@@ -302,7 +287,10 @@ def test_searches_of_one_arc_replace_only_that_arc(tmp_path, monkeypatch):
 
     def run(decks_, jobs):
         for deck_ in decks_:
-            searched[deck_.name] = SimpleNamespace(lines=search_lines([10.0, 11.0, 12.0]))
+            # the coarse deck's points in order, the middle row reversed
+            searched[deck_.name] = SimpleNamespace(lines=search_lines([10.0, 11.0, 12.0, 22.0, 21.0, 20.0,
+                                                                       30.0, 31.0, 32.0], [1, 1, 1, 2, 2, 2, 3, 3, 3]),
+                                                   seconds=1.0)
         return searched
 
     monkeypatch.setattr(job, "_run", run)

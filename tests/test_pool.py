@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from stela.spice.pool import (Deck, _clock, cache_key, describe, judge, ngspice_version, referenced_files, retries,
-                              run_decks)
+from stela.spice.pool import (Deck, _clock, cache_key, cost, describe, judge, ngspice_version, referenced_files,
+                              retries, run_decks)
 
 CASES = Path(__file__).parent / "cases" / "pool"
 
@@ -38,6 +38,10 @@ def test_rc_deck_runs_then_comes_from_cache(tmp_path, capsys):
     assert len(entries) == 1
     entry = json.loads(entries[0].read_text())
     assert entry["deck"] == "rc" and entry["ngspice"] == ngspice_version()
+
+    # the run's core-seconds are kept with its entry and come back with a cached result
+    assert first.seconds is not None and first.seconds > 0
+    assert second.seconds == pytest.approx(first.seconds, abs=1e-3)
 
 
 def test_deck_text_changes_key():
@@ -274,3 +278,33 @@ def test_unaccounted_abort_without_second_text_fails(tmp_path):
     result = run(tmp_path, [case("end_abort")])["end_abort"]
     assert result.status == "failed" and not result.again
     assert "1 aborts and 0 retried or late" in result.reason
+
+
+# Cost of a run
+
+def test_cost_counts_every_transient_and_its_steps():
+    lines = ["STELA TRAN steps=900", "STELA TRIAL point=0 phase=bracket n=0 offset_ps=1 level=0 ckq_ps=nan verdict=fail",
+             "STELA RETRY reached=1e-9", "STELA TRAN steps=1200", "STELA END"]
+    assert cost(lines) == {"transients": 2, "steps": 2100}
+
+
+@pytest.mark.parametrize("lines", [
+    ["STELA END"],
+    ["STELA TRAN steps=900", "STELA TRAN steps=x"],
+    ["STELA TRAN steps=0"],
+    ["STELA TRAN"],
+])
+def test_cost_of_a_log_without_counts_or_with_garbled_ones_fails(lines):
+    with pytest.raises(ValueError):
+        cost(lines)
+
+
+def test_garbled_core_seconds_in_an_entry_is_rerun(tmp_path, capsys):
+    first = run(tmp_path, [case("rc")])["rc"]
+    (entry_path,) = (tmp_path / "cache").glob("*.json")
+    entry = json.loads(entry_path.read_text())
+    entry["core_seconds"] = "fast"
+    entry_path.write_text(json.dumps(entry))
+    again = run(tmp_path, [case("rc")])["rc"]
+    assert not again.cached and again.lines == first.lines
+    assert "core_seconds is not a number" in capsys.readouterr().err

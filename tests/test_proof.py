@@ -1,8 +1,11 @@
+import math
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
+from stela.measure import search, tables
 from stela.verify import proof
 
 CASES = Path(__file__).parent / "cases" / "proof"
@@ -269,32 +272,56 @@ def test_broken_rules_raise(tmp_path):
 
 # Added index points, searched with fake decks
 
-def fake_searches(value_of, fail_at=None):
-    """A stand-in for pool.run_decks whose searches close at value_of(state q, clock ns, data ns) in ps."""
+def vector(text, name):
+    line = next(line for line in text if line.startswith(f"compose {name} values "))
+    return [float(word.strip("()")) for word in line.split()[3:-1]]
+
+
+def fake_searches(value_of, fail_at=None, seen=None):
+    """A stand-in for pool.run_decks whose searches close at value_of(state q, clock ns, data ns) in ps.
+    Each search opens its bracket at the answer with the deck's first step and bisects down to it."""
+    limits = search.load_limits()
+
     def run(decks, **_):
         results = {}
         for deck_ in decks:
             text = deck_.text.splitlines()
-            q = int(text[0].split("q=")[1].split()[0])
-            clocks = [float(v) * 1e9 for v in next(l for l in text if l.startswith("compose sclk")).split()[3:-1]]
-            datas = [float(v) * 1e9 for v in next(l for l in text if l.startswith("compose sdat")).split()[3:-1]]
-            assert any(line.startswith("compose sguess") for line in text)
-            lines_ = []
-            for point, (clock, data) in enumerate(zip(clocks, datas)):
+            qs = [int(line.split("q=")[1].split()[0]) for line in text if line.startswith("* point ")]
+            clocks = [value * 1e9 for value in vector(text, "sclk")]
+            datas = [value * 1e9 for value in vector(text, "sdat")]
+            rows = [int(value) for value in vector(text, "prow")]
+            if seen is not None:
+                seen.append({"name": deck_.name, "q": qs, "points": list(zip(clocks, datas)),
+                             "guesses": vector(text, "gconst"), "rows": rows})
+            lines_, miss = [], None
+            for point, (q, clock, data, row) in enumerate(zip(qs, clocks, datas, rows)):
                 value = round(value_of(q, clock, data), 4)
-                verdict = "fail" if fail_at == (round(clock, 6), round(data, 6)) else "pass"
-                lines_ += [
-                    f"STELA REF point={point} offset_ps=420.5 ckq_ps=300 q90_ps=360 check_ps=300 status=ok",
-                    f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value} level=1.79 ckq_ps=310 verdict={verdict}",
-                    f"STELA TRIAL point={point} phase=bracket n=1 offset_ps={value - 0.25} level=0.01 ckq_ps=nan verdict=fail",
-                ]
-                if verdict == "pass":
-                    lines_.append(f"STELA POINT point={point} pass_ps={value} fail_ps={value - 0.25} "
-                                  f"bracket=1 bisect=0 status=closed")
-                else:
-                    lines_.append(f"STELA POINT point={point} pass_ps=nan fail_ps={value} bracket=1 bisect=0 "
-                                  f"status=unclosed")
-            results[deck_.name] = SimpleNamespace(status="ok", lines=lines_ + ["STELA END"], reason="", again=False)
+                lines_ += [f"STELA REF point={point} row={row} offset_ps=420.5 ckq_ps=300 q90_ps=360 check_ps=300 "
+                           "status=ok", "STELA TRAN steps=900"]
+                if fail_at == (round(clock, 6), round(data, 6)):
+                    lines_ += [f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value!r} level=0.01 "
+                               "ckq_ps=nan verdict=fail",
+                               f"STELA POINT point={point} pass_ps=nan fail_ps={value!r} bracket=0 bisect=0 "
+                               "status=unclosed"]
+                    miss = None
+                    continue
+                step = search.first_step(limits, miss)
+                failing = value - step
+                lines_ += [f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value!r} level=1.79 ckq_ps=310 "
+                           "verdict=pass",
+                           f"STELA TRIAL point={point} phase=bracket n=1 offset_ps={failing!r} level=0.01 ckq_ps=nan "
+                           "verdict=fail"]
+                n = 0
+                while value - failing > limits.resolution_ps:
+                    failing = (value + failing) / 2
+                    lines_.append(f"STELA TRIAL point={point} phase=bisect n={n} offset_ps={failing!r} level=0.01 "
+                                  "ckq_ps=nan verdict=fail")
+                    n += 1
+                lines_.append(f"STELA POINT point={point} pass_ps={value!r} fail_ps={failing!r} bracket=1 "
+                              f"bisect={n} status=closed")
+                miss = 0.0
+            results[deck_.name] = SimpleNamespace(status="ok", lines=lines_ + ["STELA END"], reason="", again=False,
+                                                  seconds=7.5)
         return results
     return run
 
@@ -336,12 +363,26 @@ def test_added_points_are_searched_and_merged(hold_job, monkeypatch, order):
         arc = {**arc, "rise": arc["rise"][::-1], "fall": arc["fall"][::-1]}
     states = arc["rise"]
     by_q = {state["q"]: (keep_value if state["class"] == "keep" else capture_value) for state in states}
-    monkeypatch.setattr(proof.pool, "run_decks", fake_searches(lambda q, c, d: by_q[q](c, d)))
+    seen = []
+    monkeypatch.setattr(proof.pool, "run_decks", fake_searches(lambda q, c, d: by_q[q](c, d), seen=seen))
     entry = hold_entry([0.01, 0.1], [0.01, 0.1], [0 if s["class"] == "keep" else 1 for s in states])
+    before = {key: [[list(row) for row in state] for state in value] for key, value in entry["states"].items()}
+    costs = proof.new_costs()
 
-    searched = proof.add_points(job, arc, entry, {0.05}, {0.03}, jobs=1, tag="t")
+    searched = proof.add_points(job, arc, entry, {0.05}, {0.03}, jobs=1, tag="t", costs=costs)
 
     assert searched == 5
+    # one deck a state table, its new points row by row, each from its own state's table interpolated there
+    new = [(0.01, 0.03), (0.05, 0.01), (0.05, 0.03), (0.05, 0.1), (0.1, 0.03)]
+    assert len(seen) == 4
+    for deck_ in seen:
+        edge, number = re.search(r"hold_rising-(rise|fall)-state(\d)-t$", deck_["name"]).groups()
+        assert [(round(c, 6), round(d, 6)) for c, d in deck_["points"]] == new
+        assert deck_["rows"] == [1, 2, 2, 2, 3]
+        table = before[f"{edge}_constraint_states"][int(number)]
+        expected = [round(tables.interpolate([0.01, 0.1], [0.01, 0.1], table, c, d) * 1e3, 4) for c, d in new]
+        assert deck_["guesses"] == pytest.approx(expected, abs=1e-9)
+    assert costs["searches"].record()["decks"] == 4 and costs["searches"].points == 5
     assert entry["index_1"] == [0.01, 0.05, 0.1] and entry["index_2"] == [0.01, 0.03, 0.1]
     for i, clock in enumerate(entry["index_1"]):
         for j, data in enumerate(entry["index_2"]):
@@ -376,7 +417,7 @@ def test_refinement_adds_points_until_every_midpoint_holds(hold_job, monkeypatch
     measurement = {"arcs": [entry]}
     proved = []
 
-    def prove_tables(job_, reference, work, rules, jobs, tag):
+    def prove_tables(job_, reference, work, rules, jobs, tag, costs=None):
         return [run_table(job_, reference, arc, edge, entry_, pts, rules, jobs, tag) for arc, edge, entry_, pts in work]
 
     def run_table(job_, reference, arc, edge, entry_, pts, rules, jobs, tag):
@@ -406,7 +447,7 @@ def test_refinement_stops_after_its_rounds(hold_job, monkeypatch):
     monkeypatch.setattr(proof.pool, "run_decks", fake_searches(lambda q, c, d: keep_value(c, d)))
     entry = hold_entry([0.01, 0.1], [0.01, 0.1], [0, 1])
 
-    def prove_tables(job_, reference, work, rules, jobs, tag):
+    def prove_tables(job_, reference, work, rules, jobs, tag, costs=None):
         return [[{"clock_ns": p.clock, "data_ns": p.data, "kind": p.kind, "property": None, "estimate_ps": None,
                   "proof": {"proved": p.kind == proof.INDEX, "reason": "planted"}} for p in pts]
                 for _, _, _, pts in work]
@@ -444,32 +485,309 @@ def test_property_miss_alone_names_the_arc():
     assert [entry["timing_type"] for entry in found] == ["setup_rising"]
 
 
-# A listed miss: the proof deck's layout after the store pulse
+# The proof deck's layout: the search decks' own, read back from the control lines
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss (signoff/pending constraints:refinement): the proof deck starts a slow measured data edge "
-    "0.18 ns after the store pulse's clock has fallen, where the search deck leaves 0.67 ns, and the master "
-    "latch of dfxtp_1 has not settled by then"))
-def test_proof_trial_agrees_with_the_search_after_a_slow_data_edge(tmp_path, monkeypatch):
-    # hold_rising rise_constraint at CLK 0.01 ns, D 0.2823 ns with Q starting at 1: the search deck's
-    # trial at -90 ps captures the 0 with CK-to-Q 303 ps (limit 1.1 x 286.7 ps), as the written hold
-    # of -97.3 ps says; the proof deck's trial at the same offset keeps Q at 1
+class Reached(Exception):
+    pass
+
+
+class Vector(list):
+    def __getitem__(self, index):
+        return list.__getitem__(self, int(round(index)))
+
+    def __setitem__(self, index, value):
+        list.__setitem__(self, int(round(index)), value)
+
+
+SUFFIX = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e-?\d+)?)([np])(?!\w)")
+SKIPPED = ("echo", "set", "option", "save", "meas", "destroy", "*")
+
+
+def expression(text, condition=False):
+    text = re.sub(r"\$&?(\w+)", r"\1", text)
+    text = SUFFIX.sub(lambda match: f"({match.group(1)}e{-9 if match.group(2) == 'n' else -12})", text)
+    text = re.sub(r"\bfrom\b", "from_", text).replace("^", "**")
+    if condition:
+        text = re.sub(r"(?<![<>!=])=(?!=)", "==", text.replace("<>", "!="))
+        text = text.replace("&", " and ").replace("|", " or ")
+    return text
+
+
+def first_run(text, **overrides):
+    """Every source's PWL in a deck's first transient, from its control lines run as Python, with
+    overrides set as the deck's loop starts."""
+    body = text.split(".control\n", 1)[1].split(".endc", 1)[0].splitlines()
+    code, depth = [], 0
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith(SKIPPED):
+            continue
+        pad, rest = "    " * depth, line.strip()[len(words[0]):].strip()
+        if words[0] == "compose":
+            code.append(f"{pad}{words[1]} = Vector([{', '.join(words[3:])}])")
+        elif words[0] == "let":
+            name, value = rest.split("=", 1)
+            code.append(f"{pad}{expression(name.strip())} = {expression(value)}")
+        elif words[0] in ("if", "while"):
+            if words[0] == "while":
+                code.append(f"{pad}space.update(overrides)")
+            code += [f"{pad}{words[0]} {expression(rest, condition=True)}:", f"{pad}    pass"]
+            depth += 1
+        elif words[0] == "else":
+            code += [f"{'    ' * (depth - 1)}else:", f"{pad}pass"]
+        elif words[0] == "end":
+            depth -= 1
+        elif words[0] == "alter":
+            source = re.match(r"@v(\w+)\[pwl\]", words[1]).group(1)
+            values = rest.split("[", 2)[2].rstrip("] ").split()
+            code.append(f"{pad}pwl[{source!r}] = [{', '.join(expression(value) for value in values)}]")
+        elif words[0] == "tran":
+            code.append(f"{pad}raise Reached")
+        else:
+            raise ValueError(f"no translation for {line!r}")
+    space = {"Vector": Vector, "Reached": Reached, "max": max, "min": min, "abs": abs, "ceil": math.ceil,
+             "pwl": {}, "overrides": overrides}
+    space["space"] = space
+    with pytest.raises(Reached):
+        exec("\n".join(code), space)
+    return space["pwl"], space
+
+
+@pytest.fixture
+def cell_job(tmp_path, monkeypatch):
     from stela.measure import job as measure
-    from stela.spice import pool
+    from stela.spice import netlist
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+
+    def make(cell):
+        netlist.write_plain(cell, out_dir=str(tmp_path / "extracted" / "netlists"))
+        return measure.Job(cell, "extracted", build=str(tmp_path))
+
+    return make
+
+
+def arc_of(job, timing_type):
+    return next(a for a in job.description["constraint"] if a["timing_type"] == timing_type)
+
+
+def proof_deck(job, timing_type, edge, number, pts, margin=2.0):
+    arc = arc_of(job, timing_type)
+    for point in pts:
+        point.offsets = proof.trial_offsets(point, margin, False)
+    return proof.proof_deck(job, job.build / "extracted" / f"{job.cell}.spice", arc, edge, arc[edge][number], pts,
+                            "test-proof", RULES)
+
+
+SLOWEST = 1.5
+
+
+def test_store_and_level_set_ramp_at_the_fastest_slew(cell_job):
+    job = cell_job("sky130_fd_sc_hd__dfxtp_1")
+    point = proof.Point(SLOWEST, SLOWEST, 0.135502, proof.INDEX)
+    deck_ = proof_deck(job, "setup_rising", "rise", 0, [point])
+    fast, slow = job.fastest_slew_ns * 1e-9 / 0.6, SLOWEST * 1e-9 / 0.6
+    layout = job.spec["layout"]
+    assert job.fastest_slew_ns == 0.01
+
+    for phase in (0, 2):
+        pwl, space = first_run(deck_.text, phase=phase, q90ref=300e-12)
+        _, _, ts, _, c1, _, tfall, _, c2, _, c3, _, c4, _ = pwl["clk"]
+        _, _, tb, _, b1, _, d1, _, d2, _ = pwl["dat"]
+        # the store pulse and the level set at the fastest slew, the measured edges at the point's own
+        assert c1 - ts == pytest.approx(fast) and c2 - tfall == pytest.approx(fast) and b1 - tb == pytest.approx(fast)
+        assert c4 - c3 == pytest.approx(slow) and d2 - d1 == pytest.approx(slow)
+        assert tfall - c1 == pytest.approx(layout["pulse_ns"] * 1e-9)
+        assert tfall - b1 == pytest.approx(layout["level_ns"] * 1e-9)
+        assert c3 - c2 >= layout["low_ns"] * 1e-9 - 1e-18
+        assert d1 - b1 >= layout["gap_ns"] * 1e-9 - 1e-18
+        # a setup's data edge leads the clock edge by the offset
+        assert ((c3 + c4) - (d1 + d2)) / 2 == pytest.approx(space["x"] * 1e-12, abs=1e-18)
+    assert space["x"] == pytest.approx(137.502)
+
+
+@pytest.mark.parametrize("cell, timing_type, edge, number", [
+    ("sky130_fd_sc_hd__dfxtp_1", "setup_rising", "fall", 0),
+    ("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "rise", 0),
+    ("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "rise", 1),
+    ("sky130_fd_sc_hd__dfrtp_4", "hold_rising", "fall", 1),
+    ("sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise", 0),
+    ("sky130_fd_sc_hd__dfrtp_4", "removal_rising", "rise", 0),
+])
+def test_proof_trial_is_the_search_trial(cell_job, cell, timing_type, edge, number):
+    # the same offset gives the same stimulus in both decks, in the reference runs and in the trials
+    job = cell_job(cell)
+    arc = arc_of(job, timing_type)
+    pts = [proof.Point(0.1224745, data, written, proof.INDEX) for data, written in ((0.01, -0.0312), (1.5, 0.2405))]
+    deck_ = proof_deck(job, timing_type, edge, number, pts)
+    searched = job.search_deck(arc, edge, arc[edge][number], [(p.clock, p.data) for p in pts], "test-search",
+                               listed=[p.offsets for p in pts], starts=[p.written * 1e3 for p in pts])
+    for overrides in ({}, {"phase": 1}, {"phase": 2, "point": 0}, {"phase": 2, "point": 1}):
+        proved, space = first_run(deck_.text, q90ref=300e-12, **overrides)
+        listed, other = first_run(searched.text, q90ref=300e-12, **overrides)
+        assert proved == listed
+        assert space["x"] == other["x"]
+    assert space["x"] == pytest.approx(242.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_row_reference_takes_the_slowest_data_and_the_largest_written_value(cell_job, order):
+    job = cell_job("sky130_fd_sc_hd__dfxtp_1")
+    row = [proof.Point(0.01, 0.01, -0.0973, proof.INDEX), proof.Point(0.01, 0.2823, 0.0412, proof.INDEX)]
+    other = [proof.Point(0.1224745, 0.01, 0.005, proof.INDEX)]
+    text = proof_deck(job, "hold_rising", "rise", 1, [row[k] for k in order] + other).text.splitlines()
+    assert vector(text, "prow") == [1, 1, 2]
+    assert vector(text, "rbase") == [97.3, 97.3, 5.0]
+    assert vector(text, "rdat") == pytest.approx([0.2823e-9, 0.2823e-9, 0.01e-9])
+    pwl, _ = first_run("\n".join(text))
+    # the reference run: the largest written value plus two ramps of the slowest data edge and 50 ps
+    _, _, _, _, _, _, _, _, _, _, c3, _, c4, _ = pwl["clk"]
+    _, _, _, _, _, _, d1, _, d2, _ = pwl["dat"]
+    assert d2 - d1 == pytest.approx(0.2823e-9 / 0.6)
+    assert ((d1 + d2) - (c3 + c4)) / 2 == pytest.approx((97.3 + 2e3 * 0.2823 / 0.6 + 50) * 1e-12)
+
+
+def test_constraint_settings_replace_the_delay_settings(cell_job):
+    job = cell_job("sky130_fd_sc_hd__dfxtp_1")
+    text = proof_deck(job, "setup_rising", "rise", 0, [proof.Point(0.01, 0.01, 0.07, proof.INDEX)]).text
+    settings = proof.decks.CONSTRAINT_SETTINGS
+    assert f"option reltol={settings['reltol']} abstol={settings['abstol']} method={settings['method']}" in text
+    assert f"let tmax = {settings['tmax_ps']}p" in text
+    assert "save v(q)" in text and 'echo "STELA TRAN steps=$&steps"' in text
+
+
+# Rows of one deck
+
+ROW_TABLE = [[0.073125, 0.110078, 0.25457], [0.035673, 0.072861, 0.209839]]
+ROW_INDEX = ([0.01, 0.1224745], [0.01, 0.1224745, 1.5])
+
+
+def judge_rows(job, text):
+    arc = arc_of(job, "setup_rising")
+    entry = {"timing_type": "setup_rising", "index_1": ROW_INDEX[0], "index_2": ROW_INDEX[1],
+             "tables": {"rise_constraint": ROW_TABLE}, "states": {"rise_constraint_states": [ROW_TABLE]}}
+    pts = proof.points(*ROW_INDEX, ROW_TABLE, midpoints=False)
+    for point in pts:
+        point.offsets = proof.trial_offsets(point, RULES["margin_ps"], True)
+    built = [(0, SimpleNamespace(name="rows"))]
+    judged = proof._judge_table(job, arc, "rise", entry, pts, RULES, built, {"rows": SimpleNamespace(lines=text)})
+    return {"setup_rising rise_constraint": judged}
+
+
+def test_row_of_three_points_shares_one_reference(cell_job):
+    job = cell_job("sky130_fd_sc_hd__dfxtp_1")
+    found = proof.read_log(lines("rows_one_failed.txt"), 6, [1, 1, 1, 2, 2, 2])
+    references = [found[point]["reference"] for point in range(3)]
+    assert all(reference == {**references[0], "point": point} for point, reference in enumerate(references))
+    assert references[0]["row"] == 1 and references[0]["ckq_ps"] == 271.2
+    report = judge_rows(job, lines("rows_one_failed.txt"))
+    first = report["setup_rising rise_constraint"][:3]
+    assert all(result["proof"]["proved"] and result["property"]["held"] for result in first)
+    assert all(result["states"][0]["reference_ckq_ps"] == 271.2 for result in first)
+
+
+def test_row_whose_reference_fails_fails_every_point_by_name(cell_job):
+    job = cell_job("sky130_fd_sc_hd__dfxtp_1")
+    report = judge_rows(job, lines("rows_one_failed.txt"))
+    results = report["setup_rising rise_constraint"]
+    assert [result["proof"]["proved"] for result in results] == [True] * 3 + [False] * 3
+    assert all(result["proof"]["reason"] == "no reference" for result in results[3:])
+    named = [line for line in proof.failures(report) if line.startswith("two-trial proof failed")]
+    assert named == [f"two-trial proof failed: setup_rising rise_constraint at CLK 0.122475 ns, D {data:g} ns "
+                     f"(index): no reference" for data in ROW_INDEX[1]]
+
+
+@pytest.mark.parametrize("check, held", [(271.45, True), (271.46, False)])
+def test_shared_reference_just_past_its_agreement_fails_the_row(cell_job, check, held):
+    job = cell_job("sky130_fd_sc_hd__dfxtp_1")
+    text = [line.replace("check_ps=271.3", f"check_ps={check}") for line in lines("rows_one_failed.txt")]
+    results = judge_rows(job, text)["setup_rising rise_constraint"]
+    assert [result["proof"]["proved"] for result in results[:3]] == [held] * 3
+    if not held:
+        assert all(result["proof"]["reason"] == "no reference" for result in results[:3])
+
+
+def test_row_with_two_references_raises():
+    text = lines("rows_one_failed.txt")
+    moved = [line.replace("ckq_ps=271.2", "ckq_ps=271.25") if line.startswith("STELA REF point=1 ") else line
+             for line in text]
+    with pytest.raises(proof.ProofError, match="row 1: two references"):
+        proof.read_log(moved, 6)
+
+
+def test_reference_without_a_row_raises():
+    text = [line.replace(" row=1", "") if line.startswith("STELA REF point=2 ") else line
+            for line in lines("rows_one_failed.txt")]
+    with pytest.raises(proof.ProofError, match="without a row"):
+        proof.read_log(text, 6)
+
+
+def test_reference_of_another_row_raises():
+    with pytest.raises(proof.ProofError, match="deck puts it in row 2"):
+        proof.read_log(lines("rows_one_failed.txt"), 6, [1, 1, 2, 2, 2, 2])
+
+
+def test_done_that_contradicts_its_reference_raises():
+    text = [line.replace("point=4 status=noref", "point=4 status=ok") for line in lines("rows_one_failed.txt")]
+    with pytest.raises(proof.ProofError, match="DONE status 'ok'"):
+        proof.read_log(text, 6)
+
+
+def test_trial_after_done_raises():
+    text = lines("setup_proved.txt")
+    text.insert(-1, "STELA CHECK point=0 n=3 offset_ps=73.125 level=1.8 ckq_ps=298.6 low=-0.01 high=1.8")
+    with pytest.raises(proof.ProofError, match="after its DONE"):
+        proof.read_log(text, 1)
+
+
+def test_cost_counts_every_transient_of_the_decks():
+    cost = proof.Cost()
+    run = SimpleNamespace(lines=lines("rows_one_failed.txt"), seconds=8.25)
+    cost.add([run, SimpleNamespace(lines=lines("rows_one_failed.txt"), seconds=None)], points=6)
+    record = cost.record()
+    assert record["decks"] == 2 and record["transients"] == 2 * 16 and record["untimed_decks"] == 1
+    assert record["core_seconds"] == 8.25 and record["transients_per_point"] == pytest.approx(32 / 6, abs=0.01)
+    with pytest.raises(ValueError, match="no STELA TRAN"):
+        proof.Cost().add([SimpleNamespace(lines=lines("setup_proved.txt"), seconds=1.0)], points=1)
+
+
+# One real proof deck against the search deck at the same offsets
+
+def test_real_proof_trials_match_the_search_trials(tmp_path, monkeypatch):
+    # CLK 0.01 ns with a hold capture state: the old proof deck started the slow data edge 0.18 ns after
+    # the store's clock fell and kept Q where the search captured; both decks now lay out a trial alike
+    from stela.measure import job as measure
+    from stela.spice import netlist, pool
     monkeypatch.chdir(Path(__file__).resolve().parent.parent)
     job = measure.Job("sky130_fd_sc_hd__dfxtp_1", "extracted", build="build")
-    arc = next(a for a in job.description["constraint"] if a["timing_type"] == "hold_rising")
+    reference = proof.reference_netlist(job.cell)
+    assert netlist.file_sha256(reference) == netlist.file_sha256(job.netlist)
+    arc = arc_of(job, "hold_rising")
     state = arc["rise"][1]
-    point = proof.Point(0.01, 0.2823108, -0.0973440, proof.INDEX)
-    point.offsets = [-90.0, -120.0]
-    deck = proof.proof_deck(job, proof.reference_netlist("sky130_fd_sc_hd__dfxtp_1"), arc, "rise", state, [point],
-                            "test-listed-miss-proof", RULES)
-    # the deck names the netlist relative to build/run, so it runs there, with a cache of its own
-    results = pool.run_decks([deck], jobs=1, cache_dir=str(tmp_path / "cache"), work_dir="build/run", progress=False)
-    entry = proof.read_log(results[deck.name].lines, 1)[0]
-    judged = proof.state_result(entry, point.offsets, state["class"], 0, "pushout", RULES, 1.8,
-                                job.limits.relaxed_agree_ps)
-    assert [trial["pass"] for trial in judged["trials"]] == [True, False]
+    pts = [proof.Point(0.01, data, written, proof.INDEX) for data, written in ((0.01, -0.0314), (0.2823108, -0.0973))]
+    for point in pts:
+        point.offsets = proof.trial_offsets(point, RULES["margin_ps"], False)
+    proved = proof.proof_deck(job, reference, arc, "rise", state, pts, "test-real-proof", RULES)
+    listed = job.search_deck(arc, "rise", state, [(p.clock, p.data) for p in pts], "test-real-search",
+                             listed=[p.offsets for p in pts], starts=[p.written * 1e3 for p in pts])
+    results = pool.run_decks([proved, listed], jobs=2, cache_dir=str(tmp_path / "cache"), work_dir="build/run",
+                             progress=False)
+    assert all(result.status == "ok" for result in results.values()), [r.reason for r in results.values()]
+
+    found = proof.read_log(results[proved.name].lines, 2, [1, 1])
+    records = search.parse_lines(results[listed.name].lines)
+    assert found[0]["reference"]["offset_ps"] == found[1]["reference"]["offset_ps"]
+    for point, entry in found.items():
+        searched = next(r for r in records if r.kind == "REF" and r["point"] == point)
+        for key in ("row", "offset_ps", "ckq_ps", "check_ps"):
+            assert entry["reference"][key] == searched[key]
+        trials = [r for r in records if r.kind == "TRIAL" and r["point"] == point]
+        assert [check["offset_ps"] for check in entry["checks"]] == [trial["offset_ps"] for trial in trials]
+        for check, trial in zip(entry["checks"], trials):
+            assert check["level"] == trial["level"]
+            assert check["ckq_ps"] == trial["ckq_ps"] or math.isnan(check["ckq_ps"]) and math.isnan(trial["ckq_ps"])
+        judged = proof.state_result(entry, pts[point].offsets, "capture", 0, "pushout", RULES, 1.8, AGREE)
+        assert [trial["pass"] for trial in judged["trials"]] == [trial["verdict"] == "pass" for trial in trials]
+    assert pool.cost(results[proved.name].lines)["transients"] == 2 + 4
 
 
 # Proving some arcs of the sample

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+import searchlog
+from stela.measure import search
 from stela.measure.search import Outcome, audit, audit_all, load_limits, parse_lines
 
 CASES = Path(__file__).parent / "cases" / "search"
@@ -28,8 +30,9 @@ def steps(name, phase):
 # Closed searches
 
 def test_clean_search_closes_on_every_point():
+    # a real deck's output (dfxtp_1 setup rise at CLK 0.1225 ns, D 0.01 and 0.023 ns), banner and all
     outcomes = audit_all(lines("closed.txt"), LIMITS)
-    assert outcomes == {0: Outcome.passing(71.40625), 1: Outcome.passing(52.65625)}
+    assert outcomes == {0: Outcome.passing(35.625), 1: Outcome.passing(40.4029)}
 
 
 def test_failing_trials_without_output_edge_still_close():
@@ -47,9 +50,10 @@ def test_failing_trials_without_output_edge_still_close():
     ("bisect_17.txt", "bisect", 1, "count exceeded"),
 ])
 def test_step_limits(name, phase, past, reason):
+    # the point's own audit: the bisection cases open with a first step no deck of ours takes
     limit = LIMITS.max_bracket_steps if phase == "bracket" else LIMITS.max_bisect_steps
     assert steps(name, phase) == limit + past
-    outcome = single(name)
+    outcome = audit(parse_lines(lines(name)), 0, LIMITS)
     assert outcome.ok if reason is None else outcome == Outcome.failure(reason)
 
 
@@ -158,3 +162,64 @@ def test_limits_need_search_table(tmp_path):
     spec.write_text("[criterion]\ndefault = \"pushout\"\n")
     with pytest.raises(ValueError, match="search"):
         load_limits(spec)
+
+
+# First bracket step
+
+@pytest.mark.parametrize("miss, step", [(None, 5.0), (0.99, 0.5), (1.01, 0.505), (64.375, 32.1875)])
+def test_first_step_is_half_the_previous_miss_at_least_the_least_step(miss, step):
+    assert search.first_step(LIMITS, miss) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("start", [50.9, 51.1])
+def test_a_deck_that_takes_another_first_step_raises(start):
+    # the second point's first step follows from the first point's miss, found from its log
+    first, miss = searchlog.point_lines(0, 50.0, start, LIMITS.start_step_ps)
+    right = search.first_step(LIMITS, miss)
+    good, _ = searchlog.point_lines(1, 60.0, 60.3, right)
+    bad, _ = searchlog.point_lines(1, 60.0, 60.3, right + 0.01)
+    assert audit_all(first + good + ["STELA END"], LIMITS)[1].ok
+    with pytest.raises(ValueError, match="first bracket step"):
+        audit_all(first + bad + ["STELA END"], LIMITS)
+
+
+def test_a_failed_search_leaves_the_next_point_the_start_step():
+    failed = ["STELA REF point=0 row=1 offset_ps=420.5 ckq_ps=300 q90_ps=360 check_ps=300 status=ok",
+              "STELA TRIAL point=0 phase=bracket n=0 offset_ps=50 level=1.79 ckq_ps=310 verdict=pass",
+              "STELA POINT point=0 pass_ps=50 fail_ps=nan bracket=0 bisect=0 status=unclosed"]
+    following, _ = searchlog.point_lines(1, 60.0, 61.0, LIMITS.start_step_ps)
+    assert audit_all(failed + following, LIMITS)[1].ok
+
+
+# Shared references
+
+def test_points_of_a_row_share_their_reference():
+    text = searchlog.search_lines([35.6, 40.4, 51.2], rows=[1, 1, 1])
+    assert all(outcome.ok for outcome in audit_all(text, LIMITS).values())
+
+
+@pytest.mark.parametrize("check, ok", [(300.25, True), (300.26, False)])
+def test_a_shared_reference_whose_check_disagrees_fails_its_row(check, ok):
+    text = [line.replace("row=1 offset_ps=420.5 ckq_ps=300.0 q90_ps=360.0 check_ps=300.0",
+                         f"row=1 offset_ps=420.5 ckq_ps=300.0 q90_ps=360.0 check_ps={check}")
+            for line in searchlog.search_lines([35.6, 40.4, 51.2, 60.0], rows=[1, 1, 1, 2])]
+    outcomes = audit_all(text, LIMITS)
+    expected = Outcome.passing(35.6) if ok else Outcome.failure("failed reference")
+    assert outcomes[0] == expected
+    assert [outcomes[point].ok for point in range(3)] == [ok] * 3
+    assert outcomes[3] == Outcome.passing(60.0)
+
+
+def test_a_row_whose_relaxed_run_does_not_capture_fails_every_point():
+    text = searchlog.search_lines([None, None, None, 51.2], rows=[1, 1, 1, 2])
+    outcomes = audit_all(text, LIMITS)
+    assert [outcomes[point] for point in range(3)] == [Outcome.failure("failed reference")] * 3
+    assert outcomes[3].ok
+
+
+def test_two_references_in_one_row_raise():
+    text = searchlog.search_lines([35.6, 40.4], rows=[1, 1])
+    second = next(k for k, line in enumerate(text) if line.startswith("STELA REF point=1"))
+    text[second] = text[second].replace("ckq_ps=300.0", "ckq_ps=301.0")
+    with pytest.raises(ValueError, match="two references"):
+        audit_all(text, LIMITS)

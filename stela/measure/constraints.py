@@ -4,6 +4,7 @@ Constraint search; design review, DR15 and DR16)."""
 
 from stela.liberty import logic
 from stela.measure import search, tables
+from stela.measure import starts as starts_
 from stela.spice import deck as decks
 from stela.spice import pool
 
@@ -11,12 +12,43 @@ from stela.spice import pool
 KINDS = {"setup": 0, "recovery": 0, "hold": 1, "removal": 1}
 
 
+# first guess of a search with nothing known, by kind (ps)
+DEFAULT_PS = {0: 100.0, 1: 0.0}
+
 # tables a deck of a one-point sample carries: dfrtp_4's eight make two decks, which two cores run at once
 SAMPLE_TABLES = 4
 
 
 class ConstraintError(Exception):
     pass
+
+
+def subgrid(count):
+    """Positions of the first, middle and last index points of an axis."""
+    return sorted({0, count // 2, count - 1})
+
+
+def same_table(tables_):
+    arc, edge, state = tables_[0]
+    return all(t[0] is arc and t[1] == edge and t[2] is state for t in tables_)
+
+
+def value_of(outcome):
+    return outcome.value if outcome.ok else None
+
+
+def row_numbers(tables_, points, shared=True):
+    """Row of each point of a deck: points of one state table and one clock slew that follow each
+    other share a row, and with it a relaxed reference."""
+    rows, previous = [], None
+    for (arc, edge, state), (clock, _) in zip(tables_, points):
+        key = (id(arc), edge, id(state), clock)
+        if shared and rows and key == previous:
+            rows.append(rows[-1])
+        else:
+            rows.append(rows[-1] + 1 if rows else 1)
+        previous = key
+    return rows
 
 
 def kind_of(timing_type):
@@ -139,13 +171,6 @@ def pulse(description, pins):
     return 0 if clear is not None and logic.evaluate(clear, phase) == 1 else 1
 
 
-def legacy(description, arc, state):
-    """A table of the constrained store pin with no other data pin and no named reference, whose
-    deck keeps the layout of the first dfxtp_1 decks (their cached results stay valid)."""
-    return (data_pins(description) == [description["store"]["pin"]] and arc["pin"] == description["store"]["pin"]
-            and "reference" not in state and not state.get("side"))
-
-
 class Searches:
     """The constraint searches of one characterisation run."""
 
@@ -164,57 +189,145 @@ class Searches:
                 for number, state in enumerate(arc.get(edge, [])):
                     yield arc, edge, number, state
 
-    def decks(self):
-        """Decks of a state table's points in order: a full table's deck is one clock slew's row, and
-        a sample of one point a table carries SAMPLE_TABLES tables. Returns the decks and, per deck,
-        the (table key, row, column) of each point."""
+    def coarse_decks(self):
+        """The first pass: each state table's subgrid of first, middle and last index points in one
+        deck, row by row with each row reversed after the one before, so that every point after the
+        first has a finished neighbour; a sample of one point a table carries SAMPLE_TABLES tables.
+        Returns the decks and, per deck, the (table key, row, column) of each point."""
         index = self.job.index
-        entries = [((arc["pin"], arc["timing_type"], edge, number), arc, edge, state, i, j)
-                   for arc, edge, number, state in self.tables()
-                   for i in range(len(index["constraint"])) for j in range(len(index["data"]))]
-        size = len(index["data"]) if len(index["data"]) > 1 else SAMPLE_TABLES
+        rows, columns = len(index["constraint"]), len(index["data"])
+        if rows == 1 and columns == 1:
+            return self._one_point_decks()
+        sub_rows, sub_columns = subgrid(rows), subgrid(columns)
         result = []
-        for start in range(0, len(entries), size):
-            chunk = entries[start:start + size]
-            key, arc, edge, state, i, _ = chunk[0]
-            points = [(index["constraint"][e[4]], index["data"][e[5]]) for e in chunk]
-            if all(e[0] == key and e[4] == i for e in chunk):
-                pin = [] if arc["pin"] == self.description["store"]["pin"] else [arc["pin"]]
-                name = self.job.name(*pin, arc["timing_type"], edge, f"state{key[3]}", str(i))
-                deck_ = self.deck(arc, edge, state, points, name)
-            else:
-                name = self.job.name("searches", str(start // size))
-                deck_ = self.deck_of([(e[1], e[2], e[3]) for e in chunk], points, name)
-            result.append((deck_, [(e[0], e[4], e[5]) for e in chunk]))
+        for arc, edge, number, state in self.tables():
+            order = []
+            for k, i in enumerate(sub_rows):
+                order += [(i, j) for j in (sub_columns if k % 2 == 0 else sub_columns[::-1])]
+            where = {(i, j): (sub_rows.index(i), sub_columns.index(j)) for i, j in order}
+            default = DEFAULT_PS[KINDS[kind_of(arc["timing_type"])]]
+            placed = starts_.plan([where[position] for position in order], {}, lambda i, j: None, default)
+            name = self._table_name(arc, edge, number, "coarse")
+            points = [(index["constraint"][i], index["data"][j]) for i, j in order]
+            deck_ = self.deck(arc, edge, state, points, name, starts=placed)
+            key = (arc["pin"], arc["timing_type"], edge, number)
+            result.append((deck_, [(key, i, j) for i, j in order]))
         return result
 
-    def deck(self, arc, edge, state, points, name, listed=None, starts=None, settings=None, resolution_ps=None):
-        """One constraint deck over points (clock slew, data slew in ns) of one state table: a
-        search at each point, or with listed, trials at the given offsets (ps) of each point. A
-        search starts from starts (ps) where given, else from its finished neighbour."""
-        return self.deck_of([(arc, edge, state)] * len(points), points, name, listed, starts, settings, resolution_ps)
+    def fine_decks(self, coarse, results):
+        """The second pass: every other point of each state table in one deck, the middle row first
+        and then outward, each point starting from the finished table beside it or from the coarse
+        subgrid interpolated on log slew axes (DR20)."""
+        index = self.job.index
+        rows, columns = len(index["constraint"]), len(index["data"])
+        if rows == 1 and columns == 1:
+            return []
+        found = self.outcomes(coarse, results)
+        sub_rows, sub_columns = subgrid(rows), subgrid(columns)
+        result = []
+        for arc, edge, number, state in self.tables():
+            key = (arc["pin"], arc["timing_type"], edge, number)
+            known = {(i, j): value_of(found[(key, i, j)]) for i in sub_rows for j in sub_columns}
+            grid = [[known[(i, j)] for j in sub_columns] for i in sub_rows]
+            interpolated = starts_.log_bilinear([index["constraint"][i] for i in sub_rows],
+                                               [index["data"][j] for j in sub_columns], grid)
+            order = [(i, j) for i in starts_.outward(rows) for j in range(columns) if (i, j) not in known]
+            if not order:
+                continue
+            default = DEFAULT_PS[KINDS[kind_of(arc["timing_type"])]]
+            placed = starts_.plan(order, known, lambda i, j: interpolated(index["constraint"][i], index["data"][j]),
+                                 default)
+            name = self._table_name(arc, edge, number, "fine")
+            points = [(index["constraint"][i], index["data"][j]) for i, j in order]
+            result.append((self.deck(arc, edge, state, points, name, starts=placed), [(key, i, j) for i, j in order]))
+        return result
 
-    def deck_of(self, tables_, points, name, listed=None, starts=None, settings=None, resolution_ps=None):
-        """One deck whose points may belong to different state tables (arc, edge, state each)."""
+    def _one_point_decks(self):
+        entries = [((arc["pin"], arc["timing_type"], edge, number), arc, edge, state)
+                   for arc, edge, number, state in self.tables()]
+        index = self.job.index
+        point = (index["constraint"][0], index["data"][0])
+        result = []
+        for start in range(0, len(entries), SAMPLE_TABLES):
+            chunk = entries[start:start + SAMPLE_TABLES]
+            name = self.job.name("searches", str(start // SAMPLE_TABLES))
+            # a point of another table must not start from its neighbour's answer
+            placed = [starts_.constant(DEFAULT_PS[KINDS[kind_of(e[1]["timing_type"])]]) for e in chunk]
+            deck_ = self.deck_of([(e[1], e[2], e[3]) for e in chunk], [point] * len(chunk), name, starts=placed)
+            result.append((deck_, [(e[0], 0, 0) for e in chunk]))
+        return result
+
+    def _table_name(self, arc, edge, number, stage):
+        pin = [] if arc["pin"] == self.description["store"]["pin"] else [arc["pin"]]
+        return self.job.name(*pin, arc["timing_type"], edge, f"state{number}", stage)
+
+    def outcomes(self, decks_, results):
+        """The audited outcome of every point of the decks, by (table key, row, column)."""
+        found = {}
+        for deck_, where in decks_:
+            outcomes = search.audit_all(results[deck_.name].lines, self.job.limits)
+            if sorted(outcomes) != list(range(len(where))):
+                raise ConstraintError(f"{deck_.name}: points {sorted(outcomes)} in the log, {len(where)} planned")
+            for point, place in enumerate(where):
+                found[place] = outcomes[point]
+        return found
+
+    def deck(self, arc, edge, state, points, name, **options):
+        """One constraint deck over points (clock slew, data slew in ns) of one state table: a
+        search at each point, or with listed, trials at the given offsets (ps) of each point."""
+        return self.deck_of([(arc, edge, state)] * len(points), points, name, **options)
+
+    def deck_of(self, tables_, points, name, listed=None, starts=None, settings=None, resolution_ps=None,
+                shared=True, own_store=False):
+        """One deck whose points may belong to different state tables (arc, edge, state each).
+
+        starts gives each point a Start or a number (ps); without it a point starts from its
+        finished neighbour, and the first from the fixed guess of its kind. The points of one clock
+        slew of one state table that follow each other share a relaxed reference, unless shared is
+        off. own_store lays the store pulse and the level set at the point's own slews, which only
+        the comparison of the two layouts uses."""
         if len(tables_) != len(points) or not points:
             raise ConstraintError(f"{name}: {len(tables_)} tables for {len(points)} points")
         if listed is not None and (len(listed) != len(points) or not all(listed)):
             raise ConstraintError(f"{name}: every point needs at least one listed offset")
-        if listed is not None and starts is None:
-            starts = [offsets[0] for offsets in listed]
-        if starts is not None and len(starts) != len(points):
-            raise ConstraintError(f"{name}: {len(starts)} start guesses for {len(points)} points")
         plans = [plan(self.description, arc, edge, state) for arc, edge, state in tables_]
-        kinds = {plan_["hold"] for plan_ in plans}
-        arc, edge, state = tables_[0]
-        single = all(t[0] is arc and t[1] == edge and t[2] is state for t in tables_)
-        old = single and legacy(self.description, arc, state)
-        if not single and starts is None:
+        if starts is None and listed is not None:
+            starts = [offsets[0] for offsets in listed]
+        if starts is None and not same_table(tables_):
             # a point of another table must not start from its neighbour's answer
-            starts = [0 if plan_["hold"] else 100 for plan_ in plans]
+            starts = [starts_.constant(DEFAULT_PS[plan_["hold"]]) for plan_ in plans]
+        if starts is None:
+            default = DEFAULT_PS[plans[0]["hold"]]
+            starts = [starts_.constant(default)] + [starts_.Start(plus=(k,), fall=default) for k in range(len(points) - 1)]
+        if len(starts) != len(points):
+            raise ConstraintError(f"{name}: {len(starts)} start guesses for {len(points)} points")
+        starts = [start if isinstance(start, starts_.Start) else starts_.constant(start) for start in starts]
+        for number, start in enumerate(starts):
+            if any(isinstance(ref, int) and not isinstance(ref, bool) and not 0 <= ref < number
+                   for ref in start.references()):
+                raise ConstraintError(f"{name}: point {number} starts from a point that is not before it")
+        # the deck's vector of answers: 0, the known answers, then the deck's own points
+        known = [0.0]
+        for start in starts:
+            known += [round(float(ref), 4) for ref in start.references()
+                      if ref is not None and not isinstance(ref, int)]
+        slots, next_known = [], 1
+        for start in starts:
+            indices = []
+            for ref in start.references():
+                if ref is None:
+                    indices.append(0)
+                elif isinstance(ref, int):
+                    indices.append(len(known) + ref)
+                else:
+                    indices.append(next_known)
+                    next_known += 1
+            slots.append(indices)
         criterion = self.job.spec["criterion"]
         limits = self.job.spec["search"]
+        layout = self.job.spec["layout"]
         values = self.job.common()
+        values.update(decks.CONSTRAINT_SETTINGS)
         values.update(settings or {})
         first, total = [], 0
         for offsets in listed or []:
@@ -222,40 +335,16 @@ class Searches:
             total += len(offsets)
         pins = data_pins(self.description)
         nets = dict(zip(self.description["ports"], self.job.nets()))
-        common = dict(
-            criterion=self.job.criterion,
-            pushout_fraction=criterion["pushout_fraction"],
-            t_settle_ns=criterion["t_settle_ns"],
-            rail_fraction=criterion["keep_rail_fraction"],
-            step_ps=limits["start_step_ps"],
-            max_bracket=limits["max_bracket_steps"],
-            max_bisect=limits["max_bisect_steps"],
-            resolution_ps=limits["resolution_ps"] if resolution_ps is None else resolution_ps,
-            agree_ps=limits["relaxed_agree_ps"],
-            max_relaxed=limits["max_relaxed_doublings"],
-            load_pf=self.job.index["search_load"],
-            points=[(clock * 1e-9, data * 1e-9) for clock, data in points],
-            listed=[[float(offset) for offset in offsets] for offsets in listed] if listed else None,
-            listed_first=first,
-            starts=[round(float(start), 4) for start in starts] if starts is not None else None,
-        )
-        if old:
-            plan_ = plans[0]
-            kind = kind_of(arc["timing_type"])
-            after = 1 if edge == "rise" else 0
-            text, again = decks.render_twice(
-                "ff_search.sp.j2", general=False, pin=arc["pin"], timing_type=arc["timing_type"],
-                constraint=f"{edge}_constraint", state=state, side={}, before=1 - after, after=after,
-                captured=plan_["captured"], kind=kind, start_ps=100 if kind == "setup" else 0,
-                **common, **values)
-            return pool.Deck(name, text, again=again)
-        if len(kinds) != 1 and starts is None:
-            raise ConstraintError(f"{name}: setup and hold points need start guesses")
+        rows = row_numbers(tables_, points, shared)
+        row_data, row_base = [], []
+        for number in rows:
+            members = [k for k, row in enumerate(rows) if row == number]
+            row_data.append(max(points[k][1] for k in members) * 1e-9)
+            row_base.append(round(max(abs(starts[k].fall) for k in members), 4))
         described = [f"{t[0]['pin']} {t[0]['timing_type']} {t[1]}_constraint state {t[0][t[1]].index(t[2])} "
                      f"q={t[2]['q']} {t[2]['class']}" for t in tables_]
-
         text, again = decks.render_twice(
-            "ff_search.sp.j2", general=True, described=described,
+            "ff_search.sp.j2", described=described,
             inputs=[nets[pin] for pin in pins],
             trial_levels=[[[p["pins"][pin][k] for p in plans] for k in range(3)] for pin in pins],
             reference_levels=[[[p["reference"]["pins"][pin][k] for p in plans] for k in range(3)] for pin in pins],
@@ -266,8 +355,33 @@ class Searches:
             unstored=any(not p["pulse"] or not p["reference"]["pulse"] for p in plans),
             trial_pulse=[p["pulse"] for p in plans],
             reference_pulse=[p["reference"]["pulse"] for p in plans],
-            start_ps=100 if kinds == {0} else 0,
-            **common, **values)
+            criterion=self.job.criterion,
+            pushout_fraction=criterion["pushout_fraction"],
+            t_settle_ns=criterion["t_settle_ns"],
+            rail_fraction=criterion["keep_rail_fraction"],
+            step_ps=limits["start_step_ps"],
+            least_step_ps=limits["least_step_ps"],
+            max_bracket=limits["max_bracket_steps"],
+            max_bisect=limits["max_bisect_steps"],
+            resolution_ps=limits["resolution_ps"] if resolution_ps is None else resolution_ps,
+            agree_ps=limits["relaxed_agree_ps"],
+            max_relaxed=limits["max_relaxed_doublings"],
+            load_pf=self.job.index["search_load"],
+            points=[(clock * 1e-9, data * 1e-9) for clock, data in points],
+            rows=rows, row_data=row_data, row_base=row_base,
+            fast_s=self.job.fastest_slew_ns * 1e-9,
+            pulse_ns=layout["pulse_ns"], low_ns=layout["low_ns"], gap_ns=layout["gap_ns"],
+            level_ns=layout["level_ns"],
+            own_store=own_store,
+            known=known,
+            guess_const=[round(start.const, 4) for start in starts],
+            guess_a=[indices[0] for indices in slots],
+            guess_b=[indices[1] for indices in slots],
+            guess_c=[indices[2] for indices in slots],
+            guess_fall=[round(start.fall, 4) for start in starts],
+            listed=[[float(offset) for offset in offsets] for offsets in listed] if listed else None,
+            listed_first=first,
+            **values)
         return pool.Deck(name, text, again=again)
 
     def assemble(self, decks_, results, failures):

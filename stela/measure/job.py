@@ -136,6 +136,12 @@ class Job:
         return "sample" if self.sample else "full"
 
     @property
+    def fastest_slew_ns(self):
+        """The fastest slew of the full constraint grid, at which a trial's store pulse and level set
+        ramp, so that a sample deck lays its trials out exactly as the full build's."""
+        return float(self.header["index_ranges"]["constraint"]["index_1"][0])
+
+    @property
     def default_criterion(self):
         return self.criterion == self.spec["criterion"]["default"]
 
@@ -219,10 +225,9 @@ class Job:
     def search_tables(self):
         return self.searches.tables()
 
-    def search_deck(self, arc, edge, state, points, name, listed=None, starts=None, settings=None,
-                    resolution_ps=None):
+    def search_deck(self, arc, edge, state, points, name, **options):
         try:
-            return self.searches.deck(arc, edge, state, points, name, listed, starts, settings, resolution_ps)
+            return self.searches.deck(arc, edge, state, points, name, **options)
         except constraints.ConstraintError as error:
             raise MeasureError(f"{self.cell}: {error}") from None
 
@@ -237,9 +242,17 @@ class Job:
         return delay, searches, self.energy_decks(), self.state_deck()
 
     def search_decks(self):
+        """The first pass of the constraint searches, the coarse subgrid of every table."""
         try:
-            return self.searches.decks()
+            return self.searches.coarse_decks()
         except constraints.ConstraintError as error:
+            raise MeasureError(f"{self.cell}: {error}") from None
+
+    def fine_decks(self, coarse, results):
+        """The second pass, every other index point, from the first pass's answers."""
+        try:
+            return self.searches.fine_decks(coarse, results)
+        except (constraints.ConstraintError, ValueError) as error:
             raise MeasureError(f"{self.cell}: {error}") from None
 
     def _run(self, everything, jobs):
@@ -259,8 +272,11 @@ class Job:
     def run_searches(self, jobs=2):
         """Only the constraint searches. They replace their arcs in the measurement file where one
         exists, so a rebuilt search leaves every other figure as it was."""
-        searches = self.search_decks()
-        results = self._run([d for d, _ in searches], jobs)
+        coarse = self.search_decks()
+        results = self._run([d for d, _ in coarse], jobs)
+        fine = self.fine_decks(coarse, results)
+        results.update(self._run([d for d, _ in fine], jobs))
+        searches = coarse + fine
         path = self.measure_path()
         if path.is_file():
             measurement = json.loads(path.read_text())
@@ -276,8 +292,10 @@ class Job:
         measurement["failures"] = [failure for failure in measurement["failures"]
                                    if failure.get("timing_type") not in rebuilt]
         measurement["criterion"] = self.record()["criterion"]
-        measurement["searches"] = {"netlist": self.record()["netlist"], "settings": dict(decks.SETTINGS),
-                                   "arcs": sorted(rebuilt), "retried_transients": self.retried}
+        measurement["searches"] = {"netlist": self.record()["netlist"], "settings": dict(decks.CONSTRAINT_SETTINGS),
+                                   "layout": dict(self.spec["layout"]), "arcs": sorted(rebuilt),
+                                   "retried_transients": self.retried,
+                                   "cost": search_cost(searches, results)}
         measurement["arcs"] += self.constraint_arcs(searches, results, measurement["failures"])
         return measurement
 
@@ -295,6 +313,8 @@ class Job:
             },
             "simulator": pool.ngspice_version(),
             "settings": dict(decks.SETTINGS),
+            "constraint_settings": dict(decks.CONSTRAINT_SETTINGS),
+            "layout": dict(self.spec["layout"]),
             "arcs": [],
             "failures": [],
         }
@@ -333,27 +353,53 @@ internal_nodes = leakage.internal_nodes
 
 def run_together(jobs_, jobs=2):
     """Several cells' runs through one pool, so that no core waits for the last deck of a cell
-    while another cell's decks are queued. Returns the measurement of each job in order."""
+    while another cell's decks are queued. The first round holds the delay, energy and state decks
+    and the coarse searches; the second the leakage decks and the searches that start from the
+    coarse answers. Returns the measurement of each job in order."""
     if any(job.searches_only for job in jobs_):
         raise MeasureError("a searches-only run goes cell by cell")
     if len({str(job.build) for job in jobs_}) != 1:
         raise MeasureError("the runs do not share one build folder")
     planned, everything = [], []
     for job in jobs_:
-        delay, searches, energies, state = job.decks()
-        own = [d for group in delay.values() for d in group] + [d for d, _ in searches]
+        delay, coarse, energies, state = job.decks()
+        own = [d for group in delay.values() for d in group] + [d for d, _ in coarse]
         own += [d for d, _ in energies] + [state]
-        planned.append((job, delay, searches, energies, state, own))
+        planned.append([job, delay, coarse, energies, state, own])
         everything += own
     results = _run_shared(jobs_[0], everything, jobs)
-    leakages = [job.leakage_deck(results[state.name].lines) for job, _, _, _, state, _ in planned]
-    results.update(_run_shared(jobs_[0], leakages, jobs))
+    second = []
+    for entry in planned:
+        job, coarse, state = entry[0], entry[2], entry[4]
+        leakage_ = job.leakage_deck(results[state.name].lines)
+        fine = [] if job.delay_only else job.fine_decks(coarse, results)
+        entry += [leakage_, fine]
+        second += [leakage_] + [d for d, _ in fine]
+    results.update(_run_shared(jobs_[0], second, jobs))
     measurements = []
-    for (job, delay, searches, energies, _, own), leakage_ in zip(planned, leakages):
-        names = {d.name for d in own} | {leakage_.name}
+    for job, delay, coarse, energies, _, own, leakage_, fine in planned:
+        names = {d.name for d in own} | {leakage_.name} | {d.name for d, _ in fine}
         job.retried += pool.retries({name: results[name] for name in names})
-        measurements.append(job.assemble(delay, searches, leakage_, results, energies))
+        measurement = job.assemble(delay, coarse + fine, leakage_, results, energies)
+        if not job.delay_only:
+            measurement["search_cost"] = search_cost(coarse + fine, results)
+        measurements.append(measurement)
     return measurements
+
+
+def search_cost(searches, results):
+    """Transients, time steps and core-seconds of the search decks, and the points they searched."""
+    points = sum(len(where) for _, where in searches)
+    transients = steps = 0
+    seconds = 0.0
+    for deck_, _ in searches:
+        result = results[deck_.name]
+        counted = pool.cost(result.lines)
+        transients += counted["transients"]
+        steps += counted["steps"]
+        seconds += result.seconds or 0.0
+    return {"decks": len(searches), "points": points, "transients": transients, "steps": steps,
+            "core_seconds": round(seconds, 2)}
 
 
 def _run_shared(job, everything, jobs):

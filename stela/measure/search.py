@@ -13,6 +13,9 @@ REASONS = ("failed reference", "count exceeded", "unclosed bracket", "reversal")
 # comparison between offsets allows this much slack.
 SLACK_PS = 1e-6
 
+# ngspice echoes a number with six significant digits
+ECHO_RELATIVE = 1e-5
+
 # Field kinds
 COUNT = "count"
 FINITE = "finite"
@@ -60,6 +63,7 @@ class Record:
 @dataclass(frozen=True)
 class Limits:
     start_step_ps: float
+    least_step_ps: float
     max_bracket_steps: int
     max_bisect_steps: int
     resolution_ps: float
@@ -228,6 +232,35 @@ def load_limits(path=SPEC):
 
 # Audit
 
+def first_step(limits, previous_miss=None):
+    """The first bracket step of a search: half the miss of the deck's previous guess, at least
+    least_step_ps, or start_step_ps where no closed search came just before in the deck."""
+    if previous_miss is None:
+        return limits.start_step_ps
+    return max(limits.least_step_ps, previous_miss / 2)
+
+
+def _check_steps(records, limits):
+    """Every search's first bracket step against the rule, from the deck's previous point."""
+    order = list(dict.fromkeys(record["point"] for record in records if record.kind in SCHEMAS))
+    previous_miss = None
+    for point in order:
+        trials = [r for r in records if r.kind == "TRIAL" and r["point"] == point and r["phase"] == "bracket"]
+        claims = [r for r in records if r.kind == "POINT" and r["point"] == point]
+        if any(r["phase"] == "listed" for r in records if r.kind == "TRIAL" and r["point"] == point):
+            return
+        if len(trials) >= 2:
+            guess, second = trials[0]["offset_ps"], trials[1]["offset_ps"]
+            expected = first_step(limits, previous_miss)
+            slack = ECHO_RELATIVE * (abs(guess) + abs(second) + 2 * expected) + SLACK_PS
+            if abs(abs(second - guess) - expected) > slack:
+                raise ValueError(f"point {point}: first bracket step {abs(second - guess):g} ps, "
+                                 f"the rule gives {expected:g} ps: {trials[1].line!r}")
+        previous_miss = None
+        if trials and len(claims) == 1 and claims[0]["status"] == "closed":
+            previous_miss = abs(claims[0]["pass_ps"] - trials[0]["offset_ps"])
+
+
 def _check_sequence(point, trials):
     expected = {"bracket": 0, "bisect": 0}
     bisecting = False
@@ -306,10 +339,26 @@ def audit(records, point, limits):
     return Outcome.passing(pass_end)
 
 
+def _check_rows(records):
+    """The points of a row share one relaxed reference, so their REF lines must give the same one."""
+    rows = {}
+    for record in records:
+        if record.kind != "REF" or "row" not in record.fields:
+            continue
+        shared = tuple(record[key] for key in ("offset_ps", "ckq_ps", "q90_ps", "check_ps", "status"))
+        first = rows.setdefault(record["row"], (shared, record))
+        same = all(a == b or (isinstance(a, float) and isinstance(b, float) and math.isnan(a) and math.isnan(b))
+                   for a, b in zip(first[0], shared))
+        if not same:
+            raise ValueError(f"row {record['row']}: two references, {first[1].line!r} and {record.line!r}")
+
+
 def audit_all(lines, limits):
     """Audit every point that appears in a deck's output, in order of first appearance."""
     records = parse_lines(lines)
     points = dict.fromkeys(record["point"] for record in records if record.kind in SCHEMAS)
     if not points:
         raise ValueError("no search points in the deck output")
+    _check_rows(records)
+    _check_steps(records, limits)
     return {point: audit(records, point, limits) for point in points}

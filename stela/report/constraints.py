@@ -3,6 +3,7 @@
 import argparse
 import json
 import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -197,6 +198,76 @@ def states_section(measurement, description):
     return lines
 
 
+def committed(rev, variant, corner, cell):
+    """A measurement file as commit rev holds it, or None where it holds none."""
+    path = f"lib/{variant}/{corner}/measure/{cell}.json"
+    shown = subprocess.run(["git", "show", f"{rev}:{path}"], capture_output=True, text=True)
+    if shown.returncode != 0:
+        if "does not exist" in shown.stderr or "exists on disk, but not in" in shown.stderr:
+            return None
+        raise ReportError(f"git show {rev}:{path}: {shown.stderr.strip()}")
+    return json.loads(shown.stdout)
+
+
+def _key(value):
+    return float(f"{value:.6g}")
+
+
+def changes(before, after, limit_ps=1.0):
+    """Per written table, the largest change of any entry at an index point that both hold, where
+    it lies, and every change over limit_ps."""
+    rows = []
+    old = _arcs(before)
+    for timing_type, arc in _arcs(after).items():
+        if timing_type not in old:
+            continue
+        for table, values in arc["tables"].items():
+            previous = old[timing_type]["tables"].get(table)
+            if previous is None:
+                continue
+            earlier = {(_key(clock), _key(data)): previous[i][j]
+                       for i, clock in enumerate(old[timing_type]["index_1"])
+                       for j, data in enumerate(old[timing_type]["index_2"])}
+            found = []
+            for i, clock in enumerate(arc["index_1"]):
+                for j, data in enumerate(arc["index_2"]):
+                    was = earlier.get((_key(clock), _key(data)))
+                    if was is None or values[i][j] is None:
+                        continue
+                    found.append(((values[i][j] - was) * 1e3, clock, data))
+            if not found:
+                continue
+            largest = max(found, key=lambda item: abs(item[0]))
+            rows.append({"table": f"{timing_type} {table}", "points": len(found), "largest": largest,
+                         "over": sorted((item for item in found if abs(item[0]) > limit_ps),
+                                        key=lambda item: -abs(item[0]))})
+    return rows
+
+
+def change_section(cell, variant, rev, rows, limit_ps=1.0):
+    lines = [
+        f"## Change from the tables of commit {rev}, {cell}, {variant}",
+        "",
+        f"Each written table against the same table in the measurement file of commit {rev}, at the index points "
+        f"that both hold. Changes over {limit_ps:g} ps are listed after the table, largest first.",
+        "",
+        "| Table | Common points | Largest change ps | At CLK ns | At D ns | Over 1 ps |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        change, clock, data = row["largest"]
+        lines.append(f"| {row['table']} | {row['points']} | {change:+.2f} | {clock:g} | {data:g} | {len(row['over'])} |")
+    lines.append("")
+    for row in rows:
+        if row["over"]:
+            listed = ", ".join(f"{change:+.2f} at {clock:g}/{data:g}" for change, clock, data in row["over"][:12])
+            more = f" and {len(row['over']) - 12} more" if len(row["over"]) > 12 else ""
+            lines.append(f"- {row['table']} (CLK/D ns): {listed}{more}.")
+    if any(row["over"] for row in rows):
+        lines.append("")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stela.report.constraints")
     parser.add_argument("--build", default="build")
@@ -204,6 +275,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--states", nargs="*", default=[], metavar="CELL",
                         help="cells whose side states are listed, from both netlists' measurements")
+    parser.add_argument("--before", metavar="REV",
+                        help="a commit whose committed tables every written table is compared with")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     base = Path(args.build) / "extracted"
@@ -229,6 +302,15 @@ def main(argv=None):
                 if cell not in descriptions:
                     raise ReportError(f"{cell} is not described")
                 parts += states_section(measured, descriptions[cell])
+        if args.before:
+            for cell in dict.fromkeys(args.cells + args.states):
+                for variant in ("extracted", "plain"):
+                    earlier = committed(args.before, variant, args.corner, cell)
+                    if earlier is None:
+                        continue
+                    measured = _load(Path(args.build) / variant / "measure" / args.corner / f"{cell}.json",
+                                     "run make lib")
+                    parts += change_section(cell, variant, args.before, changes(earlier, measured))
     except (ReportError, KeyError, ValueError, TypeError) as error:
         print(f"constraintreport: {error}", file=sys.stderr)
         return 1

@@ -11,17 +11,22 @@ SPEC = PACKAGE / "spec.toml"
 CORNERS = {"tt": {"section": "tt", "vdd": 1.8, "temp": 25, "liberty": "sky130_fd_sc_hd__tt_025C_1v80.lib"}}
 
 
-def _settings(path=SPEC):
+def _settings(path=SPEC, part=None):
     with open(path, "rb") as handle:
         table = tomllib.load(handle).get("simulator", {})
+    where = "[simulator]"
+    if part is not None:
+        table, where = table.get(part, {}), f"[simulator.{part}]"
+    table = {key: value for key, value in table.items() if not isinstance(value, dict)}
     names = {"reltol": str, "abstol": str, "tmax_ps": (int, float), "method": str, "gmin": str}
     if set(table) != set(names) or not all(isinstance(table[key], kind) for key, kind in names.items()):
-        raise ValueError(f"{path} [simulator] must give exactly {', '.join(names)}: {table}")
+        raise ValueError(f"{path} {where} must give exactly {', '.join(names)}: {table}")
     return dict(table)
 
 
-# simulator settings shared by every deck
+# simulator settings of the delay, clear and energy decks, and of the constraint decks
 SETTINGS = _settings()
+CONSTRAINT_SETTINGS = _settings(part="constraint")
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(PACKAGE / "spice" / "decks")),

@@ -7,6 +7,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -55,6 +56,7 @@ class Result:
     cached: bool = False
     reason: str = ""
     again: bool = False
+    seconds: float | None = None
 
 
 # ngspice version
@@ -163,7 +165,7 @@ def cache_key(deck: Deck, folder: str | os.PathLike = ".") -> str:
 
 # Cache entries
 
-def _load_entry(path: Path) -> list[str] | None:
+def _load_entry(path: Path) -> tuple[list[str], float | None] | None:
     if not path.exists():
         return None
     try:
@@ -176,17 +178,22 @@ def _load_entry(path: Path) -> list[str] | None:
         elif not isinstance(entry["lines"], list) or not all(
                 isinstance(line, str) for line in entry["lines"]):
             problem = "lines is not a list of strings"
+        elif "core_seconds" in entry and (isinstance(entry["core_seconds"], bool)
+                                          or not isinstance(entry["core_seconds"], (int, float))):
+            problem = "core_seconds is not a number"
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         problem = str(error)
     if problem:
         print(f"pool: warning: ignoring garbled cache entry {path} ({problem}), "
               "simulating again", file=sys.stderr)
         return None
-    return entry["lines"]
+    return entry["lines"], entry.get("core_seconds")
 
 
-def _store_entry(path: Path, name: str, lines: list[str]):
+def _store_entry(path: Path, name: str, lines: list[str], seconds: float | None = None):
     entry = {"deck": name, "status": "ok", "lines": lines, "ngspice": ngspice_version()}
+    if seconds is not None:
+        entry["core_seconds"] = round(seconds, 3)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.stem, suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
@@ -231,8 +238,12 @@ def _simulate(deck: Deck, folder: Path) -> tuple[str, Result]:
         path.write_text(text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # a worker runs one ngspice at a time, so its children's CPU time is this run's
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                          capture_output=True, text=True, errors="replace")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (folder / "ngspice.out").write_text(run.stdout)
     (folder / "ngspice.err").write_text(run.stderr)
 
@@ -240,7 +251,7 @@ def _simulate(deck: Deck, folder: Path) -> tuple[str, Result]:
     lines = [line.rstrip() for line in run.stdout.splitlines() if line.startswith("STELA ")]
     tail = (run.stdout.splitlines() + run.stderr.splitlines())[-TAIL_LINES:]
     return deck.name, Result("failed" if reason else "ok", lines, run.returncode,
-                             "\n".join(tail), reason=reason)
+                             "\n".join(tail), reason=reason, seconds=seconds)
 
 
 def _second(deck: Deck) -> Deck:
@@ -251,9 +262,10 @@ def _simulate_twice(deck: Deck, folder: Path) -> tuple[str, Result]:
     """The deck, and its second text when the first failed by an abort that no line accounts for."""
     name, result = _simulate(deck, folder)
     if result.status != "ok" and deck.again is not None and result.reason.startswith(_unaccounted):
-        first = result.reason
+        first, spent = result.reason, result.seconds
         name, result = _simulate(_second(deck), folder)
         result.again = True
+        result.seconds += spent
         if result.status != "ok":
             result.reason = f"{result.reason} (run again as its second text, after: {first})"
     return name, result
@@ -313,6 +325,27 @@ class _Tally:
         self.report(label if result.status == "ok" else f"{label} failed")
 
 
+def cost(lines: list[str]) -> dict[str, int]:
+    """Transients and time steps of a run, from the STELA TRAN line that a deck's every
+    transient echoes; a deck whose runs echo none has no count and is an error."""
+    transients = steps = 0
+    for line in lines:
+        if not line.startswith("STELA TRAN"):
+            continue
+        words = dict(word.partition("=")[::2] for word in line.split()[2:])
+        try:
+            count = int(words["steps"])
+        except (KeyError, ValueError):
+            raise ValueError(f"garbled STELA TRAN line {line!r}") from None
+        if count <= 0:
+            raise ValueError(f"garbled STELA TRAN line {line!r}")
+        transients += 1
+        steps += count
+    if not transients:
+        raise ValueError("the run echoes no STELA TRAN line to count")
+    return {"transients": transients, "steps": steps}
+
+
 def retries(results) -> int:
     """Transients that aborted, whether run again or given up after their last measured time,
     and decks that were run again as their second text."""
@@ -348,18 +381,18 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
     for deck in decks:
         folder = work_dir / deck.name
         keys[deck.name] = cache_key(deck, folder)
-        lines = _load_entry(cache_dir / f"{keys[deck.name]}.json")
+        entry = _load_entry(cache_dir / f"{keys[deck.name]}.json")
         again = False
         if deck.again is not None:
             again_keys[deck.name] = cache_key(_second(deck), folder)
-            if lines is None:
+            if entry is None:
                 # only a deck whose first text failed is ever stored under its second
-                lines = _load_entry(cache_dir / f"{again_keys[deck.name]}.json")
-                again = lines is not None
-        if lines is None:
+                entry = _load_entry(cache_dir / f"{again_keys[deck.name]}.json")
+                again = entry is not None
+        if entry is None:
             pending.append((deck, folder))
         else:
-            results[deck.name] = Result("ok", lines, None, "", cached=True, again=again)
+            results[deck.name] = Result("ok", entry[0], None, "", cached=True, again=again, seconds=entry[1])
             tally.add(results[deck.name])
     if results:
         tally.report_cached(list(results))
@@ -372,7 +405,7 @@ def run_decks(decks, jobs: int = 2, cache_dir: str | os.PathLike = "build/cache"
         for name, result in runs:
             if result.status == "ok":
                 key = again_keys[name] if result.again else keys[name]
-                _store_entry(cache_dir / f"{key}.json", name, result.lines)
+                _store_entry(cache_dir / f"{key}.json", name, result.lines, result.seconds)
             results[name] = result
             tally.add(result)
             tally.report_run(name, result)

@@ -22,10 +22,14 @@ INDEX_MATCH = 1e-4
 
 # Layout of every run, in ns. CLK stores Q with one pulse of HIGH_NS, every data pin takes its
 # level before the measured edges GAP_NS after the pulse, and the measured edges start no
-# sooner than GAP_NS after that. A state whose levels hold the reset skips the pulse.
+# sooner than GAP_NS after that, the clock's no sooner than LOW_NS after the pulse has ended.
+# The pulse and those moves ramp at the fastest index slew. A state whose levels hold the reset
+# skips the pulse. The layout is our own, not the search deck's: a shorter clock low phase moved
+# dfxtp_1's hold at CLK 0.01 ns, D 0.12 ns by 11 ps (reports/layout_tt.md).
 STORE_NS = 0.1
 HIGH_NS = 1.0
 GAP_NS = 0.5
+LOW_NS = 2.5
 
 # The relaxed reference runs its pin RELAXED_PS plus both ramps ahead of the clock (or twice the
 # value plus both ramps, where that is more), and again at twice that. Below 0.5 ns the value
@@ -245,16 +249,18 @@ class Layout:
     measured edges, and the clock's measured 50 % time."""
     clock_ramp: float
     pin_ramp: float
+    store_ramp: float
     moves: float
     clock: float
 
     @classmethod
-    def of(cls, clock_slew, pin_slew, leads_ns):
-        clock_ramp, pin_ramp = clock_slew / 0.6, pin_slew / 0.6
-        moves = STORE_NS + 2 * clock_ramp + HIGH_NS + GAP_NS
-        ready = moves + pin_ramp + GAP_NS
-        clock = ready + max(clock_ramp / 2, pin_ramp / 2 + max([0.0, *leads_ns]))
-        return cls(clock_ramp, pin_ramp, moves, clock)
+    def of(cls, clock_slew, pin_slew, leads_ns, store_slew):
+        clock_ramp, pin_ramp, store_ramp = clock_slew / 0.6, pin_slew / 0.6, store_slew / 0.6
+        ended = STORE_NS + 2 * store_ramp + HIGH_NS
+        moves = ended + GAP_NS
+        ready = moves + store_ramp + GAP_NS
+        clock = max(ended + LOW_NS + clock_ramp / 2, ready + pin_ramp / 2 + max([0.0, *leads_ns]))
+        return cls(clock_ramp, pin_ramp, store_ramp, moves, clock)
 
     def pin_time(self, lead_ns):
         return self.clock - lead_ns
@@ -286,12 +292,12 @@ def ramps(initial, moves, vdd):
 
 def waveforms(layout, state, pin, clock, lead_ns, vdd):
     """Net and pwl text of every input of one run."""
-    fall = STORE_NS + layout.clock_ramp + HIGH_NS
-    pulse = [] if state.held else [(STORE_NS, layout.clock_ramp, 1), (fall, layout.clock_ramp, 0)]
+    fall = STORE_NS + layout.store_ramp + HIGH_NS
+    pulse = [] if state.held else [(STORE_NS, layout.store_ramp, 1), (fall, layout.store_ramp, 0)]
     result = [{"net": clock.lower(), "pwl": ramps(0, [
         *pulse, (layout.clock - layout.clock_ramp / 2, layout.clock_ramp, 1)], vdd)}]
     for name, level in state.stored.items():
-        moves = [(layout.moves, layout.pin_ramp, state.before[name])]
+        moves = [(layout.moves, layout.store_ramp, state.before[name])]
         if name == pin:
             moves.append((layout.pin_time(lead_ns) - layout.pin_ramp / 2, layout.pin_ramp, state.final))
         result.append({"net": name.lower(), "pwl": ramps(level, moves, vdd)})
@@ -493,7 +499,8 @@ class ConstraintChecks:
             for role, offset in (("plus", value_ps + self.margin_ps), ("minus", value_ps - self.margin_ps)):
                 offset = round(offset, 4)
                 check.runs.append(Run(k, role, offset, target.side * offset * 1e-3))
-        check.layout = Layout.of(check.clock_slew, check.pin_slew, [run.lead_ns for run in check.runs])
+        check.layout = Layout.of(check.clock_slew, check.pin_slew, [run.lead_ns for run in check.runs],
+                                 self.job(target.cell).fastest_slew_ns)
         return check
 
     def deck(self, check, run, end_ns):

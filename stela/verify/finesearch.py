@@ -6,8 +6,9 @@ import json
 import sys
 from pathlib import Path
 
+from stela.measure import constraints, search
 from stela.measure import job as measure
-from stela.measure import search
+from stela.measure import starts as starts_
 from stela.spice import pool
 
 TIMING_TYPE = "setup_rising"
@@ -41,16 +42,27 @@ def run(job, measurement, jobs=1):
     if value is None:
         raise FineError("the written table has no value there")
 
-    # the first point of a row starts from the same guess as in the row's own deck, so its
-    # relaxed reference run is the same run and only the bracket width differs
-    deck_ = job.search_deck(arc, EDGE, arc[EDGE][0], [(clock, data)], job.name("fine", TIMING_TYPE, EDGE),
-                            resolution_ps=FINE_PS)
+    # A row's reference run takes the row's slowest data slew and its largest fallback guess, which
+    # in the coarse pass is the fixed first guess. We put the row's last index point ahead of ours
+    # with that fallback, so the reference is the run the written value was searched against and
+    # only the bracket width differs.
+    last = written["index_2"][-1]
+    if last == data:
+        raise FineError(f"D {data} ns is the last index point, whose row needs another point")
+    default = constraints.DEFAULT_PS[constraints.KINDS[constraints.kind_of(TIMING_TYPE)]]
+    beside = written["tables"][f"{EDGE}_constraint"][written["index_1"].index(clock)][-1]
+    starts = [starts_.Start(const=default if beside is None else round(beside * 1e3, 4), fall=default),
+              starts_.Start(const=round(value * 1e3, 4), fall=default)]
+    deck_ = job.search_deck(arc, EDGE, arc[EDGE][0], [(clock, last), (clock, data)],
+                            job.name("fine", TIMING_TYPE, EDGE), starts=starts, resolution_ps=FINE_PS)
     result = pool.run_decks([deck_], jobs=jobs, cache_dir=str(job.build / "cache"),
                             work_dir=str(job.build / "run"))[deck_.name]
     if result.status != "ok":
         raise FineError(f"{deck_.name}: {result.reason}")
     limits = dataclasses.replace(job.limits, resolution_ps=FINE_PS)
-    outcome = search.audit_all(result.lines, limits)[0]
+    outcome = search.audit_all(result.lines, limits).get(1)
+    if outcome is None:
+        raise FineError(f"{deck_.name}: the log has no search of CLK {clock} ns, D {data} ns")
     if not outcome.ok:
         raise FineError(f"the fine search failed ({outcome.reason})")
     checked = compare(value * 1e3, outcome.value, job.limits.resolution_ps)

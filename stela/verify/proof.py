@@ -8,8 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from stela.measure import constraints, search, tables
 from stela.measure import job as measure
-from stela.measure import search, tables
 from stela.spice import deck as decks
 from stela.spice import netlist, pool
 
@@ -116,10 +116,20 @@ def judge(check, reference_ckq, klass, captured, criterion, rules, vdd):
     raise ProofError(f"unknown criterion {criterion!r}")
 
 
-def read_log(lines, count):
-    """Reference and trials of each point of a proof deck's output."""
+SHARED_FIELDS = ("offset_ps", "ckq_ps", "q90_ps", "check_ps", "status")
+
+
+def _same(first, second):
+    return all(a == b or (isinstance(a, float) and isinstance(b, float) and math.isnan(a) and math.isnan(b))
+               for a, b in zip(first, second))
+
+
+def read_log(lines, count, rows=None):
+    """Reference and trials of each point of a proof deck's output. Every point carries its row's
+    reference, so the REF lines of one row must agree, and with rows given, name the planned row."""
     records = search.parse_lines(lines)
     found = {point: {"reference": None, "checks": [], "done": None} for point in range(count)}
+    shared = {}
     for record in records:
         if record.kind not in ("REF", "CHECK", "DONE"):
             continue
@@ -127,19 +137,32 @@ def read_log(lines, count):
         if point not in found:
             raise ProofError(f"proof log names point {point!r}, the deck has {count}: {record.line!r}")
         entry = found[point]
+        if entry["done"] is not None:
+            raise ProofError(f"point {point}: a line after its DONE line: {record.line!r}")
         if record.kind == "REF":
             if entry["reference"] is not None:
                 raise ProofError(f"point {point}: two REF lines")
+            row = record.fields.get("row")
+            if not isinstance(row, int) or row < 1:
+                raise ProofError(f"point {point}: REF line without a row: {record.line!r}")
+            if rows is not None and row != rows[point]:
+                raise ProofError(f"point {point}: reference of row {row}, the deck puts it in row {rows[point]}")
+            values = tuple(record[key] for key in SHARED_FIELDS)
+            first = shared.setdefault(row, (values, record.line))
+            if not _same(first[0], values):
+                raise ProofError(f"row {row}: two references, {first[1]!r} and {record.line!r}")
             entry["reference"] = record.fields
         elif record.kind == "CHECK":
             missing = [key for key in CHECK_FIELDS if key not in record.fields]
-            if missing or record["n"] != len(entry["checks"]):
+            if missing or entry["reference"] is None or record.fields.get("n") != len(entry["checks"]):
                 raise ProofError(f"point {point}: garbled or out-of-order CHECK line {record.line!r}")
             entry["checks"].append(record.fields)
         else:
-            if entry["done"] is not None:
-                raise ProofError(f"point {point}: two DONE lines")
-            entry["done"] = record["status"]
+            status = record.fields.get("status")
+            wanted = {"ok": "ok", "fail": "noref"}.get((entry["reference"] or {}).get("status"))
+            if status != wanted:
+                raise ProofError(f"point {point}: DONE status {status!r} after its reference: {record.line!r}")
+            entry["done"] = status
     for point, entry in found.items():
         if entry["done"] is None:
             raise ProofError(f"point {point}: no DONE line, the deck stopped early")
@@ -236,38 +259,63 @@ def reference_netlist(cell, build="build"):
     return path
 
 
-def _edges(arc, edge, state):
-    kind = arc["timing_type"].split("_")[0]
-    if kind not in ("setup", "hold"):
-        raise ProofError(f"{arc['timing_type']} has no proof deck yet")
-    after = 1 if edge == "rise" else 0
-    captured = after if kind == "setup" else 1 - after
-    return kind, 1 - after, after, captured
+def _plan(job, arc, edge, state):
+    try:
+        return constraints.plan(job.description, arc, edge, state)
+    except constraints.ConstraintError as error:
+        raise ProofError(f"{job.cell}: {error}") from None
 
 
-def proof_deck(job, reference, arc, edge, state, row, name, rules):
-    """One deck over the points of one clock slew, each with its reference and trials."""
-    kind, before, after, captured = _edges(arc, edge, state)
+def row_numbers(pts):
+    """Row of each point, from 1: the points of one clock slew that follow each other."""
+    rows = []
+    for k, point in enumerate(pts):
+        if k and point.clock == pts[k - 1].clock:
+            rows.append(rows[-1])
+        else:
+            rows.append(rows[-1] + 1 if rows else 1)
+    return rows
+
+
+def proof_deck(job, reference, arc, edge, state, pts, name, rules):
+    """One deck over the points of one state table, row by row, each row with its own relaxed
+    reference, and the listed trials of each point in the search decks' layout."""
+    planned = _plan(job, arc, edge, state)
+    pins = constraints.data_pins(job.description)
+    nets = dict(zip(job.description["ports"], job.nets()))
+    trial = {key: planned[key] for key in ("hold", "captured", "keep", "pulse")}
+    trial["levels"] = [list(planned["pins"][pin]) for pin in pins]
+    trial["reference"] = {key: planned["reference"][key] for key in ("hold", "captured", "pulse")}
+    trial["reference"]["levels"] = [list(planned["reference"]["pins"][pin]) for pin in pins]
+    rows = row_numbers(pts)
+    row_data, row_base = [], []
+    for number in rows:
+        members = [point for point, row in zip(pts, rows) if row == number]
+        row_data.append(max(point.data for point in members) * 1e-9)
+        row_base.append(round(max(abs(point.written) for point in members) * 1e3, 4))
     criterion = job.spec["criterion"]
     limits = job.spec["search"]
+    layout = job.spec["layout"]
     values = job.common()
+    values.update(decks.CONSTRAINT_SETTINGS)
     values["netlist"] = os.path.relpath(Path(reference).resolve(), (job.build / "run" / "x").resolve())
     text, again = decks.render_twice(
         "ff_proof.sp.j2",
         pin=arc["pin"],
         timing_type=arc["timing_type"],
         constraint=f"{edge}_constraint",
+        number=arc[edge].index(state),
         state=state,
         reference=Path(reference).name,
-        side=measure.side_levels(job.description, state.get("side")),
+        inputs=[nets[pin] for pin in pins],
+        trial=trial,
         load_pf=job.index["search_load"],
-        points=[(point.clock * 1e-9, point.data * 1e-9, round(point.written * 1e3, 4)) for point in row],
-        offsets=[point.offsets for point in row],
-        first=[sum(len(previous.offsets) for previous in row[:k]) for k in range(len(row))],
-        before=before,
-        after=after,
-        captured=captured,
-        kind=kind,
+        points=[(point.clock * 1e-9, point.data * 1e-9) for point in pts],
+        rows=rows, row_data=row_data, row_base=row_base,
+        offsets=[point.offsets for point in pts],
+        first=[sum(len(previous.offsets) for previous in pts[:k]) for k in range(len(pts))],
+        fast_s=job.fastest_slew_ns * 1e-9,
+        pulse_ns=layout["pulse_ns"], low_ns=layout["low_ns"], gap_ns=layout["gap_ns"], level_ns=layout["level_ns"],
         t_settle_ns=criterion["t_settle_ns"],
         rail_fraction=rules["rail_fraction"],
         agree_ps=limits["relaxed_agree_ps"],
@@ -304,23 +352,16 @@ def _key(timing_type, edge, point):
     return (timing_type, edge, point.kind, round(point.clock, 9), round(point.data, 9), round(point.written, 9))
 
 
-def _rows(pts):
-    rows = {}
-    for point in pts:
-        rows.setdefault(point.clock, []).append(point)
-    return list(rows.values())
-
-
 def _table_decks(job, reference, arc, edge, pts, rules, tag):
-    """The proof decks of pts of one table, one per side state and clock row."""
+    """The proof decks of pts of one table, one per side state with every row in it."""
     with_property = job.criterion == "pushout" and arc["timing_type"].startswith("setup")
     for point in pts:
         point.offsets = trial_offsets(point, rules["margin_ps"], with_property)
+    pin = [] if arc["pin"] == job.description["store"]["pin"] else [arc["pin"]]
     built = []
     for number, state in enumerate(arc[edge]):
-        for position, row in enumerate(_rows(pts)):
-            name = job.name("proof", arc["timing_type"], edge, f"state{number}", tag, str(position))
-            built.append((number, row, proof_deck(job, reference, arc, edge, state, row, name, rules)))
+        name = job.name("proof", *pin, arc["timing_type"], edge, f"state{number}", tag)
+        built.append((number, proof_deck(job, reference, arc, edge, state, pts, name, rules)))
     return built
 
 
@@ -331,17 +372,17 @@ def _judge_table(job, arc, edge, entry, pts, rules, built, results):
     with_property = criterion == "pushout" and arc["timing_type"].startswith("setup")
     vdd = job.corner_values["vdd"]
     agree = job.limits.relaxed_agree_ps
-    observed = {}
-    for number, row, deck_ in built:
-        found = read_log(results[deck_.name].lines, len(row))
-        _, _, _, captured = _edges(arc, edge, states[number])
-        for position, point in enumerate(row):
-            observed.setdefault(id(point), [None] * len(states))[number] = state_result(
+    rows = row_numbers(pts)
+    observed = [[None] * len(states) for _ in pts]
+    for number, deck_ in built:
+        found = read_log(results[deck_.name].lines, len(pts), rows)
+        captured = _plan(job, arc, edge, states[number])["captured"]
+        for position, point in enumerate(pts):
+            observed[position][number] = state_result(
                 found[position], point.offsets, states[number]["class"], captured, criterion, rules, vdd, agree)
 
     judged = []
-    for point in pts:
-        state_results = observed[id(point)]
+    for point, state_results in zip(pts, observed):
         written = [tables.interpolate(entry["index_1"], entry["index_2"], values, point.clock, point.data)
                    for values in per_state]
         setting = max(range(len(states)), key=lambda number: written[number])
@@ -359,28 +400,65 @@ def _judge_table(job, arc, edge, entry, pts, rules, built, results):
     return judged
 
 
-def prove_tables(job, reference, work, rules, jobs, tag):
+@dataclass
+class Cost:
+    """Decks, table points, transients, time steps and core-seconds of one kind of deck."""
+    decks: int = 0
+    points: int = 0
+    transients: int = 0
+    steps: int = 0
+    seconds: float = 0.0
+    untimed: int = 0
+
+    def add(self, results, points):
+        for result in results:
+            counted = pool.cost(result.lines)
+            self.decks += 1
+            self.transients += counted["transients"]
+            self.steps += counted["steps"]
+            if result.seconds is None:
+                self.untimed += 1
+            else:
+                self.seconds += result.seconds
+        self.points += points
+
+    def record(self):
+        per_point = {}
+        if self.points:
+            per_point = {"transients_per_point": round(self.transients / self.points, 2),
+                         "core_seconds_per_point": round(self.seconds / self.points, 3)}
+        return {"decks": self.decks, "points": self.points, "transients": self.transients, "steps": self.steps,
+                "core_seconds": round(self.seconds, 2), "untimed_decks": self.untimed, **per_point}
+
+
+def new_costs():
+    return {"proofs": Cost(), "searches": Cost()}
+
+
+def prove_tables(job, reference, work, rules, jobs, tag, costs=None):
     """Prove the points of several tables in one pool run: work holds (arc, edge, entry, points),
     and the judged points of each come back in the same order."""
     built = [_table_decks(job, reference, arc, edge, pts, rules, tag) for arc, edge, _, pts in work]
-    # the slowest rows (largest clock slew, most points) go first, so that no long deck is left to run alone
-    rows = sorted((row for table in built for row in table), key=lambda item: (-item[1][0].clock, -len(item[1])))
-    decks_ = [deck_ for _, _, deck_ in rows]
+    # the largest decks go first, so that no long deck is left to run alone
+    sizes = {deck_.name: len(pts) for (_, _, _, pts), table in zip(work, built) for _, deck_ in table}
+    decks_ = sorted((deck_ for table in built for _, deck_ in table), key=lambda deck_: -sizes[deck_.name])
     results = pool.run_decks(decks_, jobs=jobs, cache_dir=str(job.build / "cache"), work_dir=str(job.build / "run"))
     failed = [name for name, result in results.items() if result.status != "ok"]
     if failed:
         raise ProofError(f"{len(failed)} proof deck(s) failed: {', '.join(failed)}: {results[failed[0]].reason}")
     job.retried += pool.retries(results)
+    if costs is not None:
+        costs["proofs"].add([results[deck_.name] for deck_ in decks_], sum(len(pts) for *_, pts in work))
     return [_judge_table(job, arc, edge, entry, pts, rules, table, results)
             for (arc, edge, entry, pts), table in zip(work, built)]
 
 
-def run_table(job, reference, arc, edge, entry, pts, rules, jobs, tag):
+def run_table(job, reference, arc, edge, entry, pts, rules, jobs, tag, costs=None):
     """Prove pts of one table in every side state, and judge each point."""
-    return prove_tables(job, reference, [(arc, edge, entry, pts)], rules, jobs, tag)[0]
+    return prove_tables(job, reference, [(arc, edge, entry, pts)], rules, jobs, tag, costs)[0]
 
 
-def verify(job, reference, measurement, rules, jobs, midpoints, tag="r0", known=None):
+def verify(job, reference, measurement, rules, jobs, midpoints, tag="r0", known=None, costs=None):
     """Proof results of every constraint table, reusing results already in known."""
     known = {} if known is None else known
     tables_, work = [], []
@@ -394,7 +472,8 @@ def verify(job, reference, measurement, rules, jobs, midpoints, tag="r0", known=
         if todo:
             work.append((arc, edge, entry, todo))
     if work:
-        for (arc, edge, _, todo), judged in zip(work, prove_tables(job, reference, work, rules, jobs, tag)):
+        judged_tables = prove_tables(job, reference, work, rules, jobs, tag, costs)
+        for (arc, edge, _, todo), judged in zip(work, judged_tables):
             for point, result in zip(todo, judged):
                 known[_key(arc["timing_type"], edge, point)] = result
     return {f"{arc['timing_type']} {edge}_constraint": [known[_key(arc["timing_type"], edge, point)] for point in pts]
@@ -420,51 +499,52 @@ def failing_midpoints(results):
     return clock, data
 
 
-def add_points(job, arc, entry, clock_values, data_values, jobs, tag):
+def add_points(job, arc, entry, clock_values, data_values, jobs, tag, costs=None):
     """Search the new rows and columns of one arc, both edges and every state, and grow its tables."""
-    return grow(job, [(arc, entry, clock_values, data_values)], jobs, tag)[0]
+    return grow(job, [(arc, entry, clock_values, data_values)], jobs, tag, costs)[0]
 
 
-def grow(job, items, jobs, tag):
+def grow(job, items, jobs, tag, costs=None):
     """add_points for several arcs in one pool run: items holds (arc, entry, clock values, data values).
-    Returns the number of new index points of each arc."""
+    Every new point of one state table goes into one search deck, row by row, and starts from that
+    state's table interpolated there. Returns the number of new index points of each arc."""
     plans, built = [], []
     for arc, entry, clock_values, data_values in items:
         index_1 = sorted(set(entry["index_1"]) | clock_values)
         index_2 = sorted(set(entry["index_2"]) | data_values)
         old = {(clock, data) for clock in entry["index_1"] for data in entry["index_2"]}
         new = [(clock, data) for clock in index_1 for data in index_2 if (clock, data) not in old]
-        rows = {}
-        for clock, data in new:
-            rows.setdefault(clock, []).append((clock, data))
         edges = [edge for edge in ("rise", "fall") if f"{edge}_constraint" in entry["tables"]]
-        for edge in edges:
+        pin = [] if arc["pin"] == job.description["store"]["pin"] else [arc["pin"]]
+        for edge in edges if new else []:
             per_state = _per_state(entry, edge, len(arc[edge]))
             for number, state in enumerate(arc[edge]):
-                for position, row in enumerate(rows.values()):
-                    starts = [tables.interpolate(entry["index_1"], entry["index_2"], per_state[number], clock, data)
-                              * 1e3 for clock, data in row]
-                    name = job.name("refine", arc["timing_type"], edge, f"state{number}", tag, str(position))
-                    built.append((arc["timing_type"], edge, number, row,
-                                  job.search_deck(arc, edge, state, row, name, starts=starts)))
+                starts = [round(tables.interpolate(entry["index_1"], entry["index_2"], per_state[number], clock, data)
+                                * 1e3, 4) for clock, data in new]
+                name = job.name("refine", *pin, arc["timing_type"], edge, f"state{number}", tag)
+                built.append((arc["timing_type"], edge, number, new,
+                              job.search_deck(arc, edge, state, new, name, starts=starts)))
         plans.append((arc, entry, index_1, index_2, new, edges))
 
-    slowest_first = sorted(built, key=lambda item: (-item[3][0][0], -len(item[3])))
-    results = pool.run_decks([deck_ for *_, deck_ in slowest_first], jobs=jobs, cache_dir=str(job.build / "cache"),
+    largest_first = sorted(built, key=lambda item: -len(item[3]))
+    results = pool.run_decks([deck_ for *_, deck_ in largest_first], jobs=jobs, cache_dir=str(job.build / "cache"),
                              work_dir=str(job.build / "run"))
     job.retried += pool.retries({name: result for name, result in results.items() if result.status == "ok"})
     found = {}
-    for timing_type, edge, number, row, deck_ in built:
+    for timing_type, edge, number, new, deck_ in built:
         result = results[deck_.name]
         if result.status != "ok":
             raise ProofError(f"{deck_.name}: {result.reason}")
         outcomes = search.audit_all(result.lines, job.limits)
-        for position, point in enumerate(row):
-            outcome = outcomes.get(position)
-            if outcome is None or not outcome.ok:
-                reason = "missing" if outcome is None else outcome.reason
-                raise ProofError(f"{deck_.name}: added point {point} failed its search ({reason})")
+        if sorted(outcomes) != list(range(len(new))):
+            raise ProofError(f"{deck_.name}: points {sorted(outcomes)} in the log, {len(new)} searched")
+        for position, point in enumerate(new):
+            outcome = outcomes[position]
+            if not outcome.ok:
+                raise ProofError(f"{deck_.name}: added point {point} failed its search ({outcome.reason})")
             found[(timing_type, edge, number, point)] = round(outcome.value * 1e-3, 7)
+    if costs is not None and built:
+        costs["searches"].add([results[deck_.name] for *_, deck_ in built], sum(len(plan[4]) for plan in plans))
 
     counts = []
     for arc, entry, index_1, index_2, new, edges in plans:
@@ -486,11 +566,12 @@ def grow(job, items, jobs, tag):
     return counts
 
 
-def refine(job, reference, measurement, rules, jobs):
+def refine(job, reference, measurement, rules, jobs, costs=None):
     """Prove every index point and midpoint, add index points where a midpoint fails, and repeat."""
     known, rounds = {}, []
     for number in range(rules["max_rounds"] + 1):
-        report = verify(job, reference, measurement, rules, jobs, midpoints=True, tag=f"r{number}", known=known)
+        report = verify(job, reference, measurement, rules, jobs, midpoints=True, tag=f"r{number}", known=known,
+                        costs=costs)
         described = {arc["timing_type"]: arc for arc in job.description.get("constraint", [])}
         added = {}
         for name, results in report.items():
@@ -505,7 +586,7 @@ def refine(job, reference, measurement, rules, jobs):
         items = [(described[entry["timing_type"]], entry, *added[entry["timing_type"]])
                  for entry in measurement["arcs"]
                  if entry["kind"] == "constraint" and entry["timing_type"] in added]
-        searched = grow(job, items, jobs, f"r{number + 1}")
+        searched = grow(job, items, jobs, f"r{number + 1}", costs)
         rounds.append({arc["timing_type"]: {"index_1": sorted(clock), "index_2": sorted(data), "searched": count}
                        for (arc, _, clock, data), count in zip(items, searched)})
     return report, rounds
@@ -592,17 +673,20 @@ def main(argv=None):
             measurement = chosen(json.loads(path.read_text()), args.arcs)
             if measurement.get("criterion", {}).get("name") != job.criterion:
                 raise ProofError(f"{path}: criterion {measurement.get('criterion')} is not {job.criterion}")
+            costs = new_costs()
             if args.refine:
-                report, rounds = refine(job, reference, measurement, rules, args.jobs)
+                report, rounds = refine(job, reference, measurement, rules, args.jobs, costs)
                 measure.write(measurement, path)
             else:
-                report = verify(job, reference, measurement, rules, args.jobs, midpoints=not args.sample)
+                report = verify(job, reference, measurement, rules, args.jobs, midpoints=not args.sample, costs=costs)
                 rounds = []
             folder = args.build + "/extracted" + ("/sample" if args.sample else "") + f"/proof/{args.corner}"
             out = measure.write({"cell": cell, "reference": str(reference),
                                  "reference_sha256": netlist.file_sha256(reference),
                                  "rules": rules, "criterion": job.criterion, "rounds": rounds,
                                  "retried_transients": job.retried, "misses": misses_by_arc(report),
+                                 "settings": dict(decks.CONSTRAINT_SETTINGS), "layout": dict(job.spec["layout"]),
+                                 "cost": {kind: cost.record() for kind, cost in costs.items()},
                                  "tables": report},
                                 Path(folder) / f"{cell}.json")
             missed = failures(report)
@@ -611,7 +695,10 @@ def main(argv=None):
             results = [result for table in report.values() for result in table]
             held = sum(result["proof"]["proved"] and (result["property"] is None or result["property"]["held"])
                        for result in results)
-            print(f"{out}: {held} of {len(results)} points held, {len(rounds)} refinement round(s)")
+            spent = costs["proofs"].record()
+            print(f"{out}: {held} of {len(results)} points held, {len(rounds)} refinement round(s); "
+                  f"{spent['decks']} proof decks, {spent['transients']} transients and "
+                  f"{spent['core_seconds']:.1f} core-seconds for {spent['points']} points")
             status = status or (1 if missed else 0)
     except (ProofError, measure.MeasureError, netlist.NetlistError, decks.DeckError, ValueError) as error:
         print(f"proof: {error}", file=sys.stderr)

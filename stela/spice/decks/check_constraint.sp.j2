@@ -18,6 +18,7 @@ cload q 0 {{ load_pf }}p
 .control
 set num_threads=1
 option reltol={{ reltol }} abstol={{ abstol }} method={{ method }}
+save v(q)
 
 let supply = {{ vdd }}
 let tmax = {{ tmax_ps }}p

@@ -1,12 +1,9 @@
-{% if general -%}
 * stela {{ cell }} constraint searches {{ variant }} {{ corner }}
 {% for line in described -%}
 * point {{ loop.index0 }}: {{ line }}
 {% endfor -%}
-{% else -%}
-* stela {{ cell }} {{ pin }} {{ timing_type }} {{ constraint }} q={{ state.q }} {{ state.class }} {{ variant }} {{ corner }}
-{% endif -%}
 {% import "retry.j2" as retry with context -%}
+{% import "layout.j2" as layout with context -%}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
@@ -17,33 +14,35 @@ vvdd vdd 0 {{ vdd }}
 * transients at the ramp's corners (Timestep too small on the source's branch)
 vclk clk_source 0 pwl(0 0 1n 0)
 rclk clk_source clk 1
-{% if general -%}
 * every other input is a ramp too, altered for each run: its store level, its level after the
 * store, and its level after the measured edge (the same unless it is the constrained pin)
 {% for net in inputs -%}
 v{{ net }} {{ net }}_source 0 pwl(0 0 1n 0)
 r{{ net }} {{ net }}_source {{ net }} 1
 {% endfor -%}
-{% else -%}
-vdat dat_source 0 pwl(0 0 1n 0)
-rdat dat_source dat 1
-{% for name, level in side.items() -%}
-vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
-{% endfor -%}
-{% endif -%}
 xdut {{ ports|join(" ") }} {{ cell }}
 cload q 0 {{ load_pf }}p
 
 .control
 set num_threads=1
 option reltol={{ reltol }} abstol={{ abstol }} method={{ method }}
+save v(q)
 
-* points: clock slew, data slew (s); the trailing 0 keeps a one-point row a vector
+* points: clock slew, data slew (s) and row; the points of a row share one relaxed reference,
+* run with the row's slowest data slew and clear of its largest start guess (ps)
 compose sclk values {{ points|map(attribute=0)|vector }} 0
 compose sdat values {{ points|map(attribute=1)|vector }} 0
+compose prow values {{ rows|vector }} 0
+compose rdat values {{ row_data|vector }} 0
+compose rbase values {{ row_base|vector }} 0
 let npoint = {{ points|length }}
 let supply = {{ vdd }}
-{%- if general %}
+* the store pulse and every level set before the measured edges ramp at the fastest index slew
+let rf = {{ fast_s }} / 0.6
+let pulsew = {{ pulse_ns }}n
+let low = {{ low_ns }}n
+let gap = {{ gap_ns }}n
+let setlead = {{ level_ns }}n
 * per point: the trial's kind (1 for a hold or removal), the Q level it must leave and whether
 * it is a keep, then the same for its reference run
 compose thold values {{ trial_hold|vector }} 0
@@ -73,30 +72,29 @@ let pulse = 1
 let v0 = 0
 let v1 = 0
 let v2 = 0
-{%- else %}
-let store = {{ state.q }}
-let before = {{ before }}
-let after = {{ after }}
-let captured = {{ captured }}
-let keep = {{ 1 if state.class == "keep" else 0 }}
-let hold = {{ 1 if kind == "hold" else 0 }}
-{%- endif %}
 let pushout = {{ 1 if criterion == "pushout" else 0 }}
 let fraction = {{ pushout_fraction }}
 let settle = {{ t_settle_ns }}n
 let rail = {{ rail_fraction }}
-let start = {{ start_ps }}
 let step0 = {{ step_ps }}
+let leaststep = {{ least_step_ps }}
 let maxbracket = {{ max_bracket }}
 let maxbisect = {{ max_bisect }}
 let resolution = {{ resolution_ps }}
 let agree = {{ agree_ps }}
 let maxrelax = {{ max_relaxed }}
 let tmax = {{ tmax_ps }}p
-{% if starts %}
-* start guess of every point (ps)
-compose sguess values {{ starts|vector }} 0
-{% endif %}
+
+* start guess of every point (ps): gconst + found[ga] + found[gb] - found[gc] where the three
+* are found, else gfall; found holds 0, the answers of other decks, then this deck's answers
+compose gconst values {{ guess_const|vector }} 0
+compose ga values {{ guess_a|vector }} 0
+compose gb values {{ guess_b|vector }} 0
+compose gc values {{ guess_c|vector }} 0
+compose gfall values {{ guess_fall|vector }} 0
+compose found values {{ known|vector }} {{ ([0] * (points|length))|vector }} 0
+compose fok values {{ ([1] * (known|length))|vector }} {{ ([0] * (points|length))|vector }} 0
+let nknown = {{ known|length }}
 {% if listed %}
 * listed offsets (ps) of every point, from tfirst[point], tcount[point] of them
 compose toff values {{ listed|sum(start=[])|vector }} 0
@@ -106,11 +104,19 @@ compose tcount values {{ listed|map("length")|vector }} 0
 
 * state of the search
 let point = 0
-let guess = start
+let row = -1
+let fresh = 1
+let guess = 0
+let pguess = 0
+let k = 0
+let step = step0
+let lastmiss = 0
+let havemiss = 0
 let phase = 0
 let relaxed = 0
 let ckqref = 0
 let q90ref = 0
+let checkref = 0
 let nrelax = 0
 let n = 0
 let x = 0
@@ -125,66 +131,55 @@ let bisect = 0
 while point < npoint
   let rc = sclk[point] / 0.6
   let rd = sdat[point] / 0.6
-{%- if general %}
+
+  * a point starts its search once its row has a reference
+  if (phase = 2) & (fresh = 1)
+    let fresh = 0
+    let n = 0
+    let havepass = 0
+    let havefail = 0
+    let bracket = 0
+    let bisect = 0
+    let guess = gfall[point]
+    if (fok[ga[point]] = 1) & (fok[gb[point]] = 1) & (fok[gc[point]] = 1)
+      let guess = gconst[point] + found[ga[point]] + found[gb[point]] - found[gc[point]]
+    end
+    let step = step0
+    if havemiss = 1
+      let step = max(leaststep, lastmiss / 2)
+    end
+{%- if listed %}
+    let x = toff[tfirst[point]]
+{%- else %}
+    let x = guess
+{%- endif %}
+    let pguess = x
+    let q90print = q90ref * 1e12
+    echo "STELA REF point=$&point row=$&row offset_ps=$&relaxed ckq_ps=$&ckqref q90_ps=$&q90print check_ps=$&checkref status=ok"
+  end
+
+  * the reference runs take the row's slowest data slew
   let hold = thold[point]
   let captured = tcapt[point]
   let keep = tkeep[point]
   if phase < 2
+    let rd = rdat[point] / 0.6
     let hold = rhold[point]
     let captured = rcapt[point]
   end
-{%- endif %}
 
   * offset of this run (ps)
-{% if starts %}
-  if (phase = 0) & (nrelax = 0)
-    let guess = sguess[point]
-  end
-{% endif %}
   if phase = 0
     if nrelax = 0
-      let relaxed = abs(guess) + 2e12 * max(rc, rd) + 50
+      let relaxed = rbase[point] + 2e12 * max(rc, rd) + 50
     end
     let x = relaxed
   end
   if phase = 1
     let x = 2 * relaxed
   end
-{%- if not general %}
-
-  * stored value, and reference runs capture from the opposite value
-  let qinit = store
-  if phase < 2
-    let qinit = 1 - captured
-  end
-{%- endif %}
-
-  * timing layout: store edge, data move to its level before the edge, measured edge
-  let ts = 0.1n
-  let tfall = ts + rc + 1n
-  let tb = ts + rc / 2 + 1n
-  let offset = x * 1e-12
-  let lead = offset
-  if hold = 1
-    let lead = -offset
-  end
-  let ca = max(tfall + rc + 0.5n, tb + rd + 0.2n) + rc / 2
-  let cb = tb + rd + 0.2n + rd / 2 + lead
-  let tc = max(ca, cb)
-  let td = tc - lead
-  let tstop = max(tc, td) + rc + rd + 3n
-  if phase > 1
-    let tstop = max(max(tc, td) + q90ref, tc + rc / 2) + settle
-  end
-  let twin = tstop
-  let tstop = tstop + 0.05n
-
-  let c1 = ts + rc
-  let c2 = tfall + rc
-  let c3 = tc - rc / 2
-  let c4 = tc + rc / 2
-  alter @vclk[pwl] = [ 0 0 $&ts 0 $&c1 $&supply $&tfall $&supply $&c2 0 $&c3 0 $&c4 $&supply ]
-{%- if general and unstored %}
+{{ layout.run(own_store) }}
+{%- if unstored %}
   let pulse = tpulse[point]
   if phase < 2
     let pulse = rpulse[point]
@@ -193,10 +188,6 @@ while point < npoint
     alter @vclk[pwl] = [ 0 0 $&c3 0 $&c4 $&supply ]
   end
 {%- endif %}
-{%- if general %}
-  let b1 = tb + rd
-  let d1 = td - rd / 2
-  let d2 = td + rd / 2
 {%- for net in inputs %}
 {%- set k = loop.index0 %}
   let v0 = pin{{ k }}s[point] * supply
@@ -209,17 +200,8 @@ while point < npoint
   end
   alter @v{{ net }}[pwl] = [ 0 $&v0 $&tb $&v0 $&b1 $&v1 $&d1 $&v1 $&d2 $&v2 ]
 {%- endfor %}
-{%- else %}
-  let v0 = qinit * supply
-  let v1 = before * supply
-  let v2 = after * supply
-  let b1 = tb + rd
-  let d1 = td - rd / 2
-  let d2 = td + rd / 2
-  alter @vdat[pwl] = [ 0 $&v0 $&tb $&v0 $&b1 $&v1 $&d1 $&v1 $&d2 $&v2 ]
-{%- endif %}
 
-{{ retry.tran(method, "twin", "  ") }}
+{{ retry.tran(method, "twin", "  ", steps=true) }}
 
   * judge: level at the window end first, edges only after a right level
   let mtq = -1
@@ -254,7 +236,8 @@ while point < npoint
         meas tran mt90 when v(q)={{ 0.1 * vdd }} cross=last
       end
     else
-      let from = min(tc, td) - max(rc, rd)
+      * from the start of the first measured edge, after the store has settled
+      let from = min(tc - rc / 2, td - rd / 2)
       if captured = 1
         meas tran mpeak min v(q) from=$&from to=$&twin
         if mpeak < (1 - rail) * supply
@@ -288,49 +271,39 @@ while point < npoint
   let q90 = $vq90
   let right = $vright
 
-  * reference runs, doubling the relaxed offset until two runs agree
+  * reference runs of a row, doubling the relaxed offset until two runs agree
+  let rowfail = 0
   if phase = 0
     let ckqref = ckq
     let q90ref = q90
     if (right = 0) | (ckq < 0)
       let nrelax = nrelax + 1
-      if nrelax > maxrelax
-        echo "STELA REF point=$&point offset_ps=$&x ckq_ps=nan q90_ps=nan check_ps=nan status=fail"
-        echo "STELA POINT point=$&point pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=noref"
-        let point = point + 1
-        let nrelax = 0
-      else
-        let relaxed = 2 * relaxed
-      end
+      let relaxed = 2 * relaxed
     else
       let phase = 1
+    end
+    if nrelax > maxrelax
+      let rowfail = 1
     end
   else
   if phase = 1
     let same = 0
+    let checkref = ckq
     if (right = 1) & (ckq > 0)
       if abs(ckq - ckqref) <= agree
         let same = 1
       end
     end
     if same = 1
-      let q90print = q90ref * 1e12
-      echo "STELA REF point=$&point offset_ps=$&relaxed ckq_ps=$&ckqref q90_ps=$&q90print check_ps=$&ckq status=ok"
+      let row = prow[point]
       let phase = 2
-      let n = 0
-      let x = guess
       let nrelax = 0
     else
       let nrelax = nrelax + 1
+      let relaxed = 2 * relaxed
+      let phase = 0
       if nrelax > maxrelax
-        echo "STELA REF point=$&point offset_ps=$&relaxed ckq_ps=$&ckqref q90_ps=nan check_ps=$&ckq status=fail"
-        echo "STELA POINT point=$&point pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=noref"
-        let point = point + 1
-        let nrelax = 0
-        let phase = 0
-      else
-        let relaxed = 2 * relaxed
-        let phase = 0
+        let rowfail = 1
       end
     end
   else
@@ -350,16 +323,17 @@ while point < npoint
   if ckq > 0
     set ckqword = "$&ckq"
   end
-{% if listed %}
+{%- if listed %}
   set phaseword = listed
-{% else %}
+{%- else %}
   set phaseword = bisect
   if phase = 2
     set phaseword = bracket
   end
-{% endif %}
+{%- endif %}
   echo "STELA TRIAL point=$&point phase=$phaseword n=$&n offset_ps=$&x level=$&level ckq_ps=$ckqword verdict=$word"
-{% if listed %}
+  let done = 0
+{%- if listed %}
 
   * next listed offset, or the next point
   let n = n + 1
@@ -367,12 +341,9 @@ while point < npoint
     let x = toff[tfirst[point] + n]
   else
     echo "STELA POINT point=$&point pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=listed"
-    let point = point + 1
-    let phase = 0
-    let nrelax = 0
-    let n = 0
+    let done = 4
   end
-{% else %}
+{%- else %}
   if verdict = 1
     if (havepass = 0) | (x < passend)
       let passend = x
@@ -385,7 +356,6 @@ while point < npoint
     let havefail = 1
   end
 
-  let done = 0
   if phase = 2
     if n = 0
       let first = verdict
@@ -400,9 +370,9 @@ while point < npoint
       else
         let n = n + 1
         if first = 1
-          let x = x - step0 * 2 ^ (n - 1)
+          let x = x - step * 2 ^ (n - 1)
         else
-          let x = x + step0 * 2 ^ (n - 1)
+          let x = x + step * 2 ^ (n - 1)
         end
       end
     end
@@ -422,30 +392,67 @@ while point < npoint
     end
   end
 
+  * a closed search passes its answer and its miss to the next point
+  if done = 1
+    echo "STELA POINT point=$&point pass_ps=$&passend fail_ps=$&failend bracket=$&bracket bisect=$&bisect status=closed"
+    let lastmiss = abs(passend - pguess)
+    let havemiss = 1
+    let k = nknown + point
+    let found[k] = passend
+    let fok[k] = 1
+  end
+  if done = 2
+    set password = nan
+    set failword = nan
+    if havepass = 1
+      set password = "$&passend"
+    end
+    if havefail = 1
+      set failword = "$&failend"
+    end
+    echo "STELA POINT point=$&point pass_ps=$password fail_ps=$failword bracket=$&bracket bisect=0 status=unclosed"
+  end
+  if done = 3
+    echo "STELA POINT point=$&point pass_ps=$&passend fail_ps=$&failend bracket=$&bracket bisect=$&bisect status=count"
+  end
+  if done > 1
+    let havemiss = 0
+  end
+{%- endif %}
+
+  * next point, which shares the reference while it stays in the row
   if done > 0
-    if done = 1
-      echo "STELA POINT point=$&point pass_ps=$&passend fail_ps=$&failend bracket=$&bracket bisect=$&bisect status=closed"
-      let guess = passend
-    end
-    if done = 2
-      echo "STELA POINT point=$&point pass_ps=nan fail_ps=nan bracket=$&bracket bisect=0 status=unclosed"
-      let guess = start
-    end
-    if done = 3
-      echo "STELA POINT point=$&point pass_ps=$&passend fail_ps=$&failend bracket=$&bracket bisect=$&bisect status=count"
-      let guess = start
-    end
     let point = point + 1
+    let fresh = 1
+    let phase = 2
+    if prow[point] <> row
+      let phase = 0
+      let nrelax = 0
+    end
+  end
+  end
+  end
+
+  * a row whose reference fails fails every point of the row by name
+  if rowfail = 1
+    let failed = prow[point]
+    let more = 1
+    while more = 1
+      echo "STELA REF point=$&point row=$&failed offset_ps=$&relaxed ckq_ps=nan q90_ps=nan check_ps=nan status=fail"
+      echo "STELA POINT point=$&point pass_ps=nan fail_ps=nan bracket=0 bisect=0 status=noref"
+      let point = point + 1
+      let more = 0
+      if point < npoint
+        if prow[point] = failed
+          let more = 1
+        end
+      end
+    end
+    let row = -1
     let phase = 0
     let nrelax = 0
-    let havepass = 0
-    let havefail = 0
-    let bracket = 0
-    let bisect = 0
-    let n = 0
-  end
-{% endif %}
-  end
+    let fresh = 1
+    let havemiss = 0
   end
 end
 echo "STELA END"

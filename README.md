@@ -33,13 +33,14 @@ Both create `.venv` and install the package with its test extras, so nothing els
 | prove and refine | `python -m stela.verify.proof --refine CELL` (dfxtp_1 only, `PROOF_CELLS`) | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
 | both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
-| reports | `python -m stela.report.constraints`, `python -m stela.report.energy`, `make handchecks`, `python -m stela.report.kit`, `python -m stela.verify.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
+| reports | `python -m stela.report.constraints`, `python -m stela.report.energy`, `make handchecks`, `make layout`, `python -m stela.report.kit`, `python -m stela.verify.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/layout_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
+| benchmark | `make bench` (`PREVIOUS=REV` measures that commit's code as well) | `reports/bench_tt.md` |
 | CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index, proved on signoff's netlist, and dfrtp_4 at the one delay and constraint point its description names, all compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
-`make lib` runs every step up to the reports in that order. The cells with inputs beside the clock and the store pin (dfrtp_4 now, sdfxtp_1 and edfxtp_1 later) are searched as doc/searches.rst describes: every input is a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
+`make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4 now, sdfxtp_1 and edfxtp_1 later) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
 
-Decks are Jinja2 templates in `stela/spice/decks/`. A constraint deck loads the models once and searches a row of points, each starting from its neighbour's answer. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
+Decks are Jinja2 templates in `stela/spice/decks/`. A constraint deck loads the models once (about 6.5 s) and searches many points. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
 Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The simulator settings of every timing deck are in `stela/spec.toml` ([simulator]): reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with abstol 1e-10. The first three were chosen by the jitter study in reports/jitter_tt.md, which sweeps dfxtp_1's CK-to-Q against offset in 0.05 ps steps across the pushout point, requires the criterion's jitter to stay at most half of 0.05 ps, and then requires the seven CK-to-Q rows to run without an aborted transient. abstol is 100 times ngspice's default because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
 
