@@ -215,9 +215,9 @@ class Searches:
         return result
 
     def fine_decks(self, coarse, results):
-        """The second pass: every other point of each state table in one deck, the middle row first
-        and then outward, each point starting from the finished table beside it or from the coarse
-        subgrid interpolated on log slew axes (DR20)."""
+        """The second pass: every other point of each state table whose coarse pass is given, in one
+        deck, the middle row first and then outward, each point starting from the finished table
+        beside it or from the coarse subgrid interpolated on log slew axes (DR20)."""
         index = self.job.index
         rows, columns = len(index["constraint"]), len(index["data"])
         if rows == 1 and columns == 1:
@@ -227,6 +227,8 @@ class Searches:
         result = []
         for arc, edge, number, state in self.tables():
             key = (arc["pin"], arc["timing_type"], edge, number)
+            if not any((key, i, j) in found for i in sub_rows for j in sub_columns):
+                continue
             known = {(i, j): value_of(found[(key, i, j)]) for i in sub_rows for j in sub_columns}
             grid = [[known[(i, j)] for j in sub_columns] for i in sub_rows]
             interpolated = starts_.log_bilinear([index["constraint"][i] for i in sub_rows],
