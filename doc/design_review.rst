@@ -71,8 +71,9 @@ Findings DR1 to DR10
        search of every point in verification put the sample, verification
        and faults at 70 to 100 minutes, against 60.
      - high
-     - Built. The searches of a row run inside one deck, which loads the
-       models once and starts each point from its finished neighbour.
+     - Built. The searches of a state table run inside two decks, its 3 by 3
+       subgrid and then every other point, which load the models once each
+       and start each point from answers already found.
        Verification proves a written value S with two trials on signoff's
        own netlist, S + 2 ps passing and S - 2 ps failing, in decks of its
        own (stela/spice/decks/ff_proof.sp.j2, judged in stela/verify/proof.py).
@@ -118,13 +119,16 @@ Findings DR1 to DR10
        14 rounds rather than 8. A 0.25 ps resolution is close to the
        simulator's own jitter, where a reversal would have dropped the arc.
      - medium
-     - Built. Searches run inside the deck and start from the finished
-       neighbour, and the audit reports a reversal as a failure, never as
-       convergence. The jitter study sweeps dfxtp_1's CK-to-Q against offset in
-       0.05 ps steps across the pushout point at a fast and a 1.5 ns slew pair,
-       and sets reltol, the maximum step and the method of every timing deck
-       (reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with a
-       worst jitter of 0.0050 ps over the two pairs). The study found
+     - Built. Searches run inside the deck and start from answers already
+       found, and the audit reports a reversal as a failure, never as
+       convergence. The settings study sweeps dfxtp_1's CK-to-Q against offset
+       in 0.05 ps steps across the pushout point at the four corner slew pairs
+       under 40 settings, and chooses the one with the fewest time steps whose
+       jitter is under 0.05 ps and whose pushout offset lies within 0.125 ps
+       of a 0.25 ps step's: reltol 1e-6, a 5 ps maximum step and the
+       trapezoidal method for the constraint decks (worst jitter 0.0121 ps,
+       worst offset difference 0.100 ps). The delay, clear and energy decks
+       keep reltol 1e-3 and a 1 ps step from the first study. That study found
        transients that ngspice aborted (Timestep too small) and whose missing
        level had been read as a failing trial. Every input now reaches its pin
        through 1 ohm, abstol is 1e-10, a transient that gives up before its
@@ -390,12 +394,99 @@ Findings after the first landing
        the ``.control`` loop, so one deck holds points of several state
        tables: the CI sample of dfrtp_4, one point of each of its eight
        tables, runs in two decks. ``stela characterise`` runs all the cells
-       of a call through one pool. A proof deck carries a whole row of
-       points after one model load, and CI proves only dfxtp_1's sample.
+       of a call through one pool. A search or proof deck carries a whole
+       state table after one model load, and CI proves only dfxtp_1's
+       sample.
        The unseen points come with the calculator.
      - The CI step times in the README (54 min 39 s in all on two cores,
        run on commit 894dea1; dfxtp_1's and dfrtp_4's extracted sample
        21 min 9 s in one pool).
+
+Findings on the cost of a point
+-------------------------------
+
+After the second turn a constraint point cost 16 transients and 27
+core-seconds, and the plan was changed to lay trials out with fast store
+edges, share the relaxed reference along a row, start brackets warm, choose
+the simulator settings by cost, and refine until every proof holds. One
+fresh reviewer read that change with the specification and reported four
+faults. Two belong to the cheaper points and are built; the other two come
+with the refinement of every cell's tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - dlxtp_1 setup_falling times D-to-Q from D, and the kit's D-to-Q fall
+       grows from 196 ps at D 0.01 ns to 531 ps at 1.5 ns. A reference
+       shared along the row at the slowest D edge sets a limit of 584 ps at
+       D 0.01 ns, and shared at the fastest, every trial at D 1.5 ns fails.
+     - high
+     - Built for the flip-flops. The points of one clock slew of one state
+       table that follow each other in a deck share one relaxed run and its
+       check, with the row's slowest data slew, because CK-to-Q does not
+       depend on the data slew once the data has settled. Every point
+       echoes the row's reference with its row, and the audit refuses two
+       references in a row. A transparent table will make every point a row
+       of its own (doc/searches.rst, Reference runs).
+     - reports/layout_tt.md, Shared reference (three points of one row of
+       dfxtp_1's setup rise, each against its own reference);
+       tests/test_search.py ``test_a_shared_reference_whose_check_disagrees_fails_its_row``,
+       ``test_a_row_whose_relaxed_run_does_not_capture_fails_every_point``
+       and ``test_two_references_in_one_row_raise``; tests/test_proof.py
+       ``test_row_of_three_points_shares_one_reference``. The latch is not
+       yet covered (``stela:liberty:sky130_fd_sc_hd__dlxtp_1/tt/present``).
+   * - DR18
+     - sdfxtp_1 SCE setup_rising is the worst of two side states tens of ps
+       apart. If S - 2 ps had to fail in every state, the smaller state
+       would pass and every point would miss.
+     - high
+     - Built. A table written as the worst over several states passes its
+       proof when S + 2 ps passes in every state and S - 2 ps fails in at
+       least one (stela/verify/proof.py ``prove``).
+     - tests/test_proof.py ``test_earlier_trial_failing_in_one_state_proves``
+       and ``test_later_trial_failing_in_one_state_is_not_proved``, in both
+       orders of the states.
+   * - DR19
+     - A miss at an index point (F2's swapped rise and fall on dfrtp_4, a
+       proof deck's late D edge on dfxtp_1) is not cured by more points,
+       yet a refine-on-any-miss rule would run all four rounds of searches
+       before the cell left the library, in fault builds too.
+     - medium
+     - Not built yet. Refinement adds index values where a midpoint fails,
+       whatever its surrounding index points show, for one round
+       (``max_refine_rounds`` in stela/spec.toml); CI and the fault builds
+       already prove without refining. The rule comes with the refinement
+       of every cell's tables.
+     - Not yet covered (``constraints:refinement``).
+   * - DR20
+     - dfxtp_1 setup fall_constraint at CLK 0.01 ns runs 103, 319 and
+       621 ps at D 0.01, 0.5 and 1.5 ns (kit), so extrapolating along a row
+       from its two previous answers misses by 6 to 97 ps on the geometric
+       slew axis, 8 to 16 trials a point from a 1 ps step.
+     - medium
+     - Built. A table is searched in two passes of one deck each, the 3 by
+       3 subgrid first (the CI sample's points) and then every other point,
+       the middle row first. A point starts from v(i', j) + v(i, j') -
+       v(i', j') where its row neighbour and the two points beside them are
+       found, because rows run nearly parallel, else from the subgrid
+       interpolated on log slew axes, or in a refinement round from the
+       table being refined. The first bracket step is half the miss of the
+       deck's previous guess, at least 0.5 ps, and 5 ps where there is
+       none; the audit recomputes it from the log.
+     - tests/test_starts.py (the subgrid interpolated off the grid in both
+       axes and in the last interval, corners all different; the
+       parallelogram; a failed answer never referenced); tests/test_search.py
+       ``test_first_step_is_half_the_previous_miss_at_least_the_least_step``
+       (a miss just under and just over 1 ps) and
+       ``test_a_deck_that_takes_another_first_step_raises``;
+       reports/bench_tt.md, transients a searched point.
 
 Review of the energy plan
 -------------------------
@@ -626,3 +717,77 @@ S8 came later from signoff.
        ``test_recovery_starts_from_a_held_reset_with_no_store_pulse``;
        signoff's arcs check on the committed library; the removal second
        simulation (stela/verify/constraintchecks.py).
+
+Review of the cheaper searches
+------------------------------
+
+doc/searches.rst, with the fast store, the shared reference, the two passes
+and their start guesses, was read by one fresh reviewer who saw only the
+specification and that document. The reviewer ran five short ngspice decks
+on the kit's plain netlists (dfrtp_4 removal from a held reset, dfxtp_1's
+reference at two offsets and a trial's time steps, dlxtp_1's D-to-Q against
+D slew) and reasoned the rest. It reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - dfrtp_4 removal at slow RESET_B: just below the removal, Q leaves its
+       rail 0.7 to 1 ns after the clock, once RESET_B's slow ramp has passed
+       the cell's threshold. A keep window that closes before then passes a
+       failing trial.
+     - high
+     - Built. A keep trial's window also lasts until t_settle after its
+       data ramp has ended. The deck's window already ran t_settle past the
+       reference's Q 90 % time counted from the later edge, and the longer
+       window moved no removal or keep hold by more than 0.1 ps at seven
+       points of dfrtp_4 (a probe run of 2026-12-21, not kept).
+     - The layout macro stela/spice/decks/layout.j2, shared by the search
+       and proof decks; the removal table in the CI sample.
+   * - C2
+     - The audit refused two references in one row, while the plan gave the
+       latch's setup a reference a point, so one of the two could not hold.
+     - medium
+     - Stated. A transparent table makes every point a row of its own, so
+       each point keeps its own reference and the audit's rule holds.
+     - doc/searches.rst, Reference runs. The latch is not yet covered
+       (``stela:liberty:sky130_fd_sc_hd__dlxtp_1/tt/present``).
+   * - C3
+     - The plan judged capture trials by pushout in a run that names
+       pass-fail.
+     - medium
+     - None needed in the decks, where a capture trial is held to the
+       pushout limit only when the run names pushout; the plan did not say
+       so. A hold entry is the larger of its keep and capture states by
+       design, and F3 is caught on the setup tables, whose states are all
+       capture.
+     - tests/test_decks.py ``test_setup_search_closes_under_both_criteria``;
+       F3 in both signoff runs.
+   * - C4
+     - The plan did not say what a failed state gives a written entry, nor
+       how a start guess treats a failed coarse point.
+     - medium
+     - Stated. An entry with a failed state is a failure (``worst``). A
+       start guess never refers to a failed answer, the interpolation of a
+       subgrid cell with a failed corner gives none, and the point then
+       takes the fixed guess of its kind.
+     - tests/test_measure.py ``test_failed_side_state_leaves_the_entries_empty``,
+       tests/test_starts.py ``test_a_failed_answer_is_never_referenced`` and
+       ``test_a_missing_corner_gives_no_guess``.
+   * - C5
+     - The first step is half the previous point's miss whatever guess this
+       point uses, so a row's first point (interpolated, 7 to 12 ps off)
+       starts with the parallelogram's small step and the next point with
+       a large one, an estimated 25 % more trials in those two points.
+     - low
+     - Not adopted. The first step follows the rule of the Stela
+       architecture (Constraint search), half the miss of the deck's
+       previous guess, and the audit checks it. The transients a point are
+       measured with it in reports/bench_tt.md.
+     - reports/bench_tt.md.

@@ -200,7 +200,9 @@ def test_dfxtp_1_state_deck_is_the_text_of_its_cached_run():
     job = measure.Job(DFF, "extracted")
     root = str(measure.decks.pdk_root())
     assert job.state_deck().name == name
-    assert job.state_deck().text.replace(root, "PDK_ROOT") == (CASES / f"{name}.sp").read_text()
+    # the section library's path stands where the kit's library stood when the copy was made
+    text = job.state_deck().text.replace(job.common()["models"], str(measure.decks.models_path()))
+    assert text.replace(root, "PDK_ROOT") == (CASES / f"{name}.sp").read_text()
 
 
 def test_a_deck_of_several_tables_names_each_point_and_starts_each_search_afresh():

@@ -217,3 +217,34 @@ def test_constraint_settings_must_be_complete(tmp_path):
     path.write_text(head)
     with pytest.raises(ValueError, match="simulator.constraint"):
         deck._settings(path, "constraint")
+
+
+def test_section_library_reads_the_kit_models_of_its_section(tmp_path):
+    from stela.spice import deck
+    path = deck.section_library("tt", tmp_path)
+    text = path.read_text().splitlines()
+    assert text[1] == ".lib tt" and text[-1] == ".endl tt"
+    includes = [line.split('"')[1] for line in text if line.startswith(".include")]
+    assert includes and all(Path(name).is_absolute() and Path(name).is_file() for name in includes)
+    assert any(name.endswith("continuous/models_fet.spice") for name in includes)
+    assert any(name.endswith("continuous/parameters_fet_tt.spice") for name in includes)
+    # written once, and not again while the kit is unchanged
+    stamp = path.stat().st_mtime_ns
+    assert deck.section_library("tt", tmp_path) == path and path.stat().st_mtime_ns == stamp
+    with pytest.raises(deck.DeckError, match="no section"):
+        deck.section_library("nocorner", tmp_path)
+
+
+def test_section_library_simulates_to_the_same_digits(job_factory):
+    """One listed trial of dfxtp_1 with the kit's whole library and with its section alone."""
+    job = job_factory("pushout")
+    arc = next(a for a in job.description["constraint"] if a["timing_type"] == "setup_rising")
+    section = job.search_deck(arc, "rise", arc["rise"][0], [(0.01, 0.01)], job.name("section"), listed=[[80.0]])
+    kit = str(measure.decks.models_path())
+    whole = pool.Deck(job.name("whole"), section.text.replace(job.common()["models"], kit))
+    assert whole.text != section.text and f'.lib "{kit}" tt' in whole.text
+    results = pool.run_decks([section, whole], jobs=2, cache_dir=str(job.build / "cache"),
+                             work_dir=str(job.build / "run"), progress=False)
+    assert results[section.name].status == results[whole.name].status == "ok"
+    assert results[section.name].lines == results[whole.name].lines
+    assert any(line.startswith("STELA TRIAL") for line in results[section.name].lines)

@@ -482,7 +482,8 @@ def test_dfxtp_1_energy_deck_is_unchanged(tmp_path, monkeypatch):
     netlist.write_plain("sky130_fd_sc_hd__dfxtp_1", out_dir=tmp_path / "plain" / "netlists")
     job = measure.Job("sky130_fd_sc_hd__dfxtp_1", "plain", sample=True, build=tmp_path)
     deck, _ = job.energy_decks()[0]
-    models = str(decks.models_path())
+    # the section library's path stands where the kit's library stood when the copy was made
+    models = job.common()["models"]
     assert deck.text.replace(models, "MODELS") == (CASES / "dfxtp_1_row0.sp").read_text()
     assert deck.again.replace(models, "MODELS") == (CASES / "dfxtp_1_row0.again.sp").read_text()
 

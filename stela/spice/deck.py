@@ -75,6 +75,41 @@ def models_path(kit="sky130A"):
     return path
 
 
+def section_library(section, folder, kit="sky130A"):
+    """The kit library's one section as a library of its own, in folder, with every include made
+    absolute so that it still reads the kit's own model files.
+
+    ngspice reads every section of a library file when a deck asks for one, about 4.5 s of a
+    deck's load for sky130's combined library, while the section alone loads in a fraction of a
+    second and simulates to the same digits."""
+    source = models_path(kit)
+    lines = source.read_text().splitlines()
+    try:
+        start, end = lines.index(f".lib {section}"), lines.index(f".endl {section}")
+    except ValueError:
+        raise DeckError(f"{source} has no section {section!r}") from None
+    body = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc", ".lib"):
+            if words[0].lower() == ".lib" or len(words) != 2:
+                raise DeckError(f"{source} section {section}: cannot rewrite {line!r}")
+            included = (source.parent / words[1].strip("\"'")).resolve()
+            if not included.is_file():
+                raise DeckError(f"{source} section {section}: {included} not found")
+            line = f'{words[0]} "{included}"'
+        body.append(line)
+    text = "\n".join([f"* section {section} of {source}, with its includes made absolute (stela/spice/deck.py)",
+                      f".lib {section}", *body, f".endl {section}", ""])
+    path = Path(folder) / f"sky130_{section}.lib.spice"
+    if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text)
+        temporary.replace(path)
+    return path
+
+
 def kit_liberty(corner, kit="sky130A", library="sky130_fd_sc_hd"):
     if corner not in CORNERS:
         raise DeckError(f"unknown corner {corner!r}")

@@ -42,7 +42,7 @@ Both create `.venv` and install the package with its test extras, so nothing els
 
 Decks are Jinja2 templates in `stela/spice/decks/`. A constraint deck loads the models once (about 6.5 s) and searches many points. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
-Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The simulator settings of every timing deck are in `stela/spec.toml` ([simulator]): reltol 1e-3, a 1 ps maximum step and the trapezoidal method, with abstol 1e-10. The first three were chosen by the jitter study in reports/jitter_tt.md, which sweeps dfxtp_1's CK-to-Q against offset in 0.05 ps steps across the pushout point, requires the criterion's jitter to stay at most half of 0.05 ps, and then requires the seven CK-to-Q rows to run without an aborted transient. abstol is 100 times ngspice's default because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
+Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The constraint decks (search, proof and fine search) run at reltol 1e-6 with a 5 ps maximum step and the trapezoidal method ([simulator.constraint] in `stela/spec.toml`). The settings study in reports/jitter_tt.md chose them from 40 settings as the one with the fewest time steps whose jitter is under 0.05 ps and whose pushout offset lies within 0.125 ps of a 0.25 ps step's at the four corner slew pairs. The delay, clear and energy decks keep reltol 1e-3 and a 1 ps step ([simulator]), and so do the constraint second simulations. abstol is 1e-10 in both, 100 times ngspice's default, because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
 
 Energy and leakage follow doc/energy.rst. An output's rise_power and fall_power is the supply energy of the clock edge that switches it and of the clock's next falling edge, less the clock pin's own rise_power and fall_power at that slew, less leakage, less C_load * Vdd^2 / 2; an input pin's is its own edge with every output quiet, the greatest over the stored levels, and D has one table for each clock level (`when`), the one with the clock high carrying the master's flip at the next falling clock edge. Every edge of the energy deck (`stela/spice/decks/ff_energy.sp.j2`) has a slot of its own, and its window closes at the first end where Q is within 0.1 % of its rail and the energy moves by less than 0.1 fJ over a further 0.5 ns, at most 20 extensions ([energy] in `stela/spec.toml`; the energy decks take a 5 ps maximum step, which moved no event by more than 0.018 fJ from 1 ps in the study of reports/energy_tt.md). Leakage is the DC supply power of each stored state at gmin 1e-15 ([leakage]); at the timing decks' 1e-12 the gmin current was about 80 % of a state's leakage. Both signoff configurations run at the same gmin (`[spice] options`), so that signoff's leakage and energy checks judge the same quantity.
 
