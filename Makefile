@@ -64,7 +64,8 @@ lib: netlists
 	$(MODULE) stela.report.energy --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
 	$(MAKE) --no-print-directory constraintchecks
-	$(MAKE) --no-print-directory layout
+	# a layout check that misses (exit 1) stands on signoff/pending; an error (exit 2) stops
+	$(MAKE) --no-print-directory layout || [ $$? -eq 1 ]
 
 # rewrite a committed library from its committed measurement files
 relib:

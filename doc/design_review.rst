@@ -791,3 +791,59 @@ D slew) and reasoned the rest. It reported five faults.
        previous guess, and the audit checks it. The transients a point are
        measured with it in reports/bench_tt.md.
      - reports/bench_tt.md.
+
+Review of the model library
+---------------------------
+
+Every deck now reads the corner's section of the kit library through a
+library of its own under build/models, with the section's includes made
+absolute (README, Flow). One fresh reviewer read that change with the
+specification only. It compared the raw binary output of a dfxtp_1 transient
+and operating point with the kit's library and with the section library at
+tt, ss and tt_mm (identical to the last bit, 8.27 s against 1.20 s of load)
+and walked the include tree of every section. It reported three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ngspice looks a relative include up in its working folder before the
+       folder of the file that names it. Started from another folder whose
+       ``../../models`` held another section, a deck read that one with no
+       warning, and a hasher that resolved the path from the deck's folder
+       would have keyed the wrong file.
+     - medium
+     - None needed in the flow. The pool always starts ngspice in the deck's
+       own run folder, ``build/run/DECK``, from which both the deck's
+       relative paths and the cache key's walk resolve, and the walk follows
+       every nested include from the folder of the file that names it.
+       A deck run by hand from elsewhere is not a project run.
+     - tests/test_pool.py ``test_included_model_changes_key`` and
+       ``test_library_section_is_resolved``.
+   * - M2
+     - Two processes writing the section library at once could leave a
+       half-written file, and a stale file could give a cache hit.
+     - low
+     - None needed. The library is written only in the process that renders
+       the decks, to a temporary file that replaces it in one step, and is
+       rewritten whenever its text would differ. A half-written file made
+       ngspice exit with an error in every cut the reviewer tried, and a
+       failed run is never a trial. The key holds the library's text, which
+       names the kit's file, and every model file it includes.
+     - tests/test_decks.py ``test_section_library_reads_the_kit_models_of_its_section``.
+   * - M3
+     - The kit's ``mc`` section includes none of the corner files, so
+       ``sky130_fd_pr__special_nfet_01v8`` is undefined and a flip-flop
+       fails to simulate with it, copied or not. ``set rndseed`` in
+       .spiceinit did not repeat a run, ``.option seed`` in the deck did.
+     - low
+     - For the Monte Carlo release: use the ``tt_mm`` section with the
+       mismatch switch, and give the seed in the deck text so that it enters
+       the cache key.
+     - Not yet covered (``montecarlo:present``).

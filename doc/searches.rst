@@ -56,8 +56,13 @@ The clock low phase is long because nodes between stacked devices in the
 master float while the clock is low and drift for nanoseconds. With a
 0.5 ns low phase, dfxtp_1's hold rise with Q holding 1 came out 11 ps short
 at CLK 0.01 ns, D 0.12 ns (-56.7 against -68.1 ps), and the hold fall at
-D 1.5 ns 2 ps short. From a 3 ns low phase on, every point of the study in
-reports/layout_tt.md lies within the search's 0.25 ps of its answer at 8 ns.
+D 1.5 ns 2 ps short. From a 2 ns low phase on, six of the seven points of
+the study in reports/layout_tt.md lie within 0.01 ps of their answers at
+8 ns. The hold fall at D 1.5 ns, where CK-to-Q grows slowly with the
+offset, still drifts by about 0.05 ps a ns of low phase (0.31 ps from 3 to
+8 ns), which the study's 0.25 ps asks for and misses; it stands on
+signoff/pending as ``layout:low-phase``. A longer low phase costs 200 time
+steps a ns in every trial.
 The level set ends before the clock falls for the same reason: a slow level
 set that spans the clock's fall leaves a different charge on those nodes
 and moved the same hold by 1.6 ps.
@@ -131,7 +136,14 @@ The points of one clock slew of one state table that follow each other in a
 deck form a row, and the row shares one relaxed run and its check. The run
 takes the row's slowest data slew and an offset of the row's largest start
 guess plus two full ramps of the slower input plus 50 ps, because CK-to-Q
-does not depend on the data slew once the data has settled. Every point
+does not depend on the data slew once the data has settled. That holds
+within 0.005 ps in the setup and hold rows of reports/layout_tt.md, but not
+in dfrtp_4's recovery row: CK-to-Q there keeps falling slowly the longer
+RESET_B has been released, so the row's reference, released 5.15 ns before
+the clock, lies 1.27 ps below the fast point's own, released 0.37 ns before,
+though each passed its check at twice its offset. The shared one is the more
+relaxed of the two and is kept, and the difference stands on
+signoff/pending as ``layout:row-relaxed-run``. Every point
 echoes the row's reference on its own REF line with the row's number, and
 the audit refuses a log whose points of one row give two references. A row
 whose reference fails fails each of its points as a failed reference. A
@@ -179,6 +191,10 @@ the log and refuses a deck that took another.
 
 A refinement round searches its new rows and columns in one deck a state
 table, each point starting from the table being refined interpolated there.
+No vector of a deck holds more than 800 values, because ngspice 45's
+``compose`` took 800 and refused 1000, so a refinement or proof deck of a
+large table is cut into decks of whole rows (a refined 25 by 25 table's
+proofs take three decks a state).
 The CI sample of a cell with side inputs has one point a table, so one deck
 holds four tables and loads its models once for them; such a point starts
 from the fixed guess of its kind, never from a neighbour of another table.

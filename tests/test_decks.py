@@ -248,3 +248,45 @@ def test_section_library_simulates_to_the_same_digits(job_factory):
     assert results[section.name].status == results[whole.name].status == "ok"
     assert results[section.name].lines == results[whole.name].lines
     assert any(line.startswith("STELA TRIAL") for line in results[section.name].lines)
+
+
+def test_row_chunks_keep_whole_rows_where_they_fit():
+    from stela.spice import deck
+    points = [(clock, data) for clock in range(5) for data in range(7)]
+    chunks = deck.row_chunks(points, lambda point: point[0], limit=15)
+    assert [len(chunk) for chunk in chunks] == [14, 14, 7]
+    assert sum(chunks, []) == points
+    # a row longer than the limit is cut, and no chunk passes it
+    assert [len(chunk) for chunk in deck.row_chunks(points, lambda point: point[0], limit=5)] == [5, 2] * 5
+    sized = deck.row_chunks(points, lambda point: point[0], size=lambda point: 3, limit=21)
+    assert [len(chunk) for chunk in sized] == [7] * 5
+
+
+def test_a_point_larger_than_a_deck_vector_fails():
+    from stela.spice import deck
+    with pytest.raises(deck.DeckError):
+        deck.row_chunks([(0, 0)], lambda point: point[0], size=lambda point: 801)
+
+
+def test_a_search_deck_refuses_more_points_than_a_vector_holds(job_factory):
+    from stela.spice import deck
+    job = job_factory("pushout")
+    arc = next(a for a in job.description["constraint"] if a["timing_type"] == "setup_rising")
+    points = [(0.01, 0.01)] * (deck.MAX_VECTOR + 1)
+    with pytest.raises(measure.MeasureError, match="overfill"):
+        job.search_deck(arc, "rise", arc["rise"][0], points, "many", starts=[50.0] * len(points))
+    # the largest deck that fits renders
+    fits = points[:deck.MAX_VECTOR - 1]
+    assert job.search_deck(arc, "rise", arc["rise"][0], fits, "fits", starts=[50.0] * len(fits)).text
+
+
+def test_ngspice_takes_a_vector_of_the_largest_size(tmp_path):
+    from stela.spice import deck
+    values = " ".join(f"{100.123 + k:.4f}" for k in range(deck.MAX_VECTOR))
+    text = ("* one long vector\nv1 a 0 1\nr1 a 0 1\n.control\n"
+            f"op\ncompose long values {values} 0\nlet size = length(long)\necho \"STELA SIZE n=$&size\"\n"
+            "echo \"STELA END\"\n.endc\n.end\n")
+    (result,) = pool.run_decks([pool.Deck("long", text)], jobs=1, cache_dir=str(tmp_path / "cache"),
+                               work_dir=str(tmp_path / "run"), progress=False).values()
+    assert result.status == "ok", result.reason
+    assert f"STELA SIZE n={deck.MAX_VECTOR + 1}" in result.lines

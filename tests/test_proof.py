@@ -668,7 +668,7 @@ def judge_rows(job, text):
     pts = proof.points(*ROW_INDEX, ROW_TABLE, midpoints=False)
     for point in pts:
         point.offsets = proof.trial_offsets(point, RULES["margin_ps"], True)
-    built = [(0, SimpleNamespace(name="rows"))]
+    built = [(0, 0, pts, SimpleNamespace(name="rows"))]
     judged = proof._judge_table(job, arc, "rise", entry, pts, RULES, built, {"rows": SimpleNamespace(lines=text)})
     return {"setup_rising rise_constraint": judged}
 

@@ -223,3 +223,18 @@ def test_two_references_in_one_row_raise():
     text[second] = text[second].replace("ckq_ps=300.0", "ckq_ps=301.0")
     with pytest.raises(ValueError, match="two references"):
         audit_all(text, LIMITS)
+
+
+@pytest.mark.parametrize("answer, off, ok", [(-488.0, 0.0025, True), (-488.0, 0.01, False),
+                                              (-8.0, 0.0025, False), (-8.0, 0.00005, True)])
+def test_first_step_allows_for_the_echoed_digits(answer, off, ok):
+    # six echoed digits put an answer near -488 ps to 0.001 ps, and the step it gives no closer
+    # than half that; near -8 ps the same slip in the step is refused
+    first, miss = searchlog.point_lines(0, answer, answer + 6.5, LIMITS.start_step_ps)
+    second, _ = searchlog.point_lines(1, -2.0, -1.5, search.first_step(LIMITS, miss) + off)
+    text = first + second + ["STELA END"]
+    if ok:
+        assert audit_all(text, LIMITS)[1].ok
+    else:
+        with pytest.raises(ValueError, match="first bracket step"):
+            audit_all(text, LIMITS)

@@ -292,6 +292,9 @@ class Searches:
             raise ConstraintError(f"{name}: {len(tables_)} tables for {len(points)} points")
         if listed is not None and (len(listed) != len(points) or not all(listed)):
             raise ConstraintError(f"{name}: every point needs at least one listed offset")
+        if len(points) > decks.MAX_VECTOR or sum(map(len, listed or [])) > decks.MAX_VECTOR:
+            raise ConstraintError(f"{name}: {len(points)} points or their listed offsets overfill a deck's vectors "
+                                  f"(at most {decks.MAX_VECTOR} values)")
         plans = [plan(self.description, arc, edge, state) for arc, edge, state in tables_]
         if starts is None and listed is not None:
             starts = [offsets[0] for offsets in listed]
@@ -313,6 +316,9 @@ class Searches:
         for start in starts:
             known += [round(float(ref), 4) for ref in start.references()
                       if ref is not None and not isinstance(ref, int)]
+        if len(known) + len(points) > decks.MAX_VECTOR:
+            raise ConstraintError(f"{name}: {len(known) - 1} known answers and {len(points)} points overfill the "
+                                  f"deck's vector of answers (at most {decks.MAX_VECTOR} values)")
         slots, next_known = [], 1
         for start in starts:
             indices = []

@@ -243,7 +243,7 @@ def first_step(limits, previous_miss=None):
 def _check_steps(records, limits):
     """Every search's first bracket step against the rule, from the deck's previous point."""
     order = list(dict.fromkeys(record["point"] for record in records if record.kind in SCHEMAS))
-    previous_miss = None
+    previous_miss, previous_size = None, 0.0
     for point in order:
         trials = [r for r in records if r.kind == "TRIAL" and r["point"] == point and r["phase"] == "bracket"]
         claims = [r for r in records if r.kind == "POINT" and r["point"] == point]
@@ -252,13 +252,16 @@ def _check_steps(records, limits):
         if len(trials) >= 2:
             guess, second = trials[0]["offset_ps"], trials[1]["offset_ps"]
             expected = first_step(limits, previous_miss)
-            slack = ECHO_RELATIVE * (abs(guess) + abs(second) + 2 * expected) + SLACK_PS
+            # each echoed number may be off by its last digit: the two offsets here, and half the
+            # previous point's answer and guess, whose difference gave the step
+            slack = ECHO_RELATIVE * (abs(guess) + abs(second) + previous_size / 2) + SLACK_PS
             if abs(abs(second - guess) - expected) > slack:
                 raise ValueError(f"point {point}: first bracket step {abs(second - guess):g} ps, "
                                  f"the rule gives {expected:g} ps: {trials[1].line!r}")
-        previous_miss = None
+        previous_miss, previous_size = None, 0.0
         if trials and len(claims) == 1 and claims[0]["status"] == "closed":
             previous_miss = abs(claims[0]["pass_ps"] - trials[0]["offset_ps"])
+            previous_size = abs(claims[0]["pass_ps"]) + abs(trials[0]["offset_ps"])
 
 
 def _check_sequence(point, trials):

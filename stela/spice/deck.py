@@ -39,6 +39,45 @@ class DeckError(Exception):
     pass
 
 
+# ngspice 45's compose took 800 values and refused 1000, so no vector of a deck holds more
+MAX_VECTOR = 800
+
+
+def row_chunks(points, clock, size=lambda point: 1, limit=MAX_VECTOR):
+    """Runs of consecutive points for decks of their own, each holding at most limit values by
+    size: whole rows (points of one clock slew) where they fit, a row longer than that cut into
+    pieces."""
+    rows = []
+    for point in points:
+        if size(point) > limit:
+            raise DeckError(f"one point needs {size(point)} values, more than the {limit} a deck vector holds")
+        if rows and clock(rows[-1][-1]) == clock(point):
+            rows[-1].append(point)
+        else:
+            rows.append([point])
+    pieces = []
+    for row in rows:
+        piece, used = [], 0
+        for point in row:
+            if piece and used + size(point) > limit:
+                pieces.append(piece)
+                piece, used = [], 0
+            piece.append(point)
+            used += size(point)
+        pieces.append(piece)
+    chunks, current, used = [], [], 0
+    for piece in pieces:
+        need = sum(size(point) for point in piece)
+        if current and used + need > limit:
+            chunks.append(current)
+            current, used = [], 0
+        current += piece
+        used += need
+    if current:
+        chunks.append(current)
+    return chunks
+
+
 def vector(values):
     """Numbers for an ngspice compose line.
 

@@ -304,7 +304,7 @@ class _Tally:
         self.done += 1
         self.cached += result.cached
         self.failed += result.status != "ok"
-        self.points += sum(line.startswith(("STELA POINT", "STELA DELAY"))
+        self.points += sum(line.startswith(("STELA POINT", "STELA DELAY", "STELA DONE"))
                            for line in result.lines)
 
     def report(self, finished: str):

@@ -32,8 +32,13 @@ LOW_POINTS = (
 STORE_POINTS = ((CELL, "setup_rising", "rise", 6, 6), (CELL, "hold_rising", "fall", 0, 6))
 STORE_LIMIT_PS = 0.5
 
-# three points of one row, each with its own reference against the row's shared one
-SHARED_ROW = (CELL, "setup_rising", "rise", 0, 3, (0, 3, 6))
+# three points of a row, each with its own reference against the row's shared one
+SHARED_ROWS = (
+    (CELL, "setup_rising", "rise", 0, 3, (0, 3, 6)),
+    (CELL, "hold_rising", "fall", 1, 0, (0, 3, 6)),
+    (RESET_CELL, "hold_rising", "rise", 1, 0, (0, 3, 6)),
+    (RESET_CELL, "recovery_rising", "rise", 0, 0, (0, 3, 6)),
+)
 
 
 class LayoutError(Exception):
@@ -123,19 +128,25 @@ def written(values):
 
 
 def shared_reference(build, jobs):
-    """The row's shared relaxed CK-to-Q against each point's own, at three points of the row."""
-    job = measure.Job(CELL, "extracted", build=build)
-    cell, timing_type, edge, number, i, columns = SHARED_ROW
-    arc = _arc(job, timing_type)
-    points = [(job.index["constraint"][i], job.index["data"][j]) for j in columns]
-    state = arc[edge][number]
-    shared = job.search_deck(arc, edge, state, points, job.name("layout", "shared", timing_type, edge, "row"),
-                             listed=[[400.0]] * len(points))
-    own = job.search_deck(arc, edge, state, points, job.name("layout", "own", timing_type, edge, "row"),
-                          listed=[[400.0]] * len(points), shared=False)
-    results = _run(job, [shared, own], jobs)
-    rows = compare_references(points, _references(results, shared), _references(results, own),
-                              job.limits.relaxed_agree_ps)
+    """The row's shared relaxed CK-to-Q against each point's own, at three points of each row."""
+    jobs_ = {cell: measure.Job(cell, "extracted", build=build) for cell in (CELL, RESET_CELL)}
+    planned = []
+    for cell, timing_type, edge, number, i, columns in SHARED_ROWS:
+        job = jobs_[cell]
+        arc = _arc(job, timing_type)
+        points = [(job.index["constraint"][i], job.index["data"][j]) for j in columns]
+        state = arc[edge][number]
+        tag = ("layout", timing_type, edge, f"state{number}", f"row{i}")
+        shared = job.search_deck(arc, edge, state, points, job.name(*tag, "shared"), listed=[[400.0]] * len(points))
+        own = job.search_deck(arc, edge, state, points, job.name(*tag, "own"), listed=[[400.0]] * len(points),
+                              shared=False)
+        planned.append(((cell, timing_type, edge, number), points, job, shared, own))
+    results = _run(jobs_[CELL], [deck_ for *_, shared, own in planned for deck_ in (shared, own)], jobs)
+    rows = []
+    for key, points, job, shared, own in planned:
+        for row in compare_references(points, _references(results, shared), _references(results, own),
+                                      job.limits.relaxed_agree_ps):
+            rows.append({"key": key, **row})
     return rows, results
 
 
@@ -215,15 +226,18 @@ def render(low_rows, store_rows, shared_rows, layout, command, cost):
         "",
         "## Shared reference",
         "",
-        "The relaxed CK-to-Q of a row's shared reference, run with the row's slowest data slew, against each "
-        "point's own reference run with its own data slew. They must agree within the search's relaxed agreement, "
-        "0.25 ps.",
+        "The relaxed CK-to-Q of a row's shared reference, run with the row's slowest data slew and clear of its "
+        "slowest edge, against each point's own reference, run with its own data slew and its own relaxed offset. "
+        "They must agree within the search's relaxed agreement, 0.25 ps. The offset column of each reference is in "
+        "the deck logs; the shared one lies some nanoseconds out where the row's slowest edge is slow.",
         "",
-        "| CLK ns | D ns | Shared ps | Own ps | Difference ps | Result |",
-        "|---|---|---|---|---|---|",
+        "| Cell | Table | State | CLK ns | D ns | Shared ps | Own ps | Difference ps | Result |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in shared_rows:
-        lines.append(f"| {row['point'][0]:g} | {row['point'][1]:g} | {row['shared_ps']:.3f} | {row['own_ps']:.3f} | "
+        cell, timing_type, edge, number = row["key"]
+        lines.append(f"| {cell.split('__')[1]} | {timing_type} {edge} | {number} | {row['point'][0]:g} | "
+                     f"{row['point'][1]:g} | {row['shared_ps']:.3f} | {row['own_ps']:.3f} | "
                      f"{row['difference_ps']:+.3f} | {'held' if row['held'] else 'MISSED'} |")
     lines += ["", f"The checks ran {cost['transients']} transients ({cost['steps']} time steps) in {cost['decks']} "
               f"decks, {cost['core_seconds']:.0f} core-seconds.", ""]

@@ -358,10 +358,16 @@ def _table_decks(job, reference, arc, edge, pts, rules, tag):
     for point in pts:
         point.offsets = trial_offsets(point, rules["margin_ps"], with_property)
     pin = [] if arc["pin"] == job.description["store"]["pin"] else [arc["pin"]]
+    # a deck's vectors hold every trial offset of its points, so a large table takes several decks
+    chunks = decks.row_chunks(pts, lambda point: point.clock, lambda point: len(point.offsets))
     built = []
     for number, state in enumerate(arc[edge]):
-        name = job.name("proof", *pin, arc["timing_type"], edge, f"state{number}", tag)
-        built.append((number, proof_deck(job, reference, arc, edge, state, pts, name, rules)))
+        first = 0
+        for part, chunk in enumerate(chunks):
+            name = job.name("proof", *pin, arc["timing_type"], edge, f"state{number}", tag,
+                            *([f"part{part}"] if len(chunks) > 1 else []))
+            built.append((number, first, chunk, proof_deck(job, reference, arc, edge, state, chunk, name, rules)))
+            first += len(chunk)
     return built
 
 
@@ -372,13 +378,12 @@ def _judge_table(job, arc, edge, entry, pts, rules, built, results):
     with_property = criterion == "pushout" and arc["timing_type"].startswith("setup")
     vdd = job.corner_values["vdd"]
     agree = job.limits.relaxed_agree_ps
-    rows = row_numbers(pts)
     observed = [[None] * len(states) for _ in pts]
-    for number, deck_ in built:
-        found = read_log(results[deck_.name].lines, len(pts), rows)
+    for number, first, chunk, deck_ in built:
+        found = read_log(results[deck_.name].lines, len(chunk), row_numbers(chunk))
         captured = _plan(job, arc, edge, states[number])["captured"]
-        for position, point in enumerate(pts):
-            observed[position][number] = state_result(
+        for position, point in enumerate(chunk):
+            observed[first + position][number] = state_result(
                 found[position], point.offsets, states[number]["class"], captured, criterion, rules, vdd, agree)
 
     judged = []
@@ -440,8 +445,8 @@ def prove_tables(job, reference, work, rules, jobs, tag, costs=None):
     and the judged points of each come back in the same order."""
     built = [_table_decks(job, reference, arc, edge, pts, rules, tag) for arc, edge, _, pts in work]
     # the largest decks go first, so that no long deck is left to run alone
-    sizes = {deck_.name: len(pts) for (_, _, _, pts), table in zip(work, built) for _, deck_ in table}
-    decks_ = sorted((deck_ for table in built for _, deck_ in table), key=lambda deck_: -sizes[deck_.name])
+    sizes = {deck_.name: len(chunk) for table in built for _, _, chunk, deck_ in table}
+    decks_ = sorted((deck_ for table in built for *_, deck_ in table), key=lambda deck_: -sizes[deck_.name])
     results = pool.run_decks(decks_, jobs=jobs, cache_dir=str(job.build / "cache"), work_dir=str(job.build / "run"))
     failed = [name for name, result in results.items() if result.status != "ok"]
     if failed:
@@ -516,14 +521,17 @@ def grow(job, items, jobs, tag, costs=None):
         new = [(clock, data) for clock in index_1 for data in index_2 if (clock, data) not in old]
         edges = [edge for edge in ("rise", "fall") if f"{edge}_constraint" in entry["tables"]]
         pin = [] if arc["pin"] == job.description["store"]["pin"] else [arc["pin"]]
+        chunks = decks.row_chunks(new, lambda point: point[0])
         for edge in edges if new else []:
             per_state = _per_state(entry, edge, len(arc[edge]))
             for number, state in enumerate(arc[edge]):
-                starts = [round(tables.interpolate(entry["index_1"], entry["index_2"], per_state[number], clock, data)
-                                * 1e3, 4) for clock, data in new]
-                name = job.name("refine", *pin, arc["timing_type"], edge, f"state{number}", tag)
-                built.append((arc["timing_type"], edge, number, new,
-                              job.search_deck(arc, edge, state, new, name, starts=starts)))
+                for part, chunk in enumerate(chunks):
+                    starts = [round(tables.interpolate(entry["index_1"], entry["index_2"], per_state[number],
+                                                       clock, data) * 1e3, 4) for clock, data in chunk]
+                    name = job.name("refine", *pin, arc["timing_type"], edge, f"state{number}", tag,
+                                    *([f"part{part}"] if len(chunks) > 1 else []))
+                    built.append((arc["timing_type"], edge, number, chunk,
+                                  job.search_deck(arc, edge, state, chunk, name, starts=starts)))
         plans.append((arc, entry, index_1, index_2, new, edges))
 
     largest_first = sorted(built, key=lambda item: -len(item[3]))
@@ -544,7 +552,8 @@ def grow(job, items, jobs, tag, costs=None):
                 raise ProofError(f"{deck_.name}: added point {point} failed its search ({outcome.reason})")
             found[(timing_type, edge, number, point)] = round(outcome.value * 1e-3, 7)
     if costs is not None and built:
-        costs["searches"].add([results[deck_.name] for *_, deck_ in built], sum(len(plan[4]) for plan in plans))
+        # every state table's points count, as in the searches of the first pass
+        costs["searches"].add([results[deck_.name] for *_, deck_ in built], sum(len(item[3]) for item in built))
 
     counts = []
     for arc, entry, index_1, index_2, new, edges in plans:

@@ -40,7 +40,7 @@ Both create `.venv` and install the package with its test extras, so nothing els
 
 `make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4 now, sdfxtp_1 and edfxtp_1 later) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
 
-Decks are Jinja2 templates in `stela/spice/decks/`. A constraint deck loads the models once (about 6.5 s) and searches many points. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
+Decks are Jinja2 templates in `stela/spice/decks/`. Every deck reads the corner's section of the kit's `libs.tech/combined/sky130.lib.spice` through a library of its own, `build/models/sky130_tt.lib.spice`, which `stela/spice/deck.py` writes from that section with its includes made absolute, so that it reads the kit's own model files. ngspice reads every section of a library file when a deck asks for one, which took about 4.5 s of each deck's load, while the section alone loads in about 0.3 s; a search deck and a test deck gave the same output to the last digit with either (tests/test_decks.py `test_section_library_simulates_to_the_same_digits`). signoff reads the kit's library itself. A constraint deck loads the models once and searches many points. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
 Constraints are searched with Q loaded by the smallest index load (0.5 fF) and converge to a bracket of 0.25 ps. The constraint decks (search, proof and fine search) run at reltol 1e-6 with a 5 ps maximum step and the trapezoidal method ([simulator.constraint] in `stela/spec.toml`). The settings study in reports/jitter_tt.md chose them from 40 settings as the one with the fewest time steps whose jitter is under 0.05 ps and whose pushout offset lies within 0.125 ps of a 0.25 ps step's at the four corner slew pairs. The delay, clear and energy decks keep reltol 1e-3 and a 1 ps step ([simulator]), and so do the constraint second simulations. abstol is 1e-10 in both, 100 times ngspice's default, because at 1e-12 the branch current of a quiet supply failed to converge at clock corners and aborted transients at a 1 ps step. The leakage decks solve an operating point and do not use it. Offsets reach the deck through ngspice's six-digit `$&` substitution, so an edge is placed to 0.01 ps below 10 ns.
 
@@ -50,7 +50,7 @@ The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/sp
 
 ## Verification of the constraints
 
-Each written setup and hold S is proved on signoff's own netlist (`build/extracted/CELL.spice`, read in place, never the characterised copy) by two trials in decks of their own (`stela/spice/decks/ff_proof.sp.j2`): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The trials report raw observations only, and `stela/verify/proof.py` judges them by the criterion with f from `stela/spec.toml`. `make lib` proves every index point and every midpoint, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them. A midpoint that fails adds its index value, the new row or column is searched and proved, and this repeats up to the round limit in `stela/spec.toml` (1 for now: the one round took dfxtp_1 from 7 by 7 to 13 by 13 points in about two hours on eight cores). `make lib` goes on when points still miss after the last round, lists them in reports/constraints_tt.md, and stops only on an error; what still misses stands on `signoff/pending` (`constraints:refinement`). At the index points of the setup tables the pushout property is checked too: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
+Each written setup and hold S is proved on signoff's own netlist (`build/extracted/CELL.spice`, read in place, never the characterised copy) by two trials in decks of their own (`stela/spice/decks/ff_proof.sp.j2`, one deck a state table and round, laid out as the search decks are by the same macro, `stela/spice/decks/layout.j2`): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The trials report raw observations only, and `stela/verify/proof.py` judges them by the criterion with f from `stela/spec.toml`. `make lib` proves every index point and every midpoint, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them. A midpoint that fails adds its index value, the new row or column is searched and proved, and this repeats up to the round limit in `stela/spec.toml` (1 for now). `make lib` goes on when points still miss after the last round, lists them in reports/constraints_tt.md, and stops only on an error; what still misses stands on `signoff/pending` (`constraints:refinement`). At the index points of the setup tables the pushout property is checked too: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
 
 | Planted fault | Patch | Build | Caught by |
 |---|---|---|---|
@@ -59,7 +59,7 @@ Each written setup and hold S is proved on signoff's own netlist (`build/extract
 | pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (pushout property) |
 | a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (two-trial proof) |
 
-`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). For dfrtp_4 the same report checks RESET_B's capacitance against a known capacitor, RESET_B's rise_power and fall_power at the middle slew in the three states where its edges leave Q and the master alone, and two leakage states with RESET_B low and high. `make constraintchecks` (reports/constraintchecks_tt.md) tries dfrtp_4's written recovery and removal at the middle index point in a deck of its own, at S + 2 ps, which must pass, and S - 2 ps, which must fail; an exchange of the two moves recovery by hundreds of ps. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps and, for every table with several side states, the state that set each entry, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
+`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). For dfrtp_4 the same report checks RESET_B's capacitance against a known capacitor, RESET_B's rise_power and fall_power at the middle slew in the three states where its edges leave Q and the master alone, and two leakage states with RESET_B low and high. `make constraintchecks` (reports/constraintchecks_tt.md) tries dfrtp_4's written recovery and removal at the middle index point in a deck of its own, at S + 2 ps, which must pass, and S - 2 ps, which must fail; an exchange of the two moves recovery by hundreds of ps. Its layout is its own (a 1 ns store pulse, a 2.5 ns clock low phase) with the store and level moves at the fastest slew, and it keeps the delay decks' settings, so it differs from the search in layout and numerics alike. `make layout` (reports/layout_tt.md) checks the trial layout itself: the answer against the clock low phase at seven points, the fast store against one at the point's own slews, and a row's shared reference against each point's own. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps and, for every table with several side states, the state that set each entry, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
 
 ## Results
 

@@ -8,10 +8,10 @@ Made by `python -m stela.verify.proof --refine sky130_fd_sc_hd__dfxtp_1` on the 
 
 | Table | Index points | Midpoints | Failed | Worst estimate ps | Where | Worst property ps |
 |---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 169 | 456 | 13 | -2.27 | CLK 0.05313 ns, D 0.8631 ns (mid data) | -0.44 |
-| setup_rising fall_constraint | 169 | 456 | 56 | -3.11 | CLK 0.02305 ns, D 0.8631 ns (mid data) | -3.65 |
-| hold_rising rise_constraint | 169 | 456 | 91 | +2.44 | CLK 0.01 ns, D 0.8631 ns (mid data) | - |
-| hold_rising fall_constraint | 169 | 456 | 35 | +2.86 | CLK 0.6507 ns, D 0.8631 ns (mid data) | - |
+| setup_rising rise_constraint | 169 | 456 | 13 | -2.32 | CLK 0.02305 ns, D 0.8631 ns (mid data) | -0.71 |
+| setup_rising fall_constraint | 169 | 456 | 50 | -3.11 | CLK 0.01 ns, D 0.8631 ns (mid data) | -1.00 |
+| hold_rising rise_constraint | 169 | 456 | 14 | +2.48 | CLK 0.02305 ns, D 0.8631 ns (mid data) | - |
+| hold_rising fall_constraint | 169 | 456 | 36 | +3.34 | CLK 0.01 ns, D 0.8631 ns (mid data) | - |
 
 Points that did not hold:
 
@@ -28,22 +28,17 @@ Points that did not hold:
 - two-trial proof failed: setup_rising rise_constraint at CLK 0.0878037 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising rise_constraint at CLK 0.122475 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising rise_constraint at CLK 0.202393 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
-- pushout property failed: setup_rising fall_constraint at CLK 0.01 ns, D 0.282311 ns (index): CK-to-Q -3.65 ps from (1 + f) times relaxed
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.01 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.01 ns, D 1.28769 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0132626 ns, D 0.863057 ns (centre): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0132626 ns, D 1.28769 ns (centre): fails 2 ps above the written value
-- pushout property failed: setup_rising fall_constraint at CLK 0.0165253 ns, D 0.282311 ns (index): CK-to-Q -3.02 ps from (1 + f) times relaxed
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0165253 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0165253 ns, D 1.28769 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0197879 ns, D 0.863057 ns (centre): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0197879 ns, D 1.28769 ns (centre): fails 2 ps above the written value
-- pushout property failed: setup_rising fall_constraint at CLK 0.0230506 ns, D 0.282311 ns (index): CK-to-Q -2.68 ps from (1 + f) times relaxed
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0230506 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: setup_rising fall_constraint at CLK 0.0230506 ns, D 1.28769 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0305712 ns, D 0.863057 ns (centre): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0305712 ns, D 1.28769 ns (centre): fails 2 ps above the written value
-- pushout property failed: setup_rising fall_constraint at CLK 0.0380918 ns, D 0.282311 ns (index): CK-to-Q -2.18 ps from (1 + f) times relaxed
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0380918 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0380918 ns, D 1.28769 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.0456123 ns, D 0.863057 ns (centre): fails 2 ps above the written value
@@ -76,7 +71,6 @@ Points that did not hold:
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.122475 ns (mid clock): passes 2 ps below the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.162434 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.202393 ns (mid clock): passes 2 ps below the written value
-- two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.242352 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.282311 ns (mid clock): passes 2 ps below the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.466527 ns (mid clock): passes 2 ps below the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 0.650743 ns (mid clock): passes 2 ps below the written value
@@ -84,97 +78,20 @@ Points that did not hold:
 - two-trial proof failed: setup_rising fall_constraint at CLK 0.863057 ns, D 1.5 ns (mid clock): passes 2 ps below the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 1.07537 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: setup_rising fall_constraint at CLK 1.5 ns, D 0.863057 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.162434 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.202393 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.242352 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.466527 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.01 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.162434 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.202393 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.242352 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.282311 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0132626 ns, D 0.863057 ns (centre): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.122475 ns (index): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.162434 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.202393 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.242352 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.466527 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0165253 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.162434 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.202393 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.242352 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.282311 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0197879 ns, D 0.863057 ns (centre): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.162434 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.202393 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.242352 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.466527 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0230506 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.162434 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.202393 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.242352 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.282311 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0305712 ns, D 0.863057 ns (centre): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.162434 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.202393 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.242352 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.466527 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0380918 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0456123 ns, D 0.202393 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0456123 ns, D 0.242352 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0456123 ns, D 0.282311 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0456123 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0456123 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0456123 ns, D 0.863057 ns (centre): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0531329 ns, D 0.202393 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0531329 ns, D 0.242352 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0531329 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0531329 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0531329 ns, D 0.466527 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0531329 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0704683 ns, D 0.242352 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0704683 ns, D 0.282311 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0704683 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0704683 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0878037 ns, D 0.242352 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0878037 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0878037 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.0878037 ns, D 0.466527 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.0878037 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.105139 ns, D 0.282311 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.105139 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.105139 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.105139 ns, D 0.558635 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.122475 ns, D 0.282311 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.122475 ns, D 0.374419 ns (mid data): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.122475 ns, D 0.466527 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.122475 ns, D 0.558635 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.122475 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.162434 ns, D 0.374419 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.162434 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.162434 ns, D 0.558635 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.202393 ns, D 0.466527 ns (index): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.202393 ns, D 0.558635 ns (mid data): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.202393 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.242352 ns, D 0.466527 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.242352 ns, D 0.558635 ns (centre): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.242352 ns, D 0.650743 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising rise_constraint at CLK 0.282311 ns, D 0.650743 ns (index): fails 2 ps above the written value
 - two-trial proof failed: hold_rising rise_constraint at CLK 0.282311 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
+- two-trial proof failed: hold_rising rise_constraint at CLK 0.466527 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.01 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.0132626 ns, D 0.863057 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.0165253 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
@@ -188,8 +105,11 @@ Points that did not hold:
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.0878037 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.105139 ns, D 0.863057 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.122475 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
+- two-trial proof failed: hold_rising fall_constraint at CLK 0.162434 ns, D 0.863057 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.202393 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
+- two-trial proof failed: hold_rising fall_constraint at CLK 0.242352 ns, D 0.863057 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.282311 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
+- two-trial proof failed: hold_rising fall_constraint at CLK 0.374419 ns, D 0.863057 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.466527 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.558635 ns, D 0.863057 ns (centre): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.650743 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
@@ -206,12 +126,10 @@ Points that did not hold:
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.863057 ns, D 0.0878037 ns (mid clock): fails 2 ps above the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.863057 ns, D 0.105139 ns (centre): fails 2 ps above the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 0.863057 ns, D 0.122475 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising fall_constraint at CLK 0.863057 ns, D 0.202393 ns (mid clock): fails 2 ps above the written value
-- two-trial proof failed: hold_rising fall_constraint at CLK 0.863057 ns, D 1.5 ns (mid clock): fails 2 ps above the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 1.07537 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
 - two-trial proof failed: hold_rising fall_constraint at CLK 1.5 ns, D 0.863057 ns (mid data): passes 2 ps below the written value
 
-The largest estimate is -3.11 ps, on setup_rising fall_constraint at CLK 0.02305 ns, D 0.8631 ns (mid data).
+The largest estimate is +3.34 ps, on hold_rising fall_constraint at CLK 0.01 ns, D 0.8631 ns (mid data).
 
 ## Added index points
 
@@ -226,10 +144,10 @@ The pass-fail tables come from `stela characterise --variant extracted --criteri
 
 | Table | Least ps | Median ps | Greatest ps | CLK, D = first, first | middle, middle | last, last |
 |---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 14.84 | 27.19 | 59.53 | 73.28 / 41.25 | 72.81 / 50.94 | 135.62 / 110.31 |
-| setup_rising fall_constraint | 10.62 | 14.53 | 18.75 | 113.91 / 98.28 | 127.03 / 113.12 | 475.62 / 460.62 |
-| hold_rising rise_constraint | 1.87 | 2.97 | 9.53 | -26.72 / -29.53 | -38.59 / -41.72 | -98.91 / -102.03 |
-| hold_rising fall_constraint | 30.47 | 41.09 | 107.66 | -33.12 / -75.00 | -49.53 / -88.91 | -362.50 / -420.16 |
+| setup_rising rise_constraint | 14.68 | 27.07 | 59.58 | 73.28 / 41.09 | 72.72 / 51.00 | 135.50 / 110.45 |
+| setup_rising fall_constraint | 10.44 | 14.32 | 18.59 | 113.75 / 98.28 | 126.99 / 113.17 | 475.08 / 460.61 |
+| hold_rising rise_constraint | 1.80 | 2.97 | 9.77 | -31.41 / -34.38 | -40.80 / -43.98 | -98.85 / -102.01 |
+| hold_rising fall_constraint | 30.30 | 41.17 | 107.64 | -33.44 / -75.16 | -49.69 / -88.94 | -363.68 / -420.96 |
 
 ## One setup against a finer search
 
@@ -237,7 +155,7 @@ The pass-fail tables come from `stela characterise --variant extracted --criteri
 
 | Written ps | Fine search ps | Difference ps | Result |
 |---|---|---|---|
-| 35.6250 | 35.6250 | 0.0000 | held |
+| 35.5477 | 35.5477 | 0.0000 | held |
 
 ## Side states that set the tables, sky130_fd_sc_hd__dfxtp_1, extracted
 
@@ -261,7 +179,7 @@ D hold_rising rise_constraint, states: 0 q=0 keep; 1 q=1 capture
 | 1.07537 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-Largest difference between the states: 30.3 ps.
+Largest difference between the states: 30.4 ps.
 
 D hold_rising fall_constraint, states: 0 q=1 keep; 1 q=0 capture
 
@@ -281,7 +199,7 @@ D hold_rising fall_constraint, states: 0 q=1 keep; 1 q=0 capture
 | 1.07537 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-Largest difference between the states: 149.5 ps.
+Largest difference between the states: 151.2 ps.
 
 ## Side states that set the tables, sky130_fd_sc_hd__dfxtp_1, plain
 
@@ -299,7 +217,7 @@ D hold_rising rise_constraint, states: 0 q=0 keep; 1 q=1 capture
 | 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
 
-Largest difference between the states: 37.8 ps.
+Largest difference between the states: 37.9 ps.
 
 D hold_rising fall_constraint, states: 0 q=1 keep; 1 q=0 capture
 
@@ -313,7 +231,7 @@ D hold_rising fall_constraint, states: 0 q=1 keep; 1 q=0 capture
 | 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-Largest difference between the states: 85.0 ps.
+Largest difference between the states: 85.2 ps.
 
 ## Side states that set the tables, sky130_fd_sc_hd__dfrtp_4, extracted
 
@@ -331,7 +249,7 @@ D hold_rising rise_constraint, states: 0 q=0 keep RESET_B=1; 1 q=1 capture RESET
 | 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-Largest difference between the states: 24.2 ps.
+Largest difference between the states: 24.3 ps.
 
 D hold_rising fall_constraint, states: 0 q=1 keep RESET_B=1; 1 q=0 capture RESET_B=1
 
@@ -345,7 +263,7 @@ D hold_rising fall_constraint, states: 0 q=1 keep RESET_B=1; 1 q=0 capture RESET
 | 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-Largest difference between the states: 160.6 ps.
+Largest difference between the states: 164.8 ps.
 
 ## Side states that set the tables, sky130_fd_sc_hd__dfrtp_4, plain
 
@@ -361,9 +279,9 @@ D hold_rising rise_constraint, states: 0 q=0 keep RESET_B=1; 1 q=1 capture RESET
 | 0.122475 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 0.282311 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| 1.5 | 0 | 0 | 0 | 0 | 0 | = | 1 |
+| 1.5 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
 
-Largest difference between the states: 26.3 ps.
+Largest difference between the states: 26.4 ps.
 
 D hold_rising fall_constraint, states: 0 q=1 keep RESET_B=1; 1 q=0 capture RESET_B=1
 
@@ -377,4 +295,61 @@ D hold_rising fall_constraint, states: 0 q=1 keep RESET_B=1; 1 q=0 capture RESET
 | 0.650743 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | 1.5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-Largest difference between the states: 89.2 ps.
+Largest difference between the states: 90.2 ps.
+
+## Change from the tables of commit f835bd2, sky130_fd_sc_hd__dfxtp_1, extracted
+
+Each written table against the same table in the measurement file of commit f835bd2, at the index points that both hold. Changes over 1 ps are listed after the table, largest first.
+
+| Table | Common points | Largest change ps | At CLK ns | At D ns | Over 1 ps |
+|---|---|---|---|---|---|
+| setup_rising rise_constraint | 169 | +0.35 | 0.01 | 0.282311 | 0 |
+| setup_rising fall_constraint | 169 | -0.55 | 1.5 | 1.5 | 0 |
+| hold_rising rise_constraint | 169 | -12.23 | 0.0165253 | 0.122475 | 65 |
+| hold_rising fall_constraint | 169 | +1.78 | 0.0531329 | 1.5 | 12 |
+
+- hold_rising rise_constraint (CLK/D ns): -12.23 at 0.0165253/0.122475, -11.40 at 0.01/0.122475, -10.87 at 0.0230506/0.122475, -9.23 at 0.01/0.0878037, -8.01 at 0.0165253/0.0878037, -7.78 at 0.0380918/0.122475, -7.02 at 0.0878037/0.202393, -6.95 at 0.0230506/0.0878037, -6.54 at 0.0531329/0.202393, -6.19 at 0.01/0.0531329, -5.82 at 0.0531329/0.122475, -5.74 at 0.0380918/0.202393 and 53 more.
+- hold_rising fall_constraint (CLK/D ns): +1.78 at 0.0531329/1.5, +1.65 at 0.0878037/1.5, +1.64 at 0.01/1.5, +1.62 at 0.0165253/1.5, +1.60 at 0.0230506/1.5, +1.60 at 0.202393/1.5, +1.59 at 0.466527/1.5, +1.52 at 0.0380918/1.5, +1.51 at 0.122475/1.5, +1.44 at 0.282311/1.5, -1.18 at 1.5/1.5, +1.04 at 0.282311/1.07537.
+
+## Change from the tables of commit f835bd2, sky130_fd_sc_hd__dfxtp_1, plain
+
+Each written table against the same table in the measurement file of commit f835bd2, at the index points that both hold. Changes over 1 ps are listed after the table, largest first.
+
+| Table | Common points | Largest change ps | At CLK ns | At D ns | Over 1 ps |
+|---|---|---|---|---|---|
+| setup_rising rise_constraint | 49 | +0.22 | 0.0531329 | 0.122475 | 0 |
+| setup_rising fall_constraint | 49 | -0.29 | 1.5 | 0.0230506 | 0 |
+| hold_rising rise_constraint | 49 | -0.87 | 0.01 | 0.122475 | 0 |
+| hold_rising fall_constraint | 49 | -0.95 | 0.282311 | 0.282311 | 0 |
+
+## Change from the tables of commit f835bd2, sky130_fd_sc_hd__dfrtp_4, extracted
+
+Each written table against the same table in the measurement file of commit f835bd2, at the index points that both hold. Changes over 1 ps are listed after the table, largest first.
+
+| Table | Common points | Largest change ps | At CLK ns | At D ns | Over 1 ps |
+|---|---|---|---|---|---|
+| setup_rising rise_constraint | 49 | +0.51 | 0.0230506 | 0.122475 | 0 |
+| setup_rising fall_constraint | 49 | -0.81 | 1.5 | 1.5 | 0 |
+| hold_rising rise_constraint | 49 | -13.49 | 0.0230506 | 0.122475 | 20 |
+| hold_rising fall_constraint | 49 | +4.36 | 0.0230506 | 1.5 | 8 |
+| recovery_rising rise_constraint | 49 | +1.56 | 0.01 | 0.01 | 11 |
+| removal_rising rise_constraint | 49 | -0.22 | 0.650743 | 0.282311 | 0 |
+
+- hold_rising rise_constraint (CLK/D ns): -13.49 at 0.0230506/0.122475, -13.48 at 0.01/0.122475, -7.99 at 0.01/0.0531329, -7.43 at 0.0531329/0.122475, -6.49 at 0.01/0.0230506, -6.49 at 0.0230506/0.0531329, -6.09 at 0.01/0.01, -5.36 at 0.122475/0.282311, -5.30 at 0.0230506/0.0230506, -5.06 at 0.0230506/0.01, -4.36 at 0.0531329/0.0531329, -3.61 at 0.0531329/0.282311 and 8 more.
+- hold_rising fall_constraint (CLK/D ns): +4.36 at 0.0230506/1.5, +4.31 at 0.01/1.5, +4.17 at 0.0531329/1.5, +3.88 at 0.122475/1.5, +3.52 at 0.282311/1.5, +1.60 at 0.650743/1.5, +1.08 at 0.01/0.650743, +1.04 at 0.0230506/0.650743.
+- recovery_rising rise_constraint (CLK/D ns): +1.56 at 0.01/0.01, +1.55 at 0.0531329/0.01, +1.43 at 0.0230506/0.01, +1.38 at 0.122475/0.01, +1.30 at 0.0230506/0.0230506, +1.30 at 0.282311/0.01, +1.28 at 0.01/0.0230506, +1.26 at 0.0531329/0.0230506, +1.13 at 0.282311/0.0230506, +1.08 at 0.650743/0.01, +1.06 at 0.122475/0.0230506.
+
+## Change from the tables of commit f835bd2, sky130_fd_sc_hd__dfrtp_4, plain
+
+Each written table against the same table in the measurement file of commit f835bd2, at the index points that both hold. Changes over 1 ps are listed after the table, largest first.
+
+| Table | Common points | Largest change ps | At CLK ns | At D ns | Over 1 ps |
+|---|---|---|---|---|---|
+| setup_rising rise_constraint | 49 | -0.19 | 0.01 | 1.5 | 0 |
+| setup_rising fall_constraint | 49 | -0.34 | 1.5 | 0.0230506 | 0 |
+| hold_rising rise_constraint | 49 | -0.96 | 0.01 | 0.122475 | 0 |
+| hold_rising fall_constraint | 49 | +1.16 | 0.01 | 1.5 | 1 |
+| recovery_rising rise_constraint | 49 | +0.78 | 0.01 | 0.01 | 0 |
+| removal_rising rise_constraint | 49 | +0.27 | 0.282311 | 0.0531329 | 0 |
+
+- hold_rising fall_constraint (CLK/D ns): +1.16 at 0.01/1.5.

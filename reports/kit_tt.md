@@ -38,12 +38,12 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 49 | 2.5 | -39.4 | 15.5 |
-| CLK-D hold_rising rise_constraint | 49 | -4.1 | -49.7 | 13.0 |
-| CLK-D setup_rising fall_constraint | 49 | 8.2 | -8.2 | 65.3 |
-| CLK-D setup_rising rise_constraint | 49 | 11.8 | -11.1 | 55.5 |
-| CLK-RESET_B recovery_rising rise_constraint | 49 | -0.4 | -31.5 | 46.3 |
-| CLK-RESET_B removal_rising rise_constraint | 49 | -25.4 | -66.4 | 5.5 |
+| CLK-D hold_rising fall_constraint | 49 | 3.6 | -39.5 | 15.4 |
+| CLK-D hold_rising rise_constraint | 49 | -8.1 | -49.7 | 13.1 |
+| CLK-D setup_rising fall_constraint | 49 | 8.0 | -8.5 | 64.5 |
+| CLK-D setup_rising rise_constraint | 49 | 11.8 | -11.2 | 55.5 |
+| CLK-RESET_B recovery_rising rise_constraint | 49 | 0.7 | -31.4 | 46.9 |
+| CLK-RESET_B removal_rising rise_constraint | 49 | -25.5 | -66.4 | 5.4 |
 
 ### sky130_fd_sc_hd__dfxtp_1
 
@@ -68,10 +68,10 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 169 | 12.5 | -35.2 | 22.8 |
-| CLK-D hold_rising rise_constraint | 169 | -0.5 | -45.0 | 34.9 |
-| CLK-D setup_rising fall_constraint | 169 | 13.8 | -2.2 | 73.5 |
-| CLK-D setup_rising rise_constraint | 169 | 18.6 | -17.0 | 52.9 |
+| CLK-D hold_rising fall_constraint | 169 | 12.5 | -36.1 | 22.7 |
+| CLK-D hold_rising rise_constraint | 169 | -3.7 | -45.0 | 34.9 |
+| CLK-D setup_rising fall_constraint | 169 | 13.9 | -2.5 | 73.2 |
+| CLK-D setup_rising rise_constraint | 169 | 18.5 | -17.1 | 52.8 |
 
 ## Plain netlists (bound 25 %)
 
@@ -109,12 +109,12 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 49 | -8.6 | -128.0 | 33.8 |
-| CLK-D hold_rising rise_constraint | 49 | 5.7 | -108.0 | 93.2 |
-| CLK-D setup_rising fall_constraint | 49 | -25.7 | -82.5 | 103.4 |
-| CLK-D setup_rising rise_constraint | 49 | -21.4 | -113.9 | 95.7 |
-| CLK-RESET_B recovery_rising rise_constraint | 49 | 130.1 | 102.1 | 323.8 |
-| CLK-RESET_B removal_rising rise_constraint | 49 | -131.8 | -267.0 | -102.3 |
+| CLK-D hold_rising fall_constraint | 49 | -9.0 | -128.2 | 34.9 |
+| CLK-D hold_rising rise_constraint | 49 | 5.4 | -108.0 | 93.1 |
+| CLK-D setup_rising fall_constraint | 49 | -25.9 | -82.6 | 103.4 |
+| CLK-D setup_rising rise_constraint | 49 | -21.4 | -114.0 | 95.7 |
+| CLK-RESET_B recovery_rising rise_constraint | 49 | 130.2 | 102.3 | 324.1 |
+| CLK-RESET_B removal_rising rise_constraint | 49 | -131.9 | -266.8 | -102.3 |
 
 ### sky130_fd_sc_hd__dfxtp_1
 
@@ -139,10 +139,10 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 49 | 7.0 | -112.5 | 68.0 |
-| CLK-D hold_rising rise_constraint | 49 | 4.5 | -105.3 | 101.1 |
-| CLK-D setup_rising fall_constraint | 49 | -20.3 | -78.5 | 108.0 |
-| CLK-D setup_rising rise_constraint | 49 | -14.0 | -110.7 | 94.0 |
+| CLK-D hold_rising fall_constraint | 49 | 6.3 | -112.7 | 68.2 |
+| CLK-D hold_rising rise_constraint | 49 | 4.4 | -105.2 | 101.1 |
+| CLK-D setup_rising fall_constraint | 49 | -20.3 | -78.7 | 107.9 |
+| CLK-D setup_rising rise_constraint | 49 | -13.8 | -110.7 | 93.9 |
 
 ## Constraints against the kit, as a share of our CK-to-Q
 
@@ -161,16 +161,16 @@ These described cells of the kit are absent from our library: sky130_fd_sc_hd__s
 | Table | CK-to-Q | Entries | Median of \|error\| % | Worst \|error\| % | Median signed % |
 |---|---|---|---|---|---|
 | CLK-D setup_rising rise_constraint | cell_rise | 9 | 3.3 | 7.1 | 3.3 |
-| CLK-D setup_rising fall_constraint | cell_fall | 9 | 4.7 | 9.6 | 4.7 |
+| CLK-D setup_rising fall_constraint | cell_fall | 9 | 4.6 | 9.5 | 4.6 |
 | CLK-D hold_rising rise_constraint | cell_fall | 9 | 2.0 | 5.3 | -2.0 |
-| CLK-D hold_rising fall_constraint | cell_rise | 9 | 2.4 | 6.6 | -1.1 |
-| CLK-RESET_B recovery_rising rise_constraint | cell_rise | 9 | 3.3 | 7.8 | 3.3 |
+| CLK-D hold_rising fall_constraint | cell_rise | 9 | 2.6 | 6.6 | -1.1 |
+| CLK-RESET_B recovery_rising rise_constraint | cell_rise | 9 | 3.4 | 7.9 | 3.4 |
 | CLK-RESET_B removal_rising rise_constraint | cell_rise | 9 | 6.4 | 9.5 | -6.4 |
 
 | \|Error\| | CLK-D setup_rising rise_constraint | CLK-D setup_rising fall_constraint | CLK-D hold_rising rise_constraint | CLK-D hold_rising fall_constraint | CLK-RESET_B recovery_rising rise_constraint | CLK-RESET_B removal_rising rise_constraint |
 |---|---|---|---|---|---|---|
-| 0 to 2 % | 1 | 2 | 5 | 4 | 3 | 1 |
-| 2 to 5 % | 5 | 3 | 3 | 4 | 3 | 2 |
+| 0 to 2 % | 1 | 2 | 4 | 4 | 3 | 1 |
+| 2 to 5 % | 5 | 3 | 4 | 4 | 3 | 2 |
 | 5 to 10 % | 3 | 4 | 1 | 1 | 3 | 6 |
 | 10 to 15 % | 0 | 0 | 0 | 0 | 0 | 0 |
 | 15 to 25 % | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -181,16 +181,16 @@ These described cells of the kit are absent from our library: sky130_fd_sc_hd__s
 
 | Table | CK-to-Q | Entries | Median of \|error\| % | Worst \|error\| % | Median signed % |
 |---|---|---|---|---|---|
-| CLK-D setup_rising rise_constraint | cell_rise | 9 | 5.1 | 8.3 | 5.1 |
-| CLK-D setup_rising fall_constraint | cell_fall | 9 | 6.9 | 16.1 | 6.9 |
-| CLK-D hold_rising rise_constraint | cell_fall | 9 | 2.8 | 7.3 | -0.9 |
-| CLK-D hold_rising fall_constraint | cell_rise | 9 | 3.2 | 7.1 | 0.2 |
+| CLK-D setup_rising rise_constraint | cell_rise | 9 | 5.0 | 8.3 | 5.0 |
+| CLK-D setup_rising fall_constraint | cell_fall | 9 | 6.8 | 16.0 | 6.8 |
+| CLK-D hold_rising rise_constraint | cell_fall | 9 | 2.8 | 7.4 | -1.0 |
+| CLK-D hold_rising fall_constraint | cell_rise | 9 | 3.3 | 7.7 | 0.2 |
 
 | \|Error\| | CLK-D setup_rising rise_constraint | CLK-D setup_rising fall_constraint | CLK-D hold_rising rise_constraint | CLK-D hold_rising fall_constraint |
 |---|---|---|---|---|
 | 0 to 2 % | 1 | 0 | 3 | 2 |
-| 2 to 5 % | 3 | 2 | 3 | 3 |
-| 5 to 10 % | 5 | 4 | 3 | 4 |
+| 2 to 5 % | 3 | 2 | 3 | 4 |
+| 5 to 10 % | 5 | 4 | 3 | 3 |
 | 10 to 15 % | 0 | 2 | 0 | 0 |
 | 15 to 25 % | 0 | 1 | 0 | 0 |
 | 25 to 40 % | 0 | 0 | 0 | 0 |
