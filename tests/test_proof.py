@@ -382,7 +382,8 @@ def test_added_points_are_searched_and_merged(hold_job, monkeypatch, order):
         table = before[f"{edge}_constraint_states"][int(number)]
         expected = [round(tables.interpolate([0.01, 0.1], [0.01, 0.1], table, c, d) * 1e3, 4) for c, d in new]
         assert deck_["guesses"] == pytest.approx(expected, abs=1e-9)
-    assert costs["searches"].record()["decks"] == 4 and costs["searches"].points == 5
+    # every state table counts its own searched points
+    assert costs["searches"].record()["decks"] == 4 and costs["searches"].points == 20
     assert entry["index_1"] == [0.01, 0.05, 0.1] and entry["index_2"] == [0.01, 0.03, 0.1]
     for i, clock in enumerate(entry["index_1"]):
         for j, data in enumerate(entry["index_2"]):

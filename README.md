@@ -70,13 +70,26 @@ From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml`
 | extracted | 3.74 % over 490 entries | 5.07 % | 2.82 % | 10 % |
 | plain | 20.35 % over 490 entries | 24.81 % | 19.84 % | 25 % |
 
-The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast, and dfxtp_1's plain tables alone sit close to the bound (24.81 %). The bound has not been widened. signoff puts the constraints of the extracted library 10.5 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.3 %).
+The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast, and dfxtp_1's plain tables alone sit close to the bound (24.81 %). The bound has not been widened. The delay, slew, energy and leakage tables are the same to the last digit as before the constraint decks changed. signoff puts the constraints of the extracted library 11 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.4 %).
 
-dfrtp_4 (extracted netlist, `make lib` of 2026-12-21): D setup_rising rise and fall differ most at CLK 0.1225 ns, D 1.5 ns (220.0 against 624.2 ps), which is the CI sample's constraint point. Recovery runs from -448.3 to 360.2 ps and removal from 275.9 to 899.2 ps over the 7 by 7 grid, both searched from a held reset (doc/searches.rst). RESET_B to Q cell_fall is the larger of the clock low and the clock high at every point; the two differ by less than 5 ps up to RESET_B slews of 0.28 ns and by up to 50 ps at 1.5 ns with the larger loads, where the clock low is slower. RESET_B's capacitance is 3.77 fF, its rise_power and fall_power at 10 ps -4.98 and 6.02 fJ, and the twelve leakage states run from 16.3 to 28.5 pW. The hand checks of RESET_B's capacitance and energy and of two leakage states, and the second simulations of recovery and removal at the middle point, pass.
+The constraint tables were searched again on the new decks (`make lib` of 2026-12-21). reports/constraints_tt.md gives each table's largest change from the tables of commit f835bd2. Setup and removal moved by less than 1 ps everywhere. The holds that capture with Q at the other rail moved by up to -12.2 ps (dfxtp_1) and -13.5 ps (dfrtp_4) at fast D slews, because the old layout left the clock low for only 0.5 ns before the measured edge and floating nodes in the master had not settled (reports/layout_tt.md, -56.7 against -68.1 ps at CLK 0.01 ns, D 0.12 ns); the hold falls at D 1.5 ns by up to +1.8 and +4.4 ps, because the old slow level set still ran while the clock fell; and dfrtp_4's recovery at fast RESET_B slews by up to +1.6 ps, because a row now shares a reference further from the clock (`layout:row-relaxed-run`). The plain netlist moved by at most 1.2 ps.
+
+dfrtp_4 (extracted netlist): D setup_rising rise and fall differ most at CLK 0.1225 ns, D 1.5 ns (220.0 against 623.8 ps), which is the CI sample's constraint point. Recovery runs from -447.7 to 360.4 ps and removal from 275.3 to 899.2 ps over the 7 by 7 grid, both searched from a held reset (doc/searches.rst). RESET_B to Q cell_fall is the larger of the clock low and the clock high at every point; the two differ by less than 5 ps up to RESET_B slews of 0.28 ns and by up to 50 ps at 1.5 ns with the larger loads, where the clock low is slower. RESET_B's capacitance is 3.77 fF, its rise_power and fall_power at 10 ps -4.98 and 6.02 fJ, and the twelve leakage states run from 16.3 to 28.5 pW. The hand checks of RESET_B's capacitance and energy and of two leakage states, and the second simulations of recovery and removal at the middle point, pass.
 
 Energy and leakage of dfxtp_1 (extracted netlist, `make lib` of 2026-12-21, reports/energy_tt.md and reports/kit_tt.md): Q rise_power at CLK 10 ps, 0.5 fF is 19.79 fJ against the kit's 17.76 fJ (+11.4 %, against the 10 % that the energy work set; 0.75 fJ of it is the closing CLK fall's share, which the kit's tables do not carry, and the miss stands on `signoff/pending` as `kit:energy`), and Q fall_power 20.34 fJ against 19.06 fJ (+6.7 %). Over the kit's 49 points our Q tables are 4.6 % (rise) and 3.8 % (fall) above the kit's at the median, and the CLK tables 6.7 %. D differs by definition: the kit's D tables hold the input stage alone (-0.43 and 5.47 fJ at 10 ps), while ours carry the master latch's flip that a D change causes, 13.2 and 17.5 fJ with CLK low and 13.4 and 21.1 fJ with CLK high, where it comes at the next falling clock edge. Every leakage state is the DC power at gmin 1e-15, from 10.13 to 20.48 pW, equal within 0.03 % to signoff's own figure for the two states it simulates; the kit gives 8.0 to 9.2 pW, which is not a bound here. All four second simulations (capacitance, Q energy, CLK and D energy, leakage) pass. signoff judges D's table by the D edge alone (5.19 to 5.44 fJ) and so fails it; that item stands on `signoff/pending` with a reason starting `tool:`.
 
-The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points after one refinement round) held at 2305 of 2500 points; the 195 that missed, with their estimated errors up to 3.1 ps, are in reports/constraints_tt.md and stand on `signoff/pending` as `constraints:refinement`. All 36 index points of the CI sample held. A setup closed to a 0.05 ps bracket (CLK 0.1225 ns, D 0.01 ns) agreed with the written 35.625 ps.
+The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points after one refinement round) held at 2387 of 2500 points (2305 before). The 113 that missed are all midpoints, with estimated errors up to 3.3 ps, where the tables bend between index points; none is at an index point or in the pushout property. They are in reports/constraints_tt.md and stand on `signoff/pending` as `constraints:refinement`. All 36 index points of the CI sample held. A setup closed to a 0.05 ps bracket (CLK 0.1225 ns, D 0.01 ns) agreed with the written 35.548 ps.
+
+## Cost of a point
+
+| Figure (dfxtp_1 extracted) | Before | Now |
+|---|---|---|
+| transients a searched point, one whole table from an empty cache (reports/bench_tt.md) | 13.20 | 7.27 |
+| core-seconds a searched point, same run | see reports/bench_tt.md | see reports/bench_tt.md |
+| transients a searched point over the library's tables in `make lib` | 13.6 (first build) | 7.0 (dfxtp_1), 7.3 (dfrtp_4) |
+| proof transients a point, refinement round of `make lib` | | 3.3 |
+
+A trial stores its value and sets its levels at the fastest index slew, shares its row's relaxed reference, starts from answers already found, and runs at reltol 1e-6 with a 5 ps step, and every deck reads the kit's tt section alone (about 0.3 s of load instead of about 4.5 s more). In the `make lib` of 2026-12-21 the extracted searches took 370 core-seconds for dfxtp_1's 294 points and 662 for dfrtp_4's 392, the refinement's searches 650 for 720 points, and the proofs of the refined tables 1526 for 2980 points, as the measurement and proof files record. That `make lib` was not timed as one run: it ran in three attempts, the first two stopped by the audit's allowance for echoed digits and by ngspice's largest vector, and each took every finished deck of the one before from the cache.
 
 ## Tests and CI
 
