@@ -398,9 +398,10 @@ Findings after the first landing
        state table after one model load, and CI proves only dfxtp_1's
        sample.
        The unseen points come with the calculator.
-     - The CI step times in the README (54 min 39 s in all on two cores,
-       run on commit 894dea1; dfxtp_1's and dfrtp_4's extracted sample
-       21 min 9 s in one pool).
+     - The CI step times in the README (7 min 30 s in all on two cores,
+       run on commit 274a484, with the sample 2 min 48 s and the proofs of
+       the sample 17 s; 54 min 39 s on commit 894dea1 before the cheaper
+       decks).
 
 Findings on the cost of a point
 -------------------------------

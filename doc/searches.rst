@@ -65,7 +65,7 @@ signoff/pending as ``layout:low-phase``. A longer low phase costs 200 time
 steps a ns in every trial.
 The level set ends before the clock falls for the same reason: a slow level
 set that spans the clock's fall leaves a different charge on those nodes
-and moved the same hold by 1.6 ps.
+and moved the same hold by about 1.6 ps (a probe run of 2026-12-21, not kept).
 
 A trial's window ends t_settle (0.5 ns) after the later of its reference's
 Q 90 % time, counted from the later measured edge, and the end of the
@@ -233,5 +233,17 @@ changes.
 The constraint decks run at reltol 1e-6 with a 5 ps maximum step and the
 trapezoidal method, chosen by cost in reports/jitter_tt.md, while the delay,
 clear and energy decks keep their own settings. A trial at the middle slews
-takes about 900 time steps, most of them in the 3 ns clock low phase.
+takes about 900 time steps, most of them in the 3 ns clock low phase, and
+about 0.1 core-seconds. Every deck reads the kit library's tt section alone
+(README, Flow), which loads in about 0.3 s where the whole library took
+about 4.8 s.
+
+On dfxtp_1's setup rise table searched whole from an empty cache, a point
+took 7.27 transients (13.20 before), 9005 time steps (75031) and about
+1.0 core-seconds (7.5), and a proof of its row's midpoints 2.33 transients
+(4.33) and 0.35 core-seconds (2.8), in one run of reports/bench_tt.md on
+2026-12-21. The coarse pass costs about 12 transients a point, because its
+first point starts from the fixed guess and its neighbours lie far apart on
+the geometric axes; the fine pass about 6. A searched point of the refined
+tables' new rows and columns took 6.2.
 

@@ -72,7 +72,7 @@ From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml`
 
 The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast, and dfxtp_1's plain tables alone sit close to the bound (24.81 %). The bound has not been widened. The delay, slew, energy and leakage tables are the same to the last digit as before the constraint decks changed. signoff puts the constraints of the extracted library 11 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.4 %).
 
-The constraint tables were searched again on the new decks (`make lib` of 2026-12-21). reports/constraints_tt.md gives each table's largest change from the tables of commit f835bd2. Setup and removal moved by less than 1 ps everywhere. The holds that capture with Q at the other rail moved by up to -12.2 ps (dfxtp_1) and -13.5 ps (dfrtp_4) at fast D slews, because the old layout left the clock low for only 0.5 ns before the measured edge and floating nodes in the master had not settled (reports/layout_tt.md, -56.7 against -68.1 ps at CLK 0.01 ns, D 0.12 ns); the hold falls at D 1.5 ns by up to +1.8 and +4.4 ps, because the old slow level set still ran while the clock fell; and dfrtp_4's recovery at fast RESET_B slews by up to +1.6 ps, because a row now shares a reference further from the clock (`layout:row-relaxed-run`). The plain netlist moved by at most 1.2 ps.
+The constraint tables were searched again on the new decks (`make lib` of 2026-12-21). reports/constraints_tt.md gives each table's largest change from the tables of commit f835bd2. Setup and removal moved by less than 1 ps everywhere. The holds that capture with Q at the other rail moved by up to -12.2 ps (dfxtp_1) and -13.5 ps (dfrtp_4) at fast D slews, because the old layout left the clock low for only 0.5 ns before the measured edge and floating nodes in the master had not settled (reports/layout_tt.md, -56.7 against -68.1 ps at CLK 0.01 ns, D 0.12 ns); the hold falls at D 1.5 ns by up to +1.8 and +4.4 ps, because the old slow level set still ran while the clock fell (1.6 ps on dfxtp_1 in a probe run of 2026-12-21 that was not kept; dfrtp_4's share was not measured apart); and dfrtp_4's recovery at fast RESET_B slews by up to +1.6 ps, because a row now shares a reference further from the clock (`layout:row-relaxed-run`). The plain netlist moved by at most 1.2 ps.
 
 dfrtp_4 (extracted netlist): D setup_rising rise and fall differ most at CLK 0.1225 ns, D 1.5 ns (220.0 against 623.8 ps), which is the CI sample's constraint point. Recovery runs from -447.7 to 360.4 ps and removal from 275.3 to 899.2 ps over the 7 by 7 grid, both searched from a held reset (doc/searches.rst). RESET_B to Q cell_fall is the larger of the clock low and the clock high at every point; the two differ by less than 5 ps up to RESET_B slews of 0.28 ns and by up to 50 ps at 1.5 ns with the larger loads, where the clock low is slower. RESET_B's capacitance is 3.77 fF, its rise_power and fall_power at 10 ps -4.98 and 6.02 fJ, and the twelve leakage states run from 16.3 to 28.5 pW. The hand checks of RESET_B's capacitance and energy and of two leakage states, and the second simulations of recovery and removal at the middle point, pass.
 
@@ -82,12 +82,17 @@ The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points 
 
 ## Cost of a point
 
-| Figure (dfxtp_1 extracted) | Before | Now |
-|---|---|---|
-| transients a searched point, one whole table from an empty cache (reports/bench_tt.md) | 13.20 | 7.27 |
-| core-seconds a searched point, same run | see reports/bench_tt.md | see reports/bench_tt.md |
-| transients a searched point over the library's tables in `make lib` | 13.6 (first build) | 7.0 (dfxtp_1), 7.3 (dfrtp_4) |
-| proof transients a point, refinement round of `make lib` | | 3.3 |
+`make bench PREVIOUS=f835bd2` measures one whole table (dfxtp_1's setup_rising rise_constraint, 7 by 7, from an empty cache) and the proofs of its CLK 0.1225 ns row's six midpoints with the code of this commit and of commit f835bd2, one deck at a time on one core, in one run (reports/bench_tt.md, run of 2026-12-21 at commit f323b34):
+
+| Figure | f835bd2 | f323b34 | Ratio |
+|---|---|---|---|
+| transients a searched point | 13.20 | 7.27 | 0.550 |
+| time steps a searched point | 75031 | 9005 | 0.120 |
+| core-seconds a searched point | 7.481 | 1.014 | 0.135 |
+| transients a proved point | 4.33 | 2.33 | 0.538 |
+| core-seconds a proved point | 2.829 | 0.347 | 0.123 |
+
+Transients and time steps repeat exactly. Core-seconds do not: on this machine the same search decks took 1.17, 1.20 and 1.45 core-seconds a searched point in three other runs of the benchmark on 2026-12-21 (commit b98a37b and the work tree after it), while the old code took 9.19 and 9.24, so the ratio of searched points lay between 0.13 and 0.16 and that of proved points between 0.12 and 0.16. Over the library's own tables in `make lib`, a searched point took 7.0 transients (dfxtp_1) and 7.3 (dfrtp_4), against 13.6 on the first build's whole tables, and a proved point of the refined tables 3.3.
 
 A trial stores its value and sets its levels at the fastest index slew, shares its row's relaxed reference, starts from answers already found, and runs at reltol 1e-6 with a 5 ps step, and every deck reads the kit's tt section alone (about 0.3 s of load instead of about 4.5 s more). In the `make lib` of 2026-12-21 the extracted searches took 370 core-seconds for dfxtp_1's 294 points and 662 for dfrtp_4's 392, the refinement's searches 650 for 720 points, and the proofs of the refined tables 1526 for 2980 points, as the measurement and proof files record. That `make lib` was not timed as one run: it ran in three attempts, the first two stopped by the audit's allowance for echoed digits and by ngspice's largest vector, and each took every finished deck of the one before from the cache.
 
@@ -97,7 +102,7 @@ A trial stores its value and sets its levels at the fastest index slew, shares i
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves dfxtp_1's setup and hold at its 3 by 3 index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail, and `make constraintchecks`), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the four faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
 
-On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 894dea1 with an empty HOME, 2026-12-21) it took 54 min 39 s: install and unit tests 5 min 15 s, sample characterisation 25 min 11 s (dfxtp_1's 3 by 3 sample and dfrtp_4's one point, extracted 21 min 9 s in one pool of 31 decks, plain 3 min 13 s), proofs of the sample 6 min 3 s, second simulations 2 min 45 s, recovery and removal 48 s, comparison 3 s, signoff on the extracted library 14 min 15 s (of which the four planted faults 13 min 35 s), signoff on the plain library 19 s. That leaves about 5 minutes of the hour, so the samples of sdfxtp_1 and edfxtp_1 will not fit beside these steps as they are: on the probe runs their one point a table would add 28 and 14 searches, some 6 to 10 minutes on two cores. The plan is to measure that when their full tables exist and to move time out of the faults' rebuilds (13 min 35 s), not to thin a check.
+On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 274a484 with an empty HOME, 2026-12-21) it took 7 min 30 s: install and unit tests 1 min 37 s, sample characterisation 2 min 48 s (extracted and plain), proofs of the sample 17 s, second simulations 1 min 9 s, recovery and removal 11 s, comparison 2 s, signoff on the extracted library 1 min 18 s (of which the four planted faults 1 min 9 s), signoff on the plain library 7 s. Before the cheaper decks (commit 894dea1) it took 54 min 39 s, of which the sample 25 min 11 s and the faults 13 min 35 s. The samples of sdfxtp_1 and edfxtp_1, one point a table, will fit beside these steps.
 
 ## Open items
 
