@@ -54,15 +54,16 @@ stela/spec.toml:
 
 The clock low phase is long because nodes between stacked devices in the
 master float while the clock is low and drift for nanoseconds. With a
-0.5 ns low phase, dfxtp_1's hold rise with Q holding 1 came out 11 ps short
+0.5 ns low phase, dfxtp_1's hold rise with Q holding 1 came out 11 ps larger
 at CLK 0.01 ns, D 0.12 ns (-56.7 against -68.1 ps), and the hold fall at
-D 1.5 ns 2 ps short. From a 2 ns low phase on, six of the seven points of
+D 1.5 ns 2 ps larger. From a 2 ns low phase on, six of the seven points of
 the study in reports/layout_tt.md lie within 0.01 ps of their answers at
 8 ns. The hold fall at D 1.5 ns, where CK-to-Q grows slowly with the
 offset, still drifts by about 0.05 ps a ns of low phase (0.31 ps from 3 to
 8 ns), which the study's 0.25 ps asks for and misses; it stands on
 signoff/pending as ``layout:low-phase``. A longer low phase costs 200 time
 steps a ns in every trial.
+
 The level set ends before the clock falls for the same reason: a slow level
 set that spans the clock's fall leaves a different charge on those nodes
 and moved the same hold by about 1.6 ps (a probe run of 2026-12-21, not kept).
@@ -74,8 +75,8 @@ rail from the start of the first measured edge to the window end, and its
 window also lasts until t_settle after its data ramp has ended, because a
 slow pin that gets through (a RESET_B released too early, say) moves Q only
 once its ramp has passed the cell's threshold. The keep window starts no
-earlier, because a setup edge with a slow ramp can start as little as 0.4 ns
-after the level set and the store before it.
+earlier, because the store and the level set can come shortly before the
+first measured edge, and a window over them would judge the store itself.
 
 Every run saves v(q) alone, the only vector its measures read, and echoes
 its number of time steps on a STELA TRAN line, so the cost of every deck is

@@ -132,9 +132,10 @@ def fine_section(fine, command):
         "## One setup against a finer search",
         "",
         f"`{command}` searched {fine['timing_type']} {fine['table']} at CLK {fine['clock_ns']:g} ns, "
-        f"D {fine['data_ns']:g} ns again, closing the bracket to {fine['fine_resolution_ps']:g} ps. That point is the "
-        f"first of its row, so the search starts from the same guess and makes the same reference run as the row's "
-        f"own deck. The written value is the passing end of a {fine['resolution_ps']:g} ps bracket around the same "
+        f"D {fine['data_ns']:g} ns again, closing the bracket to {fine['fine_resolution_ps']:g} ps. Its deck puts the "
+        f"row's last index point first, so that the row's shared reference is the run the written value was searched "
+        f"against, and the point starts from the written value. The written value is the passing end of a "
+        f"{fine['resolution_ps']:g} ps bracket around the same "
         f"boundary, so it must lie at or above the fine answer by at most {fine['resolution_ps']:g} ps.",
         "",
         "| Written ps | Fine search ps | Difference ps | Result |",

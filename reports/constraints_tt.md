@@ -151,7 +151,7 @@ The pass-fail tables come from `stela characterise --variant extracted --criteri
 
 ## One setup against a finer search
 
-`python -m stela.verify.finesearch sky130_fd_sc_hd__dfxtp_1` searched setup_rising rise_constraint at CLK 0.122475 ns, D 0.01 ns again, closing the bracket to 0.05 ps. That point is the first of its row, so the search starts from the same guess and makes the same reference run as the row's own deck. The written value is the passing end of a 0.25 ps bracket around the same boundary, so it must lie at or above the fine answer by at most 0.25 ps.
+`python -m stela.verify.finesearch sky130_fd_sc_hd__dfxtp_1` searched setup_rising rise_constraint at CLK 0.122475 ns, D 0.01 ns again, closing the bracket to 0.05 ps. Its deck puts the row's last index point first, so that the row's shared reference is the run the written value was searched against, and the point starts from the written value. The written value is the passing end of a 0.25 ps bracket around the same boundary, so it must lie at or above the fine answer by at most 0.25 ps.
 
 | Written ps | Fine search ps | Difference ps | Result |
 |---|---|---|---|
