@@ -6,9 +6,11 @@ from stela.measure import search
 LIMITS = search.load_limits()
 
 
-def point_lines(point, answer, guess, step, row=1, reference=(420.5, 300.0, 360.0, 300.0)):
+def point_lines(point, answer, guess, step, row=1, reference=(420.5, 300.0, 360.0, 300.0), resolution=None):
     """TRIAL and POINT lines of one search whose passing offsets are answer and above, started at
-    guess with the given first step, as the deck brackets and bisects."""
+    guess with the given first step, as the deck brackets and bisects to resolution (ps, the
+    search limit's by default)."""
+    resolution = LIMITS.resolution_ps if resolution is None else resolution
     lines, passes, fails = [], [], []
     x, n = guess, 0
     first = x >= answer
@@ -26,7 +28,7 @@ def point_lines(point, answer, guess, step, row=1, reference=(420.5, 300.0, 360.
     bracket = n
     high, low = min(passes), max(fails)
     bisect = 0
-    while high - low > LIMITS.resolution_ps:
+    while high - low > resolution:
         x = (high + low) / 2
         verdict = x >= answer
         lines.append("STELA TRAN steps=400")
@@ -43,6 +45,15 @@ def point_lines(point, answer, guess, step, row=1, reference=(420.5, 300.0, 360.
     tail = [f"STELA POINT point={point} pass_ps={high:.6g} fail_ps={low:.6g} bracket={bracket} bisect={bisect} "
             f"status=closed"]
     return head + lines + tail, abs(high - guess)
+
+
+def unclosed_lines(point, offset, row=1, reference=(420.5, 300.0, 360.0, 300.0)):
+    """REF, TRIAL and POINT lines of one search that failed once and ran out of bracket steps."""
+    offset_ps, ckq, q90, check = reference
+    return [f"STELA REF point={point} row={row} offset_ps={offset_ps} ckq_ps={ckq} q90_ps={q90} check_ps={check} status=ok",
+            "STELA TRAN steps=400",
+            f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={offset:.6g} level=0.01 ckq_ps=nan verdict=fail",
+            f"STELA POINT point={point} pass_ps=nan fail_ps={offset:.6g} bracket=0 bisect=0 status=unclosed"]
 
 
 def search_lines(values, rows=None):

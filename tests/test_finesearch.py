@@ -3,6 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
+import searchlog
 from stela.measure import search
 from stela.verify import finesearch
 
@@ -17,7 +18,7 @@ def vector(text, name):
 def fake_run(answers, seen, status="closed"):
     """A stand-in for pool.run_decks whose searches close at the given answers (ps), bisecting to
     the fine bracket, or whose second point ends unclosed."""
-    limits = search.load_limits()
+    reference = (5150, 271.2, 294, 271.2)
 
     def run(decks, **_):
         (deck_,) = decks
@@ -25,27 +26,12 @@ def fake_run(answers, seen, status="closed"):
         rows = [int(value) for value in vector(deck_.text, "prow")]
         lines, miss = [], None
         for point, (answer, row) in enumerate(zip(answers, rows)):
-            lines.append(f"STELA REF point={point} row={row} offset_ps=5150 ckq_ps=271.2 q90_ps=294 check_ps=271.2 "
-                         "status=ok")
             if point == 1 and status == "unclosed":
-                lines += [f"STELA TRIAL point=1 phase=bracket n=0 offset_ps={answer!r} level=0.01 ckq_ps=nan "
-                          "verdict=fail",
-                          f"STELA POINT point=1 pass_ps=nan fail_ps={answer!r} bracket=0 bisect=0 status=unclosed"]
+                lines += searchlog.unclosed_lines(point, answer, row, reference)
                 continue
-            failing = answer - search.first_step(limits, miss)
-            lines += [f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={answer!r} level=1.8 ckq_ps=290 "
-                      "verdict=pass",
-                      f"STELA TRIAL point={point} phase=bracket n=1 offset_ps={failing!r} level=0.01 ckq_ps=nan "
-                      "verdict=fail"]
-            n = 0
-            while answer - failing > finesearch.FINE_PS:
-                failing = (answer + failing) / 2
-                lines.append(f"STELA TRIAL point={point} phase=bisect n={n} offset_ps={failing!r} level=0.01 "
-                             "ckq_ps=nan verdict=fail")
-                n += 1
-            lines.append(f"STELA POINT point={point} pass_ps={answer!r} fail_ps={failing!r} bracket=1 bisect={n} "
-                         "status=closed")
-            miss = 0.0
+            closed, miss = searchlog.point_lines(point, answer, answer, search.first_step(searchlog.LIMITS, miss), row,
+                                                 reference, finesearch.FINE_PS)
+            lines += closed
         return {deck_.name: SimpleNamespace(status="ok", lines=lines + ["STELA END"], reason="")}
 
     return run

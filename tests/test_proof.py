@@ -5,7 +5,10 @@ from types import SimpleNamespace
 
 import pytest
 
+import searchlog
+
 from stela.measure import search, tables
+from stela.spice import pool
 from stela.verify import proof
 
 CASES = Path(__file__).parent / "cases" / "proof"
@@ -296,30 +299,12 @@ def fake_searches(value_of, fail_at=None, seen=None):
             lines_, miss = [], None
             for point, (q, clock, data, row) in enumerate(zip(qs, clocks, datas, rows)):
                 value = round(value_of(q, clock, data), 4)
-                lines_ += [f"STELA REF point={point} row={row} offset_ps=420.5 ckq_ps=300 q90_ps=360 check_ps=300 "
-                           "status=ok", "STELA TRAN steps=900"]
                 if fail_at == (round(clock, 6), round(data, 6)):
-                    lines_ += [f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value!r} level=0.01 "
-                               "ckq_ps=nan verdict=fail",
-                               f"STELA POINT point={point} pass_ps=nan fail_ps={value!r} bracket=0 bisect=0 "
-                               "status=unclosed"]
+                    lines_ += searchlog.unclosed_lines(point, value, row)
                     miss = None
                     continue
-                step = search.first_step(limits, miss)
-                failing = value - step
-                lines_ += [f"STELA TRIAL point={point} phase=bracket n=0 offset_ps={value!r} level=1.79 ckq_ps=310 "
-                           "verdict=pass",
-                           f"STELA TRIAL point={point} phase=bracket n=1 offset_ps={failing!r} level=0.01 ckq_ps=nan "
-                           "verdict=fail"]
-                n = 0
-                while value - failing > limits.resolution_ps:
-                    failing = (value + failing) / 2
-                    lines_.append(f"STELA TRIAL point={point} phase=bisect n={n} offset_ps={failing!r} level=0.01 "
-                                  "ckq_ps=nan verdict=fail")
-                    n += 1
-                lines_.append(f"STELA POINT point={point} pass_ps={value!r} fail_ps={failing!r} bracket=1 "
-                              f"bisect={n} status=closed")
-                miss = 0.0
+                closed, miss = searchlog.point_lines(point, value, value, search.first_step(limits, miss), row)
+                lines_ += closed
             results[deck_.name] = SimpleNamespace(status="ok", lines=lines_ + ["STELA END"], reason="", again=False,
                                                   seconds=7.5)
         return results
@@ -741,14 +726,14 @@ def test_trial_after_done_raises():
 
 
 def test_cost_counts_every_transient_of_the_decks():
-    cost = proof.Cost()
+    cost = pool.Cost()
     run = SimpleNamespace(lines=lines("rows_one_failed.txt"), seconds=8.25)
     cost.add([run, SimpleNamespace(lines=lines("rows_one_failed.txt"), seconds=None)], points=6)
     record = cost.record()
     assert record["decks"] == 2 and record["transients"] == 2 * 16 and record["untimed_decks"] == 1
     assert record["core_seconds"] == 8.25 and record["transients_per_point"] == pytest.approx(32 / 6, abs=0.01)
     with pytest.raises(ValueError, match="no STELA TRAN"):
-        proof.Cost().add([SimpleNamespace(lines=lines("setup_proved.txt"), seconds=1.0)], points=1)
+        pool.Cost().add([SimpleNamespace(lines=lines("setup_proved.txt"), seconds=1.0)], points=1)
 
 
 # One real proof deck against the search deck at the same offsets

@@ -390,17 +390,9 @@ def run_together(jobs_, jobs=2):
 
 def search_cost(searches, results):
     """Transients, time steps and core-seconds of the search decks, and the points they searched."""
-    points = sum(len(where) for _, where in searches)
-    transients = steps = 0
-    seconds = 0.0
-    for deck_, _ in searches:
-        result = results[deck_.name]
-        counted = pool.cost(result.lines)
-        transients += counted["transients"]
-        steps += counted["steps"]
-        seconds += result.seconds or 0.0
-    return {"decks": len(searches), "points": points, "transients": transients, "steps": steps,
-            "core_seconds": round(seconds, 2)}
+    cost = pool.Cost()
+    cost.add([results[deck_.name] for deck_, _ in searches], sum(len(where) for _, where in searches))
+    return cost.record()
 
 
 def _run_shared(job, everything, jobs):

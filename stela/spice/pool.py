@@ -346,6 +346,37 @@ def cost(lines: list[str]) -> dict[str, int]:
     return {"transients": transients, "steps": steps}
 
 
+@dataclass
+class Cost:
+    """Decks, table points, transients, time steps and core-seconds of one kind of deck."""
+    decks: int = 0
+    points: int = 0
+    transients: int = 0
+    steps: int = 0
+    seconds: float = 0.0
+    untimed: int = 0
+
+    def add(self, results, points):
+        for result in results:
+            counted = cost(result.lines)
+            self.decks += 1
+            self.transients += counted["transients"]
+            self.steps += counted["steps"]
+            if result.seconds is None:
+                self.untimed += 1
+            else:
+                self.seconds += result.seconds
+        self.points += points
+
+    def record(self):
+        per_point = {}
+        if self.points:
+            per_point = {"transients_per_point": round(self.transients / self.points, 2),
+                         "core_seconds_per_point": round(self.seconds / self.points, 3)}
+        return {"decks": self.decks, "points": self.points, "transients": self.transients, "steps": self.steps,
+                "core_seconds": round(self.seconds, 2), "untimed_decks": self.untimed, **per_point}
+
+
 def retries(results) -> int:
     """Transients that aborted, whether run again or given up after their last measured time,
     and decks that were run again as their second text."""
