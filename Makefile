@@ -11,10 +11,12 @@ JOBS ?= 2
 CORNER ?= tt
 VARIANT ?= extracted
 CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
-# the cells whose constraint tables have the two-trial proof, the refinement, the pass-fail
-# criterion and the fine search (the others stand on signoff/pending as proof:cells)
-PROOF_CELLS ?= sky130_fd_sc_hd__dfxtp_1
+# the cells of the pass-fail criterion and the fine search, two studies of the search itself
+# (every cell's constraint tables are proved and refined)
+STUDY_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBNAME = stela_sky130_fd_sc_hd__$(CORNER)
+# signoff's name of each library, which keys its rows on signoff/pending
+PENDING_NAME = $(if $(filter plain,$(VARIANT)),stela_plain,stela)
 # the commit whose committed tables the constraint report compares the new ones with
 BEFORE ?= HEAD
 REPORTS ?= reports
@@ -44,35 +46,42 @@ netlists: venv
 # full library: every index point, proved with its midpoints and refined, written per cell and merged
 lib: netlists
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) $(CELLS)
-	# misses of the full tables (exit 1) are listed in reports/constraints_CORNER.md and signoff/pending;
-	# an error (exit 2) stops
-	$(MODULE) stela.verify.proof --refine --corner $(CORNER) --jobs $(JOBS) $(PROOF_CELLS) || [ $$? -eq 1 ]
-	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --criterion pass-fail --searches-only $(PROOF_CELLS)
-	for cell in $(PROOF_CELLS); do \
+	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) $(CELLS)
+	# a cell whose proof misses (exit 1) is left out of the library by the merge and stands on
+	# signoff/pending with its worst error; an error (exit 2) stops
+	for variant in extracted plain; do \
+	  $(MODULE) stela.verify.proof --refine --variant $$variant --corner $(CORNER) --jobs $(JOBS) $(CELLS) \
+	    || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --criterion pass-fail --searches-only $(STUDY_CELLS)
+	for cell in $(STUDY_CELLS); do \
 	  $(MODULE) stela.verify.finesearch --corner $(CORNER) $$cell || exit 1; \
 	done
-	$(STELA) characterise --variant plain --corner $(CORNER) --jobs $(JOBS) $(CELLS)
 	for variant in extracted plain; do \
-	  mkdir -p lib/$$variant/$(CORNER)/measure; \
+	  mkdir -p lib/$$variant/$(CORNER)/measure lib/$$variant/$(CORNER)/proof; \
 	  for cell in $(CELLS); do \
 	    cp build/$$variant/measure/$(CORNER)/$$cell.json lib/$$variant/$(CORNER)/measure/ || exit 1; \
+	    cp build/$$variant/proof/$(CORNER)/$$cell.summary.json lib/$$variant/$(CORNER)/proof/$$cell.json || exit 1; \
 	  done; \
 	  $(MAKE) --no-print-directory relib VARIANT=$$variant || exit 1; \
 	done
 	$(MODULE) stela.report.constraints --corner $(CORNER) --out $(REPORTS)/constraints_$(CORNER).md \
-	  --before $(BEFORE) --states $(CELLS) -- $(PROOF_CELLS)
+	  --before $(BEFORE) --states $(CELLS) --study $(STUDY_CELLS) -- $(CELLS)
 	$(MODULE) stela.report.energy --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
 	$(MAKE) --no-print-directory constraintchecks
-	# a layout check that misses (exit 1) stands on signoff/pending; an error (exit 2) stops
-	$(MAKE) --no-print-directory layout || [ $$? -eq 1 ]
+	# a layout check that misses (exit 1) stands on signoff/pending; an error (exit 2) stops (run
+	# directly, since a sub-make turns every failing status into 2)
+	$(MODULE) stela.verify.layout --jobs $(JOBS) --out $(REPORTS)/layout_$(CORNER).md || [ $$? -eq 1 ]
 
-# rewrite a committed library from its committed measurement files
+# rewrite a committed library from its committed measurement and proof files: a cell whose proof
+# missed is left out, and its rows on signoff/pending are rewritten
 relib:
 	rm -rf build/$(VARIANT)/lib/$(CORNER)
 	$(STELA) liberty --corner $(CORNER) --out-dir build/$(VARIANT)/lib/$(CORNER) lib/$(VARIANT)/$(CORNER)/measure/*.json
-	$(STELA) merge --name $(LIBNAME) --out lib/$(VARIANT)/$(CORNER)/$(LIBNAME).lib \
-	  --measurements lib/$(VARIANT)/$(CORNER)/measure/*.json -- build/$(VARIANT)/lib/$(CORNER)/*.lib
+	$(STELA) merge --name $(LIBNAME) --corner $(CORNER) --out lib/$(VARIANT)/$(CORNER)/$(LIBNAME).lib \
+	  --measurements lib/$(VARIANT)/$(CORNER)/measure/*.json --proofs lib/$(VARIANT)/$(CORNER)/proof/*.json \
+	  --pending signoff/pending --pending-name $(PENDING_NAME) -- build/$(VARIANT)/lib/$(CORNER)/*.lib
 
 # CI sample: 3 by 3 points of the full index
 sample: netlists
@@ -88,22 +97,24 @@ sample: netlists
 sample-searches: venv
 	$(STELA) netlist --variant extracted $(CELLS)
 	$(STELA) characterise --variant extracted --corner $(CORNER) --jobs $(JOBS) --sample --searches-only \
-	  $(foreach arc,$(ARCS),--arc $(arc)) $(PROOF_CELLS)
+	  $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
 
 # two-trial proofs and the pushout property at the sample's index points, on signoff's own netlist
 # (ARCS picks some of the arcs, as a planted fault's check does for the arcs that its build remade)
 proof-sample:
-	$(MODULE) stela.verify.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(PROOF_CELLS)
+	$(MODULE) stela.verify.proof --sample --corner $(CORNER) --jobs $(JOBS) $(foreach arc,$(ARCS),--arc $(arc)) $(CELLS)
 
 # second simulations of the figures that signoff judges only roughly, against the committed library
 handchecks: netlists
 	$(MODULE) stela.verify.handchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
 	  --pending signoff/pending --out $(REPORTS)/handchecks_$(CORNER).md
 
-# recovery and removal of dfrtp_4 against a second simulation of our own, against the committed library
+# recovery and removal of dfrtp_4 against a second simulation of our own, against the committed library,
+# at the middle of the first index, which every refined table keeps as an index point
 constraintchecks: netlists
 	$(MODULE) stela.verify.constraintchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
-	  --check recovery --check removal --out $(REPORTS)/constraintchecks_$(CORNER).md
+	  --check recovery --check removal --clock-slew 0.1224745 --pin-slew 0.1224745 \
+	  --out $(REPORTS)/constraintchecks_$(CORNER).md
 
 sample-commit: sample
 	for variant in extracted plain; do \

@@ -89,21 +89,21 @@ Findings DR1 to DR10
        off between points against a 2 ps bound, and nothing looked between
        points.
      - high
-     - Partly built. Constraint axes start at 7 slews. Every midpoint along
+     - Built. Constraint axes start at 7 slews. Every midpoint along
        either axis and at the centre of every cell, so the last interval of
        both axes too, is proved with two trials at 2 ps, and a midpoint that
-       fails adds its index value, whose row or column is searched and
-       proved in turn (``python -m stela.verify.proof --refine``). The round limit
-       in stela/spec.toml is 1: one round took dfxtp_1 from 7 by 7 to 13 by
-       13 points in about two hours on eight cores, and a second would search
-       138 decks. After it, 195 of 2500 points still miss (worst estimated
-       error 3.1 ps, at D 0.863 ns), and 76 of the misses come from the proof
-       deck's own layout (case 5 below). They stand on signoff/pending as
-       ``constraints:refinement``.
-     - tests/test_proof.py ``test_midpoint_just_past_the_bound_adds_its_index_value``
-       and ``test_added_points_are_searched_and_merged``, and
-       reports/constraints_tt.md, which lists the proofs, the added points
-       and the misses of the ``make lib`` run of 2026-12-21.
+       misses adds its index value on the axis that misses, whose row or
+       column is searched and proved in turn (``python -m stela.verify.proof
+       --refine``), until every point holds, at most 4 rounds and 25 values
+       an axis. In the make lib run of 2026-12-21 every table of dfxtp_1
+       and dfrtp_4 held on both netlists after two rounds (dfxtp_1's
+       extracted setup 11 by 12 and hold 10 by 11 values; dfrtp_4's recovery
+       16 by 14), worst two-trial estimate 1.99 ps.
+     - tests/test_refinement.py (each axis, the centre's choice, the round
+       and index limits) and tests/test_proof.py
+       ``test_points_cover_index_midpoints_and_centres``;
+       reports/constraints_tt.md, which lists the proofs, the added values
+       and the cost of the ``make lib`` run of 2026-12-21.
    * - DR6
      - Holding the calculator to 2 ps takes hundreds of training points per
        network. The first plan trained on 9 grid points inside CI and left no
@@ -244,9 +244,19 @@ Cases from the second review
        so the whole cell is left out and linking fails where the cell is
        used. A cell left out stands on signoff/pending by name with its
        measured error, and CI fails while an accuracy check stands there.
-     - Fixed in the writer.
+       A cell whose constraint proof misses at an index point, or whose
+       table still misses after the last refinement round, is left out of
+       the merged library by ``stela merge``, which reads every cell's
+       committed proof summary and writes the cell's rows on
+       signoff/pending with its worst proof error.
+     - Fixed in the writer and the merge.
      - tests/test_liberty.py
-       ``test_damaged_measurement_raises[_null_entry-null entry]``.
+       ``test_damaged_measurement_raises[_null_entry-null entry]`` and
+       ``test_merge_leaves_out_a_cell_whose_proof_missed``; tests/test_cli.py
+       ``test_merge_lists_a_missed_cell_instead_of_writing_it`` and
+       ``test_merge_refuses_summaries_that_do_not_match_the_cells``;
+       tests/test_pending.py ``test_accuracy_row_fails`` (a proof row and a
+       row of a cell left out).
    * - 4
      - Just above a predicted capture boundary, a CK-to-Q model taking the
        offset as its input cannot hold 5 %, because the delay rises too
@@ -272,16 +282,16 @@ Cases from the second review
        does. The four pushout property misses of setup_rising
        fall_constraint at D 0.282 ns have the same D slews.
      - high
-     - Planned: the proof deck starts the measured data edge at least 1 ns
-       after the store pulse's clock has fallen, and every proof is run
-       again. Not done in this landing, because the proofs of the full
-       tables take about two hours on eight cores.
-     - Open. The proofs, the sample's proofs in CI and the planted faults
-       run with the deck as it is.
-     - tests/test_proof.py
-       ``test_proof_trial_agrees_with_the_search_after_a_slow_data_edge``,
-       a listed miss (strict xfail), and ``constraints:refinement`` on
-       signoff/pending.
+     - Built: the proof deck lays out its trials with the search deck's
+       own macro (stela/spice/decks/layout.j2), so the measured edges start
+       only after the store has settled, 3 ns of clock low after the store
+       pulse, with every input driven as in the search deck.
+     - Fixed. In the make lib run of 2026-12-21 no index point of any
+       table of dfxtp_1 or dfrtp_4 missed, on either netlist.
+     - tests/test_proof.py ``test_proof_trial_is_the_search_trial`` and
+       ``test_real_proof_trials_match_the_search_trials`` (an ordinary
+       passing test; the strict xfail of the late D edge went with the
+       shared layout); reports/constraints_tt.md.
 
 Findings after the first landing
 --------------------------------
@@ -451,21 +461,28 @@ with the refinement of every cell's tables.
      - Built. A table written as the worst over several states passes its
        proof when S + 2 ps passes in every state and S - 2 ps fails in at
        least one (stela/verify/proof.py ``prove``).
-     - tests/test_proof.py ``test_earlier_trial_failing_in_one_state_proves``
-       and ``test_later_trial_failing_in_one_state_is_not_proved``, in both
-       orders of the states.
+     - tests/test_proof.py ``test_earlier_trial_failing_in_one_state_proves``,
+       ``test_later_trial_failing_in_one_state_is_not_proved`` and
+       ``test_both_states_passing_below_is_not_proved``, in both orders of
+       the states.
    * - DR19
      - A miss at an index point (F2's swapped rise and fall on dfrtp_4, a
        proof deck's late D edge on dfxtp_1) is not cured by more points,
        yet a refine-on-any-miss rule would run all four rounds of searches
        before the cell left the library, in fault builds too.
      - medium
-     - Not built yet. Refinement adds index values where a midpoint fails,
-       whatever its surrounding index points show, for one round
-       (``max_refine_rounds`` in stela/spec.toml); CI and the fault builds
-       already prove without refining. The rule comes with the refinement
-       of every cell's tables.
-     - Not yet covered (``constraints:refinement``).
+     - Built. Only a midpoint whose surrounding index points hold is
+       refined, and any index-point miss (proof or pushout property) stops
+       the cell's refinement at once and takes the cell out of the merged
+       library (stela/verify/refinement.py). At most 4 rounds and 25
+       index values an axis (stela/spec.toml). CI and the fault builds
+       prove without refining.
+     - tests/test_refinement.py
+       ``test_midpoint_beside_a_failing_index_point_is_not_refined``,
+       ``test_index_point_miss_stops_at_once``,
+       ``test_round_limit_just_past_runs_no_fifth_round`` and
+       ``test_index_limit_just_past_adds_no_26th_value``; the make lib run
+       of 2026-12-21 in reports/constraints_tt.md.
    * - DR20
      - dfxtp_1 setup fall_constraint at CLK 0.01 ns runs 103, 319 and
        621 ps at D 0.01, 0.5 and 1.5 ns (kit), so extrapolating along a row
@@ -848,3 +865,106 @@ and walked the include tree of every section. It reported three faults.
        mismatch switch, and give the seed in the deck text so that it enters
        the cache key.
      - Not yet covered (``montecarlo:present``).
+
+Review of the proof of every cell
+---------------------------------
+
+The proof of every cell on both netlists, the refinement rules as built
+(stela/verify/refinement.py) and the closing rule of the bisection for a
+capture judged by pushout (doc/searches.rst, Passes and start guesses)
+were read by one fresh reviewer who saw only the specification, the
+Stela architecture and a description of the change. It found nothing wrong
+with the refinement rules and reported eight faults in the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The plain proof read build/plain/netlists/CELL.spice, the copy that
+       the searches characterise, so a bad cut or a fault planted in that
+       copy would pass both the search and its proof.
+     - high
+     - Built. The plain library is proved on the kit's SPICE file of the
+       whole library, read in place (stela/verify/proof.py
+       ``reference_netlist``); the extracted one stays on signoff's own
+       extraction.
+     - tests/test_proof.py
+       ``test_plain_reference_is_the_kit_file_read_in_place``.
+   * - P2
+     - The log audit did not check the new closing rule, so a deck that
+       closed a pushout capture far from its limit would be written and only
+       the pushout property, which takes the whole cell out, would see it.
+     - medium
+     - Built. A closed point echoes the limit its closing rule held
+       CK-to-Q to (``limit_ps``, nan for a keep state or the pass-fail
+       criterion), and the audit fails a closed point whose passing end lies
+       more than 1 ps under it with a bracket wider than 1/32 ps as an
+       unclosed bracket. A closed point without the field, or with a
+       garbled one, fails the log.
+     - tests/test_search.py ``test_pushout_capture_closes_near_its_limit``
+       (each bound just inside and just past),
+       ``test_closed_point_without_its_limit_raises`` and
+       ``test_garbled_limit_raises``.
+   * - P3
+     - The settings study accepts a jitter up to 0.05 ps, larger than the
+       least bracket of 1/32 ps, so a setting that passes the study could
+       choose a passing end by noise.
+     - medium
+     - Not changed. The chosen settings measured at most 0.0121 ps of
+       jitter in the study, under the least bracket; the study's bound
+       stands as it is, and the study was not run again.
+     - reports/jitter_tt.md (the chosen setting's jitter).
+   * - P4
+     - The extra trials of the closing rule are not in the cost budget.
+     - medium
+     - Measured. On the make lib run of 2026-12-21 the first searches took
+       2103 transients for dfxtp_1's 294 points on the extracted netlist
+       (2062 before), 2926 for dfrtp_4's 392 (2874), and 2829 on dfrtp_4's
+       plain netlist (2779), about 2 % more. A secant step on the passing
+       side was not built.
+     - The measurement files' search cost (lib/VARIANT/tt/measure).
+   * - P5
+     - The latch's D setup_falling under pushout will be as steep and would
+       close at 0.25 ps.
+     - medium
+     - The rule applies to every capture judged by pushout, which the
+       transparent tables of the latch work will be; they are not built.
+     - Not yet covered (``stela:liberty:sky130_fd_sc_hd__dlxtp_1/tt/present``).
+   * - P6
+     - Where the pushout property is checked was not stated: at midpoints
+       a 2 ps bound on CK-to-Q would need 0.07 to 0.2 ps of offset, and in a
+       table written as the worst over states the other states lie far
+       under the limit.
+     - medium
+     - Built that way. The property is checked at the index points of the
+       setup and recovery tables only, in the side state that sets S
+       (README, Verification of the constraints).
+     - tests/test_proof.py
+       ``test_recovery_from_a_held_reset_is_proved_with_its_property`` and
+       the property tests.
+   * - P7
+     - The estimated error that ranks new index values under the limit and
+       stands on the pending list has no defined source.
+     - medium
+     - Defined: S less the offset where CK-to-Q crosses the pushout limit on
+       a straight line through the two trials of the state that sets S
+       (reports/constraints_tt.md gives the definition). A miss without an
+       estimate ranks first. Searching every missed midpoint was not built.
+     - tests/test_refinement.py
+       ``test_new_value_keeps_the_largest_error_that_asks_for_it`` and
+       ``test_limit_keeps_the_largest_error_whatever_the_order``.
+   * - P8
+     - The slope of CK-to-Q near the boundary was measured on one row only,
+       so a steeper point could close at the least bracket and still miss
+       the property.
+     - low
+     - Measured where it matters: the property is checked at every index
+       point of every setup and recovery table on both netlists, and none
+       missed in the make lib run of 2026-12-21.
+     - reports/constraints_tt.md, worst property per table.

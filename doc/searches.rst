@@ -190,6 +190,21 @@ fails, at most 10 steps, and bisection runs until the bracket is at most
 0.25 ps wide, at most 16 steps. The audit recomputes every first step from
 the log and refuses a deck that took another.
 
+A capture judged by the pushout criterion closes only when its passing
+end's CK-to-Q also lies within 1 ps of the limit, (1 + f) times the relaxed
+CK-to-Q, or the bracket has shrunk to 1/32 ps (``close_ckq_ps`` and
+``least_bracket_ps`` in stela/spec.toml). Near the capture boundary CK-to-Q
+can grow by 10 to 30 ps a ps of offset: on the plain dfxtp_1 netlist at
+CLK 1.5 ns it is 292.1 ps at S + 2 ps and 313.2 ps at S against a limit of
+315.4 ps, and with a 0.25 ps bracket alone six setup index points left
+CK-to-Q 2.1 to 3.2 ps short of the limit, past the pushout property's 2 ps
+(make lib of 2026-12-21). The deck echoes the limit on each closed point's
+line (``limit_ps``, ``nan`` for a keep state or the pass-fail criterion),
+and the audit fails a closed point whose passing end lies further from it
+with a bracket wider than the least one. The settings study measured a
+jitter of at most 0.0121 ps at the chosen settings, under the least
+bracket.
+
 A refinement round searches its new rows and columns in one deck a state
 table, each point starting from the table being refined interpolated there.
 No vector of a deck holds more than 800 values, because ngspice 45's

@@ -43,7 +43,7 @@ def point_lines(point, answer, guess, step, row=1, reference=(420.5, 300.0, 360.
     offset, ckq, q90, check = reference
     head = [f"STELA REF point={point} row={row} offset_ps={offset} ckq_ps={ckq} q90_ps={q90} check_ps={check} status=ok"]
     tail = [f"STELA POINT point={point} pass_ps={high:.6g} fail_ps={low:.6g} bracket={bracket} bisect={bisect} "
-            f"status=closed"]
+            f"status=closed limit_ps=nan"]
     return head + lines + tail, abs(high - guess)
 
 

@@ -78,3 +78,39 @@ def test_a_missing_commit_fails_and_a_cell_it_lacks_is_none():
     with pytest.raises(constraintreport.ReportError):
         constraintreport.committed("norevision", "extracted", "tt", "sky130_fd_sc_hd__dfxtp_1")
     assert constraintreport.committed("HEAD", "extracted", "tt", "nocell") is None
+
+
+# The proof sections
+
+def proof_record(held=True):
+    result = {"clock_ns": 0.01, "data_ns": 0.055, "kind": "mid data", "proof": {"proved": held, "reason": "" if held
+              else "fails 2 ps above the written value"}, "property": None, "estimate_ps": -2.4}
+    index = {"clock_ns": 0.01, "data_ns": 0.01, "kind": "index", "proof": {"proved": True, "reason": ""},
+             "property": {"held": True, "error_ps": -0.7, "reason": ""}, "estimate_ps": 0.3}
+    tables = {"setup_rising rise_constraint": [index, result]}
+    from stela.verify import proof
+    return {"cell": CELL, "variant": "plain", "command": "python -m stela.verify.proof --refine --variant plain " + CELL,
+            "reference": "build/plain/netlists/x.spice", "reference_sha256": "0" * 64, "rules": proof.load_rules(),
+            "rounds": [{"setup_rising": {"index_1": [], "index_2": [0.055], "left_out_1": [], "left_out_2": [0.3],
+                                         "searched": 7}}],
+            "stop": "every point holds" if held else "round limit", "verdict": proof.verdict(tables, "x", []),
+            "grids": {"setup_rising": {"index_1": [0.01, 0.1], "index_2": [0.01, 0.055, 0.1]}},
+            "summary": proof.table_summary(tables), "tables": tables,
+            "cost": {"proofs": {"points": 2, "decks": 1, "transients": 6, "core_seconds": 3600.0},
+                     "searches": {"points": 7, "decks": 2, "transients": 50, "core_seconds": 1800.0}}}
+
+
+@pytest.mark.parametrize("held", [True, False])
+def test_proof_section_gives_grid_points_held_and_worst_estimate(held):
+    text = "\n".join(constraintreport.proof_section(proof_record(held)))
+    assert f"| setup_rising rise_constraint | 2 by 3 | 2 | {2 if held else 1} | -2.40 | CLK 0.01 ns, D 0.055 ns (mid data) | -0.70 |" in text
+    assert "--refine --variant plain" in text and "1.00 core-hours" in text
+    assert ("Every proved point held." in text) == held
+    rounds = "\n".join(constraintreport.rounds_section(proof_record(held)))
+    assert "| 1 | setup_rising | - | 0.055 | 0.3 | 7 |" in rounds
+
+
+def test_missing_proof_file_fails(tmp_path):
+    (tmp_path / "plain" / "proof" / "tt").mkdir(parents=True)
+    assert constraintreport.main(["--build", str(tmp_path), "--out", str(tmp_path / "r.md"), CELL]) == 1
+    assert not (tmp_path / "r.md").exists()

@@ -25,10 +25,10 @@ def job_factory(tmp_path, monkeypatch):
     return make
 
 
-def search_value(job, timing_type, edge, number):
+def search_value(job, timing_type, edge, number, point=(0.01, 0.01)):
     arc = next(a for a in job.description["constraint"] if a["timing_type"] == timing_type)
     state = arc[edge][number]
-    decks = [job.search_deck(arc, edge, state, [(0.01, 0.01)], job.name(timing_type, edge, f"state{number}", "0"))]
+    decks = [job.search_deck(arc, edge, state, [point], job.name(timing_type, edge, f"state{number}", "0"))]
     results = pool.run_decks(decks, jobs=2, cache_dir=str(job.build / "cache"),
                              work_dir=str(job.build / "run"), progress=False)
     (result,) = results.values()
@@ -290,3 +290,28 @@ def test_ngspice_takes_a_vector_of_the_largest_size(tmp_path):
                                work_dir=str(tmp_path / "run"), progress=False).values()
     assert result.status == "ok", result.reason
     assert f"STELA SIZE n={deck.MAX_VECTOR + 1}" in result.lines
+
+
+@pytest.mark.parametrize("close_ps", [None, 0.1])
+def test_steep_pushout_closes_within_its_ckq_bound(job_factory, close_ps):
+    # plain dfxtp_1 setup rise at CLK 1.5 ns, D 0.01 ns: CK-to-Q grows by about 30 ps a ps of offset
+    # near the written setup, so a bracket of 0.25 ps alone may leave it several ps short of the limit.
+    # With the specification's 1 ps the 0.16 ps bracket happens to close within it; with 0.1 ps the
+    # search must go on to the least bracket
+    job = job_factory("pushout")
+    job.index["constraint"] = [0.01, 1.5]
+    if close_ps is not None:
+        job.spec["search"]["close_ckq_ps"] = close_ps
+    close = job.spec["search"]["close_ckq_ps"]
+    outcome, lines = search_value(job, "setup_rising", "rise", 0, (1.5, 0.01))
+    assert outcome.ok
+    records = search.parse_lines(lines)
+    reference = next(record for record in records if record.kind == "REF")["ckq_ps"]
+    passing = next(record for record in records if record.kind == "TRIAL" and record["offset_ps"] == outcome.value)
+    closed = next(record for record in records if record.kind == "POINT")
+    limit = (1 + job.spec["criterion"]["pushout_fraction"]) * reference
+    width = closed["pass_ps"] - closed["fail_ps"]
+    assert passing["ckq_ps"] <= limit
+    assert limit - passing["ckq_ps"] <= close or width <= job.limits.least_bracket_ps + 1e-6
+    if close_ps is not None:
+        assert width < job.limits.resolution_ps / 2

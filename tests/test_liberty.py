@@ -14,6 +14,7 @@ from stela.liberty.library import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
+MERGE = ROOT / "tests" / "cases" / "merge"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 KIT_LIB = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 LEF = KIT / "lef" / "sky130_fd_sc_hd.lef"
@@ -312,8 +313,15 @@ def two_libraries(tmp_path, header, cells, measurement):
             write(tmp_path / "two.lib", [other], header, cells))
 
 
+def proofs(*names):
+    return liberty.read_proofs([MERGE / name for name in names], "tt")
+
+
+HELD = ("dfxtp_1_held.json", "dfxtp_2_held.json")
+
+
 def test_merge_two_cells(tmp_path, two_libraries):
-    text = liberty.merge(two_libraries, "stela_tt", "merged")
+    text = liberty.merge(two_libraries, "stela_tt", "merged", proofs(*HELD))
     path = tmp_path / "merged.lib"
     path.write_text(text)
     output = sta_reads(path, tmp_path)
@@ -329,17 +337,24 @@ def test_merge_two_cells(tmp_path, two_libraries):
     assert str(library.get_group("cell", DFF)) == str(single.get_group("cell", DFF))
 
 
+def test_merge_leaves_out_a_cell_whose_proof_missed(two_libraries):
+    text = liberty.merge(two_libraries, "stela_tt", "merged", proofs("dfxtp_1_held.json", "dfxtp_2_missed.json"))
+    assert "sky130_fd_sc_hd__dfxtp_2" not in text
+    # its templates and slews go with it
+    assert text == liberty.merge(two_libraries[:1], "stela_tt", "merged", proofs("dfxtp_1_held.json"))
+
+
 def test_merge_differing_header_raises(tmp_path, header, cells, measurement, two_libraries):
     other = copy.deepcopy(header)
     other["nom_temperature"] = 26.0
     path = write(tmp_path / "warm.lib", [measurement], other, cells)
     with pytest.raises(LibertyError, match="header differs"):
-        liberty.merge([two_libraries[1], path], "stela_tt", "")
+        liberty.merge([two_libraries[1], path], "stela_tt", "", proofs(*HELD))
 
 
 def test_merge_repeated_cell_raises(two_libraries):
     with pytest.raises(LibertyError, match="already in"):
-        liberty.merge([two_libraries[0], two_libraries[1], two_libraries[0]], "stela_tt", "")
+        liberty.merge([two_libraries[0], two_libraries[1], two_libraries[0]], "stela_tt", "", proofs(*HELD))
 
 
 def test_merge_conflicting_template_raises(two_libraries):
@@ -350,7 +365,7 @@ def test_merge_conflicting_template_raises(two_libraries):
     edited = text[:start] + text[start:].replace('index_2 ("0.01,', 'index_2 ("0.02,', 1)
     second.write_text(edited)
     with pytest.raises(LibertyError, match="different contents"):
-        liberty.merge([first, second], "stela_tt", "")
+        liberty.merge([first, second], "stela_tt", "", proofs(*HELD))
 
 
 # Shared reading

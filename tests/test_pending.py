@@ -12,7 +12,7 @@ def test_open_parts_pass():
 
 
 @pytest.mark.parametrize("name", ["reference.txt", "arcs.txt", "calculator_accuracy.txt", "proof.txt",
-                                  "tool_delay.txt", "energy_no_tool.txt"])
+                                  "tool_delay.txt", "energy_no_tool.txt", "proof_cell.txt", "left_out.txt"])
 def test_accuracy_row_fails(name):
     assert pending.main([str(CASES / name)]) == 1
 

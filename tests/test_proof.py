@@ -102,6 +102,18 @@ def test_later_trial_failing_in_one_state_is_not_proved(order):
     assert not verdict["proved"] and "above" in verdict["reason"]
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_both_states_passing_below_is_not_proved(order):
+    # the capture state passes 2 ps below the written value too (CK-to-Q 300 ps, under 1.1 times
+    # 286.6 ps), so no state fails there
+    keep = state(lines("hold_keep.txt"), HOLD, "keep", 0)
+    capture = state(with_ckq(lines("hold_capture.txt"), 1, 300.0), HOLD, "capture", 0)
+    assert [trial["pass"] for trial in capture["trials"]] == [True, True]
+    states = [keep, capture]
+    verdict = proof.prove([states[k] for k in order], RULES)
+    assert not verdict["proved"] and "below" in verdict["reason"]
+
+
 def test_keep_rail_bound():
     rail = RULES["rail_fraction"] * VDD
     inside = [line.replace("high=0.0005", f"high={rail - 0.001}") for line in lines("hold_keep.txt")]
@@ -179,29 +191,6 @@ def test_sample_points_are_the_index_points():
     assert {point.kind for point in pts} == {proof.INDEX} and len(pts) == 9
 
 
-def result(kind, clock, data, proved):
-    return {"kind": kind, "clock_ns": clock, "data_ns": data, "proof": {"proved": proved}}
-
-
-def test_midpoint_just_past_the_bound_adds_its_index_value():
-    # the later trial sits 2 ps above the interpolated value, so a boundary 2.05 ps above it fails
-    inside = proof.prove([state(with_ckq(lines("setup_proved.txt"), 0, 298.3), SETUP)], RULES)
-    past = proof.prove([state(with_ckq(lines("setup_proved.txt"), 0, 298.35), SETUP)], RULES)
-    assert inside["proved"] and not past["proved"]
-    results = [result(proof.MID_DATA, 0.1, 0.02, inside["proved"]), result(proof.MID_CLOCK, 0.4, 0.03, past["proved"])]
-    assert proof.failing_midpoints(results) == ({0.4}, set())
-
-
-def test_failing_points_add_values_by_kind():
-    results = [
-        result(proof.INDEX, 0.1, 0.01, False),
-        result(proof.MID_DATA, 0.1, 0.02, False),
-        result(proof.CENTRE, 0.4, 0.04, False),
-        result(proof.MID_CLOCK, 0.15, 0.05, True),
-    ]
-    assert proof.failing_midpoints(results) == ({0.4}, {0.02, 0.04})
-
-
 def test_trial_offsets():
     index = proof.Point(0.1, 0.01, 0.0731254, proof.INDEX)
     middle = proof.Point(0.15, 0.01, -0.0267188, proof.MID_CLOCK)
@@ -273,120 +262,6 @@ def test_broken_rules_raise(tmp_path):
         proof.load_rules(path)
 
 
-# Added index points, searched with fake decks
-
-def vector(text, name):
-    line = next(line for line in text if line.startswith(f"compose {name} values "))
-    return [float(word.strip("()")) for word in line.split()[3:-1]]
-
-
-def fake_searches(value_of, fail_at=None, seen=None):
-    """A stand-in for pool.run_decks whose searches close at value_of(state q, clock ns, data ns) in ps.
-    Each search opens its bracket at the answer with the deck's first step and bisects down to it."""
-    limits = search.load_limits()
-
-    def run(decks, **_):
-        results = {}
-        for deck_ in decks:
-            text = deck_.text.splitlines()
-            qs = [int(line.split("q=")[1].split()[0]) for line in text if line.startswith("* point ")]
-            clocks = [value * 1e9 for value in vector(text, "sclk")]
-            datas = [value * 1e9 for value in vector(text, "sdat")]
-            rows = [int(value) for value in vector(text, "prow")]
-            if seen is not None:
-                seen.append({"name": deck_.name, "q": qs, "points": list(zip(clocks, datas)),
-                             "guesses": vector(text, "gconst"), "rows": rows})
-            lines_, miss = [], None
-            for point, (q, clock, data, row) in enumerate(zip(qs, clocks, datas, rows)):
-                value = round(value_of(q, clock, data), 4)
-                if fail_at == (round(clock, 6), round(data, 6)):
-                    lines_ += searchlog.unclosed_lines(point, value, row)
-                    miss = None
-                    continue
-                closed, miss = searchlog.point_lines(point, value, value, search.first_step(limits, miss), row)
-                lines_ += closed
-            results[deck_.name] = SimpleNamespace(status="ok", lines=lines_ + ["STELA END"], reason="", again=False,
-                                                  seconds=7.5)
-        return results
-    return run
-
-
-def keep_value(clock, data):
-    return -40 + 100 * clock + 30 * data
-
-
-def capture_value(clock, data):
-    # larger than the keep state on the first clock row, smaller elsewhere
-    return keep_value(clock, data) + (3 if clock < 0.05 else -3)
-
-
-@pytest.fixture
-def hold_job(tmp_path, monkeypatch):
-    from stela.measure import job as measure
-    from stela.spice import netlist
-    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
-    netlist.write_plain("sky130_fd_sc_hd__dfxtp_1", out_dir=str(tmp_path / "extracted" / "netlists"))
-    job = measure.Job("sky130_fd_sc_hd__dfxtp_1", "extracted", build=str(tmp_path))
-    arc = next(a for a in job.description["constraint"] if a["timing_type"] == "hold_rising")
-    return job, arc
-
-
-def hold_entry(index_1, index_2, order):
-    functions = [keep_value, capture_value]
-    per_state = [[[round(function(c, d) * 1e-3, 7) for d in index_2] for c in index_1] for function in functions]
-    per_state = [per_state[k] for k in order]
-    worst = [[max(state[i][j] for state in per_state) for j in range(len(index_2))] for i in range(len(index_1))]
-    return {"kind": "constraint", "timing_type": "hold_rising", "index_1": list(index_1), "index_2": list(index_2),
-            "tables": {"rise_constraint": worst, "fall_constraint": worst},
-            "states": {"rise_constraint_states": per_state, "fall_constraint_states": per_state}}
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_added_points_are_searched_and_merged(hold_job, monkeypatch, order):
-    job, arc = hold_job
-    if order == (1, 0):
-        arc = {**arc, "rise": arc["rise"][::-1], "fall": arc["fall"][::-1]}
-    states = arc["rise"]
-    by_q = {state["q"]: (keep_value if state["class"] == "keep" else capture_value) for state in states}
-    seen = []
-    monkeypatch.setattr(proof.pool, "run_decks", fake_searches(lambda q, c, d: by_q[q](c, d), seen=seen))
-    entry = hold_entry([0.01, 0.1], [0.01, 0.1], [0 if s["class"] == "keep" else 1 for s in states])
-    before = {key: [[list(row) for row in state] for state in value] for key, value in entry["states"].items()}
-    costs = proof.new_costs()
-
-    searched = proof.add_points(job, arc, entry, {0.05}, {0.03}, jobs=1, tag="t", costs=costs)
-
-    assert searched == 5
-    # one deck a state table, its new points row by row, each from its own state's table interpolated there
-    new = [(0.01, 0.03), (0.05, 0.01), (0.05, 0.03), (0.05, 0.1), (0.1, 0.03)]
-    assert len(seen) == 4
-    for deck_ in seen:
-        edge, number = re.search(r"hold_rising-(rise|fall)-state(\d)-t$", deck_["name"]).groups()
-        assert [(round(c, 6), round(d, 6)) for c, d in deck_["points"]] == new
-        assert deck_["rows"] == [1, 2, 2, 2, 3]
-        table = before[f"{edge}_constraint_states"][int(number)]
-        expected = [round(tables.interpolate([0.01, 0.1], [0.01, 0.1], table, c, d) * 1e3, 4) for c, d in new]
-        assert deck_["guesses"] == pytest.approx(expected, abs=1e-9)
-    # every state table counts its own searched points
-    assert costs["searches"].record()["decks"] == 4 and costs["searches"].points == 20
-    assert entry["index_1"] == [0.01, 0.05, 0.1] and entry["index_2"] == [0.01, 0.03, 0.1]
-    for i, clock in enumerate(entry["index_1"]):
-        for j, data in enumerate(entry["index_2"]):
-            expected = max(keep_value(clock, data), capture_value(clock, data))
-            assert entry["tables"]["rise_constraint"][i][j] == pytest.approx(expected * 1e-3, abs=1e-6)
-    # the capture state sets the first row, the keep state the others
-    assert entry["tables"]["rise_constraint"][0][1] == pytest.approx(capture_value(0.01, 0.03) * 1e-3, abs=1e-6)
-    assert entry["tables"]["rise_constraint"][1][1] == pytest.approx(keep_value(0.05, 0.03) * 1e-3, abs=1e-6)
-
-
-def test_added_point_that_fails_its_search_raises(hold_job, monkeypatch):
-    job, arc = hold_job
-    monkeypatch.setattr(proof.pool, "run_decks", fake_searches(lambda q, c, d: keep_value(c, d), fail_at=(0.05, 0.01)))
-    entry = hold_entry([0.01, 0.1], [0.01, 0.1], [0, 1])
-    with pytest.raises(proof.ProofError, match="failed its search"):
-        proof.add_points(job, arc, entry, {0.05}, set(), jobs=1, tag="t")
-
-
 def test_large_offsets_are_matched_to_the_echoed_digits():
     text = [line.replace("offset_ps=75.125", "offset_ps=1234.57") for line in lines("setup_proved.txt")]
     result = state(text, [1234.5678, 71.125, 73.125])
@@ -395,53 +270,29 @@ def test_large_offsets_are_matched_to_the_echoed_digits():
         state(text, [1234.6, 71.125, 73.125])
 
 
-def test_refinement_adds_points_until_every_midpoint_holds(hold_job, monkeypatch):
-    job, _ = hold_job
-    monkeypatch.setattr(proof.pool, "run_decks", fake_searches(
-        lambda q, c, d: keep_value(c, d) if q == 0 else capture_value(c, d)))
-    entry = hold_entry([0.01, 0.1], [0.01, 0.1], [0, 1])
-    measurement = {"arcs": [entry]}
-    proved = []
-
-    def prove_tables(job_, reference, work, rules, jobs, tag, costs=None):
-        return [run_table(job_, reference, arc, edge, entry_, pts, rules, jobs, tag) for arc, edge, entry_, pts in work]
-
-    def run_table(job_, reference, arc, edge, entry_, pts, rules, jobs, tag):
-        # the midpoint halfway along the data axis of the first row fails until its value is an index point
-        results = []
-        for point in pts:
-            failing = point.kind == proof.MID_DATA and point.clock == 0.01 and round(point.data, 6) == 0.055
-            proved.append((tag, edge, round(point.clock, 6), round(point.data, 6)))
-            results.append({"clock_ns": point.clock, "data_ns": point.data, "kind": point.kind,
-                            "proof": {"proved": not failing, "reason": "planted" if failing else ""},
-                            "property": None, "estimate_ps": None})
-        return results
-
-    monkeypatch.setattr(proof, "prove_tables", prove_tables)
-    report, rounds = proof.refine(job, "reference.spice", measurement, RULES, jobs=1)
-
-    assert rounds == [{"hold_rising": {"index_1": [], "index_2": [0.055], "searched": 2}}]
-    assert entry["index_2"] == [0.01, 0.055, 0.1]
-    assert not proof.failures(report)
-    # the second round proves only the points that are new
-    second = [item for item in proved if item[0] == "r1"]
-    assert second and all(item[3] in (0.055, 0.0325, 0.0775) for item in second)
+def vector(text, name):
+    line = next(line for line in text if line.startswith(f"compose {name} values "))
+    return [float(word.strip("()")) for word in line.split()[3:-1]]
 
 
-def test_refinement_stops_after_its_rounds(hold_job, monkeypatch):
-    job, _ = hold_job
-    monkeypatch.setattr(proof.pool, "run_decks", fake_searches(lambda q, c, d: keep_value(c, d)))
-    entry = hold_entry([0.01, 0.1], [0.01, 0.1], [0, 1])
+# dfrtp_4's recovery: a capture from a held reset
 
-    def prove_tables(job_, reference, work, rules, jobs, tag, costs=None):
-        return [[{"clock_ns": p.clock, "data_ns": p.data, "kind": p.kind, "property": None, "estimate_ps": None,
-                  "proof": {"proved": p.kind == proof.INDEX, "reason": "planted"}} for p in pts]
-                for _, _, _, pts in work]
-
-    monkeypatch.setattr(proof, "prove_tables", prove_tables)
-    report, rounds = proof.refine(job, "reference.spice", {"arcs": [entry]}, RULES, jobs=1)
-    assert len(rounds) == RULES["max_rounds"]
-    assert proof.failures(report)
+def test_recovery_from_a_held_reset_is_proved_with_its_property(cell_job):
+    job = cell_job("sky130_fd_sc_hd__dfrtp_4")
+    arc = arc_of(job, "recovery_rising")
+    assert proof.has_property("pushout", arc) and not proof.has_property("pass-fail", arc)
+    point = proof.Point(0.1224745, 1.5, 0.2935, proof.INDEX)
+    point.offsets = proof.trial_offsets(point, RULES["margin_ps"], True)
+    assert point.offsets == [295.5, 291.5, 293.5]
+    text = proof.proof_deck(job, job.build / "extracted" / f"{job.cell}.spice", arc, "rise", arc["rise"][0],
+                            [point], "test-proof", RULES).text
+    # RESET_B is low at the store and after it, and high after the measured edge
+    assert "let v0 = 0 * supply\n  let v1 = 0 * supply\n  let v2 = 1 * supply" in text
+    result = state(lines("recovery_held_reset.txt"), point.offsets)
+    assert [trial["pass"] for trial in result["trials"]] == [True, False, True]
+    assert proof.prove([result], RULES)["proved"]
+    held = proof.pushout_property(result, RULES)
+    assert held["held"] and held["error_ps"] == pytest.approx(451.5 - 1.1 * 410.5)
 
 
 # Misses summed up by arc
@@ -797,3 +648,17 @@ def test_chosen_arcs_without_the_sample_are_refused(capsys):
     with pytest.raises(SystemExit):
         proof.main(["--arc", "setup_rising", "sky130_fd_sc_hd__dfxtp_1"])
     assert "for the sample" in capsys.readouterr().err
+
+
+def test_plain_reference_is_the_kit_file_read_in_place(tmp_path):
+    from stela.spice import netlist
+    found = proof.reference_netlist("sky130_fd_sc_hd__dfxtp_1", str(tmp_path), "plain")
+    assert found == netlist.kit_spice_path() and tmp_path not in found.parents
+    with pytest.raises(proof.ProofError, match="unknown variant"):
+        proof.reference_netlist("sky130_fd_sc_hd__dfxtp_1", str(tmp_path), "nokit")
+
+
+def test_kit_paths_are_shown_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert proof.shown_path(tmp_path / "sky130A" / "x.spice") == "$PDK_ROOT/sky130A/x.spice"
+    assert proof.shown_path("build/extracted/x.spice") == "build/extracted/x.spice"

@@ -238,3 +238,46 @@ def test_first_step_allows_for_the_echoed_digits(answer, off, ok):
     else:
         with pytest.raises(ValueError, match="first bracket step"):
             audit_all(text, LIMITS)
+
+
+# A capture judged by pushout closes within close_ckq_ps of its limit, or at the least bracket
+
+def pushout_log(width, short_ps, limit="315.4"):
+    """A closed point whose passing end's CK-to-Q lies short_ps below the limit that the deck echoes."""
+    ckq = 315.4 - short_ps
+    return [
+        "STELA REF point=0 row=1 offset_ps=5150 ckq_ps=286.727 q90_ps=300.7 check_ps=286.8 status=ok",
+        "STELA TRIAL point=0 phase=bracket n=0 offset_ps=45 level=1.8 ckq_ps=300.0 verdict=pass",
+        "STELA TRIAL point=0 phase=bracket n=1 offset_ps=40 level=0.0 ckq_ps=nan verdict=fail",
+        f"STELA TRIAL point=0 phase=bisect n=0 offset_ps={40 + width} level=1.8 ckq_ps={ckq} verdict=pass",
+        f"STELA POINT point=0 pass_ps={40 + width} fail_ps=40 bracket=1 bisect=1 status=closed limit_ps={limit}",
+    ]
+
+
+@pytest.mark.parametrize("width, short_ps, ok", [
+    (0.2, 0.99, True),       # within close_ckq_ps
+    (0.2, 1.01, False),      # just past it, with a bracket wider than the least
+    (0.03125, 3.0, True),    # the least bracket closes whatever CK-to-Q is
+    (0.032, 3.0, False),     # just wider than the least bracket
+])
+def test_pushout_capture_closes_near_its_limit(width, short_ps, ok):
+    assert LIMITS.close_ckq_ps == 1.0 and LIMITS.least_bracket_ps == 0.03125
+    outcome = audit_all(pushout_log(width, short_ps), LIMITS)[0]
+    assert outcome.ok == ok
+    if not ok:
+        assert outcome.reason == "unclosed bracket"
+
+
+def test_point_without_a_limit_closes_at_the_resolution():
+    assert audit_all(pushout_log(0.2, 3.0, limit="nan"), LIMITS)[0].ok
+
+
+def test_closed_point_without_its_limit_raises():
+    text = [line.replace(" limit_ps=315.4", "") for line in pushout_log(0.2, 0.5)]
+    with pytest.raises(ValueError, match="without limit_ps"):
+        audit_all(text, LIMITS)
+
+
+def test_garbled_limit_raises():
+    with pytest.raises(ValueError, match="limit_ps is not a number"):
+        audit_all(pushout_log(0.2, 0.5, limit="abc"), LIMITS)

@@ -1,8 +1,10 @@
 """Liberty header reading, library writing and merging."""
 
 import hashlib
+import json
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -829,9 +831,99 @@ def write_library(measurements, header, cells, library_name, comment, *, lef_pat
     return _assemble(library, templates, waveform, nodes, comment)
 
 
+# proof summaries
+
+@dataclass(frozen=True)
+class Proof:
+    path: str
+    cell: str
+    variant: str
+    corner: str
+    held: bool
+    points: int
+    held_points: int
+    index_misses: int
+    worst_error_ps: float | None
+    reason: str
+
+
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _error_ps(value):
+    return value is None or (isinstance(value, (int, float)) and not isinstance(value, bool)
+                             and math.isfinite(value))
+
+
+PROOF_FIELDS = {
+    "cell": (lambda value: isinstance(value, str) and value != "", "a cell name"),
+    "variant": (lambda value: isinstance(value, str), "a string"),
+    "corner": (lambda value: isinstance(value, str), "a string"),
+}
+VERDICT_FIELDS = {
+    "held": (lambda value: isinstance(value, bool), "true or false"),
+    "points": (_whole, "a whole number"),
+    "held_points": (_whole, "a whole number"),
+    "index_misses": (_whole, "a whole number"),
+    "worst_error_ps": (_error_ps, "a number or null"),
+    # it goes onto a pending row, which is one line
+    "reason": (lambda value: isinstance(value, str) and "\n" not in value and "\r" not in value, "one line of text"),
+}
+
+
+def _fields(group, checks, where, path):
+    if not isinstance(group, dict):
+        raise LibertyError(f"{path}: {where} is not an object")
+    found = {}
+    for key, (check, kind) in checks.items():
+        if key not in group:
+            raise LibertyError(f"{path}: no {key} in {where}")
+        if not check(group[key]):
+            raise LibertyError(f"{path}: {where} {key} is not {kind}: {group[key]!r}")
+        found[key] = group[key]
+    return found
+
+
+def read_proof(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such proof summary")
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: proof summary is not JSON: {error}") from None
+    summary = _fields(data, PROOF_FIELDS, "summary", path)
+    verdict = _fields(data.get("verdict"), VERDICT_FIELDS, "verdict", path)
+    if not 0 <= verdict["held_points"] <= verdict["points"]:
+        raise LibertyError(f"{path}: {verdict['held_points']} of {verdict['points']} points held")
+    if verdict["held"] and (verdict["held_points"] != verdict["points"] or verdict["index_misses"]):
+        raise LibertyError(f"{path}: held, but {verdict['held_points']} of {verdict['points']} points held "
+                           f"and {verdict['index_misses']} index points missed")
+    return Proof(path=str(path), **summary, **verdict)
+
+
+def read_proofs(paths, corner):
+    """Each cell's proof summary at this corner, by cell."""
+    proofs = {}
+    for path in paths:
+        proof = read_proof(path)
+        if proof.corner != corner:
+            raise LibertyError(f"{path}: corner {proof.corner}, not {corner}")
+        if proof.cell in proofs:
+            raise LibertyError(f"{path}: a second proof summary for {proof.cell}, after {proofs[proof.cell].path}")
+        proofs[proof.cell] = proof
+    variants = sorted({proof.variant for proof in proofs.values()})
+    if len(variants) > 1:
+        raise LibertyError(f"proof summaries of more than one variant: {', '.join(variants)}")
+    return proofs
+
+
 # merge
 
-def merge(paths, library_name, comment):
+def merge(paths, library_name, comment, proofs):
+    """The per-cell libraries merged into one, less every cell whose proof did not hold. Every
+    cell needs exactly one summary in proofs (from read_proofs), and every summary a cell."""
     if not paths:
         raise LibertyError("nothing to merge")
     header = None
@@ -859,25 +951,42 @@ def merge(paths, library_name, comment):
             difference = sorted(set(lines) ^ set(header_lines))
             raise LibertyError(f"{path}: header differs from {first}: {difference}")
 
+        # proof verdicts
+        kept = False
+        for group in library.get_groups("cell"):
+            name = _plain(group.args[0])
+            if name in names:
+                raise LibertyError(f"{path}: cell {name} is already in {names[name]}")
+            if name not in proofs:
+                raise LibertyError(f"{path}: cell {name} has no proof summary")
+            names[name] = path
+            kept = kept or proofs[name].held
+
+        # A file whose cells are all left out gives no templates and no slews, so the
+        # merge comes out as if the file had not been given.
         waveforms = library.get_groups("normalized_driver_waveform")
         if len(waveforms) != 1:
             raise LibertyError(f"{path}: expected one normalized_driver_waveform, found {len(waveforms)}")
-        slews.update(_axis_values(_plain(one(waveforms[0], "index_1", path)[0]), path))
+        if kept:
+            slews.update(_axis_values(_plain(one(waveforms[0], "index_1", path)[0]), path))
 
         # The ramp is computed again over the union of slews, so each file's
         # own waveform template is dropped.
         for group in library.groups:
             if group.group_name in ("lu_table_template", "power_lut_template"):
-                if _plain(group.get_attribute("variable_2", "")) != "normalized_voltage":
+                if kept and _plain(group.get_attribute("variable_2", "")) != "normalized_voltage":
                     templates.add(_from_parsed(group))
             elif group.group_name == "cell":
-                name = _plain(group.args[0])
-                if name in names:
-                    raise LibertyError(f"{path}: cell {name} is already in {names[name]}")
-                names[name] = path
-                cells.append(_from_parsed(group))
+                if proofs[_plain(group.args[0])].held:
+                    cells.append(_from_parsed(group))
             elif group.group_name not in ("operating_conditions", "normalized_driver_waveform"):
                 raise LibertyError(f"{path}: unexpected library group {group.group_name}")
 
+    strays = sorted(set(proofs) - set(names))
+    if strays:
+        raise LibertyError(f"{proofs[strays[0]].path}: proof summary for {strays[0]}, "
+                           f"which none of the merged libraries holds")
+    if not cells:
+        raise LibertyError(f"every cell is left out of {library_name} by its proof")
     waveform = driver_waveform(header, sorted(slews))
     return _assemble(_library_node(library_name, header), templates, waveform, cells, comment)

@@ -372,6 +372,8 @@ class Searches:
             max_bracket=limits["max_bracket_steps"],
             max_bisect=limits["max_bisect_steps"],
             resolution_ps=limits["resolution_ps"] if resolution_ps is None else resolution_ps,
+            close_ckq_ps=limits["close_ckq_ps"],
+            least_bracket_ps=limits["least_bracket_ps"],
             agree_ps=limits["relaxed_agree_ps"],
             max_relaxed=limits["max_relaxed_doublings"],
             load_pf=self.job.index["search_load"],

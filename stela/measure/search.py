@@ -67,6 +67,8 @@ class Limits:
     max_bracket_steps: int
     max_bisect_steps: int
     resolution_ps: float
+    close_ckq_ps: float
+    least_bracket_ps: float
     relaxed_agree_ps: float
     max_relaxed_doublings: int
 
@@ -298,6 +300,24 @@ def _check_claim(point, claim, pass_end, fail_end):
             raise ValueError(f"point {point}: deck claims {key}={claimed:g}, trials give {found}: {claim.line!r}")
 
 
+def _closed_near_limit(point, claim, trials, pass_end, fail_end, limits):
+    """A capture judged by pushout closes only when the passing end's CK-to-Q lies within
+    close_ckq_ps of the limit that the deck echoes, or the bracket is least_bracket_ps wide."""
+    if claim["status"] != "closed":
+        return True
+    if "limit_ps" not in claim.fields:
+        raise ValueError(f"point {point}: closed point without limit_ps: {claim.line!r}")
+    limit = claim["limit_ps"]
+    if not isinstance(limit, (int, float)):
+        raise ValueError(f"point {point}: limit_ps is not a number: {claim.line!r}")
+    if math.isnan(limit):
+        return True
+    if pass_end - fail_end <= limits.least_bracket_ps + SLACK_PS:
+        return True
+    ckq = next(trial["ckq_ps"] for trial in trials if trial["verdict"] == "pass" and trial["offset_ps"] == pass_end)
+    return not math.isnan(ckq) and limit - ckq <= limits.close_ckq_ps + ECHO_RELATIVE * abs(limit) + SLACK_PS
+
+
 def audit(records, point, limits):
     """Recompute one point's search from its REF and TRIAL records and return an Outcome."""
     mine = [record for record in records if record.kind in SCHEMAS and record["point"] == point]
@@ -338,6 +358,8 @@ def audit(records, point, limits):
     if pass_end is None or fail_end is None:
         return Outcome.failure("unclosed bracket")
     if pass_end - fail_end > limits.resolution_ps + SLACK_PS:
+        return Outcome.failure("unclosed bracket")
+    if not _closed_near_limit(point, claims[0], trials, pass_end, fail_end, limits):
         return Outcome.failure("unclosed bracket")
     return Outcome.passing(pass_end)
 

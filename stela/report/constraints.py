@@ -32,66 +32,103 @@ def _arcs(measurement):
     return {arc["timing_type"]: arc for arc in measurement["arcs"] if arc["kind"] == "constraint"}
 
 
-def proof_section(cell, proved, command):
+def _where(at):
+    clock, data, kind = at
+    return f"CLK {clock:.4g} ns, D {data:.4g} ns ({kind})"
+
+
+def proof_section(proved, listed=20):
+    """Per table of one cell and netlist: its index values after refinement, the points proved and
+    held, and the worst two-trial estimate, with the run that made them."""
     rules = proved["rules"]
+    verdict = proved["verdict"]
+    cost = proved["cost"]
     lines = [
-        f"## Two-trial proofs, {cell}",
+        f"## Two-trial proofs, {proved['cell']}, {proved['variant']}",
         "",
-        f"Made by `{command}` on the reference netlist {proved['reference']} (SHA-256 "
+        f"Made by `{proved['command']}` on the reference netlist {proved['reference']} (SHA-256 "
         f"{proved['reference_sha256'][:16]}), read in place. Each written value S, at an index point or "
         f"interpolated at a midpoint, is tried at S + {rules['margin_ps']:g} ps, which must pass in every side state, "
         f"and at S - {rules['margin_ps']:g} ps, which must fail in at least one. Midpoints lie halfway along the "
         f"clock axis, halfway along the data axis, and at the centre of each cell, so the last interval of both axes "
         f"is among them. The estimate is S less the offset where CK-to-Q crosses the pushout limit on a straight line "
-        f"through the two trials, from the side state that sets S. It is only an estimate, and it is blank where that "
-        f"state has no CK-to-Q at both trials (a keep state, or no capture below S). The pushout property is "
-        f"CK-to-Q at S against (1 + f) times the relaxed CK-to-Q, with f = {rules['pushout_fraction']:g}, "
-        f"bound {rules['property_ps']:g} ps, at the index points of the setup tables.",
+        f"through the two trials, from the side state that sets S; it is blank where that state has no CK-to-Q at "
+        f"both trials (a keep state, or no capture below S). The pushout property is CK-to-Q at S against (1 + f) "
+        f"times the relaxed CK-to-Q, with f = {rules['pushout_fraction']:g}, bound {rules['property_ps']:g} ps, at "
+        f"the index points of the setup and recovery tables.",
         "",
-        "| Table | Index points | Midpoints | Failed | Worst estimate ps | Where | Worst property ps |",
+        f"Verdict: {verdict['reason']}. Refinement rounds: {len(proved['rounds'])} of at most {rules['max_rounds']}; "
+        f"stopped: {proved['stop']}.",
+        "",
+        "| Table | Index values, CLK by pin | Proved points | Held | Worst estimate ps | Where | Worst property ps |",
         "|---|---|---|---|---|---|---|",
     ]
-    worst_all = None
-    for name, results in proved["tables"].items():
-        index = sum(result["kind"] == proof.INDEX for result in results)
-        failed = sum(not result["proof"]["proved"] for result in results)
-        failed += sum(result["property"] is not None and not result["property"]["held"] for result in results)
-        estimates = [(abs(result["estimate_ps"]), result) for result in results if result["estimate_ps"] is not None]
-        worst, where = "-", "-"
-        if estimates:
-            size, result = max(estimates, key=lambda item: item[0])
-            worst = f"{result['estimate_ps']:+.2f}"
-            where = f"CLK {result['clock_ns']:.4g} ns, D {result['data_ns']:.4g} ns ({result['kind']})"
-            if worst_all is None or size > worst_all[0]:
-                worst_all = (size, name, result)
-        properties = [result["property"]["error_ps"] for result in results
-                      if result["property"] is not None and result["property"]["error_ps"] is not None]
-        prop = f"{max(properties, key=abs):+.2f}" if properties else "-"
-        lines.append(f"| {name} | {index} | {len(results) - index} | {failed} | {worst} | {where} | {prop} |")
+    for name, table in proved["summary"].items():
+        grid = proved["grids"][name.split()[0]]
+        worst = "-" if table["worst_estimate_ps"] is None else f"{table['worst_estimate_ps']:+.2f}"
+        where = "-" if table["worst_at"] is None else _where(table["worst_at"])
+        prop = "-" if table["worst_property_ps"] is None else f"{table['worst_property_ps']:+.2f}"
+        lines.append(f"| {name} | {len(grid['index_1'])} by {len(grid['index_2'])} | {table['points']} | "
+                     f"{table['held']} | {worst} | {where} | {prop} |")
+    lines.append("")
+    for kind in ("proofs", "searches"):
+        if kind in cost:
+            spent = cost[kind]
+            what = "Proofs" if kind == "proofs" else "Searches of the added points"
+            lines.append(f"- {what}: {spent['points']} points, {spent['decks']} decks, {spent['transients']} "
+                         f"transients, {spent['core_seconds'] / 3600:.2f} core-hours.")
     lines.append("")
     missed = proof.failures(proved["tables"])
     if missed:
-        lines += ["Points that did not hold:", ""] + [f"- {line}" for line in missed] + [""]
+        shown = missed[:listed]
+        lines += ["Points that did not hold:", ""] + [f"- {line}" for line in shown]
+        if len(missed) > listed:
+            lines.append(f"- and {len(missed) - listed} more (the proof file lists them all)")
+        lines.append("")
     else:
-        lines += ["Every point held.", ""]
-    if worst_all is not None:
-        size, name, result = worst_all
-        lines += [f"The largest estimate is {result['estimate_ps']:+.2f} ps, on {name} at CLK "
-                  f"{result['clock_ns']:.4g} ns, D {result['data_ns']:.4g} ns ({result['kind']}).", ""]
+        lines += ["Every proved point held.", ""]
     return lines
 
 
+def grid_section(proved):
+    lines = [f"Index values after refinement, {proved['cell']}, {proved['variant']} (ns):", ""]
+    for timing_type, grid in proved["grids"].items():
+        lines.append(f"- {timing_type} CLK: " + ", ".join(f"{value:g}" for value in grid["index_1"]))
+        lines.append(f"- {timing_type} pin: " + ", ".join(f"{value:g}" for value in grid["index_2"]))
+    return lines + [""]
+
+
 def rounds_section(proved):
-    lines = ["## Added index points", ""]
+    lines = [f"Added index values, {proved['cell']}, {proved['variant']}:", ""]
     if not proved["rounds"]:
-        return lines + ["No midpoint failed, so the tables keep their first index points.", ""]
-    lines += ["| Round | Arc | Clock transitions added ns | Data transitions added ns | Points searched |",
-              "|---|---|---|---|---|"]
+        return lines + ["None: the tables keep their first index values.", ""]
+    lines += ["| Round | Arc | CLK values added ns | Pin values added ns | Left out by the index limit | "
+              "Points searched |", "|---|---|---|---|---|---|"]
     for number, record in enumerate(proved["rounds"], 1):
         for arc, added in record.items():
+            left = [f"{v:g}" for v in added.get("left_out_1", []) + added.get("left_out_2", [])]
             lines.append(f"| {number} | {arc} | {', '.join(f'{v:g}' for v in added['index_1']) or '-'} | "
-                         f"{', '.join(f'{v:g}' for v in added['index_2']) or '-'} | {added['searched']} |")
+                         f"{', '.join(f'{v:g}' for v in added['index_2']) or '-'} | {', '.join(left) or '-'} | "
+                         f"{added.get('searched', 0)} |")
     return lines + [""]
+
+
+def cost_section(records):
+    """Core-hours of the first searches, the proofs and the refinement, per cell and netlist."""
+    lines = ["## Cost of the constraint tables in make lib", "",
+             "Core-seconds are the runs' own (rusage of each ngspice run, kept in the cache with its result, so a "
+             "run taken from the cache counts what it cost when it ran).", "",
+             "| Cell | Netlist | First searches core-h | Proofs core-h | Refinement searches core-h | Total core-h |",
+             "|---|---|---|---|---|---|"]
+    total = 0.0
+    for measured, proved in records:
+        first = measured.get("search_cost", {}).get("core_seconds", 0.0) / 3600
+        proofs = proved["cost"]["proofs"]["core_seconds"] / 3600
+        refined = proved["cost"].get("searches", {}).get("core_seconds", 0.0) / 3600
+        total += first + proofs + refined
+        lines.append(f"| {proved['cell']} | {proved['variant']} | {first:.2f} | {proofs:.2f} | {refined:.2f} | "
+                     f"{first + proofs + refined:.2f} |")
+    return lines + ["", f"In all {total:.2f} core-hours.", ""]
 
 
 def criteria_section(pushout, passfail, command):
@@ -276,50 +313,64 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--states", nargs="*", default=[], metavar="CELL",
                         help="cells whose side states are listed, from both netlists' measurements")
+    parser.add_argument("--study", nargs="*", default=[], metavar="CELL",
+                        help="cells with the pass-fail criterion and the fine search, on the extracted netlist")
     parser.add_argument("--before", metavar="REV",
                         help="a commit whose committed tables every written table is compared with")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="+", help="the proved cells, on both netlists")
     args = parser.parse_args(argv)
-    base = Path(args.build) / "extracted"
+    build = Path(args.build)
     try:
-        parts = []
+        parts, records = [], []
         for cell in args.cells:
-            proved = _load(base / "proof" / args.corner / f"{cell}.json", "run python -m stela.verify.proof --refine")
+            for variant in measure.VARIANTS:
+                proved = _load(build / variant / "proof" / args.corner / f"{cell}.json",
+                               f"run python -m stela.verify.proof --refine --variant {variant}")
+                measured = _load(build / variant / "measure" / args.corner / f"{cell}.json", "run make lib")
+                if (proved["cell"], proved["variant"]) != (cell, variant):
+                    raise ReportError(f"{cell} {variant}: the proof file names {proved['cell']} {proved['variant']}")
+                parts += proof_section(proved) + grid_section(proved) + rounds_section(proved)
+                records.append((measured, proved))
+        parts += cost_section(records)
+        base = build / "extracted"
+        for cell in args.study:
             pushout = _load(base / "measure" / args.corner / f"{cell}.json", "run make lib")
             passfail = _load(base / "measure" / args.corner / "pass-fail" / f"{cell}.json",
                              "run stela characterise --criterion pass-fail --searches-only")
             if passfail["criterion"]["name"] != "pass-fail" or pushout["criterion"]["name"] != "pushout":
                 raise ReportError(f"{cell}: the measurements do not carry the criteria their paths name")
-            parts += proof_section(cell, proved, f"python -m stela.verify.proof --refine {cell}")
-            parts += rounds_section(proved)
             parts += criteria_section(pushout, passfail,
                                       f"stela characterise --variant extracted --criterion pass-fail --searches-only {cell}")
             fine = _load(base / "proof" / args.corner / f"{cell}.fine.json", "run python -m stela.verify.finesearch")
             parts += fine_section(fine, f"python -m stela.verify.finesearch {cell}")
         descriptions = measure.load_cells()
         for cell in args.states:
-            for variant in ("extracted", "plain"):
-                measured = _load(Path(args.build) / variant / "measure" / args.corner / f"{cell}.json", "run make lib")
+            for variant in measure.VARIANTS:
+                measured = _load(build / variant / "measure" / args.corner / f"{cell}.json", "run make lib")
                 if cell not in descriptions:
                     raise ReportError(f"{cell} is not described")
                 parts += states_section(measured, descriptions[cell])
         if args.before:
+            # the report names the commit itself, since a name like HEAD moves on
+            resolved = subprocess.run(["git", "rev-parse", "--short", args.before], capture_output=True, text=True)
+            if resolved.returncode != 0:
+                raise ReportError(f"git rev-parse {args.before}: {resolved.stderr.strip()}")
+            args.before = resolved.stdout.strip()
             for cell in dict.fromkeys(args.cells + args.states):
-                for variant in ("extracted", "plain"):
+                for variant in measure.VARIANTS:
                     earlier = committed(args.before, variant, args.corner, cell)
                     if earlier is None:
                         continue
-                    measured = _load(Path(args.build) / variant / "measure" / args.corner / f"{cell}.json",
-                                     "run make lib")
+                    measured = _load(build / variant / "measure" / args.corner / f"{cell}.json", "run make lib")
                     parts += change_section(cell, variant, args.before, changes(earlier, measured))
     except (ReportError, KeyError, ValueError, TypeError) as error:
         print(f"constraintreport: {error}", file=sys.stderr)
         return 1
     head = [
-        f"# Setup and hold proofs, {args.corner}",
+        f"# Setup, hold, recovery and removal proofs, {args.corner}",
         "",
         f"Generated by `python -m stela.report.constraints` from the proof files and measurements that `make lib` "
-        f"wrote under {args.build}/extracted.",
+        f"wrote under {args.build}.",
         "",
     ]
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

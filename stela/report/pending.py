@@ -11,6 +11,9 @@ ACCURACY = ("arcs", "reference", "accuracy", "median", "slack", "unseen", "proof
 # figure, and then its reason starts with "tool:". Delays and slews never may.
 ROUGH = ("energy", "leakage", "capacitance")
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+:[A-Za-z0-9_.*-]+(:\S+)?$")
+# A cell that stela merge leaves out of a library for a failed proof stands on the list with this
+# reason on each of its rows, and every such row counts as an accuracy row.
+LEFT_OUT = "left out by its proof"
 
 
 class PendingError(Exception):
@@ -46,9 +49,58 @@ def accuracy_rows(rows):
     found = []
     for key, reason in rows:
         check = key.split(":")[1].lower()
-        if any(word in check for word in ACCURACY) and not tool_row(key, reason):
+        if reason.startswith(LEFT_OUT) or (any(word in check for word in ACCURACY) and not tool_row(key, reason)):
             found.append((key, reason))
     return found
+
+
+# rows written by stela merge
+
+def worst_error_text(proof):
+    if proof.worst_error_ps is None:
+        return "no estimate"
+    return f"{proof.worst_error_ps:.2f} ps"
+
+
+def _stale(line, proof_keys, present_keys):
+    if not line.strip() or line.lstrip().startswith("#"):
+        return False
+    key, reason = line.split(None, 1)
+    if any(key == proof_key or key.startswith(proof_key + "/") for proof_key in proof_keys):
+        return True
+    return key in present_keys and reason.strip().startswith(LEFT_OUT)
+
+
+def with_proof_rows(path, name, corner, proofs):
+    """The text of the pending list at path with the proof rows of these cells under configuration
+    name written afresh: their old rows go, every other line stays as it was, and each cell whose
+    proof did not hold gets its two rows at the end."""
+    proofs = list(proofs)
+    read(path)
+    # newline="" so that the lines we keep come back byte for byte
+    with open(path, newline="") as handle:
+        lines = handle.read().splitlines(keepends=True)
+
+    proof_keys = {f"{name}:proof:{proof.cell}/{corner}" for proof in proofs}
+    present_keys = {f"{name}:liberty:{proof.cell}/{corner}/present" for proof in proofs}
+    kept = [line for line in lines if not _stale(line, proof_keys, present_keys)]
+
+    rows = []
+    for proof in sorted(proofs, key=lambda proof: proof.cell):
+        if proof.held:
+            continue
+        key = f"{name}:proof:{proof.cell}/{corner}"
+        rows.append(f"{key}   {LEFT_OUT}: {proof.reason}; worst proof error {worst_error_text(proof)} "
+                    f"(written by stela merge from {proof.path})")
+        rows.append(f"{name}:liberty:{proof.cell}/{corner}/present   {LEFT_OUT}: see {key}")
+    for row in rows:
+        if not KEY.match(row.split()[0]):
+            raise PendingError(f"{path}: stela merge would write a row it cannot read back: {row!r}")
+
+    text = "".join(kept)
+    if rows and text and not text.endswith(("\n", "\r")):
+        text += "\n"
+    return text + "".join(row + "\n" for row in rows)
 
 
 def main(argv=None):

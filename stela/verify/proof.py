@@ -34,12 +34,13 @@ def load_rules(path=decks.SPEC):
             "margin_ps": float(spec["verification"]["margin_ps"]),
             "property_ps": float(spec["verification"]["property_ps"]),
             "max_rounds": int(spec["verification"]["max_refine_rounds"]),
+            "max_index_values": int(spec["verification"]["max_index_values"]),
             "pushout_fraction": float(spec["criterion"]["pushout_fraction"]),
             "rail_fraction": float(spec["criterion"]["keep_rail_fraction"]),
         }
     except (KeyError, TypeError, ValueError) as error:
         raise ProofError(f"{path}: verification rules missing or not numbers ({error})") from None
-    if rules["margin_ps"] <= 0 or rules["property_ps"] <= 0 or rules["max_rounds"] < 0:
+    if rules["margin_ps"] <= 0 or rules["property_ps"] <= 0 or rules["max_rounds"] < 0 or rules["max_index_values"] < 2:
         raise ProofError(f"{path}: verification rules out of range: {rules}")
     return rules
 
@@ -67,16 +68,25 @@ def points(index_1, index_2, values, midpoints=True):
 
     Values are in ns; the written constraint of a midpoint is the table interpolated there.
     """
-    rows = _doubled(index_1) if midpoints else [(value, True) for value in index_1]
-    columns = _doubled(index_2) if midpoints else [(value, True) for value in index_2]
+    if not midpoints:
+        return [Point(clock, data, values[i][j], INDEX)
+                for i, clock in enumerate(index_1) for j, data in enumerate(index_2)]
     result = []
-    for clock, on_1 in rows:
-        for data, on_2 in columns:
+    for clock, on_1 in _doubled(index_1):
+        for data, on_2 in _doubled(index_2):
             kind = {(True, True): INDEX, (False, True): MID_CLOCK,
                     (True, False): MID_DATA, (False, False): CENTRE}[(on_1, on_2)]
-            written = tables.interpolate(index_1, index_2, values, clock, data)
+            written = value_at(index_1, index_2, values, clock, data)
             result.append(Point(clock, data, written, kind))
     return result
+
+
+def value_at(index_1, index_2, values, clock, data):
+    """The table's own entry at an index point (so a one-point sample table needs no
+    interpolation), else the table interpolated there."""
+    if clock in index_1 and data in index_2:
+        return values[index_1.index(clock)][index_2.index(data)]
+    return tables.interpolate(index_1, index_2, values, clock, data)
 
 
 def trial_offsets(point, margin_ps, with_property):
@@ -89,6 +99,14 @@ def trial_offsets(point, margin_ps, with_property):
 
 
 # Judging
+
+# the tables whose index points carry the pushout property: those whose boundary the pushout
+# criterion sets from the captured edge's CK-to-Q (setup of data, recovery of a clear)
+PROPERTY_TABLES = ("setup", "recovery")
+
+
+def has_property(criterion, arc):
+    return criterion == "pushout" and arc["timing_type"].startswith(PROPERTY_TABLES)
 
 CHECK_FIELDS = ("offset_ps", "level", "ckq_ps", "low", "high")
 
@@ -251,11 +269,21 @@ def estimate(state, rules):
 
 # Decks
 
-def reference_netlist(cell, build="build"):
-    """signoff's own extraction, read in place, never the characterised copy."""
-    path = Path(build) / "extracted" / f"{cell}.spice"
+def reference_netlist(cell, build="build", variant="extracted"):
+    """The netlist that the proof simulates, read in place and never the characterised copy:
+    signoff's own extraction for the extracted library, and the kit's SPICE file of the whole
+    library for the plain one (signoff extracts only one netlist), so that a fault in the copy
+    that the searches read cannot pass its own proof."""
+    if variant == "extracted":
+        path = Path(build) / "extracted" / f"{cell}.spice"
+        hint = f"run signoff extract signoff/stela.toml {cell}"
+    elif variant == "plain":
+        path = netlist.kit_spice_path()
+        hint = "the kit's SPICE file"
+    else:
+        raise ProofError(f"unknown variant {variant!r}")
     if not path.is_file():
-        raise ProofError(f"reference netlist {path} does not exist (run signoff extract signoff/stela.toml {cell})")
+        raise ProofError(f"reference netlist {path} does not exist ({hint})")
     return path
 
 
@@ -354,7 +382,7 @@ def _key(timing_type, edge, point):
 
 def _table_decks(job, reference, arc, edge, pts, rules, tag):
     """The proof decks of pts of one table, one per side state with every row in it."""
-    with_property = job.criterion == "pushout" and arc["timing_type"].startswith("setup")
+    with_property = has_property(job.criterion, arc)
     for point in pts:
         point.offsets = trial_offsets(point, rules["margin_ps"], with_property)
     pin = [] if arc["pin"] == job.description["store"]["pin"] else [arc["pin"]]
@@ -375,7 +403,7 @@ def _judge_table(job, arc, edge, entry, pts, rules, built, results):
     criterion = job.criterion
     states = arc[edge]
     per_state = _per_state(entry, edge, len(states))
-    with_property = criterion == "pushout" and arc["timing_type"].startswith("setup")
+    with_property = has_property(criterion, arc)
     vdd = job.corner_values["vdd"]
     agree = job.limits.relaxed_agree_ps
     observed = [[None] * len(states) for _ in pts]
@@ -388,7 +416,7 @@ def _judge_table(job, arc, edge, entry, pts, rules, built, results):
 
     judged = []
     for point, state_results in zip(pts, observed):
-        written = [tables.interpolate(entry["index_1"], entry["index_2"], values, point.clock, point.data)
+        written = [value_at(entry["index_1"], entry["index_2"], values, point.clock, point.data)
                    for values in per_state]
         setting = max(range(len(states)), key=lambda number: written[number])
         result = {
@@ -454,122 +482,6 @@ def verify(job, reference, measurement, rules, jobs, midpoints, tag="r0", known=
             for arc, edge, pts in tables_}
 
 
-# Refinement
-
-def _rounded(value):
-    return float(f"{value:.7g}")
-
-
-def failing_midpoints(results):
-    """New index values, per axis, where a midpoint failed its proof."""
-    clock, data = set(), set()
-    for result in results:
-        if result["proof"]["proved"] or result["kind"] == INDEX:
-            continue
-        if result["kind"] in (MID_CLOCK, CENTRE):
-            clock.add(_rounded(result["clock_ns"]))
-        if result["kind"] in (MID_DATA, CENTRE):
-            data.add(_rounded(result["data_ns"]))
-    return clock, data
-
-
-def add_points(job, arc, entry, clock_values, data_values, jobs, tag, costs=None):
-    """Search the new rows and columns of one arc, both edges and every state, and grow its tables."""
-    return grow(job, [(arc, entry, clock_values, data_values)], jobs, tag, costs)[0]
-
-
-def grow(job, items, jobs, tag, costs=None):
-    """add_points for several arcs in one pool run: items holds (arc, entry, clock values, data values).
-    Every new point of one state table goes into one search deck, row by row, and starts from that
-    state's table interpolated there. Returns the number of new index points of each arc."""
-    plans, built = [], []
-    for arc, entry, clock_values, data_values in items:
-        index_1 = sorted(set(entry["index_1"]) | clock_values)
-        index_2 = sorted(set(entry["index_2"]) | data_values)
-        old = {(clock, data) for clock in entry["index_1"] for data in entry["index_2"]}
-        new = [(clock, data) for clock in index_1 for data in index_2 if (clock, data) not in old]
-        edges = [edge for edge in ("rise", "fall") if f"{edge}_constraint" in entry["tables"]]
-        pin = [] if arc["pin"] == job.description["store"]["pin"] else [arc["pin"]]
-        chunks = decks.row_chunks(new, lambda point: point[0])
-        for edge in edges if new else []:
-            per_state = _per_state(entry, edge, len(arc[edge]))
-            for number, state in enumerate(arc[edge]):
-                for part, chunk in enumerate(chunks):
-                    starts = [round(tables.interpolate(entry["index_1"], entry["index_2"], per_state[number],
-                                                       clock, data) * 1e3, 4) for clock, data in chunk]
-                    name = job.name("refine", *pin, arc["timing_type"], edge, f"state{number}", tag,
-                                    *([f"part{part}"] if len(chunks) > 1 else []))
-                    built.append((arc["timing_type"], edge, number, chunk,
-                                  job.search_deck(arc, edge, state, chunk, name, starts=starts)))
-        plans.append((arc, entry, index_1, index_2, new, edges))
-
-    largest_first = sorted(built, key=lambda item: -len(item[3]))
-    results = pool.run_decks([deck_ for *_, deck_ in largest_first], jobs=jobs, cache_dir=str(job.build / "cache"),
-                             work_dir=str(job.build / "run"))
-    job.retried += pool.retries({name: result for name, result in results.items() if result.status == "ok"})
-    found = {}
-    for timing_type, edge, number, new, deck_ in built:
-        result = results[deck_.name]
-        if result.status != "ok":
-            raise ProofError(f"{deck_.name}: {result.reason}")
-        outcomes = search.audit_all(result.lines, job.limits)
-        if sorted(outcomes) != list(range(len(new))):
-            raise ProofError(f"{deck_.name}: points {sorted(outcomes)} in the log, {len(new)} searched")
-        for position, point in enumerate(new):
-            outcome = outcomes[position]
-            if not outcome.ok:
-                raise ProofError(f"{deck_.name}: added point {point} failed its search ({outcome.reason})")
-            found[(timing_type, edge, number, point)] = round(outcome.value * 1e-3, 7)
-    if costs is not None and built:
-        # every state table's points count, as in the searches of the first pass
-        costs["searches"].add([results[deck_.name] for *_, deck_ in built], sum(len(item[3]) for item in built))
-
-    counts = []
-    for arc, entry, index_1, index_2, new, edges in plans:
-        for edge in edges:
-            per_state = _per_state(entry, edge, len(arc[edge]))
-            grown = []
-            for number in range(len(arc[edge])):
-                lookup = {(clock, data): per_state[number][i][j]
-                          for i, clock in enumerate(entry["index_1"]) for j, data in enumerate(entry["index_2"])}
-                lookup.update({point: value for (timing_type, side, state, point), value in found.items()
-                               if (timing_type, side, state) == (arc["timing_type"], edge, number)})
-                grown.append([[lookup[(clock, data)] for data in index_2] for clock in index_1])
-            entry.setdefault("states", {})[f"{edge}_constraint_states"] = grown
-            entry["tables"][f"{edge}_constraint"] = [
-                [tables.worst([state[i][j] for state in grown]) for j in range(len(index_2))]
-                for i in range(len(index_1))]
-        entry["index_1"], entry["index_2"] = index_1, index_2
-        counts.append(len(new))
-    return counts
-
-
-def refine(job, reference, measurement, rules, jobs, costs=None):
-    """Prove every index point and midpoint, add index points where a midpoint fails, and repeat."""
-    known, rounds = {}, []
-    for number in range(rules["max_rounds"] + 1):
-        report = verify(job, reference, measurement, rules, jobs, midpoints=True, tag=f"r{number}", known=known,
-                        costs=costs)
-        described = {arc["timing_type"]: arc for arc in job.description.get("constraint", [])}
-        added = {}
-        for name, results in report.items():
-            timing_type = name.split()[0]
-            clock, data = failing_midpoints(results)
-            if clock or data:
-                previous = added.setdefault(timing_type, (set(), set()))
-                previous[0].update(clock)
-                previous[1].update(data)
-        if not added or number == rules["max_rounds"]:
-            return report, rounds
-        items = [(described[entry["timing_type"]], entry, *added[entry["timing_type"]])
-                 for entry in measurement["arcs"]
-                 if entry["kind"] == "constraint" and entry["timing_type"] in added]
-        searched = grow(job, items, jobs, f"r{number + 1}", costs)
-        rounds.append({arc["timing_type"]: {"index_1": sorted(clock), "index_2": sorted(data), "searched": count}
-                       for (arc, _, clock, data), count in zip(items, searched)})
-    return report, rounds
-
-
 # Summary
 
 def failures(report):
@@ -585,7 +497,8 @@ def failures(report):
     return lines
 
 
-def _missed(result):
+def missed(result):
+    """A point that misses its two-trial proof or, at an index point, its pushout property."""
     return not result["proof"]["proved"] or (result["property"] is not None and not result["property"]["held"])
 
 
@@ -595,17 +508,17 @@ def misses_by_arc(report):
     arcs = {}
     for name, results in report.items():
         timing_type, table = name.split()
-        missed = [result for result in results if _missed(result)]
-        if not missed:
+        misses = [result for result in results if missed(result)]
+        if not misses:
             continue
-        estimates = [abs(result["estimate_ps"]) for result in missed if result["estimate_ps"] is not None]
-        where = {kind: sum(result["kind"] == kind for result in missed) for kind in (INDEX, MID_CLOCK, MID_DATA, CENTRE)}
-        text = (f"{table} {len(missed)} of {len(results)} points ("
+        estimates = [abs(result["estimate_ps"]) for result in misses if result["estimate_ps"] is not None]
+        where = {kind: sum(result["kind"] == kind for result in misses) for kind in (INDEX, MID_CLOCK, MID_DATA, CENTRE)}
+        text = (f"{table} {len(misses)} of {len(results)} points ("
                 + ", ".join(f"{count} {kind}" for kind, count in where.items() if count) + ")")
         if estimates:
             text += f", worst estimated error {max(estimates):.2f} ps"
-        if len(estimates) < len(missed):
-            text += f", {len(missed) - len(estimates)} without an estimate (a trial with no CK-to-Q)"
+        if len(estimates) < len(misses):
+            text += f", {len(misses) - len(estimates)} without an estimate (a trial with no CK-to-Q)"
         arcs.setdefault(timing_type, []).append(text)
     return [{"timing_type": timing_type, "missed": "; ".join(texts)}
             for timing_type, texts in arcs.items()]
@@ -623,9 +536,60 @@ def chosen(measurement, arcs):
                                     if entry["kind"] != "constraint" or entry["timing_type"] in arcs]}
 
 
+def table_summary(report):
+    """Per table: the points proved and held, and the worst two-trial estimate and property error."""
+    summary = {}
+    for name, results in report.items():
+        estimates = [result for result in results if result["estimate_ps"] is not None]
+        worst = max(estimates, key=lambda result: abs(result["estimate_ps"]), default=None)
+        properties = [result["property"]["error_ps"] for result in results
+                      if result["property"] is not None and result["property"].get("error_ps") is not None]
+        summary[name] = {
+            "points": len(results),
+            "index_points": sum(result["kind"] == INDEX for result in results),
+            "held": sum(not missed(result) for result in results),
+            "worst_estimate_ps": None if worst is None else worst["estimate_ps"],
+            "worst_at": None if worst is None else [worst["clock_ns"], worst["data_ns"], worst["kind"]],
+            "worst_property_ps": max(properties, key=abs, default=None),
+        }
+    return summary
+
+
+def verdict(report, stop, rounds):
+    """Whether every proved point of the cell held, with its worst proof error where one missed."""
+    results = [result for table in report.values() for result in table]
+    misses = [result for result in results if missed(result)]
+    estimates = [abs(result["estimate_ps"]) for result in misses if result["estimate_ps"] is not None]
+    index_misses = sum(result["kind"] == INDEX for result in misses)
+    if misses:
+        reason = (f"{len(misses)} of {len(results)} proved points miss ({index_misses} at index points) "
+                  f"after {len(rounds)} refinement round(s), stopped: {stop}")
+    elif stop == "not refined":
+        reason = f"all {len(results)} proved points hold (not refined)"
+    else:
+        reason = f"all {len(results)} proved points hold after {len(rounds)} refinement round(s)"
+    return {"held": not misses, "points": len(results), "held_points": len(results) - len(misses),
+            "index_misses": index_misses, "worst_error_ps": max(estimates, default=None), "reason": reason}
+
+
+def shown_path(path):
+    """A path as the files and reports give it: under the kit's root as $PDK_ROOT/..., else as it is."""
+    root = os.environ.get("PDK_ROOT")
+    path = Path(path)
+    if root and path.is_absolute() and path.is_relative_to(Path(root)):
+        return "$PDK_ROOT/" + str(path.relative_to(Path(root)))
+    return str(path)
+
+
+def grids(measurement):
+    return {entry["timing_type"]: {"index_1": entry["index_1"], "index_2": entry["index_2"]}
+            for entry in measurement["arcs"] if entry["kind"] == "constraint"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stela.verify.proof")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--variant", choices=measure.VARIANTS, default="extracted")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=decks.load_spec()["pool"]["jobs"])
     parser.add_argument("--sample", action="store_true", help="the sample's index points, no refinement")
@@ -638,13 +602,14 @@ def main(argv=None):
         parser.error("the sample is proved at its index points only")
     if args.arcs and not args.sample:
         parser.error("a choice of arcs is for the sample, whose faults rebuild some arcs only")
+    from stela.verify import refinement
 
     status = 0
     try:
         rules = load_rules()
         for cell in args.cells:
-            job = measure.Job(cell, "extracted", args.corner, sample=args.sample, build=args.build)
-            reference = reference_netlist(cell, args.build)
+            job = measure.Job(cell, args.variant, args.corner, sample=args.sample, build=args.build)
+            reference = reference_netlist(cell, args.build, args.variant)
             path = job.measure_path()
             if not path.is_file():
                 raise ProofError(f"{path} does not exist (characterise {cell} first)")
@@ -653,31 +618,33 @@ def main(argv=None):
                 raise ProofError(f"{path}: criterion {measurement.get('criterion')} is not {job.criterion}")
             costs = new_costs()
             if args.refine:
-                report, rounds = refine(job, reference, measurement, rules, args.jobs, costs)
+                report, rounds, stop = refinement.refine(job, reference, measurement, rules, args.jobs, costs)
                 measure.write(measurement, path)
             else:
                 report = verify(job, reference, measurement, rules, args.jobs, midpoints=not args.sample, costs=costs)
-                rounds = []
-            folder = args.build + "/extracted" + ("/sample" if args.sample else "") + f"/proof/{args.corner}"
-            out = measure.write({"cell": cell, "reference": str(reference),
-                                 "reference_sha256": netlist.file_sha256(reference),
-                                 "rules": rules, "criterion": job.criterion, "rounds": rounds,
-                                 "retried_transients": job.retried, "misses": misses_by_arc(report),
-                                 "settings": dict(decks.CONSTRAINT_SETTINGS), "layout": dict(job.spec["layout"]),
-                                 "cost": {kind: cost.record() for kind, cost in costs.items()},
-                                 "tables": report},
-                                Path(folder) / f"{cell}.json")
-            missed = failures(report)
-            for line in missed:
+                rounds, stop = [], "not refined"
+            folder = Path(args.build) / args.variant / ("sample" if args.sample else "") / "proof" / args.corner
+            record = {"cell": cell, "variant": args.variant, "corner": args.corner, "reference": shown_path(reference),
+                      "reference_sha256": netlist.file_sha256(reference),
+                      "command": " ".join(["python -m stela.verify.proof", *(argv if argv is not None else sys.argv[1:])]),
+                      "rules": rules, "criterion": job.criterion, "rounds": rounds, "stop": stop,
+                      "verdict": verdict(report, stop, rounds), "grids": grids(measurement),
+                      "summary": table_summary(report),
+                      "retried_transients": job.retried, "misses": misses_by_arc(report),
+                      "settings": dict(decks.CONSTRAINT_SETTINGS), "layout": dict(job.spec["layout"]),
+                      "cost": {kind: cost.record() for kind, cost in costs.items()}}
+            # the summary, without the points, is what make lib commits beside the measurements
+            measure.write(record, folder / f"{cell}.summary.json")
+            out = measure.write({**record, "tables": report}, folder / f"{cell}.json")
+            missed_lines = failures(report)
+            for line in missed_lines:
                 print(f"{cell}: {line}", file=sys.stderr)
-            results = [result for table in report.values() for result in table]
-            held = sum(result["proof"]["proved"] and (result["property"] is None or result["property"]["held"])
-                       for result in results)
-            spent = costs["proofs"].record()
-            print(f"{out}: {held} of {len(results)} points held, {len(rounds)} refinement round(s); "
-                  f"{spent['decks']} proof decks, {spent['transients']} transients and "
-                  f"{spent['core_seconds']:.1f} core-seconds for {spent['points']} points")
-            status = status or (1 if missed else 0)
+            spent = {kind: cost.record() for kind, cost in costs.items()}
+            print(f"{out}: {record['verdict']['reason']}; {spent['proofs']['decks']} proof decks, "
+                  f"{spent['proofs']['transients']} transients and {spent['proofs']['core_seconds']:.1f} core-seconds "
+                  f"for {spent['proofs']['points']} points; {spent['searches']['points']} points searched in "
+                  f"{spent['searches']['core_seconds']:.1f} core-seconds")
+            status = status or (1 if missed_lines else 0)
     except (ProofError, measure.MeasureError, netlist.NetlistError, decks.DeckError, ValueError) as error:
         print(f"proof: {error}", file=sys.stderr)
         return 2

@@ -81,6 +81,8 @@ let leaststep = {{ least_step_ps }}
 let maxbracket = {{ max_bracket }}
 let maxbisect = {{ max_bisect }}
 let resolution = {{ resolution_ps }}
+let closeckq = {{ close_ckq_ps }}
+let leastbracket = {{ least_bracket_ps }}
 let agree = {{ agree_ps }}
 let maxrelax = {{ max_relaxed }}
 let tmax = {{ tmax_ps }}p
@@ -122,6 +124,7 @@ let n = 0
 let x = 0
 let first = 0
 let passend = 0
+let passckq = 0
 let failend = 0
 let havepass = 0
 let havefail = 0
@@ -347,6 +350,7 @@ while point < npoint
   if verdict = 1
     if (havepass = 0) | (x < passend)
       let passend = x
+      let passckq = ckq
     end
     let havepass = 1
   else
@@ -381,7 +385,19 @@ while point < npoint
     let n = n + 1
   end
   if phase = 3
+    * a capture judged by pushout closes only once the passing end's CK-to-Q also lies within
+    * closeckq of the limit, or the bracket is leastbracket wide, because near the capture
+    * boundary CK-to-Q can grow by more than 8 ps a ps of offset
+    let open = 1
     if passend - failend <= resolution
+      let open = 0
+      if (pushout = 1) & (keep = 0) & (passend - failend > leastbracket)
+        if passckq < (1 + fraction) * ckqref - closeckq
+          let open = 1
+        end
+      end
+    end
+    if open = 0
       let done = 1
     else
       if bisect >= maxbisect
@@ -394,7 +410,13 @@ while point < npoint
 
   * a closed search passes its answer and its miss to the next point
   if done = 1
-    echo "STELA POINT point=$&point pass_ps=$&passend fail_ps=$&failend bracket=$&bracket bisect=$&bisect status=closed"
+    * the limit that the closing rule held CK-to-Q to, for the audit, or nan where none did
+    set limitword = nan
+    if (pushout = 1) & (keep = 0)
+      let plimit = (1 + fraction) * ckqref
+      set limitword = "$&plimit"
+    end
+    echo "STELA POINT point=$&point pass_ps=$&passend fail_ps=$&failend bracket=$&bracket bisect=$&bisect status=closed limit_ps=$limitword"
     let lastmiss = abs(passend - pguess)
     let havemiss = 1
     let k = nknown + point

@@ -11,7 +11,7 @@ make lib     # characterise the default cells (dfxtp_1 and dfrtp_4) at tt and me
 make test    # create the virtual environment, make the netlists and run the tests
 ```
 
-Both create `.venv` and install the package with its test extras, so nothing else has to be installed by hand. `make lib` writes `lib/extracted/tt/` and `lib/plain/tt/` and the reports in `reports/`. It was not timed from an empty cache in one run: for dfxtp_1 on eight cores (runs of 2026-12-20 and 2026-12-21), the proofs of the 7 by 7 tables with their midpoints took 36 minutes, the first refinement round 40 minutes of searches and about 75 minutes of proofs, and the pass-fail searches about 20 minutes; a run that finds every deck in `build/cache/` takes a few minutes.
+Both create `.venv` and install the package with its test extras, so nothing else has to be installed by hand. `make lib` writes `lib/extracted/tt/` and `lib/plain/tt/` and the reports in `reports/`. It was not timed from an empty cache in one run: on eight cores (run of 2026-12-21), the searches, proofs and two refinement rounds of both cells on both netlists took about 40 minutes of wall time in two chains of four runs each, 3.83 core-hours in all (reports/constraints_tt.md), and a run that finds every deck in `build/cache/` takes a few minutes.
 
 ## Tools
 
@@ -30,12 +30,12 @@ Both create `.venv` and install the package with its test extras, so nothing els
 |---|---|---|
 | netlists | `make netlists` | `build/extracted/netlists/CELL.spice` (a hash-checked copy of `signoff extract`'s netlist) and `build/plain/netlists/CELL.spice` (the kit's subcircuit) |
 | characterise | `stela characterise --variant extracted CELL` | `build/VARIANT/measure/tt/CELL.json` |
-| prove and refine | `python -m stela.verify.proof --refine CELL` (dfxtp_1 only, `PROOF_CELLS`) | the measurement file with any added index points, and `build/extracted/proof/tt/CELL.json` |
+| prove and refine | `python -m stela.verify.proof --refine --variant VARIANT CELL` (every cell, both netlists) | the measurement file with any added index points, `build/VARIANT/proof/tt/CELL.json` and its summary, committed as `lib/VARIANT/tt/proof/CELL.json` |
 | both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
 | reports | `python -m stela.report.constraints`, `python -m stela.report.energy`, `make handchecks`, `make layout`, `python -m stela.report.kit`, `python -m stela.verify.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/layout_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
 | benchmark | `make bench` (`PREVIOUS=REV` measures that commit's code as well) | `reports/bench_tt.md` |
-| CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index, proved on signoff's netlist, and dfrtp_4 at the one delay and constraint point its description names, all compared with the committed library |
+| CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index and dfrtp_4 at the one delay and constraint point its description names, the constraints of both proved at those index points on signoff's netlist (with the pushout property on the setup and recovery tables), all compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
 `make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4 now, sdfxtp_1 and edfxtp_1 later) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
@@ -50,7 +50,9 @@ The default criterion is pushout (f = 0.10, t_settle = 0.5 ns, both in `stela/sp
 
 ## Verification of the constraints
 
-Each written setup and hold S is proved on signoff's own netlist (`build/extracted/CELL.spice`, read in place, never the characterised copy) by two trials in decks of their own (`stela/spice/decks/ff_proof.sp.j2`, one deck a state table and round, laid out as the search decks are by the same macro, `stela/spice/decks/layout.j2`): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The trials report raw observations only, and `stela/verify/proof.py` judges them by the criterion with f from `stela/spec.toml`. `make lib` proves every index point and every midpoint, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them. A midpoint that fails adds its index value, the new row or column is searched and proved, and this repeats up to the round limit in `stela/spec.toml` (1 for now). `make lib` goes on when points still miss after the last round, lists them in reports/constraints_tt.md, and stops only on an error; what still misses stands on `signoff/pending` (`constraints:refinement`). At the index points of the setup tables the pushout property is checked too: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
+Each written setup, hold, recovery and removal S is proved by two trials in decks of their own (`stela/spice/decks/ff_proof.sp.j2`, one deck a state table and round, laid out as the search decks are by the same macro, `stela/spice/decks/layout.j2`, with every input driven as in the search deck): S + 2 ps must pass in every side state and S - 2 ps must fail in at least one. The extracted library is proved on signoff's own netlist (`build/extracted/CELL.spice`), the plain one on the kit's SPICE file of the whole library, both read in place and never the characterised copy. The trials report raw observations only, and `stela/verify/proof.py` judges them by the criterion with f from `stela/spec.toml`. At the index points of the setup and recovery tables the pushout property is checked too, in the side state that sets S: CK-to-Q at S must lie within 2 ps of (1 + f) times the relaxed CK-to-Q, and a trial that does not capture is a miss.
+
+`make lib` proves every index point and every midpoint of every cell on both netlists, halfway along each axis and at the centre of each cell, so the last interval of both axes is among them (`stela/verify/refinement.py`). A midpoint that misses adds its index value on the axis that misses: a centre adds the clock value where only the midpoints on its cell's clock-axis sides miss, the data value where only those on its data-axis sides miss, and both otherwise. The new rows and columns are searched, starting from the table interpolated there, and proved, and rounds go on until every point holds, at most 4 rounds and 25 index values an axis (`stela/spec.toml`); where more values are wanted than fit, those whose midpoints carry the largest estimated error go first. A miss at an index point is no sign of a coarse grid, so it stops the cell's refinement at once. A cell with an index-point miss, or with a table that still misses after the last round, is left out of the merged library by `stela merge`, which reads every cell's committed proof summary, and stands on `signoff/pending` with its worst proof error; `python -m stela.report.pending` fails CI on such a row. The CI sample and the fault builds prove their index points without refining.
 
 | Planted fault | Patch | Build | Caught by |
 |---|---|---|---|
@@ -70,7 +72,7 @@ From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml`
 | extracted | 3.74 % over 490 entries | 5.07 % | 2.82 % | 10 % |
 | plain | 20.35 % over 490 entries | 24.81 % | 19.84 % | 25 % |
 
-The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast, and dfxtp_1's plain tables alone sit close to the bound (24.81 %). The bound has not been widened. The delay, slew, energy and leakage tables are the same to the last digit as before the constraint decks changed. signoff puts the constraints of the extracted library 11 % from the kit's at the median and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.4 %).
+The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast, and dfxtp_1's plain tables alone sit close to the bound (24.81 %). The bound has not been widened. The delay, slew, energy and leakage tables are the same to the last digit as before the constraint decks changed. signoff puts the constraints of the extracted library 8 % from the kit's at the median, at every index point of the refined tables (its run of 2026-12-21; 11 % on the 7 by 7 tables before), and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q at the kit's points, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.3 %).
 
 The constraint tables were searched again on the new decks (`make lib` of 2026-12-21). reports/constraints_tt.md gives each table's largest change from the tables of commit f835bd2. Setup and removal moved by less than 1 ps everywhere. The holds that capture with Q at the other rail moved by up to -12.2 ps (dfxtp_1) and -13.5 ps (dfrtp_4) at fast D slews, because the old layout left the clock low for only 0.5 ns before the measured edge and floating nodes in the master had not settled (reports/layout_tt.md, -56.7 against -68.1 ps at CLK 0.01 ns, D 0.12 ns); the hold falls at D 1.5 ns by up to +1.8 and +4.4 ps, because the old slow level set still ran while the clock fell (1.6 ps on dfxtp_1 in a probe run of 2026-12-21 that was not kept; dfrtp_4's share was not measured apart); and dfrtp_4's recovery at fast RESET_B slews by up to +1.6 ps, because a row now shares a reference further from the clock (`layout:row-relaxed-run`). The plain netlist moved by at most 1.2 ps.
 
@@ -78,7 +80,16 @@ dfrtp_4 (extracted netlist): D setup_rising rise and fall differ most at CLK 0.1
 
 Energy and leakage of dfxtp_1 (extracted netlist, `make lib` of 2026-12-21, reports/energy_tt.md and reports/kit_tt.md): Q rise_power at CLK 10 ps, 0.5 fF is 19.79 fJ against the kit's 17.76 fJ (+11.4 %, against the 10 % that the energy work set; 0.75 fJ of it is the closing CLK fall's share, which the kit's tables do not carry, and the miss stands on `signoff/pending` as `kit:energy`), and Q fall_power 20.34 fJ against 19.06 fJ (+6.7 %). Over the kit's 49 points our Q tables are 4.6 % (rise) and 3.8 % (fall) above the kit's at the median, and the CLK tables 6.7 %. D differs by definition: the kit's D tables hold the input stage alone (-0.43 and 5.47 fJ at 10 ps), while ours carry the master latch's flip that a D change causes, 13.2 and 17.5 fJ with CLK low and 13.4 and 21.1 fJ with CLK high, where it comes at the next falling clock edge. Every leakage state is the DC power at gmin 1e-15, from 10.13 to 20.48 pW, equal within 0.03 % to signoff's own figure for the two states it simulates; the kit gives 8.0 to 9.2 pW, which is not a bound here. All four second simulations (capacitance, Q energy, CLK and D energy, leakage) pass. signoff judges D's table by the D edge alone (5.19 to 5.44 fJ) and so fails it; that item stands on `signoff/pending` with a reason starting `tool:`.
 
-The two-trial proofs of the full dfxtp_1 setup and hold tables (13 by 13 points after one refinement round) held at 2387 of 2500 points (2305 before). The 113 that missed are all midpoints, with estimated errors up to 3.3 ps, where the tables bend between index points; none is at an index point or in the pushout property. They are in reports/constraints_tt.md and stand on `signoff/pending` as `constraints:refinement`. All 36 index points of the CI sample held. A setup closed to a 0.05 ps bracket (CLK 0.1225 ns, D 0.01 ns) agreed with the written 35.548 ps.
+Every constraint table of both cells is proved on both netlists and refined until every point holds (`make lib` of 2026-12-21, reports/constraints_tt.md). Each cell took two refinement rounds of the four allowed, and no index point missed:
+
+| Cell | Netlist | Proved points, all held | Index values, CLK by pin | Worst two-trial estimate ps |
+|---|---|---|---|---|
+| dfxtp_1 | extracted | 1764 | setup 11 by 12, hold 10 by 11 | +1.99 (hold fall) |
+| dfxtp_1 | plain | 1436 | setup 10 by 10, hold 9 by 11 | -1.96 (setup rise) |
+| dfrtp_4 | extracted | 3244 | setup 11 by 11, hold 10 by 12, recovery 16 by 14, removal 16 by 11 | -1.99 (hold fall) |
+| dfrtp_4 | plain | 2832 | setup 10 by 10, hold 9 by 11, recovery 14 by 12, removal 16 by 13 | -1.91 (setup rise) |
+
+The searches, proofs and refinement of the four took 3.83 core-hours of ngspice runs (the report's cost section), against about 24 core-hours that dfxtp_1's searches, proofs and one round took on the extracted netlist alone on the first decks (runs of 2026-12-20 and 2026-12-21); the same work now took 0.63 core-hours, a ratio of about 0.026, with fewer points as well as cheaper ones, since a midpoint now adds its value only on the axis that misses. The core-seconds were measured with eight runs sharing the machine's eight cores. All 42 index points of the CI sample held, 36 of dfxtp_1 and 6 of dfrtp_4. A setup closed to a 0.05 ps bracket (CLK 0.1225 ns, D 0.01 ns) agreed with the written 35.548 ps.
 
 ## Cost of a point
 

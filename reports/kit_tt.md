@@ -38,12 +38,12 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 49 | 3.6 | -39.5 | 15.4 |
-| CLK-D hold_rising rise_constraint | 49 | -8.1 | -49.7 | 13.1 |
-| CLK-D setup_rising fall_constraint | 49 | 8.0 | -8.5 | 64.5 |
-| CLK-D setup_rising rise_constraint | 49 | 11.8 | -11.2 | 55.5 |
-| CLK-RESET_B recovery_rising rise_constraint | 49 | 0.7 | -31.4 | 46.9 |
-| CLK-RESET_B removal_rising rise_constraint | 49 | -25.5 | -66.4 | 5.4 |
+| CLK-D hold_rising fall_constraint | 120 | -3.5 | -44.8 | 15.4 |
+| CLK-D hold_rising rise_constraint | 120 | -13.9 | -50.5 | 13.0 |
+| CLK-D setup_rising fall_constraint | 121 | 13.5 | -9.6 | 67.3 |
+| CLK-D setup_rising rise_constraint | 121 | 16.0 | -14.1 | 55.9 |
+| CLK-RESET_B recovery_rising rise_constraint | 224 | -0.8 | -32.7 | 46.9 |
+| CLK-RESET_B removal_rising rise_constraint | 176 | -18.3 | -66.4 | 13.5 |
 
 ### sky130_fd_sc_hd__dfxtp_1
 
@@ -68,10 +68,10 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 169 | 12.5 | -36.1 | 22.7 |
-| CLK-D hold_rising rise_constraint | 169 | -3.7 | -45.0 | 34.9 |
-| CLK-D setup_rising fall_constraint | 169 | 13.9 | -2.5 | 73.2 |
-| CLK-D setup_rising rise_constraint | 169 | 18.5 | -17.1 | 52.8 |
+| CLK-D hold_rising fall_constraint | 110 | 6.0 | -36.1 | 22.1 |
+| CLK-D hold_rising rise_constraint | 110 | -6.6 | -45.2 | 35.0 |
+| CLK-D setup_rising fall_constraint | 132 | 21.7 | -2.3 | 74.1 |
+| CLK-D setup_rising rise_constraint | 132 | 18.0 | -17.1 | 52.8 |
 
 ## Plain netlists (bound 25 %)
 
@@ -109,12 +109,12 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 49 | -9.0 | -128.2 | 34.9 |
-| CLK-D hold_rising rise_constraint | 49 | 5.4 | -108.0 | 93.1 |
-| CLK-D setup_rising fall_constraint | 49 | -25.9 | -82.6 | 103.4 |
-| CLK-D setup_rising rise_constraint | 49 | -21.4 | -114.0 | 95.7 |
-| CLK-RESET_B recovery_rising rise_constraint | 49 | 130.2 | 102.3 | 324.1 |
-| CLK-RESET_B removal_rising rise_constraint | 49 | -131.9 | -266.8 | -102.3 |
+| CLK-D hold_rising fall_constraint | 99 | -17.4 | -128.8 | 34.9 |
+| CLK-D hold_rising rise_constraint | 99 | 4.4 | -108.0 | 93.2 |
+| CLK-D setup_rising fall_constraint | 100 | -23.2 | -82.5 | 103.2 |
+| CLK-D setup_rising rise_constraint | 100 | -21.4 | -114.0 | 95.7 |
+| CLK-RESET_B recovery_rising rise_constraint | 168 | 156.6 | 100.5 | 324.1 |
+| CLK-RESET_B removal_rising rise_constraint | 208 | -140.0 | -266.8 | -101.5 |
 
 ### sky130_fd_sc_hd__dfxtp_1
 
@@ -139,10 +139,10 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 | Table | Entries | Median ps | Least ps | Greatest ps |
 |---|---|---|---|---|
-| CLK-D hold_rising fall_constraint | 49 | 6.3 | -112.7 | 68.2 |
-| CLK-D hold_rising rise_constraint | 49 | 4.4 | -105.2 | 101.1 |
-| CLK-D setup_rising fall_constraint | 49 | -20.3 | -78.7 | 107.9 |
-| CLK-D setup_rising rise_constraint | 49 | -13.8 | -110.7 | 93.9 |
+| CLK-D hold_rising fall_constraint | 99 | 1.6 | -114.2 | 68.2 |
+| CLK-D hold_rising rise_constraint | 99 | 4.3 | -105.2 | 101.0 |
+| CLK-D setup_rising fall_constraint | 100 | -18.6 | -78.7 | 107.9 |
+| CLK-D setup_rising rise_constraint | 100 | -14.6 | -110.7 | 93.9 |
 
 ## Constraints against the kit, as a share of our CK-to-Q
 
@@ -160,18 +160,18 @@ These described cells of the kit are absent from our library: sky130_fd_sc_hd__s
 
 | Table | CK-to-Q | Entries | Median of \|error\| % | Worst \|error\| % | Median signed % |
 |---|---|---|---|---|---|
-| CLK-D setup_rising rise_constraint | cell_rise | 9 | 3.3 | 7.1 | 3.3 |
+| CLK-D setup_rising rise_constraint | cell_rise | 9 | 2.9 | 7.1 | 2.9 |
 | CLK-D setup_rising fall_constraint | cell_fall | 9 | 4.6 | 9.5 | 4.6 |
-| CLK-D hold_rising rise_constraint | cell_fall | 9 | 2.0 | 5.3 | -2.0 |
-| CLK-D hold_rising fall_constraint | cell_rise | 9 | 2.6 | 6.6 | -1.1 |
-| CLK-RESET_B recovery_rising rise_constraint | cell_rise | 9 | 3.4 | 7.9 | 3.4 |
+| CLK-D hold_rising rise_constraint | cell_fall | 9 | 2.2 | 5.3 | -2.2 |
+| CLK-D hold_rising fall_constraint | cell_rise | 9 | 1.7 | 6.6 | -1.1 |
+| CLK-RESET_B recovery_rising rise_constraint | cell_rise | 9 | 3.3 | 7.9 | 3.3 |
 | CLK-RESET_B removal_rising rise_constraint | cell_rise | 9 | 6.4 | 9.5 | -6.4 |
 
 | \|Error\| | CLK-D setup_rising rise_constraint | CLK-D setup_rising fall_constraint | CLK-D hold_rising rise_constraint | CLK-D hold_rising fall_constraint | CLK-RESET_B recovery_rising rise_constraint | CLK-RESET_B removal_rising rise_constraint |
 |---|---|---|---|---|---|---|
-| 0 to 2 % | 1 | 2 | 4 | 4 | 3 | 1 |
-| 2 to 5 % | 5 | 3 | 4 | 4 | 3 | 2 |
-| 5 to 10 % | 3 | 4 | 1 | 1 | 3 | 6 |
+| 0 to 2 % | 0 | 2 | 4 | 5 | 4 | 1 |
+| 2 to 5 % | 6 | 3 | 3 | 3 | 3 | 3 |
+| 5 to 10 % | 3 | 4 | 2 | 1 | 2 | 5 |
 | 10 to 15 % | 0 | 0 | 0 | 0 | 0 | 0 |
 | 15 to 25 % | 0 | 0 | 0 | 0 | 0 | 0 |
 | 25 to 40 % | 0 | 0 | 0 | 0 | 0 | 0 |

@@ -11,10 +11,10 @@ Nodes between stacked devices float while the clock is low and drift for nanosec
 | Cell | Table | State | CLK ns | D ns | 0.5 ns | 1 ns | 2 ns | 3 ns | 5 ns | 8 ns | Chosen less longest ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | dfxtp_1 | hold_rising fall | 1 | 0.01 | 1.5 | -494.69 | -496.09 | -496.72 | -496.72 | -496.88 | -497.03 | 0.31 |
-| dfxtp_1 | hold_rising rise | 1 | 0.01 | 0.122475 | -56.72 | -67.97 | -68.12 | -68.12 | -68.12 | -68.12 | 0.00 |
+| dfxtp_1 | hold_rising rise | 1 | 0.01 | 0.122475 | -56.72 | -68.05 | -68.12 | -68.12 | -68.12 | -68.12 | 0.00 |
 | dfxtp_1 | setup_rising rise | 0 | 0.01 | 0.01 | 72.81 | 73.28 | 73.28 | 73.28 | 73.28 | 73.28 | 0.00 |
 | dfxtp_1 | setup_rising rise | 0 | 1.5 | 1.5 | 135.47 | 135.47 | 135.47 | 135.47 | 135.47 | 135.47 | 0.00 |
-| dfrtp_4 | hold_rising rise | 1 | 0.01 | 0.122475 | -61.25 | -75.16 | -75.31 | -75.31 | -75.31 | -75.31 | 0.00 |
+| dfrtp_4 | hold_rising rise | 1 | 0.01 | 0.122475 | -61.33 | -75.23 | -75.31 | -75.31 | -75.31 | -75.31 | 0.00 |
 | dfrtp_4 | recovery_rising rise | 0 | 0.122475 | 0.01 | -251.56 | -251.56 | -251.56 | -251.56 | -251.56 | -251.56 | 0.00 |
 | dfrtp_4 | removal_rising rise | 0 | 0.01 | 1.5 | 698.91 | 698.91 | 698.91 | 698.91 | 698.91 | 698.91 | 0.00 |
 
@@ -48,4 +48,4 @@ The relaxed CK-to-Q of a row's shared reference, run with the row's slowest data
 | dfrtp_4 | recovery_rising rise | 0 | 0.01 | 0.122475 | 369.453 | 369.882 | -0.429 | MISSED |
 | dfrtp_4 | recovery_rising rise | 0 | 0.01 | 1.5 | 369.453 | 369.453 | +0.000 | held |
 
-The checks ran 938 transients (1335238 time steps) in 56 decks, 180 core-seconds.
+The checks ran 941 transients (1337127 time steps) in 56 decks, 185 core-seconds.
