@@ -109,12 +109,10 @@ handchecks: netlists
 	$(MODULE) stela.verify.handchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
 	  --pending signoff/pending --out $(REPORTS)/handchecks_$(CORNER).md
 
-# recovery and removal of dfrtp_4 against a second simulation of our own, against the committed library,
-# at the middle of the first index, which every refined table keeps as an index point
+# recovery and removal of dfrtp_4 against a second simulation of our own, against the committed library
 constraintchecks: netlists
 	$(MODULE) stela.verify.constraintchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
-	  --check recovery --check removal --clock-slew 0.1224745 --pin-slew 0.1224745 \
-	  --out $(REPORTS)/constraintchecks_$(CORNER).md
+	  --check recovery --check removal --out $(REPORTS)/constraintchecks_$(CORNER).md
 
 sample-commit: sample
 	for variant in extracted plain; do \

@@ -332,3 +332,17 @@ def test_removal_at_the_slowest_slews_holds(build):
         checker = checks_.ConstraintChecks(build=str(build), clock_slew=1.5, pin_slew=1.5)
         (check,) = checker.checks(["removal"], jobs=2)
     assert check.ok, check
+
+
+def test_default_point_is_the_first_index_middle_in_refined_grids(build):
+    # the committed library's recovery and removal grids grew apart in refinement; both keep the
+    # first index's middle, where the exchange of the two tables can still be read
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        library = ROOT / "lib" / "extracted" / "tt" / "stela_sky130_fd_sc_hd__tt.lib"
+        checker = checks_.ConstraintChecks(build=str(build), library=str(library))
+        grids = [checks_.read_table(library, BY_NAME[name])["axes"] for name in ("recovery", "removal")]
+        assert grids[0] != grids[1]
+        for name in ("recovery", "removal"):
+            check = checker.plan(BY_NAME[name])
+            assert (check.clock_slew, check.pin_slew) == (0.1224745, 0.1224745)
