@@ -23,7 +23,7 @@ PENDING_NAME = $(if $(filter plain,$(VARIANT)),stela_plain,stela)
 BEFORE ?= HEAD
 REPORTS ?= reports
 
-.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks constraintchecks compare signoff bench layout clean
+.PHONY: venv test netlists lib relib sample sample-commit sample-searches proof-sample handchecks constraintchecks clearchecks compare signoff bench layout clean
 
 venv: $(VENV)/installed
 
@@ -120,6 +120,11 @@ handchecks: netlists
 constraintchecks: netlists
 	$(MODULE) stela.verify.constraintchecks --variant extracted --corner $(CORNER) --jobs $(JOBS) \
 	  --check recovery --check removal --check sce_setup_rise --check sce_setup_fall --out $(REPORTS)/constraintchecks_$(CORNER).md
+
+# dfrtp_4's clear arc on both netlists against a second simulation of our own, after a long hold
+clearchecks: netlists
+	$(MODULE) stela.verify.clearcheck --variant extracted --variant plain --corner $(CORNER) --jobs $(JOBS) \
+	  --out $(REPORTS)/clearcheck_$(CORNER).md
 
 sample-commit: sample
 	for variant in extracted plain; do \

@@ -844,18 +844,30 @@ def main(argv=None):
         print(f"constraintchecks: {error}", file=sys.stderr)
         return 2
     command = " ".join(["python -m stela.verify.constraintchecks", *(argv if argv is not None else sys.argv[1:])])
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(report(checks, command, args.variant, args.corner, checker.library_path, checker))
+    return conclude(checks, args.out, report(checks, command, args.variant, args.corner, checker.library_path,
+                                             checker), _summary)
+
+
+def _summary(check):
+    spent = ("" if check.cost is None
+             else f" ({check.cost.transients} transients, {check.cost.seconds:.1f} core-seconds)")
+    yield f"{check.target.name}: {_verdict(check)}{spent}"
+    for trial in check.trials:
+        yield (f"  {trial.state} {trial.run.role} {trial.run.offset_ps:.2f} ps: "
+               f"{'pass' if trial.verdict.passes else 'fail'} ({trial.verdict.reason})")
+
+
+def conclude(checks, out, text, summary):
+    """Write the report and print each check's summary, and return the exit status: 2 when a check
+    could not run, 1 on a miss, 0 when every check passes."""
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
     for check in checks:
-        spent = "" if check.cost is None else (f" ({check.cost.transients} transients, "
-                                                  f"{check.cost.seconds:.1f} core-seconds)")
-        print(f"{check.target.name}: {_verdict(check)}{spent}")
-        for trial in check.trials:
-            print(f"  {trial.state} {trial.run.role} {trial.run.offset_ps:.2f} ps: "
-                  f"{'pass' if trial.verdict.passes else 'fail'} ({trial.verdict.reason})")
+        for line in summary(check):
+            print(line)
         if check.error:
             print(f"  could not run: {check.error}")
-    print(args.out)
+    print(out)
     if any(check.error for check in checks):
         return 2
     return 0 if all(check.ok for check in checks) else 1
