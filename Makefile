@@ -75,6 +75,7 @@ lib: netlists
 	$(MODULE) stela.report.energy --corner $(CORNER) --jobs $(JOBS) --study --out $(REPORTS)/energy_$(CORNER).md
 	$(MAKE) --no-print-directory handchecks
 	$(MAKE) --no-print-directory constraintchecks
+	$(MAKE) --no-print-directory clearchecks
 	# a layout check that misses (exit 1) stands on signoff/pending; an error (exit 2) stops (run
 	# directly, since a sub-make turns every failing status into 2)
 	$(MODULE) stela.verify.layout --jobs $(JOBS) --out $(REPORTS)/layout_$(CORNER).md || [ $$? -eq 1 ]

@@ -446,6 +446,13 @@ Findings after the first landing
        run on commit 274a484, with the sample 2 min 48 s and the proofs of
        the sample 17 s; 54 min 39 s on commit 894dea1 before the cheaper
        decks).
+   * - DR21
+     - Plain dfrtp_4 clear cell_fall at 10 ps, 551 fF written 5.03 % fast:
+       RESET_B fell before Q settled.
+     - low
+     - RESET_B falls 8 ns after the clock's last move, and Q must lie
+       within 0.1 % of its rails.
+     - ``make clearchecks``, tests/test_delays.py.
 
 Findings on the cost of a point
 -------------------------------

@@ -225,7 +225,15 @@ each load. cell_fall and fall_transition are timed at the kit library's own
 delay and slew thresholds (50 %, and 80 % to 20 % of the swing). The arc is timed with the clock low
 and with it high (D high in both), and the written table is the larger of the
 two at each point. Q must sit at its rail before the edge and at the other
-rail after it, or the point fails.
+rail after it, each within 0.1 % of Vdd, or the point fails.
+
+RESET_B falls 8 ns after the clock's last move, about 10 ns after the storing
+edge ([clear] in stela/spec.toml), because Q settles slowly into the largest
+load. In probe runs of 2026-12-22 a 1 stored into 551 fF came within 0.1 %
+of its rail 5.3 ns (plain netlist) and 5.5 ns (extracted) after the storing
+edge, and within 0.01 % at 6.7 and 6.8 ns. With the 3 ns wait of the first
+deck the plain Q was still 4.7 % short, and its clear at the fastest slew
+was written 36 ps fast.
 
 Leakage states
 --------------

@@ -33,7 +33,7 @@ def command_characterise(args):
         if args.variant == "extracted":
             netlist.check_extracted(cell, source_dir=f"{args.build}/extracted",
                                     out_dir=f"{args.build}/extracted/netlists")
-    if args.searches_only:
+    if args.searches_only or args.arcs:
         results = [job.run(jobs=args.jobs) for job in jobs]
     else:
         results = measure.run_together(jobs, jobs=args.jobs)
@@ -156,7 +156,8 @@ def main(argv=None):
     p.add_argument("--searches-only", action="store_true",
                    help="run only the constraint searches and replace them in the measurement file")
     p.add_argument("--arc", dest="arcs", action="append", metavar="TIMING_TYPE",
-                   help="with --searches-only, a constraint arc to search again, once per arc (default every one)")
+                   help="with --searches-only, a constraint arc to search again, and with --delay-only, a delay "
+                        "arc to time again into the existing measurement file, once per arc (default every one)")
     p.add_argument("--out")
     p.add_argument("cells", nargs="+")
     p.set_defaults(run=command_characterise)

@@ -64,9 +64,12 @@ def test_the_written_table_is_the_larger_of_the_side_states_in_both_orders(job, 
     assert entry["states"]["cell_fall"] == [[[first[0] / 1e3]], [[second[0] / 1e3]]]
 
 
+# Q's band at either rail is 0.1 % of 1.8 V, 1.8 mV
 @pytest.mark.parametrize("edit, message", [
-    ({0: {"before_v": 1.619}}, "before"),
-    ({1: {"after_v": 0.2}}, "after"),
+    ({0: {"before_v": 1.7981}}, "before"),
+    ({0: {"before_v": 1.8019}}, "before"),
+    ({1: {"after_v": 0.0019}}, "after"),
+    ({1: {"after_v": -0.0019}}, "after"),
     ({0: {"delay_ps": "3x5"}}, "delay_ps"),
     ({0: {"delay_ps": -1.0}}, "not positive"),
     ({1: {"status": "noedge"}}, "no output edge"),
@@ -77,10 +80,21 @@ def test_a_wrong_level_or_garbled_value_fails(job, edit, message):
         job.delays.async_rows(lines((325.0, 55.0), (330.0, 52.0), edit), plan)
 
 
-def test_a_level_just_inside_the_band_passes(job):
+@pytest.mark.parametrize("edit", [{0: {"before_v": 1.7983}, 1: {"after_v": 0.0017}},
+                                  {0: {"before_v": 1.8017}, 1: {"after_v": -0.0017}}])
+def test_a_level_just_inside_the_band_passes(job, edit):
     plan = job.delays.async_plan(clear_arc(job.description))
-    rows = job.delays.async_rows(lines((325.0, 55.0), (330.0, 52.0), {0: {"before_v": 1.621}}), plan)
+    rows = job.delays.async_rows(lines((325.0, 55.0), (330.0, 52.0), edit), plan)
     assert rows[0][0] == (0.325, 0.055)
+    assert rows[1][0] == (0.33, 0.052)
+
+
+def test_the_clear_waits_for_q_to_settle(job):
+    # the storing clock edge ends at a1 and the clock's last move at c2, three ramps and 2 ns later
+    [deck] = job.delays.async_decks(clear_arc(job.description))
+    settle = job.spec["clear"]["settle_ns"]
+    assert f"  let ta = c2 + {settle}n" in deck.text.splitlines()
+    assert "  let c2 = c1 + r" in deck.text.splitlines()
 
 
 def test_a_missing_point_fails(job):

@@ -313,11 +313,13 @@ def test_failed_side_state_leaves_the_entries_empty(job, monkeypatch, failed_sta
 
 # Searches alone, for some arcs
 
-def test_arcs_are_chosen_only_for_a_searches_only_run(tmp_path, monkeypatch):
+def test_arcs_are_chosen_only_for_a_searches_only_or_delay_only_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     netlist.write_plain(DFF, out_dir=tmp_path / "plain" / "netlists")
-    with pytest.raises(MeasureError, match="searches-only"):
+    with pytest.raises(MeasureError, match="searches-only or a delay-only"):
         measure.Job(DFF, "plain", sample=True, build=tmp_path, arcs=["setup_rising"])
+    with pytest.raises(MeasureError, match="delay arcs .* not among"):
+        measure.Job(DFF, "plain", sample=True, build=tmp_path, delay_only=True, arcs=["setup_rising"])
     with pytest.raises(MeasureError, match="not among"):
         measure.Job(DFF, "plain", sample=True, build=tmp_path, searches_only=True, arcs=["nokind_rising"])
     with pytest.raises(MeasureError, match="not among"):
@@ -354,6 +356,88 @@ def test_searches_of_one_arc_replace_only_that_arc(tmp_path, monkeypatch):
     assert [f["timing_type"] for f in result["failures"]] == ["hold_rising"]
     assert result["searches"]["arcs"] == ["setup_rising"]
     assert [a for a in result["arcs"] if a["kind"] == "delay"] == [a for a in first["arcs"] if a["kind"] == "delay"]
+
+
+# One delay arc alone
+
+RESET = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def clear_lines(delays_ps):
+    return [f"STELA ASYNC point={point} slew_ps=122.475 load_ff=16.6 before_v=1.8 after_v=5e-09 "
+            f"delay_ps={delay} transition_ps=50.0 status=ok" for point, delay in enumerate(delays_ps)] + [
+        "STELA TRAN steps=12000", "STELA TRAN steps=12500", "STELA END"]
+
+
+@pytest.fixture
+def reset_job(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(pool, "ngspice_version", lambda: "ngspice-test")
+    netlist.write_plain(RESET, out_dir=tmp_path / "plain" / "netlists")
+    return measure.Job(RESET, "plain", sample=True, build=tmp_path, delay_only=True, arcs=["clear"])
+
+
+def old_measurement(job):
+    clock = {"kind": "delay", "related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge",
+             "tables": {"cell_rise": [[0.4]]}}
+    clear = {"kind": "delay", "related_pin": "RESET_B", "pin": "Q", "timing_type": "clear",
+             "tables": {"cell_fall": [[0.3]], "fall_transition": [[0.04]]}}
+    recovery = {"kind": "constraint", "related_pin": "CLK", "pin": "RESET_B", "timing_type": "recovery_rising"}
+    measurement = {**job.record(), "arcs": [clock, clear, recovery], "pins": {"CLK": {"rise_capacitance": 0.0017}}}
+    measure.write(measurement, job.measure_path())
+    return measurement
+
+
+def test_a_delay_arc_alone_replaces_only_its_entry(reset_job, monkeypatch):
+    before = old_measurement(reset_job)
+    ran = {}
+
+    def run(decks_, jobs):
+        ran.update({deck_.name: SimpleNamespace(lines=clear_lines([325.0, 331.0]), seconds=2.0) for deck_ in decks_})
+        return ran
+
+    monkeypatch.setattr(reset_job, "_run", run)
+    result = reset_job.run()
+
+    assert ran and all("clear" in name for name in ran)
+    assert result["arcs"][0] == before["arcs"][0] and result["arcs"][2] == before["arcs"][2]
+    assert result["arcs"][1]["tables"] == {"cell_fall": [[0.331]], "fall_transition": [[0.05]]}
+    assert result["pins"] == before["pins"]
+    assert result["delays"]["arcs"] == ["clear"]
+    assert result["delays"]["cost"] == {"decks": 1, "points": 2, "transients": 2, "steps": 24500, "core_seconds": 2.0,
+                                        "untimed_decks": 0, "transients_per_point": 1.0, "core_seconds_per_point": 1.0}
+    assert result["clear"] == reset_job.spec["clear"]
+
+
+def test_a_delay_arc_alone_needs_the_measurement_file_and_its_entry(reset_job, monkeypatch):
+    monkeypatch.setattr(reset_job, "_run", lambda decks_, jobs: pytest.fail("the pool ran"))
+    with pytest.raises(MeasureError, match="no measurement file"):
+        reset_job.run()
+
+    measurement = old_measurement(reset_job)
+    measurement["arcs"] = [arc for arc in measurement["arcs"] if arc["timing_type"] != "clear"]
+    measure.write(measurement, reset_job.measure_path())
+    monkeypatch.setattr(reset_job, "_run", lambda decks_, jobs: {
+        deck_.name: SimpleNamespace(lines=clear_lines([325.0, 331.0]), seconds=2.0) for deck_ in decks_})
+    with pytest.raises(MeasureError, match="no entry of"):
+        reset_job.run()
+
+    measurement["cell"] = DFF
+    measure.write(measurement, reset_job.measure_path())
+    with pytest.raises(MeasureError, match="cell"):
+        reset_job.run()
+
+
+def test_the_clock_arc_alone_is_refused(tmp_path, monkeypatch):
+    # the clock's deck also measures the clock and data capacitances, written with the whole run
+    monkeypatch.chdir(ROOT)
+    netlist.write_plain(RESET, out_dir=tmp_path / "plain" / "netlists")
+    job = measure.Job(RESET, "plain", sample=True, build=tmp_path, delay_only=True, arcs=["rising_edge"])
+    old_measurement(job)
+    monkeypatch.setattr(job, "_run", lambda decks_, jobs: {})
+    monkeypatch.setattr(job.delays, "assemble", lambda arc, decks_, results: ({}, {"CLK": {}}))
+    with pytest.raises(MeasureError, match="only in a whole run"):
+        job.run()
 
 
 def test_runs_together_share_one_build_folder(job, tmp_path):

@@ -162,7 +162,7 @@ class Delays:
                 clock_levels=[state["clock"] for state in each],
                 store_levels=[[state["store"][pin] for state in each] for pin in plan["pins"]],
                 side_levels=[[state["side"][pin] for state in each] for pin in plan["pins"]],
-                points=points, high_ns=4, **self.job.common())
+                points=points, high_ns=4, settle_ns=self.job.spec["clear"]["settle_ns"], **self.job.common())
             result.append(pool.Deck(self.job.name(arc["timing_type"], arc["pin"], str(row)), text, again=again))
         return result
 
@@ -181,6 +181,7 @@ class Delays:
             raise DelayError(f"asynchronous deck reported points {sorted(found)}, expected {count}")
         vdd = self.job.corner_values["vdd"]
         before, after = plan["stored"] * vdd, (1 - plan["stored"]) * vdd
+        band = self.job.spec["clear"]["rail_fraction"] * vdd
         states = []
         for number in range(len(plan["states"])):
             row = []
@@ -194,7 +195,7 @@ class Delays:
                     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                         raise DelayError(f"asynchronous point {record['point']}: {key} is {value!r}")
                     values[key] = value
-                if abs(values["before_v"] - before) > 0.1 * vdd or abs(values["after_v"] - after) > 0.1 * vdd:
+                if abs(values["before_v"] - before) > band or abs(values["after_v"] - after) > band:
                     raise DelayError(f"asynchronous point {record['point']}: Q at {values['before_v']} V before "
                                      f"and {values['after_v']} V after, not {before} and {after}")
                 if values["delay_ps"] <= 0 or values["transition_ps"] <= 0:

@@ -106,16 +106,17 @@ class Job:
         if delay_only and searches_only:
             raise MeasureError("a run is either delay only or searches only")
         self.arcs = None if arcs is None else set(arcs)
-        if self.arcs is not None and not searches_only:
-            raise MeasureError("a choice of constraint arcs is for a searches-only run")
+        if self.arcs is not None and not (searches_only or delay_only):
+            raise MeasureError("a choice of arcs is for a searches-only or a delay-only run")
         self.build = Path(build)
         descriptions = load_cells()
         if cell not in descriptions:
             raise MeasureError(f"{cell} is not in {CELLS}")
         self.description = descriptions[cell]
-        known = {arc["timing_type"] for arc in self.description.get("constraint", [])}
+        kind = "delay" if delay_only else "constraint"
+        known = {arc["timing_type"] for arc in self.description.get(kind, [])}
         if self.arcs is not None and (not self.arcs or not self.arcs <= known):
-            raise MeasureError(f"{cell}: constraint arcs {sorted(self.arcs)} are not among {sorted(known)}")
+            raise MeasureError(f"{cell}: {kind} arcs {sorted(self.arcs)} are not among {sorted(known)}")
         if self.description["group"] != "ff":
             raise MeasureError(f"{cell}: group {self.description['group']} has no decks yet")
         self.spec = decks.load_spec()
@@ -270,7 +271,57 @@ class Job:
     def run(self, jobs=2):
         if self.searches_only:
             return self.run_searches(jobs)
+        if self.arcs is not None:
+            return self.run_delays(jobs)
         return run_together([self], jobs)[0]
+
+    def existing(self):
+        """The measurement file that a run of some arcs rewrites, checked to be this cell's."""
+        path = self.measure_path()
+        measurement = json.loads(path.read_text())
+        for key in ("cell", "variant", "corner"):
+            if measurement.get(key) != getattr(self, key):
+                raise MeasureError(f"{path}: {key} {measurement.get(key)!r}, not {getattr(self, key)!r}")
+        return measurement
+
+    def run_delays(self, jobs=2):
+        """Only the chosen delay arcs, replaced in the existing measurement file, so that every
+        other figure stays as it was. An arc that also gives pin capacitances (the clock's) is
+        timed only in a whole run, which writes them together."""
+        path = self.measure_path()
+        if not path.is_file():
+            raise MeasureError(f"{path}: no measurement file whose delay arcs to replace")
+        measurement = self.existing()
+        chosen = [arc for arc in self.description["delay"] if arc["timing_type"] in self.arcs]
+        try:
+            planned = [(arc, self.delays.decks_of(arc)) for arc in chosen]
+        except delays.DelayError as error:
+            raise MeasureError(f"{self.cell}: {error}") from None
+        results = self._run([d for _, group in planned for d in group], jobs)
+        entries = []
+        for arc, group in planned:
+            try:
+                entry, capacitances = self.delays.assemble(arc, group, results)
+            except delays.DelayError as error:
+                raise MeasureError(f"{self.cell}: {error}") from None
+            if capacitances:
+                raise MeasureError(f"{self.cell}: {arc['timing_type']} gives pin capacitances, so it is timed "
+                                   "only in a whole run")
+            entries.append(entry)
+        timed = {delays.key(entry): entry for entry in entries}
+        if timed.keys() - {delays.key(entry) for entry in measurement["arcs"] if entry["kind"] == "delay"}:
+            raise MeasureError(f"{path}: holds no entry of {sorted(self.arcs)} to replace")
+        measurement["arcs"] = [timed.get(delays.key(entry), entry) if entry["kind"] == "delay" else entry
+                               for entry in measurement["arcs"]]
+        measurement["clear"] = dict(self.spec["clear"])
+        cost = pool.Cost()
+        cost.add([results[d.name] for _, group in planned for d in group],
+                 sum(len(entry["states"]["sides"]) * len(self.index["slews"]) * len(self.index["loads"])
+                     for entry in entries))
+        measurement["delays"] = {"netlist": self.record()["netlist"], "settings": dict(decks.SETTINGS),
+                                 "arcs": sorted(self.arcs), "retried_transients": self.retried,
+                                 "cost": cost.record()}
+        return measurement
 
     def run_searches(self, jobs=2):
         """Only the constraint searches. They replace their arcs in the measurement file where one
@@ -282,10 +333,7 @@ class Job:
         searches = coarse + fine
         path = self.measure_path()
         if path.is_file():
-            measurement = json.loads(path.read_text())
-            for key in ("cell", "variant", "corner"):
-                if measurement.get(key) != getattr(self, key):
-                    raise MeasureError(f"{path}: {key} {measurement.get(key)!r}, not {getattr(self, key)!r}")
+            measurement = self.existing()
         else:
             measurement = self.record()
             measurement["searches_only"] = True
@@ -318,6 +366,7 @@ class Job:
             "settings": dict(decks.SETTINGS),
             "constraint_settings": dict(decks.CONSTRAINT_SETTINGS),
             "layout": dict(self.spec["layout"]),
+            "clear": dict(self.spec["clear"]),
             "arcs": [],
             "failures": [],
         }
@@ -359,8 +408,8 @@ def run_together(jobs_, jobs=2):
     while another cell's decks are queued. The first round holds the delay, energy and state decks
     and the coarse searches; the second the leakage decks and the searches that start from the
     coarse answers. Returns the measurement of each job in order."""
-    if any(job.searches_only for job in jobs_):
-        raise MeasureError("a searches-only run goes cell by cell")
+    if any(job.searches_only or job.arcs is not None for job in jobs_):
+        raise MeasureError("a run of some arcs goes cell by cell")
     if len({str(job.build) for job in jobs_}) != 1:
         raise MeasureError("the runs do not share one build folder")
     planned, everything = [], []

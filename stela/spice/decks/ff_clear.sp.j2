@@ -44,7 +44,9 @@ while point < npoint
   alter cload = $&cl
 
   * store {{ stored }} with one clock pulse, set the other inputs to their side levels, then the
-  * clock to its side level, then {{ related_pin }} moves to {{ asserted }} at ta and back at tb
+  * clock to its side level, then {{ related_pin }} moves to {{ asserted }} at ta and back at tb.
+  * ta comes {{ settle_ns }} ns after the clock's last move, so that Q sits at its rail at the
+  * largest load, because a clear that starts short of the rail crosses 50 % early.
   let ts = 0.1n
   let a1 = ts + r
   let a2 = a1 + 1n
@@ -53,7 +55,7 @@ while point < npoint
   let s1 = tside + r
   let c1 = s1 + 0.5n
   let c2 = c1 + r
-  let ta = c2 + 1n
+  let ta = c2 + {{ settle_ns }}n
   let ta1 = ta + r
   let tb = ta1 + {{ high_ns }}n
   let tb1 = tb + r
@@ -72,7 +74,7 @@ while point < npoint
 {% endif %}
 {% endfor %}
   let tstop = tq + 0.1n
-{{ retry.tran(method, "tq", "  ") }}
+{{ retry.tran(method, "tq", "  ", steps=true) }}
 
   * Q before the move, delay at 50 % and slew from {{ slew_upper }} to {{ slew_lower }} % of the {{ pin }} {{ edge }}
   let mbefore = -1

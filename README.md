@@ -33,12 +33,12 @@ Both create `.venv` and install the package with its test extras, so nothing els
 | prove and refine | `python -m stela.verify.proof --refine --variant VARIANT CELL` (every cell, both netlists) | the measurement file with any added index points, `build/VARIANT/proof/tt/CELL.json` and its summary, committed as `lib/VARIANT/tt/proof/CELL.json` |
 | both criteria | `stela characterise --criterion pass-fail --searches-only` | `build/extracted/measure/tt/pass-fail/CELL.json` |
 | Liberty | `stela liberty`, `stela merge` | `build/VARIANT/lib/tt/CELL.lib`, merged into `lib/VARIANT/tt/stela_sky130_fd_sc_hd__tt.lib` |
-| reports | `python -m stela.report.constraints`, `python -m stela.report.energy`, `make handchecks`, `make layout`, `python -m stela.report.kit`, `python -m stela.verify.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/layout_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
+| reports | `python -m stela.report.constraints`, `python -m stela.report.energy`, `make handchecks`, `make clearchecks`, `make layout`, `python -m stela.report.kit`, `python -m stela.verify.jitter` | `reports/constraints_tt.md`, `reports/energy_tt.md`, `reports/handchecks_tt.md`, `reports/clearcheck_tt.md`, `reports/layout_tt.md`, `reports/kit_tt.md`, `reports/jitter_tt.md` |
 | benchmark | `make bench` (`PREVIOUS=REV` measures that commit's code as well) | `reports/bench_tt.md` |
 | CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index, and dfrtp_4 and sdfxtp_1 each at the one delay and constraint point its description names, on the extracted netlist, with every constraint table proved at those index points on signoff's netlist (with the pushout property where a capture state sets a setup or recovery value); the plain delay tables at the same points; all compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
-`make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4, sdfxtp_1 and edfxtp_1) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks.
+`make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4, sdfxtp_1 and edfxtp_1) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks, and with `--delay-only --arc TIMING_TYPE` it times one delay arc other than the clock's again into the measurement file already in `build/`, leaving every other figure as it was (dfrtp_4's committed clear tables were timed so on 2026-12-22).
 
 Decks are Jinja2 templates in `stela/spice/decks/`. Every deck reads the corner's section of the kit's `libs.tech/combined/sky130.lib.spice` through a library of its own, `build/models/sky130_tt.lib.spice`, which `stela/spice/deck.py` writes from that section with its includes made absolute, so that it reads the kit's own model files. ngspice reads every section of a library file when a deck asks for one, which took about 4.5 s of each deck's load, while the section alone loads in about 0.3 s; a search deck and a test deck gave the same output to the last digit with either (tests/test_decks.py `test_section_library_simulates_to_the_same_digits`). signoff reads the kit's library itself. A constraint deck loads the models once and searches many points. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
@@ -61,22 +61,22 @@ Each written setup, hold, recovery and removal S is proved by two trials in deck
 | pushout fraction scaled by 1000 in the search code (F3) | tests/faults/pushout_fraction_scaled.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (pushout property) |
 | a dfxtp_1 master-latch pfet with twice its length in the characterised copy (F4) | tests/faults/master_latch_length.patch | `make sample-searches ARCS=setup_rising` | `make proof-sample ARCS=setup_rising` (two-trial proof) |
 
-`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). D's capacitance is checked with CLK high and with CLK low, against the greater, which the library writes. For dfrtp_4 the same report checks RESET_B's capacitance against a known capacitor, RESET_B's rise_power and fall_power at the middle slew in the three states where its edges leave Q and the master alone, Q's fall_power related to RESET_B (the clear) in both side states of the clear arc, and two leakage states with RESET_B low and high. For sdfxtp_1 it checks the rise_power and fall_power of SCD and SCE at the middle slew, and their capacitances in quiet states and in the states where the pin steers the master, against the greatest; the same checks of edfxtp_1's DE are built and join the report with its library. `make constraintchecks` (reports/constraintchecks_tt.md) tries the written value of dfrtp_4's recovery and removal, and of sdfxtp_1's SCE setup (rise and fall) at the middle index point in a deck of its own, in every side state, at S + 2 ps, where every state must pass, and S - 2 ps, where one must fail; an exchange of recovery and removal moves recovery by hundreds of ps, and an exchange of a table's rise and fall is caught for SCE setup. Targets for edfxtp_1's DE setup and hold are built and tested on a case library, and join the Makefile with edfxtp_1's library. Its layout is its own (a 1 ns store pulse, a 2.5 ns clock low phase) with the store and level moves at the fastest slew, and it keeps the delay decks' settings, so it differs from the search in layout and numerics alike. `make layout` (reports/layout_tt.md) checks the trial layout itself: the answer against the clock low phase at seven points, the fast store against one at the point's own slews, and a row's shared reference against each point's own. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps and, for every table with several side states, the state that set each entry, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
+`make handchecks` compares figures that signoff judges only roughly with second simulations of our own, in decks of their own (reports/handchecks_tt.md): the pin capacitances against a known capacitor in the same deck; Q's rise_power and fall_power at CLK 10 ps and 9.0 fF, and CLK's and D's tables at 10 ps, from copies of the cell on one clock with fixed 5 ns windows (within 5 % or 0.3 fJ, which catches a factor of 2, a missing C_load * Vdd^2 / 2 and the clock's share counted twice, with the margins in the report); and the leakage of state CLK&!D&Q from a transient held for 100 ms at gmin 1e-15, itself checked against an operating point in every state (within 10 %). D's capacitance is checked with CLK high and with CLK low, against the greater, which the library writes. For dfrtp_4 the same report checks RESET_B's capacitance against a known capacitor, RESET_B's rise_power and fall_power at the middle slew in the three states where its edges leave Q and the master alone, Q's fall_power related to RESET_B (the clear) in both side states of the clear arc, and two leakage states with RESET_B low and high. For sdfxtp_1 it checks the rise_power and fall_power of SCD and SCE at the middle slew, and their capacitances in quiet states and in the states where the pin steers the master, against the greatest; the same checks of edfxtp_1's DE are built and join the report with its library. `make constraintchecks` (reports/constraintchecks_tt.md) tries the written value of dfrtp_4's recovery and removal, and of sdfxtp_1's SCE setup (rise and fall) at the middle index point in a deck of its own, in every side state, at S + 2 ps, where every state must pass, and S - 2 ps, where one must fail; an exchange of recovery and removal moves recovery by hundreds of ps, and an exchange of a table's rise and fall is caught for SCE setup. Targets for edfxtp_1's DE setup and hold are built and tested on a case library, and join the Makefile with edfxtp_1's library. Its layout is its own (a 1 ns store pulse, a 2.5 ns clock low phase) with the store and level moves at the fastest slew, and it keeps the delay decks' settings, so it differs from the search in layout and numerics alike. `make layout` (reports/layout_tt.md) checks the trial layout itself: the answer against the clock low phase at seven points, the fast store against one at the point's own slews, and a row's shared reference against each point's own. `make clearchecks` (reports/clearcheck_tt.md) times dfrtp_4's clear arc on both netlists at RESET_B 0.01 ns and 0.551157 pF with CLK low, in a deck of its own whose stored 1 has been held 640 ns with Q within 0.1 % of its rail, against the written cell_fall and fall_transition within 5 % or 2 ps. reports/constraints_tt.md also holds one written setup against a search closed to 0.05 ps and, for every table with several side states, the state that set each entry, and reports/kit_tt.md the constraint errors against the kit, normalised by our CK-to-Q.
 
 ## Results
 
-From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml` on the committed libraries of dfxtp_1, dfrtp_4 and sdfxtp_1, run on 2026-12-22 after the `make lib` that added sdfxtp_1 (details in reports/kit_tt.md):
+From `signoff run signoff/stela.toml` and `signoff run signoff/stela_plain.toml` on the committed libraries of dfxtp_1, dfrtp_4 and sdfxtp_1, run on 2026-12-22 after dfrtp_4's clear arc was timed again (details in reports/kit_tt.md):
 
 | Library | Median error of delays and slews against the kit | dfxtp_1 | dfrtp_4 | sdfxtp_1 | Bound |
 |---|---|---|---|---|---|
 | extracted | 4.00 % over 686 entries | 5.07 % | 2.82 % | 4.53 % | 10 % |
-| plain | 20.80 % over 686 entries | 24.81 % | 19.84 % | 25.30 % | 25 % |
+| plain | 20.79 % over 686 entries | 24.81 % | 19.81 % | 25.30 % | 25 % |
 
-The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast. The bound is set on the whole library's median, which holds; dfxtp_1's plain tables alone sit close to it (24.81 %) and sdfxtp_1's alone lie past it (25.30 %). The bound has not been widened. The delay, slew, energy and leakage tables are the same to the last digit as before the constraint decks changed. signoff puts the constraints of the extracted library 9 % from the kit's at the median and those of the plain library 28 %, at every index point of the refined tables (its runs of 2026-12-22 with sdfxtp_1; 8 % extracted with dfxtp_1 and dfrtp_4 alone, 11 % on their 7 by 7 tables before), and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q at the kit's points, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.3 %).
+The plain netlists carry no wiring capacitance, while the kit's tables were made from extracted netlists, so the plain delays run fast. The bound is set on the whole library's median, which holds; dfxtp_1's plain tables alone sit close to it (24.81 %) and sdfxtp_1's alone lie past it (25.30 %). The bound has not been widened. The delay, slew, energy and leakage tables are the same to the last digit as before the constraint decks changed, except dfrtp_4's clear arc, which is now timed with Q settled at its rail (doc/searches.rst, The clear arc). signoff puts the constraints of the extracted library 9 % from the kit's at the median and those of the plain library 28 %, at every index point of the refined tables (its runs of 2026-12-22 with sdfxtp_1; 8 % extracted with dfxtp_1 and dfrtp_4 alone, 11 % on their 7 by 7 tables before), and does not judge them; reports/kit_tt.md gives them as a share of our CK-to-Q at the kit's points, where every dfrtp_4 entry lies within 10 % (removal -6.4 % at the median, recovery +3.3 %).
 
 The constraint tables were searched again on the new decks (`make lib` of 2026-12-21). reports/constraints_tt.md gives each table's largest change from the tables of commit f835bd2. Setup and removal moved by less than 1 ps everywhere. The holds that capture with Q at the other rail moved by up to -12.2 ps (dfxtp_1) and -13.5 ps (dfrtp_4) at fast D slews, because the old layout left the clock low for only 0.5 ns before the measured edge and floating nodes in the master had not settled (reports/layout_tt.md, -56.7 against -68.1 ps at CLK 0.01 ns, D 0.12 ns); the hold falls at D 1.5 ns by up to +1.8 and +4.4 ps, because the old slow level set still ran while the clock fell (1.6 ps on dfxtp_1 in a probe run of 2026-12-21 that was not kept; dfrtp_4's share was not measured apart); and dfrtp_4's recovery at fast RESET_B slews by up to +1.6 ps, because a row now shares a reference further from the clock (`layout:row-relaxed-run`). The plain netlist moved by at most 1.2 ps.
 
-dfrtp_4 (extracted netlist): D setup_rising rise and fall differ most at CLK 0.1225 ns, D 1.5 ns (220.0 against 623.8 ps), which is the CI sample's constraint point. Recovery runs from -447.7 to 360.4 ps and removal from 275.3 to 899.2 ps over the 7 by 7 grid, both searched from a held reset (doc/searches.rst). RESET_B to Q cell_fall is the larger of the clock low and the clock high at every point; the two differ by less than 5 ps up to RESET_B slews of 0.28 ns and by up to 50 ps at 1.5 ns with the larger loads, where the clock low is slower. RESET_B's capacitance is 3.77 fF, its rise_power and fall_power at 10 ps -4.98 and 6.02 fJ, and the twelve leakage states run from 16.3 to 28.5 pW. The hand checks of RESET_B's capacitance and energy and of two leakage states, and the second simulations of recovery and removal at the middle point, pass.
+dfrtp_4 (extracted netlist): D setup_rising rise and fall differ most at CLK 0.1225 ns, D 1.5 ns (220.0 against 623.8 ps), which is the CI sample's constraint point. Recovery runs from -447.7 to 360.4 ps and removal from 275.3 to 899.2 ps over the 7 by 7 grid, both searched from a held reset (doc/searches.rst). RESET_B to Q cell_fall is the larger of the clock low and the clock high at every point; the two differ by less than 5 ps up to RESET_B slews of 0.28 ns and by up to 50 ps at 1.5 ns with the larger loads, where the clock low is slower. RESET_B's capacitance is 3.77 fF, its rise_power and fall_power at 10 ps -4.98 and 6.02 fJ, and the twelve leakage states run from 16.3 to 28.5 pW. The hand checks of RESET_B's capacitance and energy and of two leakage states, and the second simulations of recovery and removal at the middle point, pass. The second simulation of the clear arc (`make clearchecks`, run of 2026-12-22) gives 820.01 ps at RESET_B 0.01 ns and 551 fF with CLK low, against a written 824.20 ps that the clock high sets (+0.51 %), and 727.08 ps on the plain netlist against a written 726.74 ps (-0.05 %).
 
 sdfxtp_1 (extracted netlist, `make lib` of 2026-12-21 and 2026-12-22): all 1372 searches of its 28 side-state tables closed on each netlist, at 1.43 core-seconds a point. Its written tables are the worst over the states, and reports/constraints_tt.md gives the state that set each entry. SCD's capacitance is 1.95 fF and SCE's 4.22 fF, taken in the states where the pin steers the master (SCD with SCE high), which draw 15 % and 6 % more than the quiet states (doc/energy.rst, Side pins). signoff judges D's table by the D edge alone, as for dfxtp_1, and the item stands on `signoff/pending` with a reason starting `tool:`. The second simulations of SCD's and SCE's energy and capacitance and of both SCE setup tables pass. edfxtp_1's searches closed on both netlists and its sample proves, but its refinement had not ended when the library was written, so it stands on `signoff/pending`.
 
@@ -115,7 +115,7 @@ A trial stores its value and sets its levels at the fastest index slew, shares i
 
 `make test` makes the netlists (some tests simulate signoff's extraction) and runs pytest. Test inputs that we write are kept in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`.
 
-`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves every constraint table of the three cells at the sample's index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail, and `make constraintchecks`), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the four faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
+`.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves every constraint table of the three cells at the sample's index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail, `make constraintchecks` and `make clearchecks`), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the four faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
 
 On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8fdb867 with an empty HOME, 2026-12-22) it took 14 min 51 s, within the 60 minutes it is allowed: install and unit tests 2 min 33 s (1403 tests), sample characterisation 6 min 7 s (dfxtp_1, dfrtp_4 and sdfxtp_1 extracted, their delays plain), proofs of the sample 49 s, second simulations 2 min 9 s, recovery, removal and SCE setup 25 s, comparison 2 s, signoff on the extracted library 2 min 33 s (of which the four planted faults 2 min 7 s), signoff on the plain library 13 s. With dfxtp_1 and dfrtp_4 alone (commit 274a484) it took 7 min 30 s, and before the cheaper decks (commit 894dea1) 54 min 39 s. The run was made while niced proofs of edfxtp_1 ran on the other six cores.
 

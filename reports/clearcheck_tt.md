@@ -11,33 +11,33 @@ A written figure misses when it lies more than 5 % or 2 ps, whichever is larger,
 | Netlist | Key | Result | Time steps | Core-seconds |
 |---|---|---|---|---|
 | extracted | clearcheck:extracted | pass | 645207 | 82.0 |
-| plain | clearcheck:plain | MISS | 645207 | 74.3 |
+| plain | clearcheck:plain | pass | 645207 | 74.3 |
 
 ## Extracted netlist
 
-lib/extracted/tt/stela_sky130_fd_sc_hd__tt.lib gives cell_fall 0.823896 ns and fall_transition 0.59708 ns at a RESET_B slew of 0.01 ns and 0.551157 pF on Q. The deck runs build/extracted/netlists/sky130_fd_sc_hd__dfrtp_4.spice with every ramp 0.016667 ns long, and RESET_B starts to fall at 640.108333 ns.
+lib/extracted/tt/stela_sky130_fd_sc_hd__tt.lib gives cell_fall 0.8242 ns and fall_transition 0.59711 ns at a RESET_B slew of 0.01 ns and 0.551157 pF on Q. The deck runs build/extracted/netlists/sky130_fd_sc_hd__dfrtp_4.spice with every ramp 0.016667 ns long, and RESET_B starts to fall at 640.108333 ns.
 
 Just before RESET_B moved, Q was at 1.80000 V (100.000 % of Vdd), and at the window end it was at 6.23e-09 V.
 
 | Written figure | Simulated ps | Written ps | Difference ps | Difference % | Bound ps | Bound % | Result |
 |---|---|---|---|---|---|---|---|
-| cell_fall | 820.0120 | 823.8960 | +3.8840 | +0.47 | 41.0006 | 5 | pass |
-| fall_transition | 596.8270 | 597.0800 | +0.2530 | +0.04 | 29.8414 | 5 | pass |
+| cell_fall | 820.0120 | 824.2000 | +4.1880 | +0.51 | 41.0006 | 5 | pass |
+| fall_transition | 596.8270 | 597.1100 | +0.2830 | +0.05 | 29.8414 | 5 | pass |
 
 Clear arc of dfrtp_4 check (clearcheck:extracted): pass.
 
 ## Plain netlist
 
-lib/plain/tt/stela_sky130_fd_sc_hd__tt.lib gives cell_fall 0.690506 ns and fall_transition 0.591674 ns at a RESET_B slew of 0.01 ns and 0.551157 pF on Q. The deck runs build/plain/netlists/sky130_fd_sc_hd__dfrtp_4.spice with every ramp 0.016667 ns long, and RESET_B starts to fall at 640.108333 ns.
+lib/plain/tt/stela_sky130_fd_sc_hd__tt.lib gives cell_fall 0.72674 ns and fall_transition 0.59117 ns at a RESET_B slew of 0.01 ns and 0.551157 pF on Q. The deck runs build/plain/netlists/sky130_fd_sc_hd__dfrtp_4.spice with every ramp 0.016667 ns long, and RESET_B starts to fall at 640.108333 ns.
 
 Just before RESET_B moved, Q was at 1.80000 V (100.000 % of Vdd), and at the window end it was at 5.68e-09 V.
 
 | Written figure | Simulated ps | Written ps | Difference ps | Difference % | Bound ps | Bound % | Result |
 |---|---|---|---|---|---|---|---|
-| cell_fall | 727.0800 | 690.5060 | -36.5740 | -5.03 | 36.3540 | 5 | MISS |
-| fall_transition | 591.1670 | 591.6740 | +0.5070 | +0.09 | 29.5584 | 5 | pass |
+| cell_fall | 727.0800 | 726.7400 | -0.3400 | -0.05 | 36.3540 | 5 | pass |
+| fall_transition | 591.1670 | 591.1700 | +0.0030 | +0.00 | 29.5584 | 5 | pass |
 
-Clear arc of dfrtp_4 check (clearcheck:plain): MISS.
+Clear arc of dfrtp_4 check (clearcheck:plain): pass.
 
 ## Not checked
 

@@ -22,8 +22,8 @@ These described cells of the kit are absent from this library: sky130_fd_sc_hd__
 | CLK-Q cell_fall | 49 | 5.1 | 8.7 |
 | CLK-Q rise_transition | 49 | 2.0 | 4.7 |
 | CLK-Q fall_transition | 49 | 8.1 | 12.8 |
-| RESET_B-Q cell_fall | 49 | 0.9 | 3.8 |
-| RESET_B-Q fall_transition | 49 | 7.0 | 11.0 |
+| RESET_B-Q cell_fall | 49 | 1.0 | 3.8 |
+| RESET_B-Q fall_transition | 49 | 6.8 | 11.0 |
 
 | Error | CLK-Q cell_rise | CLK-Q cell_fall | CLK-Q rise_transition | CLK-Q fall_transition | RESET_B-Q cell_fall | RESET_B-Q fall_transition |
 |---|---|---|---|---|---|---|
@@ -112,13 +112,13 @@ Constraints, our value less the kit's in ps, as signoff lists them (not judged):
 
 ## Plain netlists (bound 25 %)
 
-The median error over the whole library is 20.80 % over 686 entries, within the bound of 25 %, from `signoff run signoff/stela_plain.toml`.
+The median error over the whole library is 20.79 % over 686 entries, within the bound of 25 %, from `signoff run signoff/stela_plain.toml`.
 
 These described cells of the kit are absent from this library: sky130_fd_sc_hd__edfxtp_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__buf_1.
 
 | Cell | Entries | Median % |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 294 | 19.84 |
+| sky130_fd_sc_hd__dfrtp_4 | 294 | 19.81 |
 | sky130_fd_sc_hd__dfxtp_1 | 196 | 24.81 |
 | sky130_fd_sc_hd__sdfxtp_1 | 196 | 25.30 |
 
@@ -130,16 +130,16 @@ These described cells of the kit are absent from this library: sky130_fd_sc_hd__
 | CLK-Q cell_fall | 49 | 30.1 | 41.6 |
 | CLK-Q rise_transition | 49 | 16.2 | 31.1 |
 | CLK-Q fall_transition | 49 | 16.4 | 21.0 |
-| RESET_B-Q cell_fall | 49 | 17.1 | 22.7 |
-| RESET_B-Q fall_transition | 49 | 19.8 | 24.8 |
+| RESET_B-Q cell_fall | 49 | 15.1 | 22.7 |
+| RESET_B-Q fall_transition | 49 | 19.6 | 24.7 |
 
 | Error | CLK-Q cell_rise | CLK-Q cell_fall | CLK-Q rise_transition | CLK-Q fall_transition | RESET_B-Q cell_fall | RESET_B-Q fall_transition |
 |---|---|---|---|---|---|---|
 | 0 to 2 % | 0 | 0 | 0 | 0 | 0 | 0 |
 | 2 to 5 % | 0 | 0 | 14 | 0 | 0 | 0 |
 | 5 to 10 % | 0 | 0 | 7 | 0 | 1 | 0 |
-| 10 to 15 % | 6 | 0 | 0 | 14 | 20 | 11 |
-| 15 to 25 % | 7 | 10 | 14 | 35 | 28 | 38 |
+| 10 to 15 % | 6 | 0 | 0 | 14 | 23 | 11 |
+| 15 to 25 % | 7 | 10 | 14 | 35 | 25 | 38 |
 | 25 to 40 % | 32 | 36 | 14 | 0 | 0 | 0 |
 | 40 % and more | 4 | 3 | 0 | 0 | 0 | 0 |
 
