@@ -117,7 +117,7 @@ A trial stores its value and sets its levels at the fastest index slew, shares i
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample afresh, proves every constraint table of the three cells at the sample's index points on signoff's netlist together with the pushout property (`make proof-sample`), runs the second simulations against the committed library (`make handchecks`, where a miss listed on `signoff/pending` is printed and does not fail, `make constraintchecks` and `make clearchecks`), compares the sample with the committed full library (1 % or 0.5 ps), runs both signoff configurations whole (the sample is checked by `[[rebuilt]]`, the four faults above are planted as `[[fault]]` entries), and prints `signoff/pending`. It fails when a proof or the property fails, when signoff fails or when an accuracy check stands on the pending list.
 
-On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8fdb867 with an empty HOME, 2026-12-22) it took 14 min 51 s, within the 60 minutes it is allowed: install and unit tests 2 min 33 s (1403 tests), sample characterisation 6 min 7 s (dfxtp_1, dfrtp_4 and sdfxtp_1 extracted, their delays plain), proofs of the sample 49 s, second simulations 2 min 9 s, recovery, removal and SCE setup 25 s, comparison 2 s, signoff on the extracted library 2 min 33 s (of which the four planted faults 2 min 7 s), signoff on the plain library 13 s. With dfxtp_1 and dfrtp_4 alone (commit 274a484) it took 7 min 30 s, and before the cheaper decks (commit 894dea1) 54 min 39 s. The run was made while niced proofs of edfxtp_1 ran on the other six cores.
+On two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1de5df1 with an empty HOME, 2026-12-22) it took 15 min 39 s, within the 60 minutes it is allowed: install and unit tests 2 min 31 s (1448 tests), sample characterisation 5 min 51 s (dfxtp_1, dfrtp_4 and sdfxtp_1 extracted, their delays plain), proofs of the sample 42 s, second simulations 2 min 1 s, recovery, removal and SCE setup 23 s, the clear arc 1 min 27 s, comparison 1 s, signoff on the extracted library 2 min 27 s (of which the four planted faults 2 min 8 s), signoff on the plain library 16 s. With dfxtp_1 and dfrtp_4 alone (commit 274a484) it took 7 min 30 s, and before the cheaper decks (commit 894dea1) 54 min 39 s. No other run used the machine's other six cores during that run.
 
 ## Open items
 
