@@ -156,7 +156,7 @@ def main(argv=None):
     p.add_argument("--searches-only", action="store_true",
                    help="run only the constraint searches and replace them in the measurement file")
     p.add_argument("--arc", dest="arcs", action="append", metavar="TIMING_TYPE",
-                   help="with --searches-only, a constraint arc to search again, and with --delay-only, a delay "
+                   help="with --searches-only, a constraint arc to search again, and with --delay-only, a clear or preset "
                         "arc to time again into the existing measurement file, once per arc (default every one)")
     p.add_argument("--out")
     p.add_argument("cells", nargs="+")

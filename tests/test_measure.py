@@ -432,12 +432,8 @@ def test_the_clock_arc_alone_is_refused(tmp_path, monkeypatch):
     # the clock's deck also measures the clock and data capacitances, written with the whole run
     monkeypatch.chdir(ROOT)
     netlist.write_plain(RESET, out_dir=tmp_path / "plain" / "netlists")
-    job = measure.Job(RESET, "plain", sample=True, build=tmp_path, delay_only=True, arcs=["rising_edge"])
-    old_measurement(job)
-    monkeypatch.setattr(job, "_run", lambda decks_, jobs: {})
-    monkeypatch.setattr(job.delays, "assemble", lambda arc, decks_, results: ({}, {"CLK": {}}))
-    with pytest.raises(MeasureError, match="only in a whole run"):
-        job.run()
+    with pytest.raises(MeasureError, match=r"delay arcs \['rising_edge'\] are not among \['clear'\]"):
+        measure.Job(RESET, "plain", sample=True, build=tmp_path, delay_only=True, arcs=["rising_edge"])
 
 
 def test_runs_together_share_one_build_folder(job, tmp_path):

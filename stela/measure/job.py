@@ -113,8 +113,11 @@ class Job:
         if cell not in descriptions:
             raise MeasureError(f"{cell} is not in {CELLS}")
         self.description = descriptions[cell]
+        # the clock's delay deck also measures the clock and data capacitances, so it is timed only
+        # in a whole run, which writes them together
         kind = "delay" if delay_only else "constraint"
-        known = {arc["timing_type"] for arc in self.description.get(kind, [])}
+        known = {arc["timing_type"] for arc in self.description.get(kind, [])
+                 if kind == "constraint" or arc["timing_type"] in delays.ASYNC}
         if self.arcs is not None and (not self.arcs or not self.arcs <= known):
             raise MeasureError(f"{cell}: {kind} arcs {sorted(self.arcs)} are not among {sorted(known)}")
         if self.description["group"] != "ff":
@@ -285,9 +288,8 @@ class Job:
         return measurement
 
     def run_delays(self, jobs=2):
-        """Only the chosen delay arcs, replaced in the existing measurement file, so that every
-        other figure stays as it was. An arc that also gives pin capacitances (the clock's) is
-        timed only in a whole run, which writes them together."""
+        """Only the chosen asynchronous delay arcs, replaced in the existing measurement file, so
+        that every other figure stays as it was."""
         path = self.measure_path()
         if not path.is_file():
             raise MeasureError(f"{path}: no measurement file whose delay arcs to replace")
@@ -298,16 +300,10 @@ class Job:
         except delays.DelayError as error:
             raise MeasureError(f"{self.cell}: {error}") from None
         results = self._run([d for _, group in planned for d in group], jobs)
-        entries = []
-        for arc, group in planned:
-            try:
-                entry, capacitances = self.delays.assemble(arc, group, results)
-            except delays.DelayError as error:
-                raise MeasureError(f"{self.cell}: {error}") from None
-            if capacitances:
-                raise MeasureError(f"{self.cell}: {arc['timing_type']} gives pin capacitances, so it is timed "
-                                   "only in a whole run")
-            entries.append(entry)
+        try:
+            entries = [self.delays.assemble(arc, group, results)[0] for arc, group in planned]
+        except delays.DelayError as error:
+            raise MeasureError(f"{self.cell}: {error}") from None
         timed = {delays.key(entry): entry for entry in entries}
         if timed.keys() - {delays.key(entry) for entry in measurement["arcs"] if entry["kind"] == "delay"}:
             raise MeasureError(f"{path}: holds no entry of {sorted(self.arcs)} to replace")

@@ -38,7 +38,7 @@ Both create `.venv` and install the package with its test extras, so nothing els
 | CI sample | `make sample`, `make proof-sample`, `make compare` | dfxtp_1 at 3 by 3 points of the full index, and dfrtp_4 and sdfxtp_1 each at the one delay and constraint point its description names, on the extracted netlist, with every constraint table proved at those index points on signoff's netlist (with the pushout property where a capture state sets a setup or recovery value); the plain delay tables at the same points; all compared with the committed library |
 | sign-off | `make signoff` | `build/signoff/stela/` and `build/signoff/stela_plain/` |
 
-`make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4, sdfxtp_1 and edfxtp_1) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks, and with `--delay-only --arc TIMING_TYPE` it times one delay arc other than the clock's again into the measurement file already in `build/`, leaving every other figure as it was (dfrtp_4's committed clear tables were timed so on 2026-12-22).
+`make lib` runs every step up to the reports in that order (the jitter study and the benchmark are run by hand). Constraint tables are searched as doc/searches.rst describes. A trial stores its value and sets every input's level at the fastest index slew, so only the measured clock and data edges carry the point's slews. A table is searched in two passes of one deck each, the 3 by 3 subgrid first and then every other point, each starting from answers already found, and the points of one clock slew share one relaxed reference. The cells with inputs beside the clock and the store pin (dfrtp_4, sdfxtp_1 and edfxtp_1) drive every input as a ramp altered inside the deck's loop, a keep table that never moves Q takes a named capture state as its reference, and a table whose side levels hold the reset starts from a held reset with no store pulse. `stela characterise` runs all the cells of one call through one pool of decks, and with `--delay-only --arc TIMING_TYPE` it times one asynchronous delay arc (a clear or a preset) again into the measurement file already in `build/`, leaving every other figure as it was (dfrtp_4's committed clear tables were timed so on 2026-12-22).
 
 Decks are Jinja2 templates in `stela/spice/decks/`. Every deck reads the corner's section of the kit's `libs.tech/combined/sky130.lib.spice` through a library of its own, `build/models/sky130_tt.lib.spice`, which `stela/spice/deck.py` writes from that section with its includes made absolute, so that it reads the kit's own model files. ngspice reads every section of a library file when a deck asks for one, which took about 4.5 s of each deck's load, while the section alone loads in about 0.3 s; a search deck and a test deck gave the same output to the last digit with either (tests/test_decks.py `test_section_library_simulates_to_the_same_digits`). signoff reads the kit's library itself. A constraint deck loads the models once and searches many points. Runs go through joblib (`--jobs N`, two by default) with one ngspice thread each, and results are cached in `build/cache/` under the SHA-256 of the deck, every file it reads and the ngspice version. ngspice can abort a transient (`Timestep too small`), and the measures after it would then miss and read as failing trials. Every deck therefore checks after each transient how far it got. A transient that stopped before the last time it measures is run once more with the gear method and half the step (a `STELA RETRY` line), one that stopped later is noted (`STELA LATE`), and a second stop fails the deck, as does any abort that no such line accounts for. ngspice can also give up on the very last step of a run, 8e-23 s short of its stop time, which a deck reads as a run that ended, so no line accounts for the abort and the deck fails. Every deck therefore carries a second text that differs only in that it reports a run stopping short by any amount on a STELA LATE line; a deck that fails on an unaccounted abort is run once more as that text and judged afresh (five proof decks of the first refinement round of dfxtp_1 needed it). Failed decks are never cached, and the measurement and proof files count the retried transients and the decks run a second time. Every input ramp reaches its pin through 1 ohm, because an ideal source on the pin aborted transients at the ramp's corners at a 1 ps maximum step.
 
